@@ -1,0 +1,77 @@
+Full-scale trim procedure
+=========================
+
+The full-scale differential current (IFS) is set by the 5-bit trim code on
+trim4 to trim0, which switches the binary legs of the bias mirror. Trim code
+c sets IFS to (84 + c)/100 of its value at code 16, so one step is 1 % and
+the range is -16 % to +15 %. Each part is measured at two trim codes on the
+tester, and ``trim/fstrim.py`` chooses the code that is then applied.
+
+Measurement
+-----------
+
+The tester measures IFS at trim codes 0 and 31 under the conditions below.
+
+============== ===========================================================
+Quantity       Condition
+============== ===========================================================
+IFS            I(outp) - I(outn) at code 255, currents flowing into the pins
+Unit           mA
+Trim codes     0 and 31
+Temperature    27 C
+vdd            1.8 V
+vddio          3.3 V
+============== ===========================================================
+
+Choosing the code
+-----------------
+
+The script is called with the two readings, in either order::
+
+    python3 trim/fstrim.py C1 I1 C2 I2
+
+C1 and C2 are trim codes and I1 and I2 the IFS readings in mA. The script
+fits the line through the two readings and prints the code whose predicted
+IFS is nearest 4.00 mA, alone on stdout. For example,
+``python3 trim/fstrim.py 0 3.2928 31 4.508`` prints 18. Programs can call
+``choose_code(code1, ifs1, code2, ifs2)`` from the same module, which
+returns the code as an integer.
+
+=========== ===================================================================
+Exit status Meaning
+=========== ===================================================================
+0           the chosen code is printed
+2           the readings are refused, with the error name and reason on stderr
+=========== ===================================================================
+
+Refused readings
+----------------
+
+The script refuses the readings below and chooses no code. The function
+raises the named error, a subclass of ``TrimError`` and of ``ValueError``.
+
+==================================================== ============== ==========================================================
+Condition                                            Error          Reason
+==================================================== ============== ==========================================================
+a trim code that is not an integer from 0 to 31      CodeError      not a trim setting
+both readings at the same code                       PairError      no line can be fitted
+a pair of codes other than 0 and 31                  PairError      a fit from closely spaced codes extrapolates the error of one step over many steps
+a current that is not finite or not positive         CurrentError   not a measurement
+I2/I1 more than 0.4 step from (84 + C2)/(84 + C1)    RatioError     catches swapped readings and a reading typed in uA
+a nearest code below 0 or above 31                   TargetError    the part cannot reach 4.00 mA
+==================================================== ============== ==========================================================
+
+One step of the ratio is 1/(84 + C1). For readings given as code 0 then
+code 31, the ratio must lie within 0.0048 of 115/84 (1.3690).
+
+Because the readings are taken at the ends of the range, every chosen code
+lies between them and the fit only interpolates. The trim nonlinearity
+against this line is held to 0.15 step by design.
+
+Acceptance
+----------
+
+The part is measured again at the chosen code under the same conditions.
+IFS must be 4.00 mA within 1 % (3.96 mA to 4.04 mA). The worst case is
+0.8 step from 4.00 mA, at iref 55 uA with +3 % untrimmed error, where one
+step is 1.13 % of 4.00 mA, so the error stays within 0.91 %.

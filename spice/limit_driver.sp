@@ -1,0 +1,22 @@
+.subckt limit_driver in inb gp gn vhi vclamp_lo vdd vss
+
+* full-swing cross-coupled pair
+Xinputp drive_p in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wins against the load pfet, sets the leading fall
+Xinputn drive_n inb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches inputp
+Xloadp drive_p drive_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ trailing rise, slower than the nfet fall
+Xloadn drive_n drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches loadp
+
+* gp output stage
+* the pfets on vhi sit in an n-well tied to vhi, so no junction forward-biases while vdd is absent and vhi is alive.
+Xpullupp gp drive_p vhi vhi sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fast rise into a 16 lsb switch gate
+Xclampp clamp_p vclamp_lo gp vhi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ minimum l of the lvt device
+Xpulldownp clamp_p drive_p vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow so the fall trails the rise and the crossing sits high
+Xbleedp gp vclamp_lo vhi vhi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ua hold the clamp near threshold, so vlo settles within 1 ns instead of creeping down
+
+* gn output stage
+Xpullupn gn drive_n vhi vhi sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches pullupp
+Xclampn clamp_n vclamp_lo gn vhi sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches clampp
+Xpulldownn clamp_n drive_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matches pulldownp
+Xbleedn gn vclamp_lo vhi vhi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches bleedp
+
+.ends limit_driver

@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""Common-centroid plan of cs_array: writes spice/cs_array.sp and prints the gradient INL."""
+
+import argparse
+import itertools
+import random
+import sys
+from pathlib import Path
+
+SIZE = 8
+QUARTER_W = 18.0
+SOURCE_L = 2.2
+CASCODE_L = 0.5
+WIRE_FF_PER_UM = 0.1
+SLOT_PITCH_UM = 12.0
+# narrow devices carry 0.5 % (9 um) and 5.6 % (4.5 um) less current per width at tt
+B1_W = 9.05
+B0_W = 4.74
+SEED = 7
+
+
+def slot_xy(slot):
+    column, row = slot
+    return column - (SIZE - 1) / 2, row - (SIZE - 1) / 2
+
+
+def point_pairs():
+    seen, pairs = set(), []
+    for slot in itertools.product(range(SIZE), range(SIZE)):
+        mirror = (SIZE - 1 - slot[0], SIZE - 1 - slot[1])
+        if slot not in seen:
+            seen.update({slot, mirror})
+            pairs.append((slot, mirror))
+    return pairs
+
+
+MEAN_SQUARE = sum((k - (SIZE - 1) / 2) ** 2 for k in range(SIZE)) / SIZE
+
+
+def moments(slots):
+    """sum of x*x and y*y over the slots, each less the array mean"""
+    return (sum(slot_xy(s)[0] ** 2 - MEAN_SQUARE for s in slots), sum(slot_xy(s)[1] ** 2 - MEAN_SQUARE for s in slots))
+
+
+def quadrant(slot):
+    x, y = slot_xy(slot)
+    return (x > 0, y > 0)
+
+
+def plan(seed=SEED, tries=3000):
+    """Fifteen thermometer cells of two point-symmetric pairs, one quarter in each quadrant."""
+    pairs = point_pairs()
+    rng = random.Random(seed)
+
+    # centre pairs to the binary cells
+    pairs.sort(key=lambda p: sum(v * v for v in slot_xy(p[0])))
+    binary = {"b3": pairs[0], "b2_b1_b0": pairs[1]}
+    rest = pairs[2:]
+
+    best = None
+    for _ in range(tries):
+        rng.shuffle(rest)
+        cells = []
+        pool = list(rest)
+        ok = True
+        while pool:
+            first = pool.pop()
+            partner = None
+            for index, other in enumerate(pool):
+                if {quadrant(first[0]), quadrant(first[1])} | {quadrant(other[0]), quadrant(other[1])} == {
+                        (False, False), (False, True), (True, False), (True, True)}:
+                    partner = pool.pop(index)
+                    break
+            if partner is None:
+                ok = False
+                break
+            cells.append(first + partner)
+        if not ok:
+            continue
+        order, worst = turn_on_order(cells)
+        spread = max(abs(v) for cell in cells for v in moments(cell))
+        score = (worst, spread)
+        if best is None or score < best[0]:
+            best = (score, [cells[k] for k in order])
+    return best[1], binary
+
+
+def turn_on_order(cells):
+    """greedy order keeping the running x*x and y*y sums nearest zero"""
+    left = list(range(len(cells)))
+    cached = [moments(cell) for cell in cells]
+    running = [0.0, 0.0]
+    order, worst = [], 0.0
+    while left:
+        pick = min(left, key=lambda k: max(abs(running[0] + cached[k][0]), abs(running[1] + cached[k][1])))
+        left.remove(pick)
+        mx, my = cached[pick]
+        running = [running[0] + mx, running[1] + my]
+        worst = max(worst, abs(running[0]), abs(running[1]))
+        order.append(pick)
+    return order, worst
+
+
+def gradient_inl(cells, binary, linear_pct=0.0, quadratic_pct=1.0):
+    """worst INL in LSB over the 256 codes for a linear gradient and a quadratic bowl, each reaching
+    the stated error from the centre to a corner of the 8 x 8"""
+    corner = (SIZE - 1) / 2
+
+    def weight(slots, lsb_per_slot):
+        total = 0.0
+        for slot in slots:
+            x, y = slot_xy(slot)
+            error = linear_pct / 100 * (x + y) / (2 * corner) + quadratic_pct / 100 * (x * x + y * y) / (2 * corner * corner)
+            total += lsb_per_slot * (1 + error)
+        return total
+
+    split_slot, b2_slot = binary["b2_b1_b0"]
+    thermometer = [weight(cell, 4) for cell in cells]
+    bits = [weight(binary["b3"], 4), weight([b2_slot], 4), weight([split_slot], 2), weight([split_slot], 1)]
+    levels = []
+    for code in range(256):
+        level = sum(thermometer[:code >> 4])
+        level += sum(bits[3 - b] for b in range(4) if code >> b & 1)
+        levels.append(level)
+    lsb = (levels[255] - levels[0]) / 255
+    return max(abs((level - levels[0]) / lsb - code) for code, level in enumerate(levels))
+
+
+def device(name, drain, gate, source, width, length, why):
+    return (f"X{name} {drain} {gate} {source} vss sky130_fd_pr__nfet_01v8 w={width:g} l={length:g} nf=1 "
+            f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}  ; {why}")
+
+
+def quarter(name, output, slot, width, why_source, why_cascode):
+    column, row = slot
+    node = f"s_{name}_c{column}r{row}"
+    return [device(f"cs_{name}_c{column}r{row}", node, "vbn", "vss", width, SOURCE_L, why_source),
+            device(f"cas_{name}_c{column}r{row}", output, "vcasn", node, width, CASCODE_L, why_cascode)]
+
+
+def netlist(cells, binary):
+    outputs = [f"i_t{k}" for k in range(1, 16)] + ["i_b3", "i_b2", "i_b1", "i_b0"]
+    lines = ["* generated by tools/array_plan.py; edit the generator, not this file",
+             ".subckt cs_array vbn vcasn vss " + " ".join(outputs), ""]
+    slots = {}
+
+    lines.append("* thermometer cells in turn-on order, four quarters each, one per quadrant")
+    for k, cell in enumerate(cells, start=1):
+        for slot in cell:
+            slots[slot] = f"t{k}"
+            lines += quarter(f"t{k}", f"i_t{k}", slot, QUARTER_W,
+                             "quarter unit, 0.83 % sigma per lsb of area at 0.2 v vdsat",
+                             "drain held at 0.35 v, vdsat 0.14 v")
+        lines.append("")
+
+    lines.append("* binary cells on the two centre pairs")
+    for slot in binary["b3"]:
+        slots[slot] = "b3"
+        lines += quarter("b3", "i_b3", slot, QUARTER_W, "quarter unit", "same density as the quarters")
+    split_slot, b2_slot = binary["b2_b1_b0"]
+    slots[b2_slot] = "b2"
+    lines += quarter("b2", "i_b2", b2_slot, QUARTER_W, "quarter unit", "same density as the quarters")
+    slots[split_slot] = "b1b0d"
+    lines += quarter("b1", "i_b1", split_slot, B1_W, "half slot, 0.5 % wider for narrow-width loss", "same density")
+    lines += quarter("b0", "i_b0", split_slot, B0_W, "quarter slot, 5 % wider for narrow-width loss", "same density")
+    lines += quarter("dummy_b0", "vss", split_slot, QUARTER_W / 4, "fills the split slot", "fills the split slot")
+    lines.append("")
+
+    lines.append("* dummy ring, gates off")
+    for column, row in itertools.product(range(-1, SIZE + 1), repeat=2):
+        if 0 <= column < SIZE and 0 <= row < SIZE:
+            continue
+        tag = f"c{column + 1}r{row + 1}"
+        lines.append(device(f"ring_cs_{tag}", f"s_ring_{tag}", "vss", "vss", QUARTER_W, SOURCE_L, "edge dummy, same geometry"))
+        lines.append(device(f"ring_cas_{tag}", "vss", "vss", f"s_ring_{tag}", QUARTER_W, CASCODE_L, "edge dummy, same geometry"))
+    lines.append("")
+
+    # two quadrants apart on average
+    wire_um = 2.5 * SIZE * SLOT_PITCH_UM
+    lines.append(f"* cell lines across the array, {WIRE_FF_PER_UM:g} fF/um over {wire_um:g} um of met2")
+    for name in outputs:
+        lines.append(f"Cwire_{name} {name} vss {WIRE_FF_PER_UM * wire_um:g}f")
+    lines += [".ends", ""]
+
+    lines.insert(2, "* slot map, column 0..7 left to right, row 7 at the top")
+    for row in reversed(range(SIZE)):
+        lines.insert(3 + SIZE - 1 - row, "* " + " ".join(f"{slots.get((c, row), '?'):>5}" for c in range(SIZE)))
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "spice" / "cs_array.sp"))
+    parser.add_argument("--check", action="store_true", help="compare with the committed netlist instead of writing")
+    args = parser.parse_args()
+
+    cells, binary = plan()
+    text = netlist(cells, binary)
+    print(f"quadratic_inl_lsb = {gradient_inl(cells, binary):.4f}")
+    print(f"linear_inl_lsb = {gradient_inl(cells, binary, linear_pct=1.0, quadratic_pct=0.0):.4f}")
+    if args.check:
+        if Path(args.out).read_text() != text:
+            print(f"{args.out} differs from the generator's output", file=sys.stderr)
+            return 1
+        return 0
+    Path(args.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
