@@ -106,14 +106,16 @@ Transient run time
    ngspice cuts trtol to 1 for XSPICE devices, so the function bench took
    8 minutes at tt. The transient benches set xtrtol=7 and KLU, and the trim
    legs are single devices with one finger for each unit. The sfdr bench
-   still takes 11 CPU minutes at tt against the 6 minutes planned.
+   still takes 8 to 11 CPU minutes against the 6 minutes planned.
 
 Linearity run time
    Every point of the 256-code DC sweep falls back to gmin stepping, even
    where the code does not change, so one sweep takes 7 to 10 CPU minutes
    against the 60 s planned. In bias_mirror alone the fallback disappears
-   at trim code 31, where every trim leg conducts, and returns at trim code
-   16, so the switched-off legs are involved. Parking the node between an
-   off leg's switch and its native cascode at vdd did not remove it, and the
-   cause is not found yet. The deck sets itl2=10 and noopiter, which saves
-   about a quarter of the time.
+   at trim code 31, where every trim leg conducts, and also when each
+   switched-off leg's current is taken from vdd by a pfet whose gate is the
+   trim bit, so a leg transistor left at zero Vds is one cause. The same
+   pfets in the whole DAC do not remove the fallback there, so a second
+   cause remains and the design is unchanged. The deck sets itl2=10, noopiter
+   and gminfactor=100, which cut the Newton iterations of a sweep to less
+   than half with the same solution to ten digits.

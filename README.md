@@ -48,27 +48,32 @@ iref, trim[4:0] -> bias_mirror -vbn-> cs_array (15 x 16 LSB as 4 quarters, 8, 4,
 
 ## Results
 
-All figures come from the schematic (transistor level, estimated wire loads,
-no extracted layout yet). Each names the run that made it: `signoff sim
-signoff/dac.toml BENCH --corner tt` in the working tree, before the
-commit that adds this file.
+All figures come from the schematic: transistor level with junction areas
+and estimated wire loads, no extracted layout yet. Each comes from a run of
+`signoff sim signoff/dac.toml BENCH --corner CORNER` on the circuits of
+commit 64f69e9; the slow-cold linearity run was stopped after three of its
+ten samples. The whole `signoff run` of CI repeats every row.
 
-| Row | Limit | Typical corner | Run |
-|---|---|---|---|
-| function_tt, wrongly converted codes | 0 | 0 (worst code 0.041 LSB off) | function, tt |
-| fs_trim, full scale after trim | 3.96 to 4.04 mA | 3.9927 to 3.9965 mA at iref 45 to 55 uA | trim, tt |
-| fs_drift, code held | -2 to +2 % | -0.32 to +0.34 % | trim, tt |
-| sfdr at 21.48 MHz | >= 46 dBc | 58.88 dBc (quantization limit 58.9) | sfdr, tt |
-| power | <= 40 mW | 22.52 mW | sfdr, tt |
-| settling, both edges | <= 2 ns | 0.544 ns | settle, tt |
-| rout, each output | >= 100 kohm | 16 558 kohm | rout, tt |
-| headroom above Vdsat (project row) | >= 100 mV | 121.5 mV | headroom, tt |
-| vddio-side mirror headroom (project row) | >= 300 mV | 805 mV | headroom, tt |
-| thin-oxide node, any supply state (project row) | <= 1.98 V | 1.80 V | powerup, tt |
-| vddio current with vdd absent (project row) | <= 0.05 mA | 0.0012 mA | powerup, tt |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt and function, wrongly converted codes | 0 | 0 | 0 | 0 |
+| fs_trim, full scale after trim, iref 45 to 55 uA | 3.96 to 4.04 mA | 3.9927 to 3.9965 | 3.9861 to 3.9913 | 3.9992 to 4.0031 |
+| fs_drift, code held | -2 to +2 % | -0.32 to +0.34 | -0.28 to +0.26 | -0.36 to +0.55 |
+| inl, 10 mismatch samples | <= 0.5 LSB | 0.147 | 0.178 (3 samples) | not run outside CI |
+| dnl, 10 mismatch samples | <= 0.5 LSB | 0.142 | 0.143 (3 samples) | not run outside CI |
+| sfdr at 21.48 MHz | >= 46 dBc | 58.88 | 58.71 | 58.98 |
+| power, typical corner only | <= 40 mW | 22.52 | | |
+| settling, both edges | <= 2 ns | 0.544 | 0.545 | 0.553 |
+| rout, each output | >= 100 kohm | 16 558 | 28 113 | 5 005 |
+| headroom above Vdsat (project row) | >= 100 mV | 121.5 | 121.7 | 120.1 |
+| vddio-side mirror headroom (project row) | >= 300 mV | 805 | 421 | 1 177 |
+| thin-oxide node, any supply state (project row) | <= 1.98 V | 1.799 | 1.619 | 1.979 |
+| vddio current with vdd absent (project row) | <= 0.05 mA | 0.0012 | 0.0007 | 0.0018 |
 
-The slow and fast corners, the mismatch runs of INL and DNL, and every row
-not met are listed in signoff/pending with their figures.
+The quantization limit of the SFDR tone is 58.9 dBc, so at every corner the
+spectrum is set by the 128-point code sequence rather than by the circuit.
+The thin-oxide figure at ff_hot is the 1.98 V core supply itself. Rows not
+built yet are listed in signoff/pending.
 
 ## Sign-off
 
