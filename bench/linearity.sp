@@ -59,7 +59,7 @@ xdut t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 clk iref tri
 rtermp vddio outp 50
 rtermn vddio outn 50
 
-.options reltol=1e-5 abstol=1e-13 vntol=1e-8 itl2=10 noopiter gminfactor=100 bypass=1
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8 itl2=10 noopiter
 .control
 save v(outp) v(outn)
 dc vcode 0 255 1

@@ -116,7 +116,14 @@ Linearity run time
    switched-off leg's current is taken from vdd by a pfet whose gate is the
    trim bit, so a leg transistor left at zero Vds is one cause. The same
    pfets in the whole DAC do not remove the fallback there, so a second
-   cause remains and the design is unchanged. The deck sets itl2=10, noopiter
-   and gminfactor=100, which cut the Newton iterations of a sweep to less
-   than half, and bypass=1, which halves the device load time. The outputs
-   agree with the plain sweep within 10 pV over codes 0 to 20.
+   cause remains and the design is unchanged. The deck sets itl2=10 and
+   noopiter, which saves about a quarter of the time.
+
+False operating point in the linearity sweep
+   With gminfactor=100 and bypass=1 added to the linearity deck, the first
+   point of a slow-cold mismatch sample left dynamic gmin stepping for true
+   gmin stepping, which ended on a solution with iref at 0.37 V and the
+   array off, and the sample read 4745 LSB of INL. Either option alone gave
+   the right first points, but neither has been run over a whole sample at
+   every corner, so the deck keeps itl2=10 and noopiter only, the setting of
+   the samples in the README.
