@@ -125,5 +125,5 @@ False operating point in the linearity sweep
    gmin stepping, which ended on a solution with iref at 0.37 V and the
    array off, and the sample read 4745 LSB of INL. Either option alone gave
    the right first points, but neither has been run over a whole sample at
-   every corner, so the deck keeps itl2=10 and noopiter only, the setting of
-   the samples in the README.
+   every corner, so the deck keeps itl2=10 and noopiter only, the setting
+   with which the slow-cold samples in the README ran.
