@@ -110,7 +110,8 @@ Transient run time
 
 Linearity run time
    Every point of the 256-code DC sweep falls back to gmin stepping, even
-   where the code does not change, so one sweep takes 7 to 10 CPU minutes
+   where the code does not change, so one sweep takes about 10 CPU minutes
+   at tt and 25 to 35 at ss_cold and ff_hot with eight runs in parallel,
    against the 60 s planned. In bias_mirror alone the fallback disappears
    at trim code 31, where every trim leg conducts, and also when each
    switched-off leg's current is taken from vdd by a pfet whose gate is the
