@@ -59,7 +59,13 @@ xdut t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 clk iref tri
 rtermp vddio outp 50
 rtermn vddio outn 50
 
-.options reltol=1e-5 abstol=1e-13 vntol=1e-8 itl2=10 noopiter
+* reltol for 0.05 lsb at the output. Every code flips a latch and a driver, which
+* Newton does not follow in a dc sweep, so each point is found by gmin stepping
+* (noopiter skips the Newton try that fails). That stepping sizes its steps by
+* the iterations each one takes against itl2: itl2=10 shrank them until they
+* failed over to true-gmin stepping, ten times slower; itl2=100 with steps of 2
+* was the fastest setting measured (doc/design_notes.rst).
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8 itl2=100 gminfactor=2 noopiter
 .control
 save v(outp) v(outn)
 dc vcode 0 255 1

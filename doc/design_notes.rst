@@ -109,16 +109,56 @@ Transient run time
    still takes 8 to 11 CPU minutes against the 6 minutes planned.
 
 Linearity run time
-   Every point of the 256-code DC sweep falls back to gmin stepping, even
-   where the code does not change, so one sweep takes about 10 CPU minutes
-   at tt and 25 to 35 at ss_cold and ff_hot with eight runs in parallel,
-   against the 60 s planned. In bias_mirror alone the fallback disappears
-   at trim code 31, where every trim leg conducts, and also when each
-   switched-off leg's current is taken from vdd by a pfet whose gate is the
-   trim bit, so a leg transistor left at zero Vds is one cause. The same
-   pfets in the whole DAC do not remove the fallback there, so a second
-   cause remains and the design is unchanged. The deck sets itl2=10 and
-   noopiter, which saves about a quarter of the time.
+   Every point of the 256-code DC sweep falls back to gmin stepping. The
+   cause was narrowed down with ngspice runs of parts of the macro at tt:
+
+   - Once one point of a DC sweep has needed gmin stepping, the following
+     points need it too, even where nothing changes: bias_mirror alone
+     cost 78 iterations a point, all of them gmin steps. With .nodeset
+     lines at its operating point the same sweep took 36 iterations for
+     six points, and the whole DAC swept points without a code change at
+     about 7 iterations a point.
+   - A code change flips a latch and a driver. One cell with the bias
+     mirror, the replica and the array flips in about 30 Newton
+     iterations; with all 19 cells present the same single flip of the
+     1 LSB cell did not converge in 2000, and neither did an operating
+     point started from .nodeset lines at the previous code. So every
+     code of the sweep needs gmin stepping, and the design is unchanged.
+   - ngspice's dynamic gmin stepping compares the iterations of each step
+     with itl2. The deck had itl2=10, so the steps shrank towards nothing
+     and often failed over to true gmin stepping: an ff_hot mismatch sample
+     took 25 s a point, and a run of the ff_hot samples of commit a83abf1
+     had done 48 to 149 of the 256 points after 20 minutes, eight runs in
+     parallel. Twelve codes of three mismatch samples and the typical
+     corner, all with the same outputs to ten digits, took these numbers
+     of iterations:
+
+     ==================  =====  ============  =============  =============
+     Setting             tt     ff_hot s. 3   ss_cold s. 4   ss_cold s. 3
+     ==================  =====  ============  =============  =============
+     itl2=100            2883   2311          6008           14493
+     itl2=100, factor 3  2537   1587          3480           3515
+     itl2=100, factor 2  2897   2037          2280           2314
+     ==================  =====  ============  =============  =============
+
+     (With itl2=10, sixteen codes of ff_hot sample 3 took 32616 iterations
+     against 3083 with itl2=100.) The deck now sets
+     itl2=100, gminfactor=2 and noopiter. Over whole sweeps six of the ten
+     ss_cold samples still fall over to true gmin stepping, at 4 to 88 of
+     their 256 points, and the ten took 127 CPU minutes (23 minutes with eight runs in
+     parallel) against 160 with the default factor of 10; the sweep costs
+     about 190 to 760 CPU seconds a sample against the 60 s planned.
+
+CI run of commit a83abf1
+   The clean-clone CI of a83abf1 ended SIGNOFF FAIL after 6879 s. The
+   printed tail of its report held only the pending rows, so the item that
+   failed outside them was not seen. A row's run that passes its time-out
+   fails, the default time-out is 30 minutes, and at that commit ff_hot
+   and ss_cold linearity samples took 25 minutes and more, so those runs
+   are the likely failure; this was not confirmed. The linearity bench
+   now has a time-out of 45 minutes and the sfdr bench one of 40 (it had
+   20), and the linearity deck runs about ten times faster in the slow
+   samples (above).
 
 False operating point in the linearity sweep
    With gminfactor=100 and bypass=1 added to the linearity deck, the first
@@ -126,5 +166,6 @@ False operating point in the linearity sweep
    gmin stepping, which ended on a solution with iref at 0.37 V and the
    array off, and the sample read 4745 LSB of INL. Either option alone gave
    the right first points, but neither has been run over a whole sample at
-   every corner, so the deck keeps itl2=10 and noopiter only, the setting
-   with which the slow-cold samples in the README ran.
+   every corner, so neither is in the deck, which sets itl2 and noopiter
+   only (above). With itl2=100 the ten ff_hot samples never reached true
+   gmin stepping.
