@@ -142,12 +142,15 @@ Linearity run time
      ==================  =====  ============  =============  =============
 
      (With itl2=10, sixteen codes of ff_hot sample 3 took 32616 iterations
-     against 3083 with itl2=100.) The deck now sets
-     itl2=100, gminfactor=2 and noopiter. Over whole sweeps six of the ten
-     ss_cold samples still fall over to true gmin stepping, at 4 to 88 of
-     their 256 points, and the ten took 127 CPU minutes (23 minutes with eight runs in
-     parallel) against 160 with the default factor of 10; the sweep costs
-     about 190 to 760 CPU seconds a sample against the 60 s planned.
+     against 3083 with itl2=100.) The deck now sets itl2=100,
+     gminfactor=2 and noopiter. Over whole sweeps some samples still fall
+     over to true gmin stepping: six of the ten at ss_cold, at 4
+     to 88 of their 256 points, and one at tt, at 88 points. The ten
+     ss_cold samples took 127 CPU minutes against 160 with the default
+     factor of 10. With the present deck a sample costs 250 (ff_hot), 413
+     (tt) and 763 (ss_cold) CPU seconds on average, against the 60 s
+     planned, and the ten samples of a corner took 12 to 24 minutes with
+     four to eight runs in parallel.
 
 CI run of commit a83abf1
    The clean-clone CI of a83abf1 ended SIGNOFF FAIL after 6879 s. The
@@ -157,8 +160,8 @@ CI run of commit a83abf1
    and ss_cold linearity samples took 25 minutes and more, so those runs
    are the likely failure; this was not confirmed. The linearity bench
    now has a time-out of 45 minutes and the sfdr bench one of 40 (it had
-   20), and the linearity deck runs about ten times faster in the slow
-   samples (above).
+   20), and no linearity sample has taken more than about 25 minutes
+   since (above).
 
 False operating point in the linearity sweep
    With gminfactor=100 and bypass=1 added to the linearity deck, the first
@@ -166,6 +169,6 @@ False operating point in the linearity sweep
    gmin stepping, which ended on a solution with iref at 0.37 V and the
    array off, and the sample read 4745 LSB of INL. Either option alone gave
    the right first points, but neither has been run over a whole sample at
-   every corner, so neither is in the deck, which sets itl2 and noopiter
-   only (above). With itl2=100 the ten ff_hot samples never reached true
-   gmin stepping.
+   every corner. The deck now sets gminfactor=2 and no bypass (above), and
+   the thirty samples run with it at the three corners read at most
+   0.178 LSB of INL.

@@ -50,17 +50,18 @@ iref, trim[4:0] -> bias_mirror -vbn-> cs_array (15 x 16 LSB as 4 quarters, 8, 4,
 
 All figures come from the schematic: transistor level with junction areas
 and estimated wire loads, no extracted layout yet. Each comes from a run of
-`signoff sim signoff/dac.toml BENCH --corner CORNER` on the circuits of
-commit 64f69e9; the slow-cold linearity run was stopped after three of its
-ten samples. The whole `signoff run` of CI repeats every row.
+`signoff sim signoff/dac.toml BENCH --corner CORNER`: the linearity rows,
+ten mismatch samples at each corner, from the deck of commit f3ac131, and
+every other row from commit 64f69e9, whose circuits and other decks are
+unchanged since. The whole `signoff run` of CI repeats every row.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_tt and function, wrongly converted codes | 0 | 0 | 0 | 0 |
 | fs_trim, full scale after trim, iref 45 to 55 uA | 3.96 to 4.04 mA | 3.9927 to 3.9965 | 3.9861 to 3.9913 | 3.9992 to 4.0031 |
 | fs_drift, code held | -2 to +2 % | -0.32 to +0.34 | -0.28 to +0.26 | -0.36 to +0.55 |
-| inl, 10 mismatch samples | <= 0.5 LSB | 0.147 | 0.178 (3 samples) | not run outside CI |
-| dnl, 10 mismatch samples | <= 0.5 LSB | 0.142 | 0.143 (3 samples) | not run outside CI |
+| inl, 10 mismatch samples | <= 0.5 LSB | 0.147 | 0.178 | 0.146 |
+| dnl, 10 mismatch samples | <= 0.5 LSB | 0.142 | 0.193 | 0.124 |
 | sfdr at 21.48 MHz | >= 46 dBc | 58.88 | 58.71 | 58.98 |
 | power, typical corner only | <= 40 mW | 22.52 | | |
 | settling, both edges | <= 2 ns | 0.544 | 0.545 | 0.553 |
