@@ -110,7 +110,8 @@ Transient run time
 
 Linearity run time
    Every point of the 256-code DC sweep falls back to gmin stepping. The
-   cause was narrowed down with ngspice runs of parts of the macro at tt:
+   cause was narrowed down with ngspice runs of parts of the macro, at tt
+   for the first two findings:
 
    - Once one point of a DC sweep has needed gmin stepping, the following
      points need it too, even where nothing changes: bias_mirror alone
@@ -160,8 +161,9 @@ CI run of commit a83abf1
    and ss_cold linearity samples took 25 minutes and more, so those runs
    are the likely failure; this was not confirmed. The linearity bench
    now has a time-out of 45 minutes and the sfdr bench one of 40 (it had
-   20), and no linearity sample has taken more than about 25 minutes
-   since (above).
+   20). Since then the longest linearity run took 17 minutes in the CI
+   run of commit 894bb32 and about 20 in the bench runs of the README
+   (above), and the longest sfdr run 6 minutes in that CI run.
 
 False operating point in the linearity sweep
    With gminfactor=100 and bypass=1 added to the linearity deck, the first
