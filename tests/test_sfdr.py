@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import run_script, write_wrdata
-from sfdr import resample, sfdr_db, tone_codes
+from sfdr import circuit_spur_dbc, resample, sfdr_db, tone_codes
 from wrdata import DataError
 
 PERIOD = 4e-9
@@ -67,7 +67,9 @@ def test_quantization_limit_from_file(tmp_path):
     t0 = 2 * PERIOD
     codes = np.concatenate(([255, 255], tone_codes(11), [128]))
     path = staircase_file(tmp_path / "tone.txt", codes, 0.0, codes.size)
-    assert run_script("tools/sfdr.py", path, "--t0", t0 + 2e-12).stdout == "sfdr_dbc = 58.86\n"
+    lines = run_script("tools/sfdr.py", path, "--t0", t0 + 2e-12).stdout.splitlines()
+    assert lines[0] == "sfdr_dbc = 58.86"
+    assert lines[1].startswith("circuit_spur_dbc = ") and float(lines[1].split("=")[1]) < -100
 
 
 # resampling
@@ -77,9 +79,11 @@ def test_resample_non_uniform_steps(tmp_path):
     signal = lambda t: np.sin(2 * np.pi * 11 * (t - t0) / (128 * PERIOD)) + SPUR_50DB * np.cos(
         2 * np.pi * 41 * (t - t0) / (128 * PERIOD))
     path = write_wrdata(tmp_path / "tone.txt", ["time", "v(outp)", "v(outn)"], time, signal(time) / 2, -signal(time) / 2)
-    result = run_script("tools/sfdr.py", path, "--t0", t0, "--name", "sfdr_test_dbc")
+    result = run_script("tools/sfdr.py", path, "--t0", t0, "--name", "sfdr_test_dbc", "--spur-name", "spur_test_dbc")
     assert result.returncode == 0
-    assert result.stdout == "sfdr_test_dbc = 50.00\n"
+    lines = result.stdout.splitlines()
+    assert lines[0] == "sfdr_test_dbc = 50.00"
+    assert lines[1].startswith("spur_test_dbc = ") and lines[2] == "spur_test_bin = 41"
 
 
 def test_window_not_covered():
@@ -112,3 +116,55 @@ def test_bin_out_of_range(tmp_path):
     path = staircase_file(tmp_path / "tone.txt", tone_codes(11), 0.0, 130)
     result = run_script("tools/sfdr.py", path, "--t0", 0, "--bin", 65)
     assert result.returncode != 0 and "--bin" in result.stderr
+
+
+# circuit-only spur
+def delayed_ideal(codes, periods_late, gain=1.0, offset=0.0):
+    ideal = np.repeat(np.asarray(codes, dtype=float), 32)
+    spectrum = np.fft.rfft(ideal)
+    bins = np.arange(spectrum.size)
+    shifted = np.fft.irfft(spectrum * np.exp(-2j * np.pi * bins * periods_late * 32 / ideal.size), ideal.size)
+    return gain * shifted + offset
+
+
+def with_spurs(samples, *spurs):
+    n = np.arange(samples.size)
+    carrier = 2 * np.abs(np.fft.rfft(samples)[11]) / samples.size
+    return samples + sum(carrier * 10 ** (dbc / 20) * np.sin(2 * np.pi * k * n / samples.size + 0.4) for k, dbc in spurs)
+
+
+@pytest.mark.parametrize("periods_late", [0.37, 5.81, 97.02])
+def test_ideal_hold_leaves_no_spur(periods_late):
+    samples = delayed_ideal(tone_codes(11), periods_late, gain=-0.8e-3, offset=3.2)
+    spur, _ = circuit_spur_dbc(samples, tone_codes(11))
+    assert spur < -200
+
+
+def test_known_spur_through_gain_and_delay():
+    samples = with_spurs(delayed_ideal(tone_codes(11), 1.43, gain=-0.8e-3, offset=3.2), (22, -80.0))
+    spur, where = circuit_spur_dbc(samples, tone_codes(11))
+    assert spur == pytest.approx(-80.0, abs=0.05) and where == 22
+
+
+def test_spur_twice_as_large():
+    samples = with_spurs(delayed_ideal(tone_codes(11), 1.43), (22, -80.0 + 20 * np.log10(2)))
+    assert circuit_spur_dbc(samples, tone_codes(11))[0] == pytest.approx(-73.98, abs=0.05)
+
+
+@pytest.mark.parametrize("low, high", [(5, 33), (33, 5)])
+def test_largest_circuit_spur_either_order(low, high):
+    samples = with_spurs(delayed_ideal(tone_codes(11), 1.43), (low, -85.0), (high, -75.0))
+    assert circuit_spur_dbc(samples, tone_codes(11)) == (pytest.approx(-75.0, abs=0.05), high)
+
+
+def test_quantization_is_not_a_circuit_spur():
+    # a sine in place of the held codes differs from them by the quantization spurs
+    n = np.arange(128 * 32)
+    sine = 127.5 * np.sin(2 * np.pi * 11 * (n // 32) / 128)
+    spur, _ = circuit_spur_dbc(sine, tone_codes(11))
+    assert -66 < spur < -50
+
+
+def test_spur_record_of_wrong_length():
+    with pytest.raises(ValueError, match="does not hold"):
+        circuit_spur_dbc(np.zeros(100 * 32), tone_codes(11))

@@ -45,13 +45,65 @@ def sfdr_db(samples, tone_bin=11):
     return float(10 * np.log10(power[tone_bin] / np.max(spurs)))
 
 
+def ideal_spectrum(codes, points_per_period=POINTS_PER_PERIOD):
+    """spectrum of the zero-order hold of the codes, sampled like the output"""
+    return np.fft.rfft(np.repeat(np.asarray(codes, dtype=float), points_per_period))
+
+
+def fitted_residual(samples, ideal, bins):
+    """in-band spectrum of the samples less the ideal waveform fitted in gain and delay
+
+    The delay is a linear phase over the periodic record; the offset falls in bin 0 alone.
+    """
+    samples_spectrum = np.fft.rfft(samples)[bins]
+    ideal = ideal[bins]
+    cycles = bins.astype(float) / samples.size
+
+    def residual(delay):
+        shifted = ideal * np.exp(-2j * np.pi * cycles * delay)
+        gain = np.real(np.vdot(shifted, samples_spectrum)) / np.real(np.vdot(shifted, shifted))
+        return samples_spectrum - gain * shifted
+
+    def cost(delay):
+        return float(np.sum(np.abs(residual(delay)) ** 2))
+
+    # the delay in samples, from a coarse grid over the whole record, then a golden search
+    grid = np.arange(0.0, samples.size, 0.25)
+    start = grid[int(np.argmin([cost(delay) for delay in grid]))]
+    low, high = start - 0.25, start + 0.25
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if cost(left) < cost(right):
+            high = right
+        else:
+            low = left
+    return residual((low + high) / 2)
+
+
+def circuit_spur_dbc(samples, codes, tone_bin=11):
+    """largest of bins 1 to 64 of the output less its fitted ideal zero-order hold, against the tone"""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size != len(codes) * POINTS_PER_PERIOD:
+        raise ValueError(f"record of {samples.size} points does not hold {len(codes)} periods")
+    bins = np.arange(1, LAST_BIN + 1)
+    tone = np.abs(np.fft.rfft(samples)[tone_bin])
+    if tone == 0:
+        raise DataError(f"no signal in tone bin {tone_bin}")
+    spurs = np.abs(fitted_residual(samples, ideal_spectrum(codes), bins))
+
+    # a floor at -300 dBc keeps an exact match printable
+    spurs = np.maximum(spurs, 1e-15 * tone)
+    return float(20 * np.log10(np.max(spurs) / tone)), int(bins[np.argmax(spurs)])
+
+
 def measure(path, t0, period, tone_bin=11):
     time, value = read_transient(path)
     try:
         samples = resample(time, value, t0, period)
     except DataError as error:
         raise DataError(f"{path}: {error}") from None
-    return sfdr_db(samples, tone_bin)
+    return sfdr_db(samples, tone_bin), circuit_spur_dbc(samples, tone_codes(tone_bin), tone_bin)
 
 
 def main(argv=None):
@@ -61,6 +113,7 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=4e-9, help="clock period (s)")
     parser.add_argument("--bin", type=int, default=11, help="tone bin, 1 to 64")
     parser.add_argument("--name", default="sfdr_dbc", help="name of the printed figure")
+    parser.add_argument("--spur-name", default="circuit_spur_dbc", help="name of the printed circuit-only spur")
     args = parser.parse_args(argv)
 
     if not 1 <= args.bin <= LAST_BIN:
@@ -71,12 +124,14 @@ def main(argv=None):
         parser.error("--t0 must be a finite time")
 
     try:
-        value = measure(args.file, args.t0, args.period, args.bin)
+        value, (spur, spur_bin) = measure(args.file, args.t0, args.period, args.bin)
     except DataError as error:
         print(f"sfdr: error: {error}", file=sys.stderr)
         return 1
 
     print(f"{args.name} = {value:.2f}")
+    print(f"{args.spur_name} = {spur:.2f}")
+    print(f"{args.spur_name.removesuffix('_dbc')}_bin = {spur_bin}")
     return 0
 
 
