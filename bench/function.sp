@@ -1,6 +1,7 @@
 * function: the whole dac converting a code sequence through its decoder
 
 .param vdd=1.8 vddio=3.3 iref=50u
+* decoder clock-to-output until the flow times it: 0.35 ns at 1.8 V, scaled as vdd to the -4
 .param tclkq={0.35n*pwr(1.8/vdd, 4)}
 
 .include spice/dac_cell.sp
@@ -13,7 +14,8 @@
 * clock and reset
 vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
 rclk clk_source clk 50
-vreset reset_source 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd})
+* reset held over the first two rising edges, so the first two periods show code 128
+vreset reset_source 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 8.3n 0 8.4n {vdd})
 
 * code through 50 ohm into the decoder
 rcode7 code_source7 code7 50
@@ -40,7 +42,7 @@ cloadn outn 0 2p
 .options reltol=1e-4 method=gear xtrtol=7 klu
 .control
 save v(outp) v(outn)
-tran 10p 194n 0 20p
+tran 10p 202n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(outp) v(outn)

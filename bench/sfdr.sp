@@ -1,6 +1,7 @@
 * sfdr: full-scale tone, 11 cycles in 128 codes at 250 MS/s
 
 .param vdd=1.8 vddio=3.3 iref=50u
+* decoder clock-to-output until the flow times it: 0.35 ns at 1.8 V, scaled as vdd to the -4
 .param tclkq={0.35n*pwr(1.8/vdd, 4)}
 
 .include spice/dac_cell.sp

@@ -35,7 +35,14 @@ fits the line through the two readings and prints the code whose predicted
 IFS is nearest 4.00 mA, alone on stdout. For example,
 ``python3 trim/fstrim.py 0 3.2928 31 4.508`` prints 18. Programs can call
 ``choose_code(code1, ifs1, code2, ifs2)`` from the same module, which
-returns the code as an integer.
+returns the code as an integer, or ``trim(code1, ifs1, code2, ifs2)``, which
+also returns the fitted IFS at that code and the note below.
+
+When the nearest code lies beyond 0 or 31, the end code is chosen if its
+fitted IFS is within 1 % of 4.00 mA. The script then prints a note on
+stderr that gives the fitted IFS and its error, for example
+``fstrim: note: code 31 is the end of the trim range and gives 3.9792 mA
+(-0.52 %), within 1 %``. ``--help`` prints the usage and exits with 0.
 
 =========== ===================================================================
 Exit status Meaning
@@ -48,7 +55,8 @@ Refused readings
 ----------------
 
 The script refuses the readings below and chooses no code. The function
-raises the named error, a subclass of ``TrimError`` and of ``ValueError``.
+raises the named error, a subclass of ``TrimError`` and of ``ValueError``
+(``UnitError`` is a ``CurrentError``). The message names the likely cause.
 
 ==================================================== ============== ==========================================================
 Condition                                            Error          Reason
@@ -57,8 +65,9 @@ a trim code that is not an integer from 0 to 31      CodeError      not a trim s
 both readings at the same code                       PairError      no line can be fitted
 a pair of codes other than 0 and 31                  PairError      a fit from closely spaced codes extrapolates the error of one step over many steps
 a current that is not finite or not positive         CurrentError   not a measurement
-I2/I1 more than 0.4 step from (84 + C2)/(84 + C1)    RatioError     catches swapped readings and a reading typed in uA
-a nearest code below 0 or above 31                   TargetError    the part cannot reach 4.00 mA
+both readings above 56 mA or both below 0.29 mA      UnitError      readings in uA or in A; a part gives 2.9 to 5.6 mA
+I2/I1 more than 0.4 step from (84 + C2)/(84 + C1)    RatioError     swapped readings or codes, or one reading in another unit
+an end code whose fitted IFS is more than 1 % off    TargetError    the part is out of the trim range
 ==================================================== ============== ==========================================================
 
 One step of the ratio is 1/(84 + C1). For readings given as code 0 then

@@ -7,9 +7,10 @@ xreplica irep1 irep2 vbn vcasn vcasout vhi vclamp_lo vdd vddio vss replica_bias
 * current sources
 xarray vbn vcasn vss i_t1 i_t2 i_t3 i_t4 i_t5 i_t6 i_t7 i_t8 i_t9 i_t10 i_t11 i_t12 i_t13 i_t14 i_t15 i_b3 i_b2 i_b1 i_b0 cs_array
 
-* clock tree, one leaf net to all nineteen latches for equal insertion delay
-xclkroot clk vss vss vdd vdd clk_mid sky130_fd_sc_hd__clkbuf_4
-xclkleaf clk_mid vss vss vdd vdd clk_cells sky130_fd_sc_hd__clkbuf_16
+* clock, one buffer and one net to all nineteen latches for equal insertion delay
+* the series poly resistor damps the buffer's gate-drain feedthrough, which lifted clk_cells 45 mV above vdd
+xclkbuf clk vss vss vdd vdd clk_drive sky130_fd_sc_hd__clkbuf_16
+xclkdamp clk_drive clk_cells sky130_fd_pr__res_generic_po w=0.35 l=7.292
 
 * cells
 xcell_t1 t1 clk_cells i_t1 outp outn vhi vclamp_lo vcasout vbn vcasn vdd vss dac_cell weight=16
@@ -33,7 +34,6 @@ xcell_b1 b1 clk_cells i_b1 outp outn vhi vclamp_lo vcasout vbn vcasn vdd vss dac
 xcell_b0 b0 clk_cells i_b0 outp outn vhi vclamp_lo vcasout vbn vcasn vdd vss dac_cell weight=1
 
 * wire loads at 0.1 fF/um, nets along the 19-cell row of about 500 um
-cwire_clk_mid clk_mid vss 5f
 cwire_clk_cells clk_cells vss 50f
 cwire_outp outp vss 50f
 cwire_outn outn vss 50f

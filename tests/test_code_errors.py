@@ -72,3 +72,15 @@ def test_missing_data_fails(tmp_path):
     (tmp_path / "run.codes").write_text("0\n255\n")
     done = run_script("tools/code_errors.py", tmp_path / "absent.dat", "--codes", tmp_path / "run.codes", "--first", 6e-9)
     assert done.returncode != 0
+
+
+@pytest.mark.parametrize("first, second", [((3, 0.3), (4, -0.45)), ((3, -0.45), (4, 0.3))])
+def test_worst_of_unequal_errors(first, second):
+    time, value = staircase(CODES, 1e-3)
+    levels = np.array(CODES, dtype=float)
+    levels[first[0]] += first[1]
+    levels[second[0]] += second[1]
+    index = np.clip(np.floor((time - 6e-9) / PERIOD + 0.5).astype(int), 0, len(CODES) - 1)
+    value = 3.1 - 1e-3 * levels[index]
+    errors, worst = code_errors(time, value, CODES, 6e-9, PERIOD)
+    assert errors == 0 and worst == pytest.approx(0.45, rel=1e-6)

@@ -5,7 +5,7 @@ import pytest
 
 import fstrim
 from conftest import CASES, run_script
-from fstrim import CodeError, CurrentError, PairError, RatioError, TargetError, TrimError, choose_code
+from fstrim import CodeError, CurrentError, PairError, RatioError, TargetError, TrimError, UnitError, choose_code, trim
 
 with open(CASES / "fstrim_cases.csv", newline="") as handle:
     COMMAND_CASES = list(csv.DictReader(handle))
@@ -36,11 +36,47 @@ def test_nearest_code_at_range_ends(ideal_code, expected):
     assert choose_code(0, low, 31, high) == expected
 
 
-@pytest.mark.parametrize("ideal_code", [31.6, -0.6, 41.0, -4.0])
+# an end code is taken while its fitted IFS lies within 1 % of 4.00 mA
+@pytest.mark.parametrize("ideal_code, expected, error_pct", [
+    (31.6, 31, -0.52), (32.1, 31, -0.95), (-0.6, 0, +0.72), (-0.8, 0, +0.96),
+])
+def test_end_code_within_one_percent(ideal_code, expected, error_pct):
+    low, high = readings(100 / (84 + ideal_code))
+    code, fitted, note = trim(0, low, 31, high)
+    assert code == expected
+    assert 100 * (fitted / 4.0 - 1) == pytest.approx(error_pct, abs=0.005)
+    assert f"code {expected} is the end of the trim range" in note and f"{error_pct:+.2f} %" in note
+
+
+@pytest.mark.parametrize("ideal_code", [32.2, -0.84, 41.0, -4.0])
 def test_target_outside_trim_range(ideal_code):
     low, high = readings(100 / (84 + ideal_code))
-    with pytest.raises(TargetError):
+    with pytest.raises(TargetError, match="out of the trim range"):
         choose_code(0, low, 31, high)
+
+
+def test_no_note_inside_range():
+    assert trim(0, 3.2928, 31, 4.508)[2] is None
+
+
+@pytest.mark.parametrize("args, cause", [
+    ((0, 3360.0, 31, 4600.0), "in uA, not mA"),
+    ((31, 4600.0, 0, 3360.0), "in uA, not mA"),
+    ((0, 0.00336, 31, 0.0046), "in A, not mA"),
+])
+def test_both_readings_in_another_unit(args, cause):
+    with pytest.raises(UnitError, match=cause):
+        choose_code(*args)
+
+
+@pytest.mark.parametrize("args, cause", [
+    ((0, 3360.0, 31, 4.6), r"another unit: 3360 mA \(in uA\?\)"),
+    ((0, 3.36, 31, 0.0046), r"another unit: 0.0046 mA \(in A\?\)"),
+    ((0, 4.6, 31, 3.36), "swapped"),
+])
+def test_ratio_refusal_names_cause(args, cause):
+    with pytest.raises(RatioError, match=cause):
+        choose_code(*args)
 
 
 # ratio limit: 0.4 step, one step being 1/84 or 1/115 of the ratio
@@ -79,7 +115,7 @@ def test_refusal(args, error):
 
 def test_errors_are_value_errors():
     assert all(issubclass(error, TrimError) and issubclass(error, ValueError)
-               for error in (CodeError, PairError, CurrentError, RatioError, TargetError))
+               for error in (CodeError, PairError, CurrentError, UnitError, RatioError, TargetError))
 
 
 def test_integral_float_code_accepted():
@@ -96,6 +132,18 @@ def test_command(case):
         assert issubclass(getattr(fstrim, case["expected"]), TrimError)
         assert result.returncode == 2 and result.stdout == ""
         assert result.stderr.startswith(f"fstrim: {case['expected']}: ")
+
+
+def test_command_note_on_stderr():
+    result = run_script("trim/fstrim.py", 0, 2.906574, 31, 3.979239)
+    assert result.returncode == 0 and result.stdout == "31\n"
+    assert result.stderr.startswith("fstrim: note: code 31 is the end of the trim range")
+
+
+@pytest.mark.parametrize("flag", ["-h", "--help"])
+def test_command_help(flag):
+    result = run_script("trim/fstrim.py", flag)
+    assert result.returncode == 0 and result.stdout.startswith("usage: fstrim.py")
 
 
 def test_command_wrong_argument_count():

@@ -104,3 +104,21 @@ def test_bad_file(bad_file):
     result = run_script("tools/linearity.py", bad_file)
     assert result.returncode != 0 and result.stdout == ""
     assert bad_file.name in result.stderr
+
+
+@pytest.mark.parametrize("first, second", [((60, -0.4), (190, 0.25)), ((60, 0.25), (190, -0.4))])
+def test_command_picks_largest_magnitude(tmp_path, first, second):
+    # inl of -0.4 and +0.25 in either order, and a dnl of -0.35 beside +0.2
+    levels = stepped({first[0]: first[1], first[0] + 1: -first[1], second[0]: second[1], second[0] + 1: -second[1],
+                      30: -0.35, 31: 0.35, 220: 0.2, 221: -0.2})
+    result = run_script("tools/linearity.py", sweep_file(tmp_path / "sweep.txt", levels))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "inl_lsb = 0.4000\ndnl_lsb = 0.4000\n"
+
+
+def test_command_refuses_nan_level(tmp_path):
+    levels = CODES.astype(float)
+    levels[77] = np.nan
+    result = run_script("tools/linearity.py", sweep_file(tmp_path / "sweep.txt", levels))
+    assert result.returncode != 0 and result.stdout == ""
+    assert "nan or inf" in result.stderr

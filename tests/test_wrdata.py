@@ -33,3 +33,12 @@ def test_time_must_not_decrease(tmp_path):
     path = write_wrdata(tmp_path / "data.txt", ["time", "v(outp)", "v(outn)"], [0.0, 2e-9, 1e-9], *np.ones((2, 3)))
     with pytest.raises(DataError, match="time column decreases"):
         read_transient(path)
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, -np.inf])
+def test_non_finite_value_refused(tmp_path, bad):
+    outp = np.full(300, 3.2)
+    outp[150] = bad
+    path = write_wrdata(tmp_path / "data.txt", ["time", "v(outp)", "v(outn)"], np.arange(300) * 1e-11, outp, np.full(300, 3.1))
+    with pytest.raises(DataError, match=r"data.txt:152: nan or inf value"):
+        read_transient(path)

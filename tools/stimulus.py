@@ -8,15 +8,21 @@ from sfdr import tone_codes
 
 PERIOD_NS = 4.0
 EDGE_NS = 0.1
+RESET_CODE = 128
+# the function bench holds rst_n low over the first two rising edges
+RESET_PERIODS = 2
 FOLDER = Path(__file__).resolve().parent.parent / "bench" / "stimulus"
 
 
 def function_codes():
+    """codes at the decoder input, and the codes the output must show; the first two are
+    overridden by the reset"""
     ramp = list(range(0, 256, 16))
     codes = [0, 255, 0, 127, 128, 127, 128, 0]
     codes += ramp[1:] + [255] + ramp[::-1]
     codes += [1, 2, 4, 8, 15, 0, 255]
-    return codes
+    inputs = [0, 255] + codes
+    return inputs, [RESET_CODE] * RESET_PERIODS + inputs[RESET_PERIODS:]
 
 
 def step_codes():
@@ -51,9 +57,9 @@ def files():
     sets = {"function": function_codes(), "step": step_codes(),
             "tone11": list(tone_codes(11)) * 2, "tone49": list(tone_codes(49)) * 2}
     for name, codes in sets.items():
-        codes = [int(code) for code in codes]
-        yield f"{name}.sp", deck(name, codes)
-        yield f"{name}.codes", "".join(f"{code}\n" for code in codes)
+        inputs, expected = codes if isinstance(codes, tuple) else (codes, codes)
+        yield f"{name}.sp", deck(name, [int(code) for code in inputs])
+        yield f"{name}.codes", "".join(f"{int(code)}\n" for code in expected)
 
 
 def main():

@@ -8,6 +8,10 @@ FIRST_CODE = 0
 LAST_CODE = 31
 FIXED_LEG = 84
 RATIO_TOLERANCE_STEPS = 0.4
+END_TOLERANCE_PCT = 1.0
+# a part reads 2.9 to 5.6 mA at the two codes; a tenth or ten times that is another unit
+PLAUSIBLE_MA = (0.29, 56.0)
+USAGE = "usage: fstrim.py C1 I1 C2 I2  (trim codes 0 and 31 in either order, IFS in mA)"
 
 
 class TrimError(ValueError):
@@ -23,6 +27,10 @@ class PairError(TrimError):
 
 
 class CurrentError(TrimError):
+    pass
+
+
+class UnitError(CurrentError):
     pass
 
 
@@ -54,7 +62,20 @@ def check_current(current):
     return float(current)
 
 
+def likely_unit(ifs):
+    if ifs > PLAUSIBLE_MA[1]:
+        return "uA"
+    if ifs < PLAUSIBLE_MA[0]:
+        return "A"
+    return None
+
+
 def choose_code(code1, ifs1, code2, ifs2):
+    return trim(code1, ifs1, code2, ifs2)[0]
+
+
+def trim(code1, ifs1, code2, ifs2):
+    """the chosen code, the fitted IFS there in mA, and a note when the code is an end of the range"""
     code1, code2 = check_code(code1), check_code(code2)
     if code1 == code2:
         raise PairError(f"both readings are at trim code {code1}")
@@ -65,25 +86,39 @@ def choose_code(code1, ifs1, code2, ifs2):
             f"expected codes {FIRST_CODE} and {LAST_CODE}"
         )
     ifs1, ifs2 = check_current(ifs1), check_current(ifs2)
+    units = {likely_unit(ifs1), likely_unit(ifs2)}
+    if len(units) == 1 and None not in units:
+        raise UnitError(f"readings of {ifs1:g} and {ifs2:g} mA look like readings in {units.pop()}, not mA")
 
-    # swapped readings and a reading in uA
+    # swapped readings and a reading in another unit
     expected = (FIXED_LEG + code2) / (FIXED_LEG + code1)
     step = 1 / (FIXED_LEG + code1)
     error_steps = (ifs2 / ifs1 - expected) / step
     if abs(error_steps) > RATIO_TOLERANCE_STEPS:
+        odd = [f"{ifs:g} mA (in {likely_unit(ifs)}?)" for ifs in (ifs1, ifs2) if likely_unit(ifs)]
+        cause = f"likely a reading in another unit: {', '.join(odd)}" if odd else "likely swapped readings or codes"
         raise RatioError(
             f"current ratio {ifs2 / ifs1:.4f} is {error_steps:+.2f} steps from "
-            f"{expected:.4f}, limit {RATIO_TOLERANCE_STEPS} steps"
+            f"{expected:.4f}, limit {RATIO_TOLERANCE_STEPS} steps; {cause}"
         )
 
     slope = (ifs2 - ifs1) / (code2 - code1)
-    code = math.floor(code1 + (TARGET_MA - ifs1) / slope + 0.5)
-    if not FIRST_CODE <= code <= LAST_CODE:
+    ideal = math.floor(code1 + (TARGET_MA - ifs1) / slope + 0.5)
+    code = min(max(ideal, FIRST_CODE), LAST_CODE)
+    fitted = ifs1 + slope * (code - code1)
+    error_pct = 100 * (fitted / TARGET_MA - 1)
+    if code == ideal:
+        return code, fitted, None
+
+    # an end code can still trim the part within the acceptance band
+    if abs(error_pct) > END_TOLERANCE_PCT:
         raise TargetError(
-            f"{TARGET_MA:.2f} mA needs trim code {code}, "
-            f"outside {FIRST_CODE} to {LAST_CODE}"
+            f"{TARGET_MA:.2f} mA needs trim code {ideal}, outside {FIRST_CODE} to {LAST_CODE}; "
+            f"code {code} gives {fitted:.4f} mA ({error_pct:+.2f} %), beyond {END_TOLERANCE_PCT:g} %, "
+            f"so the part is out of the trim range"
         )
-    return code
+    return code, fitted, (f"code {code} is the end of the trim range and gives {fitted:.4f} mA "
+                          f"({error_pct:+.2f} %), within {END_TOLERANCE_PCT:g} %")
 
 
 def parse_code(text):
@@ -102,12 +137,15 @@ def parse_current(text):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv in (["-h"], ["--help"]):
+        print(USAGE)
+        return 0
     if len(argv) != 4:
-        print("usage: fstrim.py C1 I1 C2 I2  (trim codes, IFS in mA)", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
 
     try:
-        code = choose_code(
+        code, _, note = trim(
             parse_code(argv[0]), parse_current(argv[1]),
             parse_code(argv[2]), parse_current(argv[3]),
         )
@@ -116,6 +154,8 @@ def main(argv=None):
         return 2
 
     print(code)
+    if note:
+        print(f"fstrim: note: {note}", file=sys.stderr)
     return 0
 
 
