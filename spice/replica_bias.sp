@@ -13,7 +13,7 @@ Xiodiode vio vio vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=1 ad=11.6 
 Xiocasn vcasn vio vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the reference
 Xcasndiode vcasn vcasn casn_source vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ array cascode density
 Xcasnupper casn_source vcasn casn_lower vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ triode, drop rises at the fast corner
-Xcasnlower casn_lower vdd vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=2.5 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ triode on vdd, drop rises at the slow corner
+Xcasnlower casn_lower vcasn vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=2.5 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ triode on vcasn, drop rises at the slow corner; a gate on vdd moved the array drains 70 mv across the supply range
 Xcasnbleed casn_lower casn_lower vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum diode, discharges the stack when vdd is absent
 
 * vcasout stack
@@ -21,7 +21,7 @@ Xiocasout vcasout vio vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=
 Xcasoutdiode vcasout vcasout casout_base vss sky130_fd_pr__nfet_g5v0d10v5 w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ density between the on and off output cascodes
 Xcasoutmid casout_base casout_base casout_source vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ copy of the vcasn stack
 Xcasoutupper casout_source casout_base casout_lower vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the vcasn stack
-Xcasoutlower casout_lower vdd vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=2.5 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ copy of the vcasn stack
+Xcasoutlower casout_lower casout_base vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=2.5 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ copy of the vcasn stack, a little wider for the vddio mirror at 2.97 v
 Xcasoutbleed casout_lower casout_lower vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the vcasn stack
 
 * vhi gate stack
