@@ -3,7 +3,7 @@ BENCHES := function linearity trim sfdr settle rout headroom
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build test check signoff typical clean
+.PHONY: all build layout test check signoff typical clean
 
 all: typical
 
@@ -13,6 +13,15 @@ build/rtl/dac_decoder.vvp: rtl/dac_decoder.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
 
+layout: build/layout/cs_array.gds
+
+# the slot map comes from the plan, so the drawn array and its netlist cannot differ
+build/layout/cs_array.gds: layout/cs_array.tcl tools/array_plan.py spice/cs_array.sp
+	mkdir -p $(dir $@)
+	$(PYTHON) tools/array_plan.py --check --slots build/layout/cs_array.slots
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/cs_array.tcl > magic.log 2>&1 < /dev/null
+	test -s $@
+
 # generated sources must match their generators
 test:
 	$(PYTHON) tools/array_plan.py --check
@@ -20,13 +29,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: build
+signoff: build layout
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do signoff run $$config; done
 
 check: test signoff
 
 # the whole dac at the typical corner, one bench after another
-typical: build
+typical: build layout
 	@set -e; for bench in $(BENCHES); do signoff sim signoff/dac.toml $$bench --corner tt; done
 	@cat build/signoff/dac.sim.*/spec/table.md 2>/dev/null | sort -u
 
