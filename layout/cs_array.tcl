@@ -62,7 +62,7 @@ proc drain_exit {x y} {
 }
 
 proc track_y {track} {
-    return [expr {-5.0 + 1.2 * $track}]
+    return [expr {-5.0 + 1.75 * $track}]
 }
 
 # slot map
@@ -84,6 +84,8 @@ foreach name $outputs {
     incr bus_index
 }
 set exits {}
+set bus_low [dict create]
+set bus_high [dict create]
 
 # slots
 for {set column -1} {$column <= $size} {incr column} {
@@ -116,7 +118,7 @@ for {set column -1} {$column <= $size} {incr column} {
             rect m1 [expr {$x - 1.08}] [expr {$y + 9.605}] [expr {$x + 1.08}] [expr {$y + 10.1}]
             rect m1 [expr {$x + 1.41}] [expr {$y - 10.1}] [expr {$x + 1.87}] [expr {$y - 9.605}]
             lappend exits [list $x [expr {$y + [track_y 8]}] b1]
-            lappend exits [list $x [expr {$y + [track_y 3]}] b0]
+            lappend exits [list $x [expr {$y + min([track_y $column], -0.45)}] b0]
             # the dummy drain lands on the lower vss strap
             drain_exit $x [expr {$y - 7.5}]
             continue
@@ -135,20 +137,18 @@ set right [expr {[column_x $size] + 4.1}]
 set bottom [expr {[row_y -1] - 10.4}]
 set top [expr {[row_y $size] + 10.4}]
 
-# vss: met2 rail down every column, met3 straps across every row, met3 spines at both sides
+# vss: met2 rail down every column, a met3 strap across every row, met3 spines at both sides
 for {set column -1} {$column <= $size} {incr column} {
     set x [column_x $column]
     rect m2 [expr {$x - 2.2}] $bottom [expr {$x - 1.1}] $top
     for {set row -1} {$row <= $size} {incr row} {
         set y [row_y $row]
         rect via2 [expr {$x - 2.06}] [expr {$y - 9.0}] [expr {$x - 1.23}] [expr {$y - 6.1}]
-        rect via2 [expr {$x - 2.06}] [expr {$y + 5.7}] [expr {$x - 1.23}] [expr {$y + 9.0}]
     }
 }
 for {set row -1} {$row <= $size} {incr row} {
     set y [row_y $row]
     rect m3 $left [expr {$y - 9.2}] $right [expr {$y - 5.9}]
-    rect m3 $left [expr {$y + 5.5}] $right [expr {$y + 9.2}]
 }
 rect m3 $left $bottom [expr {$left + 1.5}] $top
 rect m3 [expr {$right - 1.5}] $bottom $right $top
@@ -176,16 +176,18 @@ for {set row 0} {$row < $size} {incr row} {
     }
 }
 
-# tails: met3 from each drain to the cell's met4 bus
+# tails: met3 from each drain to the cell's met4 bus, which spans only its own quarters
 foreach exit $exits {
     lassign $exit x y name
     set bus [dict get $bus_x $name]
     drain_exit $x $y
-    rect m3 [expr {min($x + 1.92, $bus - 0.3)}] [expr {$y - 0.3}] [expr {max($x + 2.52, $bus + 0.3)}] [expr {$y + 0.3}]
-    rect via3 [expr {$bus - 0.2}] [expr {$y - 0.2}] [expr {$bus + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {min($x + 1.92, $bus - 0.25)}] [expr {$y - 0.25}] [expr {max($x + 2.52, $bus + 0.25)}] [expr {$y + 0.25}]
+    rect via3 [expr {$bus - 0.16}] [expr {$y - 0.16}] [expr {$bus + 0.16}] [expr {$y + 0.16}]
+    if {![dict exists $bus_low $name] || $y < [dict get $bus_low $name]} {dict set bus_low $name $y}
+    if {![dict exists $bus_high $name] || $y > [dict get $bus_high $name]} {dict set bus_high $name $y}
 }
 dict for {name x} $bus_x {
-    rect m4 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $top
+    rect m4 [expr {$x - 0.25}] [expr {[dict get $bus_low $name] - 0.25}] [expr {$x + 0.25}] [expr {[dict get $bus_high $name] + 0.25}]
 }
 
 # devices from the kit's generator, placed and then flattened into cs_array
@@ -214,7 +216,7 @@ foreach shape $shapes {
     paint $layer
 }
 
-# ports, each on metal at the array edge
+# ports: supplies and bias at the array edge, tails at the top of their buses
 set index 1
 proc pin {name layer x1 y1 x2 y2 index} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -234,7 +236,8 @@ pin vss m3 [expr {$right - 1.5}] [expr {$top - 1.0}] $right $top 0
 incr index
 foreach name $outputs {
     set x [dict get $bus_x $name]
-    pin i_$name m4 [expr {$x - 0.5}] [expr {$top - 1.0}] [expr {$x + 0.5}] $top $index
+    set high [expr {[dict get $bus_high $name] + 0.25}]
+    pin i_$name m4 [expr {$x - 0.25}] [expr {$high - 1.0}] [expr {$x + 0.25}] $high $index
     incr index
 }
 

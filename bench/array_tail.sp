@@ -1,0 +1,77 @@
+* array_tail: time constant of each 16 lsb cell's tail, the switch common node, at 100 mhz
+
+* the tail is driven by the on switch's source: a copy of the 20 x 0.15 um switch at the cell current,
+* gate at the typical vhi and drain at the typical switch drain level
+vswdrain swdrain 0 1.1
+vswgate swgate 0 1.47
+iswitch swsource 0 250.98u
+xswitch swdrain swgate swsource 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* quarter-unit master diode and a cascode bias through 10 kohm
+imaster 0 vbn 62.75u
+xmaster vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=18 l=2.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+vcasnsource casnsource 0 1.05
+rcasn casnsource vcasn 10k
+ccasn vcasn 0 2p
+
+xdut vbn vcasn 0 i_t1 i_t2 i_t3 i_t4 i_t5 i_t6 i_t7 i_t8 i_t9 i_t10 i_t11 i_t12 i_t13 i_t14 i_t15
++ i_b3 i_b2 i_b1 i_b0 cs_array
+
+* every tail held near the switch common node through 50 ohm
+vt1 s1 0 0.6 ac 0
+vt2 s2 0 0.6 ac 0
+vt3 s3 0 0.6 ac 0
+vt4 s4 0 0.6 ac 0
+vt5 s5 0 0.6 ac 0
+vt6 s6 0 0.6 ac 0
+vt7 s7 0 0.6 ac 0
+vt8 s8 0 0.6 ac 0
+vt9 s9 0 0.6 ac 0
+vt10 s10 0 0.6 ac 0
+vt11 s11 0 0.6 ac 0
+vt12 s12 0 0.6 ac 0
+vt13 s13 0 0.6 ac 0
+vt14 s14 0 0.6 ac 0
+vt15 s15 0 0.6 ac 0
+rt1 s1 i_t1 50
+rt2 s2 i_t2 50
+rt3 s3 i_t3 50
+rt4 s4 i_t4 50
+rt5 s5 i_t5 50
+rt6 s6 i_t6 50
+rt7 s7 i_t7 50
+rt8 s8 i_t8 50
+rt9 s9 i_t9 50
+rt10 s10 i_t10 50
+rt11 s11 i_t11 50
+rt12 s12 i_t12 50
+rt13 s13 i_t13 50
+rt14 s14 i_t14 50
+rt15 s15 i_t15 50
+vb3 sb3 0 0.6
+vb2 sb2 0 0.6
+vb1 sb1 0 0.6
+vb0 sb0 0 0.6
+rb3 sb3 i_b3 50
+rb2 sb2 i_b2 50
+rb1 sb1 i_b1 50
+rb0 sb0 i_b0 50
+
+.control
+set num_threads=1
+op
+let tail_ua = -1e6*i(vt1)
+print tail_ua
+let switch_ms = 1e3*(@m.xswitch.msky130_fd_pr__nfet_01v8[gm] + @m.xswitch.msky130_fd_pr__nfet_01v8[gmbs] + @m.xswitch.msky130_fd_pr__nfet_01v8[gds])
+print switch_ms
+set switch = $&switch_ms
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter vt$k acmag = 1
+  ac lin 1 100meg 100meg
+  let admittance = -i(vt$k)/v(i_t$k)
+  let c_tail_ff = 1e15*imag(admittance)/(2*pi*100e6)
+  let tail_tau_ps = c_tail_ff/$switch
+  print c_tail_ff tail_tau_ps
+  alter vt$k acmag = 0
+end
+.endc
