@@ -16,11 +16,12 @@ build/rtl/dac_decoder.vvp: rtl/dac_decoder.sv
 layout: build/layout/cs_array.gds
 
 # the slot map comes from the plan, so the drawn array and its netlist cannot differ
-build/layout/cs_array.gds: layout/cs_array.tcl tools/array_plan.py spice/cs_array.sp
+build/layout/cs_array.gds: layout/cs_array.tcl tools/array_plan.py tools/drawn_array.py spice/cs_array.sp
 	mkdir -p $(dir $@)
 	$(PYTHON) tools/array_plan.py --check --slots build/layout/cs_array.slots
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/cs_array.tcl > magic.log 2>&1 < /dev/null
 	test -s $@
+	$(PYTHON) tools/drawn_array.py build/layout/cs_array.ext $@ --check
 
 # generated sources must match their generators
 test:
