@@ -20,8 +20,7 @@ build/layout/cs_array.gds: layout/cs_array.tcl tools/array_plan.py tools/drawn_a
 	mkdir -p $(dir $@)
 	$(PYTHON) tools/array_plan.py --check --slots build/layout/cs_array.slots
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/cs_array.tcl > magic.log 2>&1 < /dev/null
-	test -s $@
-	$(PYTHON) tools/drawn_array.py build/layout/cs_array.ext $@ --check
+	$(PYTHON) tools/drawn_array.py build/layout/cs_array.ext $@ --check || { rm -f $@; false; }
 
 # generated sources must match their generators
 test:
