@@ -192,18 +192,18 @@ dict for {name x} $bus_x {
 
 # devices from the kit's generator, placed and then flattened into cs_array
 foreach device $devices {
-    lassign $device name w l top bottom
+    lassign $device name w l top_contact bottom_contact
     if {[lsearch [cellname list allcells] $name] < 0} {
         cellname create $name
         load $name
         sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-            [dict create w $w l $l nf 1 m 1 guard 0 full_metal 1 topc $top botc $bottom]]
+            [dict create w $w l $l nf 1 m 1 guard 0 full_metal 1 topc $top_contact botc $bottom_contact]]
     }
 }
 cellname create cs_array_devices
 load cs_array_devices
 foreach device $devices {
-    lassign $device name w l top bottom x y
+    lassign $device name w l top_contact bottom_contact x y
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $name child 0 0 parent ${x}um ${y}um
 }
