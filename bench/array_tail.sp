@@ -5,11 +5,11 @@
 vswdrain swdrain 0 1.1
 vswgate swgate 0 1.47
 iswitch swsource 0 250.98u
-xswitch swdrain swgate swsource 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xswitch swdrain swgate swsource 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the 16 lsb switch of switch_cell
 
 * quarter-unit master diode and a cascode bias through 10 kohm
 imaster 0 vbn 62.75u
-xmaster vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=18 l=2.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmaster vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=18 l=2.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ a quarter unit at a quarter-unit current
 vcasnsource casnsource 0 1.05
 rcasn casnsource vcasn 10k
 ccasn vcasn 0 2p

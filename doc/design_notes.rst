@@ -174,3 +174,39 @@ False operating point in the linearity sweep
    every corner. The deck now sets gminfactor=2 and no bypass (above), and
    the thirty samples run with it at the three corners read at most
    0.178 LSB of INL.
+
+Layout
+------
+
+Figures in this section come from the extracted cs_array (capacitance only)
+at the typical corner unless a corner is named.
+
+Devices drawn at the origin
+   The first script called the kit's nfet generator at each slot, but the
+   generator resets the box to the origin, so every device was painted on
+   top of the first and Magic extracted a single transistor with several
+   lengths. Each device variant is now drawn once in a cell of its own,
+   placed with getcell at its slot and flattened into cs_array.
+
+Split slot poly gap
+   The poly that joins the gates of the 1 LSB stack and its dummy was
+   painted 0.3 um below the gap between them. DRC found poly.2 spacing
+   errors and LVS found one vbn gate and two vcasn gates on floating
+   poly. The fill now covers the gap itself.
+
+Tail capacitance
+   With 1 um met4 buses over the whole array height, tail tracks 1.2 um
+   apart and two vss straps in every row, a 16 LSB tail carried 127 to
+   139 fF against 63 fF of junctions in the schematic. Buses of 0.5 um that
+   span only the cell's own quarters, 0.5 um straps on tracks 1.75 um
+   apart and one vss strap per row bring it to 93 to 108 fF. About 22 fF
+   of that sits in the drain strips, contacts and via stacks of the four
+   quarters, so the plan's 24 fF of wire per tail cannot be held with
+   this slot. The tail time constant is 31 ps at worst (ff_hot) against
+   its 150 ps budget, and settling at tt moved from 0.544 to 0.561 ns.
+
+Ports at the origin
+   The bias and supply labels landed at the bottom of the ties and spines
+   instead of the top, because the device loop reused the name of the
+   array's top edge for a gate-contact flag. LVS still matched, since the
+   labels sat on the right metal. The loop variables were renamed.

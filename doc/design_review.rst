@@ -115,5 +115,6 @@ exercised the fix; a row whose test does not exist yet says so.
        point-symmetric pairs, one quarter in each quadrant, and orders the
        cells so that the running sums of x*x and y*y stay near zero. For a
        1 % bowl from centre to corner it prints 0.078 LSB of INL.
-     - make test regenerates the plan. The drawn array is not built yet; its
-       placement script must check the same figure.
+     - make test regenerates the plan. make layout draws the array from the
+       plan's slot map and reads 0.0969 LSB for the same bowl from the
+       extracted positions (doc/layout.rst).

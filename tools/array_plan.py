@@ -126,7 +126,7 @@ def gradient_inl(cells, binary, linear_pct=0.0, quadratic_pct=1.0):
 
 def device(name, drain, gate, source, width, length, why):
     return (f"X{name} {drain} {gate} {source} vss sky130_fd_pr__nfet_01v8 w={width:g} l={length:g} nf=1 "
-            f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}  ; {why}")
+            f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}  $ {why}")
 
 
 def quarter(name, output, slot, width, why_source, why_cascode):

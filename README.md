@@ -27,7 +27,7 @@ iref, trim[4:0] -> bias_mirror -vbn-> cs_array (15 x 16 LSB as 4 quarters, 8, 4,
 |---|---|---|
 | bias_mirror | spice/bias_mirror.sp | Copies iref into the array master with gain (84 + trim)/100 through cascoded nfet legs and a cascoded pfet_01v8_lvt turn-around |
 | replica_bias | spice/replica_bias.sp | Diode stacks that set vcasn, vcasout, vclamp_lo and the gate of the native vhi follower, 43 pF of decoupling on vhi |
-| cs_array | spice/cs_array.sp | 8 x 8 quarter units and a ring of 36 dummies; written by tools/array_plan.py |
+| cs_array | spice/cs_array.sp, layout/cs_array.tcl | 8 x 8 quarter units and a ring of 36 dummies; netlist written by tools/array_plan.py, layout drawn in Magic from the same slot map (doc/layout.rst) |
 | switch_cell | spice/switch_cell.sp | Switch pair, output cascodes and keep-alive sinks of 1/8 of the cell current, scaled by weight |
 | retime_latch | spice/retime_latch.sp | Clocked differential latch, transparent while clk is low |
 | limit_driver | spice/limit_driver.sp | Cross-coupled pair on vdd, pull-up from vhi, clamped pull-down to vlo |
@@ -71,6 +71,11 @@ unchanged since. The whole `signoff run` of CI repeats every row.
 | thin-oxide node, any supply state (project row) | <= 1.98 V | 1.799 | 1.619 | 1.979 |
 | vddio current with vdd absent (project row) | <= 0.05 mA | 0.0012 | 0.0007 | 0.0018 |
 
+Since commit de998ec every DAC bench simulates the extracted cs_array
+(capacitance only) with the other blocks as schematics. At tt, rout is then
+16 556 kohm and settling 0.561 ns; the other rows have not been rerun on it.
+The drawn array's own figures are in doc/layout.rst.
+
 The quantization limit of the SFDR tone is 58.9 dBc, so at every corner the
 spectrum is set by the 128-point code sequence rather than by the circuit.
 The thin-oxide figure at ff_hot is the 1.98 V core supply itself. Rows not
@@ -79,7 +84,7 @@ built yet are listed in signoff/pending.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, together with ngspice, Icarus Verilog and the sky130A PDK under
+machines, together with ngspice, Icarus Verilog, Magic and the sky130A PDK under
 $PDK_ROOT. `signoff run signoff/dac.toml` simulates every bench at the
 typical, slow-cold and fast-hot corners and holds each figure to the locked
 limits in signoff/dac.limits.toml. Only a last line of SIGNOFF PASS is signed
@@ -92,8 +97,10 @@ off; SIGNOFF OPEN means that every failure is on the pending list.
 | `make check` | The test command: unit tests of the measurements and the trim script, the generators' checks, then `signoff run` on every configuration in signoff/ |
 | `make` | Simulates the whole DAC at the typical corner, bench by bench, and prints the results table |
 | `make test` | Only the tests and the generators' checks |
+| `make layout` | Draws cs_array in Magic into build/layout and checks its gradient INL and source-rail drop; the sign-off targets run it first |
 | `python3 trim/fstrim.py 0 I0 31 I31` | The production trim: readings in mA at trim codes 0 and 31, the chosen code out |
 
 Generated files: spice/cs_array.sp (tools/array_plan.py) and
 bench/stimulus/ (tools/stimulus.py). `make test` fails when either differs
-from its generator.
+from its generator. doc/cs_array.png is made by tools/layout_picture.py
+from the GDS with $PYTHON_EXE.
