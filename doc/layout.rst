@@ -131,9 +131,9 @@ Results
      - <= 150 ps
      - 24.6 to 28.6 (tt), 23.2 to 26.8 (ss_cold), 27.0 to 31.4 (ff_hot)
 
-The INL and drop figures come from `make layout` at commit de998ec. DRC,
-LVS and tail_tau come from `signoff run signoff/cs_array.toml` at the same
-commit, on the extracted layout (capacitance only).
+The INL and drop figures come from `make layout`, and DRC, LVS and tail_tau
+from `signoff run signoff/cs_array.toml` (the extracted layout, capacitance
+only), both at commit f561265, whose layout script is that of de998ec.
 
 The plan prints 0.0775 LSB for the bowl on a square pitch. The drawn pitch is
 four times taller than wide, so the bowl across the array is almost a bowl
@@ -142,9 +142,9 @@ along the columns alone, and the drawn figure is 0.0969 LSB.
 Tail time constant
 ------------------
 
-The plan's settling budget gives every node of a cell a recovery time
-constant of at most 150 ps. The tail, the switch common node, is driven by
-the source of the on switch. bench/array_tail.sp biases the extracted array
+The plan's settling budget allows a recovery time constant of 150 ps at a
+cell's switch drain, and the same bound is applied to the tail. The tail,
+the switch common node, is driven by the source of the on switch. bench/array_tail.sp biases the extracted array
 from a quarter-unit master diode and a cascode bias of 1.05 V through
 10 kohm, holds every tail at 0.6 V through 50 ohm, and reads each 16 LSB
 tail's capacitance from its admittance at 100 MHz. It divides that by
@@ -168,17 +168,20 @@ and 4.12 mS at ss_cold.
      - 95.4 to 110.5 fF
      - 92.6 to 107.7 fF
 
-The schematic had 24 fF of estimated wire per tail, 87 fF in all, which the
-drawn array exceeds by up to 21 fF. A fit over the fifteen tails gives 22 fF
-for the four drain strips, their contacts and via stacks, 0.12 fF per um of
-met4 bus and 0.16 fF per um of met3 strap.
+The schematic figure comes from `signoff sim signoff/cs_array.toml
+array_tail --corner tt --schematic` at commit f561265. The schematic had 24 fF of estimated wire per tail, 87 fF in all,
+which the drawn array exceeds by up to 21 fF. A least-squares fit over the
+fifteen tails of the Magic extraction of commit 919d1a8, made outside the
+committed checks, gives 22 fF for the four drain strips, their contacts and
+via stacks, 0.12 fF per um of met4 bus and 0.16 fF per um of met3 strap.
 
 The DAC with the extracted array
 --------------------------------
 
 signoff/dac.toml gives cs_array its layout key, so every DAC bench simulates
 the extracted array (capacitance only) with the other blocks as schematics.
-At commit de998ec and the typical corner:
+At commit de998ec and the typical corner, with the user CPU time of the whole
+command (extraction and model loading included):
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +189,7 @@ At commit de998ec and the typical corner:
    * - Run
      - Schematic array, estimated wire
      - Extracted array
-     - CPU time of the run
+     - CPU time
    * - `signoff sim signoff/dac.toml rout --corner tt`
      - 16 558 kohm
      - 16 556 to 16 558 kohm
