@@ -71,9 +71,10 @@ unchanged since. The whole `signoff run` of CI repeats every row.
 | thin-oxide node, any supply state (project row) | <= 1.98 V | 1.799 | 1.619 | 1.979 |
 | vddio current with vdd absent (project row) | <= 0.05 mA | 0.0012 | 0.0007 | 0.0018 |
 
-Since commit de998ec every DAC bench simulates the extracted cs_array
-(capacitance only) with the other blocks as schematics. At tt, rout is then
-16 556 kohm and settling 0.561 ns; the other rows have not been rerun on it.
+Since commit 2d78a01 every DAC bench simulates the extracted cs_array
+(capacitance only) with the other blocks as schematics. At tt and commit
+de998ec, rout is 16 556 kohm and settling 0.561 ns; the other rows have not
+been rerun on it.
 The drawn array's own figures are in doc/layout.rst.
 
 The quantization limit of the SFDR tone is 58.9 dBc, so at every corner the
