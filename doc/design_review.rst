@@ -80,7 +80,9 @@ exercised the fix; a row whose test does not exist yet says so.
      - moderate
      - Faults aimed at long rows add 12 to 18 minutes to CI.
      - Circuit faults will aim at rout, settling or function_tt.
-     - No fault is planted yet; listed in signoff/pending.
+     - The circuit faults are not planted yet and are listed in
+       signoff/pending. The layout fault (signoff/cs_array.toml) is caught
+       by LVS in seconds.
    * - C1
      - serious
      - The flow can pass a decoder whose lines change during the latches'
