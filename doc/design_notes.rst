@@ -203,7 +203,8 @@ Tail capacitance
    of that sits in the drain strips, contacts and via stacks of the four
    quarters, so the plan's 24 fF of wire per tail cannot be held with
    this slot. The tail time constant is 31 ps at worst (ff_hot) against
-   its 150 ps budget, and settling at tt moved from 0.544 to 0.561 ns.
+   its 150 ps budget, and settling moved from 0.544 to 0.561 ns at tt and
+   from 0.553 to 0.569 ns at ff_hot.
 
 Ports at the origin
    The bias and supply labels landed at the bottom of the ties and spines

@@ -180,8 +180,9 @@ The DAC with the extracted array
 
 signoff/dac.toml gives cs_array its layout key, so every DAC bench simulates
 the extracted array (capacitance only) with the other blocks as schematics.
-At commit de998ec and the typical corner, with the user CPU time of the whole
-command (extraction and model loading included):
+The runs below were made at commit de998ec (tt) and e04330e (ss_cold,
+ff_hot), which hold the same circuits and layout. The CPU time is the user
+time of the whole command, extraction and model loading included.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +199,14 @@ command (extraction and model loading included):
      - 0.544 ns
      - 0.5608 ns
      - 83 s
+   * - `signoff sim signoff/dac.toml settle --corner ss_cold`
+     - 0.545 ns
+     - 0.5595 ns
+     - 72 s
+   * - `signoff sim signoff/dac.toml settle --corner ff_hot`
+     - 0.553 ns
+     - 0.5694 ns
+     - 75 s
 
 The extracted netlist keeps every quarter as its own device: it holds 204
 transistors, none with m, and each of the 66 source devices on vbn has a
