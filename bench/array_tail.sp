@@ -2,8 +2,10 @@
 
 * the tail is driven by the on switch's source: a copy of the 20 x 0.15 um switch at the cell current,
 * gate at the typical vhi and drain at the typical switch drain level
-vswdrain swdrain 0 1.1
-vswgate swgate 0 1.47
+vswdrain swdrainsource 0 1.1
+rswdrain swdrainsource swdrain 50
+vswgate swgatesource 0 1.47
+rswgate swgatesource swgate 1k
 iswitch swsource 0 250.98u
 xswitch swdrain swgate swsource 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the 16 lsb switch of switch_cell
 

@@ -90,12 +90,9 @@ def quarters(devices):
 
 def inl_curve(found, error_of):
     """INL in LSB at each of the 256 codes when each quarter's current is off by error_of(dx, dy)"""
-    xs = [q["x"] for q in found]
-    ys = [q["y"] for q in found]
-    centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
     weight = defaultdict(float)
-    for q in found:
-        weight[q["tail"]] += q["lsb"] * (1 + error_of(q["x"] - centre[0], q["y"] - centre[1]))
+    for q, (dx, dy) in zip(found, centre_offsets(found)):
+        weight[q["tail"]] += q["lsb"] * (1 + error_of(dx, dy))
     levels = []
     for code in range(256):
         level = sum(weight[tail] for tail in THERMOMETER[:code >> 4])
