@@ -133,7 +133,7 @@ Results
 
 The INL and drop figures come from `make layout`, and DRC, LVS and tail_tau
 from `signoff run signoff/cs_array.toml` (the extracted layout, capacitance
-only), both at commit f561265, whose layout script is that of de998ec.
+only), both at commit 3e04ee7, whose layout script is that of de998ec.
 
 The plan prints 0.0775 LSB for the bowl on a square pitch. The drawn pitch is
 four times taller than wide, so the bowl across the array is almost a bowl
@@ -149,7 +149,7 @@ from a quarter-unit master diode and a cascode bias of 1.05 V through
 10 kohm, holds every tail at 0.6 V through 50 ohm, and reads each 16 LSB
 tail's capacitance from its admittance at 100 MHz. It divides that by
 gm + gmbs + gds of a copy of the 20 x 0.15 um switch at the cell current
-(gate at 1.47 V, drain at 1.1 V), which is 3.43 mS at ff_hot, 3.78 mS at tt
+(gate at 1.47 V, drain at 1.1 V), which is 3.43 mS at ff_hot, 3.79 mS at tt
 and 4.12 mS at ss_cold.
 
 .. list-table::
