@@ -48,12 +48,12 @@ iref, trim[4:0] -> bias_mirror -vbn-> cs_array (15 x 16 LSB as 4 quarters, 8, 4,
 
 ## Results
 
-All figures come from the schematic: transistor level with junction areas
-and estimated wire loads, no extracted layout yet. Each comes from a run of
-`signoff sim signoff/dac.toml BENCH --corner CORNER`: the linearity rows,
-ten mismatch samples at each corner, from the deck of commit f3ac131, and
-every other row from commit 64f69e9, whose circuits and other decks are
-unchanged since. The whole `signoff run` of CI repeats every row.
+All figures in the table come from the schematic, before cs_array was
+drawn: transistor level with junction areas and estimated wire loads. Each
+comes from a run of `signoff sim signoff/dac.toml BENCH --corner CORNER`:
+the linearity rows, ten mismatch samples at each corner, from the deck of
+commit f3ac131, and every other row from commit 64f69e9, whose circuits and
+other decks were unchanged up to commit 6865de4. The whole `signoff run` of CI repeats every row.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
