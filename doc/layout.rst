@@ -19,7 +19,7 @@ Slots
 
 Every slot holds a source device (w = 18 um, l = 2.2 um) and its cascode
 (w = 18 um, l = 0.5 um) side by side, sharing the middle diffusion strip, so
-the source node has no metal of its own. Gates run vertically. The source
+the node between them needs no wiring. Gates run vertically. The source
 gate is contacted at the top of the slot and the cascode gate at the bottom.
 A substrate tap strip runs beside each source strip, under the same met1
 plate, so every device lies within 4 um of a tap.
