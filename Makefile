@@ -3,7 +3,7 @@ BENCHES := function linearity trim sfdr settle rout headroom
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build layout test check signoff typical clean
+.PHONY: all build layout picture test check signoff typical clean
 
 all: typical
 
@@ -21,6 +21,10 @@ build/layout/cs_array.gds: layout/cs_array.tcl tools/array_plan.py tools/drawn_a
 	$(PYTHON) tools/array_plan.py --check --slots build/layout/cs_array.slots
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/cs_array.tcl > magic.log 2>&1 < /dev/null
 	$(PYTHON) tools/drawn_array.py build/layout/cs_array.ext $@ --check || { rm -f $@; false; }
+
+# klayout's python module lives in $(PYTHON_EXE), not in the system python
+picture: build/layout/cs_array.gds
+	$(PYTHON_EXE) tools/layout_picture.py $< doc/cs_array.png
 
 # generated sources must match their generators
 test:

@@ -99,9 +99,10 @@ off; SIGNOFF OPEN means that every failure is on the pending list.
 | `make` | Simulates the whole DAC at the typical corner, bench by bench, and prints the results table |
 | `make test` | Only the tests and the generators' checks |
 | `make layout` | Draws cs_array in Magic into build/layout and checks its gradient INL and source-rail drop; the sign-off targets run it first |
+| `make picture` | Redraws doc/cs_array.png from the GDS |
 | `python3 trim/fstrim.py 0 I0 31 I31` | The production trim: readings in mA at trim codes 0 and 31, the chosen code out |
 
 Generated files: spice/cs_array.sp (tools/array_plan.py) and
 bench/stimulus/ (tools/stimulus.py). `make test` fails when either differs
 from its generator. doc/cs_array.png is made by tools/layout_picture.py
-from the GDS with $PYTHON_EXE.
+from the GDS (`make picture`).
