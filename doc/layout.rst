@@ -180,8 +180,9 @@ The DAC with the extracted array
 
 signoff/dac.toml gives cs_array its layout key, so every DAC bench simulates
 the extracted array (capacitance only) with the other blocks as schematics.
-The runs below were made at commit de998ec (tt) and e04330e (ss_cold,
-ff_hot), which hold the same circuits and layout. The CPU time is the user
+The runs below were made at commits de998ec (rout, settle at tt), e04330e
+(settle at ss_cold and ff_hot) and d421a09 (function, sfdr), which hold the
+same circuits and layout. The CPU time is the user
 time of the whole command, extraction and model loading included.
 
 .. list-table::
@@ -207,6 +208,17 @@ time of the whole command, extraction and model loading included.
      - 0.553 ns
      - 0.5694 ns
      - 75 s
+   * - `signoff sim signoff/dac.toml function --corner tt`
+     - 0 codes
+     - 0 codes (worst 0.033 LSB)
+     - 338 s
+   * - `signoff sim signoff/dac.toml sfdr --corner tt`, SFDR and power
+     - 58.88 dBc, 22.52 mW
+     - 58.89 dBc, 22.52 mW
+     - 928 s
+
+The function and sfdr runs shared eight cores with other work and took
+longer than the budgets of the benches (120 s and 6 min).
 
 The extracted netlist keeps every quarter as its own device: it holds 204
 transistors, none with m, and each of the 66 source devices on vbn has a
