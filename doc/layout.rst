@@ -182,8 +182,8 @@ signoff/dac.toml gives cs_array its layout key, so every DAC bench simulates
 the extracted array (capacitance only) with the other blocks as schematics.
 The runs below were made at commits de998ec (rout, settle at tt), e04330e
 (settle at ss_cold and ff_hot) and d421a09 (function, sfdr), which hold the
-same circuits and layout. The CPU time is the user
-time of the whole command, extraction and model loading included.
+same circuits and layout. The CPU time is the user time of the whole
+command, extraction and model loading included.
 
 .. list-table::
    :header-rows: 1
