@@ -72,9 +72,10 @@ other decks were unchanged up to commit 6865de4. The whole `signoff run` of CI r
 | vddio current with vdd absent (project row) | <= 0.05 mA | 0.0012 | 0.0007 | 0.0018 |
 
 Since commit 2d78a01 every DAC bench simulates the extracted cs_array
-(capacitance only) with the other blocks as schematics. At tt and commit
-de998ec, rout is 16 556 kohm and settling 0.561 ns; the other rows have not
-been rerun on it.
+(capacitance only) with the other blocks as schematics. On it, at tt, rout
+is 16 556 kohm, settling 0.561 ns, SFDR 58.89 dBc and no code is wrongly
+converted, and settling is 0.560 ns at ss_cold and 0.569 ns at ff_hot
+(doc/layout.rst names the runs). The other rows have not been rerun on it.
 The drawn array's own figures are in doc/layout.rst.
 
 The quantization limit of the SFDR tone is 58.9 dBc, so at every corner the
