@@ -80,7 +80,9 @@ exercised the fix; a row whose test does not exist yet says so.
      - moderate
      - Faults aimed at long rows add 12 to 18 minutes to CI.
      - Circuit faults will aim at rout, settling or function_tt.
-     - No fault is planted yet; listed in signoff/pending.
+     - The circuit faults are not planted yet and are listed in
+       signoff/pending. The layout fault (signoff/cs_array.toml) is caught
+       by LVS in seconds.
    * - C1
      - serious
      - The flow can pass a decoder whose lines change during the latches'
@@ -115,5 +117,6 @@ exercised the fix; a row whose test does not exist yet says so.
        point-symmetric pairs, one quarter in each quadrant, and orders the
        cells so that the running sums of x*x and y*y stay near zero. For a
        1 % bowl from centre to corner it prints 0.078 LSB of INL.
-     - make test regenerates the plan. The drawn array is not built yet; its
-       placement script must check the same figure.
+     - make test regenerates the plan. make layout draws the array from the
+       plan's slot map and reads 0.0969 LSB for the same bowl from the
+       extracted positions (doc/layout.rst).
