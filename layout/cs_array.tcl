@@ -84,6 +84,7 @@ foreach name $outputs {
     incr bus_index
 }
 set exits {}
+set middles {}
 set bus_low [dict create]
 set bus_high [dict create]
 
@@ -107,6 +108,9 @@ for {set column -1} {$column <= $size} {incr column} {
         set cell [dict get $slot_cell $key]
         if {$cell eq "b1b0d"} {
             # 2 lsb, 1 lsb and its dummy on one poly pair
+            lappend middles [list s_b1_c${column}r${row} $x [expr {$y + 4.92}]]
+            lappend middles [list s_b0_c${column}r${row} $x [expr {$y - 2.275}]]
+            lappend middles [list s_dummy_b0_c${column}r${row} $x [expr {$y - 7.195}]]
             stack $x [expr {$y + 4.92}] 9.05 1 0
             stack $x [expr {$y - 2.275}] 4.74 0 0
             stack $x [expr {$y - 7.195}] 4.5 0 1
@@ -123,6 +127,7 @@ for {set column -1} {$column <= $size} {incr column} {
             drain_exit $x [expr {$y - 7.5}]
             continue
         }
+        lappend middles [list s_${cell}_c${column}r${row} $x $y]
         stack $x $y 18 1 1
         source_side $x $y 9.0
         rect m1 [expr {$x - 1.08}] [expr {$y + 9.16}] [expr {$x + 1.08}] [expr {$y + 10.1}]
@@ -214,6 +219,14 @@ foreach shape $shapes {
     lassign $shape layer x1 y1 x2 y2
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
+}
+
+# the middle diffusion of every quarter carries its schematic name, so benches can probe it
+foreach middle $middles {
+    lassign $middle name x y
+    set x [expr {$x + 1.245}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c ndiff
 }
 
 # ports: supplies and bias at the array edge, tails at the top of their buses
