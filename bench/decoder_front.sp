@@ -10,7 +10,7 @@ aoutputs [d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3
 + [q_t15 q_t14 q_t13 q_t12 q_t11 q_t10 q_t9 q_t8 q_t7 q_t6 q_t5 q_t4 q_t3 q_t2 q_t1 q_b3 q_b2 q_b1 q_b0] output_bridge
 .model input_bridge adc_bridge(in_low={0.45*level} in_high={0.55*level} rise_delay=1p fall_delay=1p)
 .model decoder d_cosim delay={tclkq} simulation="ivlng" sim_args=["$ROOT/build/rtl/dac_decoder.vvp"]
-.model output_bridge dac_bridge(out_low=0 out_high={level} out_undef=0 t_rise=80p t_fall=80p)
+.model output_bridge dac_bridge(out_low=0 out_high={level} out_undef={level/2} t_rise=80p t_fall=80p)
 
 * output cells, as the placed decoder's own
 xbuf_t1 q_t1 vss vss vdd vdd t1 sky130_fd_sc_hd__buf_2
