@@ -70,6 +70,42 @@ Stacks with vdd absent
    absent (vcasout 0.93 V, vhi 0.46 V). Minimum-size bleeds bring them to
    0.44 and 0.26 V (powerup bench, tt).
 
+Cascode bias and the core supply
+   The lower triode of the vcasn stack had its gate on vdd, so vcasn
+   followed the core supply. Across 1.62 to 1.98 V the array drains moved
+   40 to 70 mV, and at the slow, hot, low-supply crossing the array
+   cascode kept -4.6 mV above Vdsat (headroom bench on
+   crossings/static.toml, commit 8c839ba). The triode's gate is on vcasn
+   now, and nothing in the stack sees vdd. What is left is a temperature
+   split: the stack's triodes raise the array drains by 20 to 35 mV from
+   cold to hot, more than the quarter's Vdsat rises, while the switch
+   common node falls. Attempts that did not help, each run on the worst
+   crossings: a high-resistance poly resistor for part of the drop (its
+   spread against the transistors moved the array drains 90 mV between
+   the slow and fast crossings), a wider diode at the top of the stack
+   (more triode drop, so a steeper rise with temperature), and a triode
+   gated by vbn, which tracks the quarter's Vdsat but saturates near its
+   own Vdsat and gave the same split.
+
+Turn-around input cascode
+   The turn-around input was a cascoded diode. Its cascode keeps Vgs - Vds
+   of the input device across itself, which needs a threshold above the
+   cascode's Vdsat plus both margins; the lvt pfet has 0.27 V at ff_hot,
+   so the cascode sat 4 mV into triode there and 97 mV at the fast-nfet,
+   slow-pfet, hot, low-supply crossing with the reference at 55 uA. The
+   input is a plain diode now. Every turn-around unit is 240 x 4 um, so
+   the 0.2 to 0.4 V between the diode's Vsd and the cascoded outputs' Vsd
+   costs only 2 %, which the outputs take back by being 2 % wider. The
+   untrimmed full scale is 4.006, 3.980 and 4.038 mA at tt, ss_cold and
+   ff_hot (extracted array, commit 21a6e7e).
+
+Native leg cascodes
+   With the long turn-around units the turn node sits lower at the slow
+   nfet, cold, low-supply crossings, and the native leg cascodes kept
+   53 mV above Vdsat with the reference at 55 uA. They and the reference
+   cascode are 1.5 times wider, and the 84-unit cascode is two halves,
+   because the kit's native device has no model above 100 um.
+
 vhi recovery
    A 96 um follower took 10.7 ns to recover within 1 mV from 0.2 pC. At
    800 um it takes 2.9 ns.
@@ -101,6 +137,33 @@ Top thermometer line in the linearity sweep
    The linearity deck decoded the code with a ternary B-source expression,
    which never raised line t15, and every sample showed 16 LSB of INL. The
    lines are decoded with the unit step u() now.
+
+Decoder line delay
+   d_cosim adds its own output delay of 1 ns when none is given, so the
+   lines changed tclkq + 1 ns after the clock, 1.54 ns at tt. The
+   d_cosim delay now carries tclkq, the input bridges sample with 1 ps,
+   and line t1 crosses 0.535 ns after the clock at tt (probe run of the
+   decoder front, commit 8c839ba).
+
+Reset from time zero
+   With rst_n low from the start of a run, the co-simulated decoder sees
+   no falling edge, so its asynchronous reset never acts and the lines
+   stay at 0 V until a code changes them (probe runs at tt and ff_hot).
+   Every bench lowers rst_n after 0.3 ns, and the function bench holds it
+   over the first two rising edges and checks code 128 in those periods.
+   The bridge now shows an unknown line at mid-rail, where the cells
+   cannot mistake it for a code. The run of the design review was not
+   repeated, so its ff_hot case is not confirmed to be this one.
+
+Clock overshoot and insertion
+   The two-stage clock tree took 384 to 433 ps from the clk pin to the
+   latches at ss_cold, and the clkbuf_16's gate-drain feedthrough lifted
+   the latch clock 45 mV above vdd at ff_hot. One clkbuf_16 and a 1 kohm
+   poly resistor in series take 262 and 288 ps (rising, falling) at
+   ss_cold and leave 15 mV of overshoot at ff_hot (probe deck of the tree
+   into nineteen latch clock inputs and 50 fF). The overshoot of a
+   switching CMOS node is not removed this way, and the kit's buf_2 lines
+   of the decoder show 33 mV at ff_hot too.
 
 Transient run time
    ngspice cuts trtol to 1 for XSPICE devices, so the function bench took
