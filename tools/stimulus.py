@@ -23,6 +23,10 @@ def step_codes():
     return [0] * 3 + [255] * 3 + [0] * 3
 
 
+def timing_codes():
+    return [0, 255, 0, 127, 128, 127]
+
+
 def pwl(codes, bit):
     """code n is applied from n periods on, so the decoder samples it at the rising edge n + 1/2"""
     points = ["0 {level}".format(level="{vdd}" if codes[0] >> bit & 1 else "0")]
@@ -48,7 +52,7 @@ def deck(name, codes):
 
 
 def files():
-    sets = {"function": function_codes(), "step": step_codes(),
+    sets = {"function": function_codes(), "step": step_codes(), "timing": timing_codes(),
             "tone11": list(tone_codes(11)) * 2, "tone49": list(tone_codes(49)) * 2}
     for name, codes in sets.items():
         codes = [int(code) for code in codes]

@@ -1,0 +1,196 @@
+import numpy as np
+import pytest
+
+from conftest import run_script, write_wrdata
+from timing import CELLS, measure
+from wrdata import DataError
+
+STEP = 2e-12
+PERIOD = 4e-9
+INSERTION = 300e-12
+ARRIVAL = 1.2e-9
+DELAY = 400e-12
+CODES = [0, 255, 0, 127, 128, 127, 127]
+RESET_CODE = 128
+
+
+def launch(k):
+    return 2e-9 + k * PERIOD
+
+
+def opening(k):
+    return 4e-9 + k * PERIOD + INSERTION
+
+
+def level(code):
+    return 0.2 - 0.4 * code / 255
+
+
+def bit(code, cell):
+    # thermometer line t_k is high for code[7:4] >= k, b_n is bit n
+    if cell.startswith("t"):
+        return code >> 4 >= int(cell[1:])
+    return bool(code >> int(cell[1:]) & 1)
+
+
+def edges(points, times, levels, width):
+    for t, before, after in zip(times, levels[:-1], levels[1:]):
+        if before != after:
+            points += [(t - width / 2, before), (t + width / 2, after)]
+
+
+def waveform(time, points):
+    points = sorted(points)
+    return np.interp(time, [p[0] for p in points], [p[1] for p in points])
+
+
+def scenario(codes=CODES, late=None, skews=None, rails=None, glitches=None, clock_swing=1.8):
+    """piecewise-linear bench signals whose answers are known; skews maps an opening index to
+    (cell, extra delay), late maps a line to (launch index, extra arrival)"""
+    time = np.arange(0, 29e-9 + STEP / 2, STEP)
+    late = late or {}
+    skews = skews or {}
+    states = [RESET_CODE] + list(codes)
+    columns = {}
+
+    # clock pin and clk_cells, 100 ps edges
+    clock = [(0, 0.0)]
+    for k in range(7):
+        clock += [(launch(k) - 50e-12, 0.0), (launch(k) + 50e-12, clock_swing),
+                  (launch(k) + 2e-9 - 50e-12, clock_swing), (launch(k) + 2e-9 + 50e-12, 0.0)]
+    clock.append((time[-1], 0.0))
+    columns["v(clk)"] = waveform(time, clock)
+    columns["v(xdut.clk_cells)"] = waveform(time, [(t + INSERTION, v) for t, v in clock])
+
+    # rails: a dip or spike after each full-scale opening, and what is left at the next clock rise
+    rails = rails or {"vhi": (1.47, [(-12e-3, -2e-3), (-8e-3, -0.5e-3)]),
+                      "vclamp_lo": (0.3, [(5e-3, 0.3e-3), (7e-3, 0.8e-3)])}
+    for name, (base, steps) in rails.items():
+        points, reference = [(0, base)], base
+        for (peak, residual), k in zip(steps, (1, 2)):
+            points += [(opening(k) + 400e-12, reference), (opening(k) + 500e-12, reference + peak)]
+            reference += residual
+            points.append((opening(k) + PERIOD / 2, reference))
+        points.append((time[-1], reference))
+        columns[f"v(xdut.{name})"] = waveform(time, points)
+
+    # output, 12 ps ramps at the crossing with triangular glitches beside them
+    glitches = glitches or {1: (100e-12, -20e-3), 2: (100e-12, 10e-3), 4: (-100e-12, 15e-3), 5: (-100e-12, -5e-3)}
+    points = [(0, level(RESET_CODE)), (time[-1], level(states[-1]))]
+    edges(points, [opening(k) + DELAY for k in range(7)], [level(code) for code in states], 12e-12)
+    output = waveform(time, points)
+    for k, (centre, height) in glitches.items():
+        centre += opening(k) + DELAY
+        output += waveform(time, [(0, 0), (centre - 80e-12, 0), (centre, height), (centre + 80e-12, 0), (time[-1], 0)])
+    columns["v(outp)"] = 3.2 + output / 2
+    columns["v(outn)"] = 3.2 - output / 2
+
+    # lines at the latch inputs and the switch gates
+    for cell, _ in CELLS:
+        k_late, extra = late.get(cell, (None, 0))
+        arrivals = [launch(k) + ARRIVAL + (extra if k == k_late else 0) for k in range(7)]
+        line = [(0, 1.8 * bit(RESET_CODE, cell)), (time[-1], 1.8 * bit(states[-1], cell))]
+        edges(line, arrivals, [1.8 * bit(code, cell) for code in states], 100e-12)
+        columns[f"v({cell})"] = waveform(time, line)
+
+        crossings = [opening(k) + DELAY + (skews[k][1] if k in skews and skews[k][0] == cell else 0)
+                     for k in range(7)]
+        high = [bit(code, cell) for code in states]
+        gate_p, gate_n = [(0, 0.9 + 0.57 * high[0]), (time[-1], 0.9 + 0.57 * high[-1])], [(0, 1.47 - 0.57 * high[0]), (time[-1], 1.47 - 0.57 * high[-1])]
+        edges(gate_p, crossings, [0.9 + 0.57 * h for h in high], 100e-12)
+        edges(gate_n, crossings, [1.47 - 0.57 * h for h in high], 100e-12)
+        columns[f"v(xdut.xcell_{cell}.gp)"] = waveform(time, gate_p)
+        columns[f"v(xdut.xcell_{cell}.gn)"] = waveform(time, gate_n)
+    return time, columns
+
+
+def write(path, time, columns, drop=()):
+    names = [name for name in columns if name not in drop]
+    return write_wrdata(path, ["time"] + names, time, *(columns[name] for name in names))
+
+
+# known answers
+def test_known_figures(tmp_path):
+    path = write(tmp_path / "timing.dat", *scenario(late={"b2": (2, 300e-12)}, skews={4: ("t8", -6e-12), 1: ("b0", 3e-12)}))
+    figures = measure(path)
+    assert figures["line_margin_ps"] == pytest.approx(800, abs=0.01)
+    assert figures["clock_insertion_ps"] == pytest.approx(300, abs=0.01)
+    assert figures["clk_to_crossing_ps"] == pytest.approx(403, abs=0.01)
+    assert figures["skew_ps"] == pytest.approx(6, abs=0.01)
+    assert figures["vhi_peak_mv"] == pytest.approx(12, abs=1e-6)
+    assert figures["vhi_edge_mv"] == pytest.approx(2, abs=1e-6)
+    assert figures["vclamp_lo_peak_mv"] == pytest.approx(7, abs=1e-6)
+    assert figures["vclamp_lo_edge_mv"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["rail_peak_mv"] == pytest.approx(12, abs=1e-6)
+    assert figures["rail_edge_mv"] == pytest.approx(2, abs=1e-6)
+
+    # triangle area plus the ramp's own 12 ps / 4 of the step
+    assert figures["glitch_fs_pvs"] == pytest.approx(0.5 * 160e-12 * 20e-3 * 1e12 + 0.4 * 3, abs=1e-3)
+    assert figures["glitch_carry_pvs"] == pytest.approx(0.5 * 160e-12 * 15e-3 * 1e12 + 0.4 / 255 * 3, abs=1e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_of_unequal_values(tmp_path, swap):
+    first, second = ((-12e-3, -2e-3), (-8e-3, -3e-3))
+    skews = [(1, ("t3", 4e-12)), (5, ("b1", -7e-12))]
+    glitches = {1: (100e-12, -20e-3), 2: (100e-12, 30e-3), 4: (-100e-12, 15e-3), 5: (-100e-12, -25e-3)}
+    if swap:
+        first, second = second, first
+        skews = [(k, (cell, -extra)) for k, (cell, extra) in skews]
+        glitches = {1: (100e-12, -30e-3), 2: (100e-12, 20e-3), 4: (-100e-12, 25e-3), 5: (-100e-12, -15e-3)}
+    rails = {"vhi": (1.47, [first, second]), "vclamp_lo": (0.3, [(1e-3, 0.1e-3), (1e-3, 0.1e-3)])}
+    late = {"t1": (0, 500e-12), "t15": (1, 200e-12)} if not swap else {"t1": (0, 200e-12), "t15": (1, 500e-12)}
+    figures = measure(write(tmp_path / "timing.dat", *scenario(late=late, skews=dict(skews), rails=rails, glitches=glitches)))
+    assert figures["rail_peak_mv"] == pytest.approx(12, abs=1e-6)
+    assert figures["rail_edge_mv"] == pytest.approx(3, abs=1e-6)
+    assert figures["skew_ps"] == pytest.approx(7, abs=0.01)
+    assert figures["line_margin_ps"] == pytest.approx(600, abs=0.01)
+    assert figures["glitch_fs_pvs"] == pytest.approx(0.5 * 160 * 30e-3 + 0.4 * 3, abs=1e-3)
+    assert figures["glitch_carry_pvs"] == pytest.approx(0.5 * 160 * 25e-3 + 0.4 / 255 * 3, abs=1e-3)
+
+
+def test_command_prints_figures(tmp_path):
+    path = write(tmp_path / "timing.dat", *scenario())
+    result = run_script("tools/timing.py", path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["skew_ps"]) == pytest.approx(0, abs=0.01)
+    assert float(printed["line_margin_ps"]) == pytest.approx(1100, abs=0.01)
+    assert {"rail_peak_mv", "rail_edge_mv", "glitch_fs_pvs", "glitch_carry_pvs",
+            "clock_insertion_ps", "clk_to_crossing_ps"} <= printed.keys()
+
+
+# refusals
+@pytest.mark.parametrize("column", ["v(xdut.vhi)", "v(xdut.xcell_b0.gn)", "v(t8)", "v(xdut.clk_cells)"])
+def test_missing_column(tmp_path, column):
+    path = write(tmp_path / "timing.dat", *scenario(), drop=[column])
+    result = run_script("tools/timing.py", path)
+    assert result.returncode == 1
+    assert f"no column named {column}" in result.stderr
+    assert result.stdout == ""
+
+
+def test_garbled_file(bad_file):
+    result = run_script("tools/timing.py", bad_file)
+    assert result.returncode == 1
+    assert result.stdout == ""
+
+
+def test_missing_file(tmp_path):
+    result = run_script("tools/timing.py", tmp_path / "absent.dat")
+    assert result.returncode == 1
+
+
+def test_clock_stopped(tmp_path):
+    with pytest.raises(DataError, match="clock does not toggle"):
+        measure(write(tmp_path / "timing.dat", *scenario(clock_swing=0.0)))
+
+
+def test_no_carry(tmp_path):
+    with pytest.raises(DataError, match="no 127/128 carry"):
+        measure(write(tmp_path / "timing.dat", *scenario(codes=[0, 255, 0, 127, 126, 127, 127])))
+
+
+def test_no_full_scale_step(tmp_path):
+    with pytest.raises(DataError, match="no full-scale step"):
+        measure(write(tmp_path / "timing.dat", *scenario(codes=[0, 254, 0, 127, 128, 127, 127])))

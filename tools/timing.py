@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from wrdata import DataError, read_table
+
+CELLS = [(f"t{k}", 16) for k in range(1, 16)] + [("b3", 8), ("b2", 4), ("b1", 2), ("b0", 1)]
+FULL_SCALE = sum(weight for _, weight in CELLS)
+CARRY = {127, 128}
+SETTLED_TIME = 0.5e-9
+
+
+@dataclass
+class Crossing:
+    cell: str
+    time: float
+    rising: bool
+
+
+def crossings(time, value, level, rising=None):
+    """times where value passes level, linearly interpolated; rising None takes both directions"""
+    above = value > level
+    index = np.flatnonzero(above[1:] != above[:-1]) + 1
+    if rising is not None:
+        index = index[above[index] == rising]
+    before, after = value[index - 1] - level, value[index] - level
+    return time[index - 1] + (time[index] - time[index - 1]) * before / (before - after), above[index]
+
+
+def column(columns, name):
+    if name not in columns:
+        raise DataError(f"no column named {name}")
+    return columns[name]
+
+
+def last_before(times, t):
+    earlier = times[times < t]
+    return earlier[-1] if earlier.size else None
+
+
+def first_after(times, t):
+    later = times[times > t]
+    return later[0] if later.size else None
+
+
+def code_at(gates, t):
+    return sum(weight for (_, weight), (gp, gn) in zip(CELLS, gates) if gp(t) > gn(t))
+
+
+def measure(path):
+    names, columns = read_table(path)
+    time = columns[names[0]]
+    if np.any(np.diff(time) <= 0):
+        raise DataError(f"{path}: time column does not increase")
+    clock = column(columns, "v(clk)")
+    clock_cells = column(columns, "v(xdut.clk_cells)")
+    lines = [column(columns, f"v({cell})") for cell, _ in CELLS]
+    gate_p = [column(columns, f"v(xdut.xcell_{cell}.gp)") for cell, _ in CELLS]
+    gate_n = [column(columns, f"v(xdut.xcell_{cell}.gn)") for cell, _ in CELLS]
+    rails = {name: column(columns, f"v(xdut.{name})") for name in ("vhi", "vclamp_lo")}
+    output = column(columns, "v(outp)") - column(columns, "v(outn)")
+
+    # logic threshold from the clock pin's own swing
+    if clock.max() - clock.min() < 0.5:
+        raise DataError(f"{path}: clock does not toggle")
+    middle = (clock.max() + clock.min()) / 2
+    launches, _ = crossings(time, clock, middle, rising=True)
+    pin_falls, _ = crossings(time, clock, middle, rising=False)
+    openings, _ = crossings(time, clock_cells, middle, rising=False)
+    closings, _ = crossings(time, clock_cells, middle, rising=True)
+    if launches.size == 0 or openings.size < 2 or closings.size == 0 or closings[-1] < openings[-2]:
+        raise DataError(f"{path}: fewer than two latch openings after a clock rise")
+
+    # line arrival against the latch opening of its own launch
+    margins = []
+    for line in lines:
+        for t, _ in zip(*crossings(time, line, middle)):
+            launch = last_before(launches, t)
+            if launch is None:
+                continue
+            opening = first_after(openings, launch)
+            if opening is None:
+                raise DataError(f"{path}: line change at {t:.4g} s has no latch opening after it")
+            margins.append(opening - t)
+    if not margins:
+        raise DataError(f"{path}: no line changes after the first clock rise")
+
+    insertions = []
+    for fall in pin_falls:
+        opening = first_after(openings, fall)
+        if opening is not None and opening - fall < 2e-9:
+            insertions.append(opening - fall)
+    if not insertions:
+        raise DataError(f"{path}: no clock pin fall reaches clk_cells")
+
+    # switch-gate crossings, grouped by the opening that caused them
+    groups = {}
+    for (cell, _), gp, gn in zip(CELLS, gate_p, gate_n):
+        for t, rising in zip(*crossings(time, gp - gn, 0.0)):
+            opening = last_before(openings, t)
+            if opening is not None:
+                groups.setdefault(opening, []).append(Crossing(cell, t, bool(rising)))
+    if not groups:
+        raise DataError(f"{path}: no switch gate crosses after a latch opening")
+    delays = [c.time - opening for opening, group in groups.items() for c in group]
+    skews = [max(c.time for c in group) - min(c.time for c in group)
+             for group in groups.values() if len(group) > 1]
+    if not skews:
+        raise DataError(f"{path}: no edge switches two cells")
+
+    # transitions from one opening to the next
+    gates = [(lambda t, v=gp: np.interp(t, time, v), lambda t, v=gn: np.interp(t, time, v))
+             for gp, gn in zip(gate_p, gate_n)]
+    steps, carries = [], []
+    for start, end in zip(openings[:-1], openings[1:]):
+        before, after = code_at(gates, start), code_at(gates, end)
+        if abs(after - before) == FULL_SCALE:
+            steps.append((start, end))
+        elif {before, after} == CARRY:
+            carries.append((start, end))
+    if not steps:
+        raise DataError(f"{path}: no full-scale step between two latch openings")
+    if not carries:
+        raise DataError(f"{path}: no 127/128 carry between two latch openings")
+
+    figures = {
+        "line_margin_ps": min(margins) * 1e12,
+        "clock_insertion_ps": max(insertions) * 1e12,
+        "clk_to_crossing_ps": max(delays) * 1e12,
+        "skew_ps": max(skews) * 1e12,
+    }
+    # rails against their level at the opening, what is left taken at the next clock edge
+    for name, rail in rails.items():
+        peaks, residuals = [], []
+        for start, end in steps:
+            reference = np.interp(start, time, rail)
+            inside = (time >= start) & (time <= end)
+            peaks.append(np.max(np.abs(rail[inside] - reference)))
+            residuals.append(abs(np.interp(first_after(closings, start), time, rail) - reference))
+        figures[f"{name}_peak_mv"] = max(peaks) * 1e3
+        figures[f"{name}_edge_mv"] = max(residuals) * 1e3
+    figures["rail_peak_mv"] = max(figures[f"{name}_peak_mv"] for name in rails)
+    figures["rail_edge_mv"] = max(figures[f"{name}_edge_mv"] for name in rails)
+    figures["glitch_fs_pvs"] = max(glitch(time, output, *window) for window in steps) * 1e12
+    figures["glitch_carry_pvs"] = max(glitch(time, output, *window) for window in carries) * 1e12
+    return figures
+
+
+def glitch(time, value, start, end):
+    """area of |output - ideal step| from one opening to the next, the ideal step placed at the
+    output's first 50 % crossing and running from its level at the opening to its mean over the
+    last 0.5 ns"""
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]))
+    tail = t >= end - SETTLED_TIME
+    initial, final = v[0], np.trapezoid(v[tail], t[tail]) / (t[tail][-1] - t[tail][0])
+    passed, _ = crossings(t, v, (initial + final) / 2)
+    if passed.size == 0:
+        raise DataError(f"output never crosses 50 % between {start:.4g} and {end:.4g} s")
+
+    # the crossing becomes a sample, so each side of the ideal step is integrated exactly
+    middle = (initial + final) / 2
+    index = np.searchsorted(t, passed[0])
+    t, v = np.insert(t, index, passed[0]), np.insert(v, index, middle)
+    error = np.abs(v - np.where(t < passed[0], initial, final))
+    return float(np.trapezoid(error, t))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Line margin, clock delays, skew, bias rails and glitch.")
+    parser.add_argument("file", help="wrdata transient of the timing bench")
+    args = parser.parse_args(argv)
+    try:
+        figures = measure(args.file)
+    except DataError as error:
+        print(f"timing: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
