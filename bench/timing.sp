@@ -1,4 +1,4 @@
-* timing: line margin, clock insertion, switch-gate skew, bias rails and glitch, codes 0 255 0 127 128 127
+* timing: line margin, clock insertion, switch-gate skew, bias rails and glitch, codes 0 0 255 0 127 128 127
 
 .param vdd=1.8 vddio=3.3 iref=50u
 .param tclkq={0.35n*pwr(1.8/vdd, 4)}
@@ -49,7 +49,7 @@ save v(xdut.xcell_t1.gn) v(xdut.xcell_t2.gn) v(xdut.xcell_t3.gn) v(xdut.xcell_t4
 save v(xdut.xcell_t6.gn) v(xdut.xcell_t7.gn) v(xdut.xcell_t8.gn) v(xdut.xcell_t9.gn) v(xdut.xcell_t10.gn)
 save v(xdut.xcell_t11.gn) v(xdut.xcell_t12.gn) v(xdut.xcell_t13.gn) v(xdut.xcell_t14.gn) v(xdut.xcell_t15.gn)
 save v(xdut.xcell_b3.gn) v(xdut.xcell_b2.gn) v(xdut.xcell_b1.gn) v(xdut.xcell_b0.gn)
-tran 10p 29n 0 20p
+tran 10p 33n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata timing.dat v(clk) v(xdut.clk_cells) v(xdut.vhi) v(xdut.vclamp_lo) v(outp) v(outn)

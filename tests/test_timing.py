@@ -62,15 +62,17 @@ def scenario(codes=CODES, late=None, skews=None, rails=None, glitches=None, cloc
     columns["v(clk)"] = waveform(time, clock)
     columns["v(xdut.clk_cells)"] = waveform(time, [(t + INSERTION, v) for t, v in clock])
 
-    # rails: a dip or spike after each full-scale opening, and what is left at the next clock rise
+    # rails: a dip or spike after each full-scale opening, half of what is left at the next opening
+    # still there at the clock rise between
     rails = rails or {"vhi": (1.47, [(-12e-3, -2e-3), (-8e-3, -0.5e-3)]),
                       "vclamp_lo": (0.3, [(5e-3, 0.3e-3), (7e-3, 0.8e-3)])}
     for name, (base, steps) in rails.items():
         points, reference = [(0, base)], base
         for (peak, residual), k in zip(steps, (1, 2)):
             points += [(opening(k) + 400e-12, reference), (opening(k) + 500e-12, reference + peak)]
+            points.append((opening(k) + PERIOD / 2, reference + 2 * residual))
             reference += residual
-            points.append((opening(k) + PERIOD / 2, reference))
+            points.append((opening(k + 1), reference))
         points.append((time[-1], reference))
         columns[f"v(xdut.{name})"] = waveform(time, points)
 
@@ -123,6 +125,7 @@ def test_known_figures(tmp_path):
     assert figures["vclamp_lo_edge_mv"] == pytest.approx(0.8, abs=1e-6)
     assert figures["rail_peak_mv"] == pytest.approx(12, abs=1e-6)
     assert figures["rail_edge_mv"] == pytest.approx(2, abs=1e-6)
+    assert figures["rail_rise_mv"] == pytest.approx(4, abs=1e-6)
 
     # triangle area plus the ramp's own 12 ps / 4 of the step
     assert figures["glitch_fs_pvs"] == pytest.approx(0.5 * 160e-12 * 20e-3 * 1e12 + 0.4 * 3, abs=1e-3)
@@ -143,6 +146,7 @@ def test_worst_of_unequal_values(tmp_path, swap):
     figures = measure(write(tmp_path / "timing.dat", *scenario(late=late, skews=dict(skews), rails=rails, glitches=glitches)))
     assert figures["rail_peak_mv"] == pytest.approx(12, abs=1e-6)
     assert figures["rail_edge_mv"] == pytest.approx(3, abs=1e-6)
+    assert figures["rail_rise_mv"] == pytest.approx(6, abs=1e-6)
     assert figures["skew_ps"] == pytest.approx(7, abs=0.01)
     assert figures["line_margin_ps"] == pytest.approx(600, abs=0.01)
     assert figures["glitch_fs_pvs"] == pytest.approx(0.5 * 160 * 30e-3 + 0.4 * 3, abs=1e-3)

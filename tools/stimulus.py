@@ -24,7 +24,7 @@ def step_codes():
 
 
 def timing_codes():
-    return [0, 255, 0, 127, 128, 127]
+    return [0, 0, 255, 0, 127, 128, 127]
 
 
 def pwl(codes, bit):

@@ -132,18 +132,22 @@ def measure(path):
         "clk_to_crossing_ps": max(delays) * 1e12,
         "skew_ps": max(skews) * 1e12,
     }
-    # rails against their level at the opening, what is left taken at the next clock edge
+    # rails against their level at the opening of the step; the cells next sample them at the
+    # following opening, and the clock rise between is printed as well
     for name, rail in rails.items():
-        peaks, residuals = [], []
+        peaks, residuals, halfway = [], [], []
         for start, end in steps:
             reference = np.interp(start, time, rail)
             inside = (time >= start) & (time <= end)
             peaks.append(np.max(np.abs(rail[inside] - reference)))
-            residuals.append(abs(np.interp(first_after(closings, start), time, rail) - reference))
+            residuals.append(abs(np.interp(end, time, rail) - reference))
+            halfway.append(abs(np.interp(first_after(closings, start), time, rail) - reference))
         figures[f"{name}_peak_mv"] = max(peaks) * 1e3
         figures[f"{name}_edge_mv"] = max(residuals) * 1e3
+        figures[f"{name}_rise_mv"] = max(halfway) * 1e3
     figures["rail_peak_mv"] = max(figures[f"{name}_peak_mv"] for name in rails)
     figures["rail_edge_mv"] = max(figures[f"{name}_edge_mv"] for name in rails)
+    figures["rail_rise_mv"] = max(figures[f"{name}_rise_mv"] for name in rails)
     figures["glitch_fs_pvs"] = max(glitch(time, output, *window) for window in steps) * 1e12
     figures["glitch_carry_pvs"] = max(glitch(time, output, *window) for window in carries) * 1e12
     return figures
