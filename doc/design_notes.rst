@@ -13,9 +13,9 @@ Switch gate level
    Vgs = 0.86 V (tt) and 0.93 V (ss_cold) at 251 uA, because the short
    channel and the body effect at 0.6 V of source bias raise its
    threshold. vhi now comes from a replica of the switch at the same
-   density and sits at 1.47 V (tt). At ss_cold it is 1.489 V, 19 mV above
-   the 1.47 V budget, which a wider switch or a deep-n-well switch with its
-   body on the common node would recover.
+   density and sits at 1.47 V (tt). At ss_cold it was 1.489 V, above the
+   1.47 V budget, until the replica was retuned (vhi above 1.47 V at
+   ss_cold, below).
 
 Off-side switch drain
    With vcasout at 2.4 V the off-side drain rose to 1.33 to 1.38 V, because
@@ -38,7 +38,80 @@ Binary cells late
    A dummy gate load of the whole missing switch width made the 1 LSB cell
    7.6 ps late, because a dummy gate held at vss is always inverted and
    carries more charge than a switching gate. The dummy is now 0.8 of the
-   missing width plus 0.42 um in every cell, and the skew is below 0.5 ps.
+   width missing to the 16 LSB switch plus 0.42 um in every cell, and the
+   skew is below 0.5 ps.
+
+The figures below come from the timing bench (bench/timing.sp), schematic,
+at the corner named. "First cut" is the circuit of commit 6865de4 run with
+the same deck.
+
+vhi droop at a full-scale step
+   In the first cut vhi dipped 11.7 to 14.0 mV at a full-scale step and
+   1.2 to 2.2 mV was left at the next latch opening. The step drew about
+   0.55 pC (tt), and the 800 um follower at 1.2 mA has about 23 mS (tt),
+   so its 43 pF recovered with a time constant near 2 ns. Of the 37 fC a
+   rising gate drew from vhi (tt), 15 fC went on through the 8 um clamp,
+   which charged its own drain up to vhi and conducted to vss while the
+   pull-down was still on. The clamps are 4 um wide now, vhi has 60 pF,
+   and the follower is 1600 um at 2.4 mA, which adds about 4 mW at tt
+   from vddio. The droop is 6.3 to 7.9 mV and 0.36 to 0.79 mV is left at the
+   next opening. Half a period after the step, at the clock rise, 2.1 to
+   3.0 mV is still there. A larger capacitor alone lowers the droop but
+   slows the recovery, because the residual grows with C until C reaches
+   the follower's gm times the time to the next opening (about 140 pF at
+   ff_hot). A 1.8 mA follower left 1.28 mV at ff_hot.
+
+vhi above 1.47 V at ss_cold
+   vhi was 1.481 V at ss_cold in the timing bench. The common-node
+   replica's native diode is now 46 um wide (16 um before) and its triode
+   2.6 um long (1.7 um), which shifts the replica's drop from the diode,
+   whose drop grows at the slow corner, to the triode, whose drop grows at
+   the fast corner. In the timing bench vhi is now 1.465 V (tt), 1.468 V
+   (ss_cold) and 1.479 V (ff_hot).
+
+vclamp_lo spike
+   vclamp_lo rose 32 to 43 mV at a full-scale step. The clamps' gate
+   capacitance couples the fast rising gate into vclamp_lo, and the
+   trailing falling gate takes most of that charge back, so the spike was
+   a transient of little net charge on 2 pF. With the clamps halved and
+   14 pF the spike is 3.5 to 5.0 mV and about 0.01 mV is left at the next
+   opening. The replica's four clamps are halved with the driver's, so
+   vclamp_lo falls by about 40 mV and vlo stays within 10 mV of its old
+   level (0.945 V at ss_cold).
+
+Wrong-way kick
+   A gate that is about to fall first rose 67 mV above vhi (tt), and the
+   output moved 9.1 to 10.1 LSB the wrong way before a full-scale step.
+   The pull-up's gate-drain capacitance couples the part of the drive edge
+   that comes after the pull-up has turned off into a gate that nothing
+   holds, because the narrow pull-down starts late. Narrowing the pull-up
+   from 6 to 4 um cut the kick to 43 mV (tt) but raised the skew to 7.8 ps.
+   Each gate now carries a 3 um pfet with source and drain on the gate and
+   its gate on the opposite drive node, which couples the opposite edge at
+   the same time. The output moves 0.85 LSB (tt), 2.3 LSB (ss_cold) and
+   0 LSB (ff_hot) the wrong way. In probe runs at tt with 1, 1.5 and 2 um
+   pfets it moved 5.4, 4.1 and 2.9 LSB.
+
+Turn-on before turn-off
+   The switch-gate crossings of the cells switching at one edge spread
+   3.7 ps (ff_hot) to 7.4 ps (ss_cold), cells turning on crossing first.
+   The latch's writep gate was the line itself, driven by the decoder's
+   buffer, while writen's gate came from a minimum inverter, so the two
+   write devices were driven from unequal impedances when the tail turned
+   on. Both write gates now come from equal inverters of twice the old
+   width (db from d, a true copy from db) with equal loads, and the spread
+   is 0.11 ps (tt), 1.99 ps (ss_cold) and 0.17 ps (ff_hot).
+
+Narrow switches
+   With the 16 LSB current density at every weight, the common node of the
+   1 LSB cell sat at 0.519 V at ss_cold (2 LSB 0.538 V, 4 LSB 0.552 V,
+   16 LSB 0.558 V with vhi at 1.482 V), because the narrow-width effect
+   raises the threshold of a 1.25 um switch. With vhi under 1.47 V even
+   the 20 um switch would fall to 0.549 V. The switches are now 23, 11.6,
+   6, 3.6 and 2.2 um wide for 16, 8, 4, 2 and 1 LSB, chosen from DC runs
+   of one switch at ss_cold, and the common nodes of all weights sit at
+   0.554 to 0.557 V at ss_cold with vhi at 1.468 V (a static deck of the
+   whole DAC at code 255).
 
 Bias
 ----

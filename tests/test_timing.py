@@ -44,9 +44,9 @@ def waveform(time, points):
     return np.interp(time, [p[0] for p in points], [p[1] for p in points])
 
 
+# piecewise-linear bench signals whose answers are known; skews maps an opening index to
+# (cell, extra delay), late maps a line to (launch index, extra arrival)
 def scenario(codes=CODES, late=None, skews=None, rails=None, glitches=None, clock_swing=1.8):
-    """piecewise-linear bench signals whose answers are known; skews maps an opening index to
-    (cell, extra delay), late maps a line to (launch index, extra arrival)"""
     time = np.arange(0, 29e-9 + STEP / 2, STEP)
     late = late or {}
     skews = skews or {}
@@ -62,8 +62,8 @@ def scenario(codes=CODES, late=None, skews=None, rails=None, glitches=None, cloc
     columns["v(clk)"] = waveform(time, clock)
     columns["v(xdut.clk_cells)"] = waveform(time, [(t + INSERTION, v) for t, v in clock])
 
-    # rails: a dip or spike after each full-scale opening, half of what is left at the next opening
-    # still there at the clock rise between
+    # rails: a dip or spike after each full-scale opening, with twice what is left at the next
+    # opening still there at the clock rise between
     rails = rails or {"vhi": (1.47, [(-12e-3, -2e-3), (-8e-3, -0.5e-3)]),
                       "vclamp_lo": (0.3, [(5e-3, 0.3e-3), (7e-3, 0.8e-3)])}
     for name, (base, steps) in rails.items():
@@ -98,7 +98,8 @@ def scenario(codes=CODES, late=None, skews=None, rails=None, glitches=None, cloc
         crossings = [opening(k) + DELAY + (skews[k][1] if k in skews and skews[k][0] == cell else 0)
                      for k in range(7)]
         high = [bit(code, cell) for code in states]
-        gate_p, gate_n = [(0, 0.9 + 0.57 * high[0]), (time[-1], 0.9 + 0.57 * high[-1])], [(0, 1.47 - 0.57 * high[0]), (time[-1], 1.47 - 0.57 * high[-1])]
+        gate_p = [(0, 0.9 + 0.57 * high[0]), (time[-1], 0.9 + 0.57 * high[-1])]
+        gate_n = [(0, 1.47 - 0.57 * high[0]), (time[-1], 1.47 - 0.57 * high[-1])]
         edges(gate_p, crossings, [0.9 + 0.57 * h for h in high], 100e-12)
         edges(gate_n, crossings, [1.47 - 0.57 * h for h in high], 100e-12)
         columns[f"v(xdut.xcell_{cell}.gp)"] = waveform(time, gate_p)
@@ -151,6 +152,19 @@ def test_worst_of_unequal_values(tmp_path, swap):
     assert figures["line_margin_ps"] == pytest.approx(600, abs=0.01)
     assert figures["glitch_fs_pvs"] == pytest.approx(0.5 * 160 * 30e-3 + 0.4 * 3, abs=1e-3)
     assert figures["glitch_carry_pvs"] == pytest.approx(0.5 * 160 * 25e-3 + 0.4 / 255 * 3, abs=1e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_preshoot_before_the_crossing(tmp_path, swap):
+    # wrong-way moves before each step, an overshoot after the second that must not count
+    sizes = (10e-3, 4e-3) if not swap else (4e-3, 10e-3)
+    glitches = {1: (-100e-12, sizes[0]), 2: (-100e-12, -sizes[1]), 4: (-100e-12, 1e-3), 5: (-100e-12, -1e-3)}
+    figures = measure(write(tmp_path / "timing.dat", *scenario(glitches=glitches)))
+    assert figures["preshoot_lsb"] == pytest.approx(10e-3 / (0.4 / 255), rel=1e-6)
+
+    glitches = {1: (100e-12, -30e-3), 2: (100e-12, 30e-3), 4: (-100e-12, 1e-3), 5: (-100e-12, -1e-3)}
+    figures = measure(write(tmp_path / "timing.dat", *scenario(glitches=glitches)))
+    assert figures["preshoot_lsb"] == 0
 
 
 def test_command_prints_figures(tmp_path):

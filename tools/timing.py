@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import sys
-from dataclasses import dataclass
-
 import numpy as np
 
 from wrdata import DataError, read_table
@@ -13,21 +11,14 @@ CARRY = {127, 128}
 SETTLED_TIME = 0.5e-9
 
 
-@dataclass
-class Crossing:
-    cell: str
-    time: float
-    rising: bool
-
-
+# times where value passes level, linearly interpolated; rising None takes both directions
 def crossings(time, value, level, rising=None):
-    """times where value passes level, linearly interpolated; rising None takes both directions"""
     above = value > level
     index = np.flatnonzero(above[1:] != above[:-1]) + 1
     if rising is not None:
         index = index[above[index] == rising]
     before, after = value[index - 1] - level, value[index] - level
-    return time[index - 1] + (time[index] - time[index - 1]) * before / (before - after), above[index]
+    return time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
 
 
 def column(columns, name):
@@ -67,17 +58,17 @@ def measure(path):
     if clock.max() - clock.min() < 0.5:
         raise DataError(f"{path}: clock does not toggle")
     middle = (clock.max() + clock.min()) / 2
-    launches, _ = crossings(time, clock, middle, rising=True)
-    pin_falls, _ = crossings(time, clock, middle, rising=False)
-    openings, _ = crossings(time, clock_cells, middle, rising=False)
-    closings, _ = crossings(time, clock_cells, middle, rising=True)
+    launches = crossings(time, clock, middle, rising=True)
+    pin_falls = crossings(time, clock, middle, rising=False)
+    openings = crossings(time, clock_cells, middle, rising=False)
+    closings = crossings(time, clock_cells, middle, rising=True)
     if launches.size == 0 or openings.size < 2 or closings.size == 0 or closings[-1] < openings[-2]:
         raise DataError(f"{path}: fewer than two latch openings after a clock rise")
 
     # line arrival against the latch opening of its own launch
     margins = []
     for line in lines:
-        for t, _ in zip(*crossings(time, line, middle)):
+        for t in crossings(time, line, middle):
             launch = last_before(launches, t)
             if launch is None:
                 continue
@@ -98,16 +89,15 @@ def measure(path):
 
     # switch-gate crossings, grouped by the opening that caused them
     groups = {}
-    for (cell, _), gp, gn in zip(CELLS, gate_p, gate_n):
-        for t, rising in zip(*crossings(time, gp - gn, 0.0)):
+    for gp, gn in zip(gate_p, gate_n):
+        for t in crossings(time, gp - gn, 0.0):
             opening = last_before(openings, t)
             if opening is not None:
-                groups.setdefault(opening, []).append(Crossing(cell, t, bool(rising)))
+                groups.setdefault(opening, []).append(t)
     if not groups:
         raise DataError(f"{path}: no switch gate crosses after a latch opening")
-    delays = [c.time - opening for opening, group in groups.items() for c in group]
-    skews = [max(c.time for c in group) - min(c.time for c in group)
-             for group in groups.values() if len(group) > 1]
+    delays = [t - opening for opening, group in groups.items() for t in group]
+    skews = [max(group) - min(group) for group in groups.values() if len(group) > 1]
     if not skews:
         raise DataError(f"{path}: no edge switches two cells")
 
@@ -149,20 +139,21 @@ def measure(path):
     figures["rail_edge_mv"] = max(figures[f"{name}_edge_mv"] for name in rails)
     figures["rail_rise_mv"] = max(figures[f"{name}_rise_mv"] for name in rails)
     figures["glitch_fs_pvs"] = max(glitch(time, output, *window) for window in steps) * 1e12
+    figures["preshoot_lsb"] = max(preshoot(time, output, *window) for window in steps)
     figures["glitch_carry_pvs"] = max(glitch(time, output, *window) for window in carries) * 1e12
     return figures
 
 
+# glitch impulse: the area of |differential output - ideal step| from one latch opening to the
+# next, the ideal step placed at the output's first 50 % crossing and running from the output's
+# level at the opening to its mean over the last 0.5 ns
 def glitch(time, value, start, end):
-    """area of |output - ideal step| from one opening to the next, the ideal step placed at the
-    output's first 50 % crossing and running from its level at the opening to its mean over the
-    last 0.5 ns"""
     inside = (time > start) & (time < end)
     t = np.concatenate(([start], time[inside], [end]))
     v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]))
     tail = t >= end - SETTLED_TIME
     initial, final = v[0], np.trapezoid(v[tail], t[tail]) / (t[tail][-1] - t[tail][0])
-    passed, _ = crossings(t, v, (initial + final) / 2)
+    passed = crossings(t, v, (initial + final) / 2)
     if passed.size == 0:
         raise DataError(f"output never crosses 50 % between {start:.4g} and {end:.4g} s")
 
@@ -172,6 +163,17 @@ def glitch(time, value, start, end):
     t, v = np.insert(t, index, passed[0]), np.insert(v, index, middle)
     error = np.abs(v - np.where(t < passed[0], initial, final))
     return float(np.trapezoid(error, t))
+
+
+# largest move of the output away from its final level before its 50 % crossing, in LSB of the step
+def preshoot(time, value, start, end):
+    initial = np.interp(start, time, value)
+    tail = (time >= end - SETTLED_TIME) & (time <= end)
+    final = np.mean(value[tail])
+    passed = crossings(time[time >= start], value[time >= start], (initial + final) / 2)
+    before = (time >= start) & (time <= passed[0])
+    wrong = np.max((value[before] - initial) * np.sign(initial - final))
+    return max(wrong, 0.0) / (abs(final - initial) / FULL_SCALE)
 
 
 def main(argv=None):
