@@ -63,10 +63,10 @@ Xhighbleed vhi vddio vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.
 Xiolow low_ref vio vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half the reference
 Xlowdiode low_ref low_ref low_source vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ switch length, wide for a low vgs
 Xlowbottom low_source low_ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode, sets vlo
-Xclamp0 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a driver clamp, four at twice its bleed current
-Xclamp1 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a driver clamp, four at twice its bleed current
-Xclamp2 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a driver clamp, four at twice its bleed current
-Xclamp3 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a driver clamp, four at twice its bleed current
+Xclamp0 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
+Xclamp1 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
+Xclamp2 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
+Xclamp3 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
 Xclampsink vclamp_lo irep2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long for a low vdsat at 0.3 v
 
 * decoupling

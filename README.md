@@ -50,10 +50,39 @@ iref, trim[4:0] -> bias_mirror -vbn-> cs_array (15 x 16 LSB as 4 quarters, 8, 4,
 
 All figures come from the schematic: transistor level with junction areas
 and estimated wire loads, no extracted layout yet. Each comes from a run of
-`signoff sim signoff/dac.toml BENCH --corner CORNER`: the linearity rows,
-ten mismatch samples at each corner, from the deck of commit f3ac131, and
-every other row from commit 64f69e9, whose circuits and other decks are
-unchanged since. The whole `signoff run` of CI repeats every row.
+`signoff sim signoff/dac.toml BENCH --corner CORNER`. The whole
+`signoff run` of CI repeats every row.
+
+The cells as repaired (commit 0931314: replica_bias, limit_driver,
+retime_latch, switch_cell and dac_cell changed) have been run on these rows
+so far. An empty place has not been run on them yet.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt and function, wrongly converted codes | 0 | 0 | | |
+| sfdr at 21.48 MHz | >= 46 dBc | SFDR_TT | | |
+| power, typical corner only | <= 40 mW | POWER_TT | | |
+| settling, both edges | <= 2 ns | 0.583 | 0.582 | 0.593 |
+| rout, each output | >= 100 kohm | | 27 903 | |
+| headroom above Vdsat (project row) | >= 100 mV | | 116.7 | |
+| vddio-side mirror headroom (project row) | >= 300 mV | | 421 | |
+| thin-oxide node, any supply state (project row) | <= 1.98 V | | | 1.979 |
+| vddio current with vdd absent (project row) | <= 0.05 mA | | | 0.0025 |
+| line_margin, line at 50 % to latch opening (project row) | >= 200 ps, ss_cold | 721 | 617 | 807 |
+| skew, switch-gate crossings at one edge (project row) | <= 3 ps | 0.11 | 1.99 | 0.17 |
+| rail_peak, vhi and vclamp_lo at a full-scale step (project row) | <= 10 mV | 7.13 | 6.27 | 7.89 |
+| rail_edge, left at the next latch opening (project row) | <= 1 mV | 0.53 | 0.36 | 0.79 |
+
+The timing bench also prints the clock insertion delay (277, 433 and 225 ps
+at tt, ss_cold and ff_hot), the clock-to-crossing delay (323, 469 and
+254 ps), what is left on the rails at the clock rise half a period after a
+full-scale step (2.45, 2.12 and 3.00 mV), the wrong-way pre-shoot of the
+output before a full-scale step (0.85, 2.29 and 0.00 LSB) and the glitch
+impulse of the full-scale step (34.1, 35.3 and 35.0 pV s) and of the
+127/128 carry (0.111, 0.124 and 0.111 pV s).
+
+The first cut (commit 64f69e9, the linearity rows from the deck of commit
+f3ac131 with ten mismatch samples at each corner) gave the figures below.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -70,6 +99,10 @@ unchanged since. The whole `signoff run` of CI repeats every row.
 | vddio-side mirror headroom (project row) | >= 300 mV | 805 | 421 | 1 177 |
 | thin-oxide node, any supply state (project row) | <= 1.98 V | 1.799 | 1.619 | 1.979 |
 | vddio current with vdd absent (project row) | <= 0.05 mA | 0.0012 | 0.0007 | 0.0018 |
+| line_margin (project row, timing bench of commit 0931314) | >= 200 ps, ss_cold | 719 | 598 | 805 |
+| skew (project row, same) | <= 3 ps | 5.20 | 7.41 | 3.68 |
+| rail_peak (project row, same) | <= 10 mV | 32.4 | 43.0 | 32.3 |
+| rail_edge (project row, same) | <= 1 mV | 1.63 | 1.22 | 2.21 |
 
 The quantization limit of the SFDR tone is 58.9 dBc, so at every corner the
 spectrum is set by the 128-point code sequence rather than by the circuit.
