@@ -46,21 +46,25 @@ def waveform(time, points):
 
 # piecewise-linear bench signals whose answers are known; skews maps an opening index to
 # (cell, extra delay), late maps a line to (launch index, extra arrival)
-def scenario(codes=CODES, late=None, skews=None, rails=None, glitches=None, clock_swing=1.8):
+def scenario(codes=CODES, late=None, skews=None, rails=None, glitches=None, clock_swing=1.8, slow_falls=None):
     time = np.arange(0, 29e-9 + STEP / 2, STEP)
     late = late or {}
     skews = skews or {}
+    slow_falls = slow_falls or {}
     states = [RESET_CODE] + list(codes)
     columns = {}
 
-    # clock pin and clk_cells, 100 ps edges
-    clock = [(0, 0.0)]
+    # clock pin and clk_cells, 100 ps edges; slow_falls delays single falls of clk_cells further
+    clock, cells = [(0, 0.0)], [(0, 0.0)]
     for k in range(7):
-        clock += [(launch(k) - 50e-12, 0.0), (launch(k) + 50e-12, clock_swing),
-                  (launch(k) + 2e-9 - 50e-12, clock_swing), (launch(k) + 2e-9 + 50e-12, 0.0)]
+        rise = [(launch(k) - 50e-12, 0.0), (launch(k) + 50e-12, clock_swing)]
+        fall = [(launch(k) + 2e-9 - 50e-12, clock_swing), (launch(k) + 2e-9 + 50e-12, 0.0)]
+        clock += rise + fall
+        cells += [(t + INSERTION, v) for t, v in rise] + [(t + INSERTION + slow_falls.get(k, 0), v) for t, v in fall]
     clock.append((time[-1], 0.0))
+    cells.append((time[-1], 0.0))
     columns["v(clk)"] = waveform(time, clock)
-    columns["v(xdut.clk_cells)"] = waveform(time, [(t + INSERTION, v) for t, v in clock])
+    columns["v(xdut.clk_cells)"] = waveform(time, cells)
 
     # rails: a dip or spike after each full-scale opening, with twice what is left at the next
     # opening still there at the clock rise between
@@ -136,7 +140,7 @@ def test_known_figures(tmp_path):
 @pytest.mark.parametrize("swap", [False, True])
 def test_worst_of_unequal_values(tmp_path, swap):
     first, second = ((-12e-3, -2e-3), (-8e-3, -3e-3))
-    skews = [(1, ("t3", 4e-12)), (5, ("b1", -7e-12))]
+    skews = [(1, ("t3", 4e-12)), (3, ("b1", -7e-12))]
     glitches = {1: (100e-12, -20e-3), 2: (100e-12, 30e-3), 4: (-100e-12, 15e-3), 5: (-100e-12, -25e-3)}
     if swap:
         first, second = second, first
@@ -144,7 +148,11 @@ def test_worst_of_unequal_values(tmp_path, swap):
         glitches = {1: (100e-12, -30e-3), 2: (100e-12, 20e-3), 4: (-100e-12, 25e-3), 5: (-100e-12, -15e-3)}
     rails = {"vhi": (1.47, [first, second]), "vclamp_lo": (0.3, [(1e-3, 0.1e-3), (1e-3, 0.1e-3)])}
     late = {"t1": (0, 500e-12), "t15": (1, 200e-12)} if not swap else {"t1": (0, 200e-12), "t15": (1, 500e-12)}
-    figures = measure(write(tmp_path / "timing.dat", *scenario(late=late, skews=dict(skews), rails=rails, glitches=glitches)))
+    slow_falls = {5: 20e-12, 6: 10e-12} if not swap else {5: 10e-12, 6: 20e-12}
+    figures = measure(write(tmp_path / "timing.dat", *scenario(late=late, skews=dict(skews), rails=rails,
+                                                                glitches=glitches, slow_falls=slow_falls)))
+    assert figures["clock_insertion_ps"] == pytest.approx(320, abs=0.01)
+    assert figures["clk_to_crossing_ps"] == pytest.approx(407 if swap else 404, abs=0.01)
     assert figures["rail_peak_mv"] == pytest.approx(12, abs=1e-6)
     assert figures["rail_edge_mv"] == pytest.approx(3, abs=1e-6)
     assert figures["rail_rise_mv"] == pytest.approx(6, abs=1e-6)
