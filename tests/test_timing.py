@@ -220,3 +220,11 @@ def test_no_carry(tmp_path):
 def test_no_full_scale_step(tmp_path):
     with pytest.raises(DataError, match="no full-scale step"):
         measure(write(tmp_path / "timing.dat", *scenario(codes=[0, 254, 0, 127, 128, 127, 127])))
+
+
+def test_output_never_steps(tmp_path):
+    time, columns = scenario()
+    columns["v(outp)"] = np.full(time.size, 3.2)
+    columns["v(outn)"] = np.full(time.size, 3.2)
+    with pytest.raises(DataError, match="never crosses 50 %"):
+        measure(write(tmp_path / "timing.dat", time, columns))

@@ -144,36 +144,44 @@ def measure(path):
     return figures
 
 
-# glitch impulse: the area of |differential output - ideal step| from one latch opening to the
-# next, the ideal step placed at the output's first 50 % crossing and running from the output's
-# level at the opening to its mean over the last 0.5 ns
-def glitch(time, value, start, end):
-    inside = (time > start) & (time < end)
-    t = np.concatenate(([start], time[inside], [end]))
-    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]))
+# the output's level at the opening, its mean over the last 0.5 ns and its first 50 % crossing
+def step_levels(t, v, start, end):
     tail = t >= end - SETTLED_TIME
     initial, final = v[0], np.trapezoid(v[tail], t[tail]) / (t[tail][-1] - t[tail][0])
     passed = crossings(t, v, (initial + final) / 2)
     if passed.size == 0:
         raise DataError(f"output never crosses 50 % between {start:.4g} and {end:.4g} s")
+    return initial, final, passed[0]
+
+
+def window(time, value, start, end):
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]))
+    return t, v
+
+
+# glitch impulse: the area of |differential output - ideal step| from one latch opening to the
+# next, the ideal step placed at the output's first 50 % crossing and running from the output's
+# level at the opening to its mean over the last 0.5 ns
+def glitch(time, value, start, end):
+    t, v = window(time, value, start, end)
+    initial, final, crossing = step_levels(t, v, start, end)
 
     # the crossing becomes a sample, so each side of the ideal step is integrated exactly
-    middle = (initial + final) / 2
-    index = np.searchsorted(t, passed[0])
-    t, v = np.insert(t, index, passed[0]), np.insert(v, index, middle)
-    error = np.abs(v - np.where(t < passed[0], initial, final))
+    index = np.searchsorted(t, crossing)
+    t, v = np.insert(t, index, crossing), np.insert(v, index, (initial + final) / 2)
+    error = np.abs(v - np.where(t < crossing, initial, final))
     return float(np.trapezoid(error, t))
 
 
-# largest move of the output away from its final level before its 50 % crossing, in LSB of the step
+# largest move of the output the wrong way, beyond its level at the opening, before its 50 %
+# crossing, in LSB of the step
 def preshoot(time, value, start, end):
-    initial = np.interp(start, time, value)
-    tail = (time >= end - SETTLED_TIME) & (time <= end)
-    final = np.mean(value[tail])
-    passed = crossings(time[time >= start], value[time >= start], (initial + final) / 2)
-    before = (time >= start) & (time <= passed[0])
-    wrong = np.max((value[before] - initial) * np.sign(initial - final))
-    return max(wrong, 0.0) / (abs(final - initial) / FULL_SCALE)
+    t, v = window(time, value, start, end)
+    initial, final, crossing = step_levels(t, v, start, end)
+    wrong = np.max((v[t <= crossing] - initial) * np.sign(initial - final))
+    return max(float(wrong), 0.0) / (abs(final - initial) / FULL_SCALE)
 
 
 def main(argv=None):
