@@ -46,20 +46,20 @@ at the corner named. "First cut" is the circuit of commit 6865de4 run with
 the same deck.
 
 vhi droop at a full-scale step
-   In the first cut vhi dipped 11.7 to 14.0 mV at a full-scale step and
-   1.2 to 2.2 mV was left at the next latch opening. The step drew about
-   0.55 pC (tt), and the 800 um follower at 1.2 mA has about 23 mS (tt),
-   so its 43 pF recovered with a time constant near 2 ns. Of the 37 fC a
-   rising gate drew from vhi (tt), 15 fC went on through the 8 um clamp,
-   which charged its own drain up to vhi and conducted to vss while the
-   pull-down was still on. The clamps are 4 um wide now, vhi has 60 pF,
-   and the follower is 1600 um at 2.4 mA, which adds about 4 mW at tt
-   from vddio. The droop is 6.3 to 7.9 mV and 0.36 to 0.79 mV is left at the
-   next opening. Half a period after the step, at the clock rise, 2.1 to
-   3.0 mV is still there. A larger capacitor alone lowers the droop but
-   slows the recovery, because the residual grows with C until C reaches
-   the follower's gm times the time to the next opening (about 140 pF at
-   ff_hot). A 1.8 mA follower left 1.28 mV at ff_hot.
+   In the first cut vhi dipped 11.7 to 14.0 mV at a full-scale step and 1.2
+   to 2.2 mV was left at the next latch opening. The step drew about 0.55
+   pC (tt), and the 800 um follower at 1.2 mA has about 23 mS (tt), so its
+   43 pF recovered with a time constant near 2 ns. Of the 37 fC a rising
+   gate drew from vhi (tt), 15 fC went on through the 8 um clamp, which
+   charged its own drain up to vhi and conducted to vss while the pull-down
+   was still on. The clamps are 4 um wide now, vhi has 60 pF, and the
+   follower is 1600 um at 2.4 mA, which raises the power at tt from 22.5 to
+   26.1 mW (sfdr bench). The droop is 6.3 to 7.9 mV and 0.36 to 0.79 mV is
+   left at the next opening. Half a period after the step, at the clock
+   rise, 2.1 to 3.0 mV is still there. A larger capacitor alone lowers the
+   droop but slows the recovery, because the residual grows with C until C
+   reaches the follower's gm times the time to the next opening (about 140
+   pF at ff_hot). A 1.8 mA follower left 1.28 mV at ff_hot.
 
 vhi above 1.47 V at ss_cold
    vhi was 1.481 V at ss_cold in the timing bench. The common-node

@@ -59,15 +59,15 @@ so far. An empty place has not been run on them yet.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt and function, wrongly converted codes | 0 | 0 | | |
-| sfdr at 21.48 MHz | >= 46 dBc | SFDR_TT | | |
-| power, typical corner only | <= 40 mW | POWER_TT | | |
+| function_tt and function, wrongly converted codes | 0 | 0 | 0 | FUNCTION_FF |
+| sfdr at 21.48 MHz | >= 46 dBc | 58.86 | | |
+| power, typical corner only | <= 40 mW | 26.09 | | |
 | settling, both edges | <= 2 ns | 0.583 | 0.582 | 0.593 |
-| rout, each output | >= 100 kohm | | 27 903 | |
-| headroom above Vdsat (project row) | >= 100 mV | | 116.7 | |
-| vddio-side mirror headroom (project row) | >= 300 mV | | 421 | |
-| thin-oxide node, any supply state (project row) | <= 1.98 V | | | 1.979 |
-| vddio current with vdd absent (project row) | <= 0.05 mA | | | 0.0025 |
+| rout, each output | >= 100 kohm | | 27 903 | 5 180 |
+| headroom above Vdsat (project row) | >= 100 mV | 121.7 | 116.7 | 133.8 |
+| vddio-side mirror headroom (project row) | >= 300 mV | 805 | 421 | 1 177 |
+| thin-oxide node, any supply state (project row) | <= 1.98 V | | 1.619 | 1.979 |
+| vddio current with vdd absent (project row) | <= 0.05 mA | | 0.0011 | 0.0025 |
 | line_margin, line at 50 % to latch opening (project row) | >= 200 ps, ss_cold | 721 | 617 | 807 |
 | skew, switch-gate crossings at one edge (project row) | <= 3 ps | 0.11 | 1.99 | 0.17 |
 | rail_peak, vhi and vclamp_lo at a full-scale step (project row) | <= 10 mV | 7.13 | 6.27 | 7.89 |
