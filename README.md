@@ -59,7 +59,7 @@ so far. An empty place has not been run on them yet.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt and function, wrongly converted codes | 0 | 0 | 0 | FUNCTION_FF |
+| function_tt and function, wrongly converted codes | 0 | 0 | 0 | 0 |
 | sfdr at 21.48 MHz | >= 46 dBc | 58.86 | | |
 | power, typical corner only | <= 40 mW | 26.09 | | |
 | settling, both edges | <= 2 ns | 0.583 | 0.582 | 0.593 |
