@@ -2,7 +2,7 @@
 
 * input diodes
 Xrep1 irep1 irep1 vss vss sky130_fd_pr__nfet_01v8 w=18 l=2.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ array quarter geometry
-Xrep2 irep2 irep2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ unit of the vhi sink
+Xrep2 irep2 irep2 vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ unit of the vhi sink, low density so the clamp sink keeps its margin at 0.15 v
 
 * vddio mirror reference
 Xioref io_cas irep1 vss vss sky130_fd_pr__nfet_01v8 w=18 l=2.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matches rep1
@@ -13,7 +13,7 @@ Xiodiode vio vio vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=1 ad=11.6 
 Xiocasn vcasn vio vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the reference
 Xcasndiode vcasn vcasn casn_source vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ array cascode density
 Xcasnupper casn_source vcasn casn_lower vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ triode, drop rises at the fast corner
-Xcasnlower casn_lower vcasn vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=2.5 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ triode on vcasn, drop rises at the slow corner; a gate on vdd moved the array drains 70 mv across the supply range
+Xcasnlower casn_lower vcasn vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2.5 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ triode on vcasn, drop rises at the slow corner; a gate on vdd moved the array drains 70 mv across the supply range
 Xcasnbleed casn_lower casn_lower vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum diode, discharges the stack when vdd is absent
 
 * vcasout stack
@@ -49,25 +49,25 @@ Xfollower12 vddio high_gate vhi vss sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=1
 Xfollower13 vddio high_gate vhi vss sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ one sixteenth of the follower, replica density at the sink current
 Xfollower14 vddio high_gate vhi vss sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ one sixteenth of the follower, replica density at the sink current
 Xfollower15 vddio high_gate vhi vss sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ one sixteenth of the follower, replica density at the sink current
-Xsink0 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ four units of rep2
-Xsink1 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ four units of rep2
-Xsink2 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ four units of rep2
-Xsink3 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ four units of rep2
-Xsink4 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ four units of rep2
-Xsink5 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ four units of rep2
-Xsink6 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ four units of rep2
-Xsink7 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ four units of rep2
+Xsink0 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ four units of rep2
+Xsink1 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ four units of rep2
+Xsink2 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ four units of rep2
+Xsink3 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ four units of rep2
+Xsink4 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ four units of rep2
+Xsink5 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ four units of rep2
+Xsink6 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ four units of rep2
+Xsink7 vhi irep2 vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ four units of rep2
 Xhighbleed vhi vddio vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 200 kohm, holds vhi at ground when vdd is absent
 
 * vclamp_lo stack
 Xiolow low_ref vio vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half the reference
 Xlowdiode low_ref low_ref low_source vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ switch length, wide for a low vgs
 Xlowbottom low_source low_ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode, sets vlo
-Xclamp0 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
-Xclamp1 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
-Xclamp2 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
-Xclamp3 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
-Xclampsink vclamp_lo irep2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long for a low vdsat at 0.3 v
+Xclamp0 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
+Xclamp1 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
+Xclamp2 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
+Xclamp3 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
+Xclampsink vclamp_lo irep2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ long for a low vdsat at 0.3 v
 
 * decoupling
 Xdecaphigh0 vss vhi vss vss sky130_fd_pr__nfet_01v8 w=220 l=5 nf=10 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ 8.6 pf, short fingers for low series resistance, seven keep the droop under 10 mv
