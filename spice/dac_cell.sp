@@ -8,7 +8,7 @@ Xdriver q qb gp gn vhi vclamp_lo vdd vss limit_driver
 Xswitch tail gp gn outp outn vcasout vbn vcasn vss switch_cell weight={weight} width={width}
 
 * dummy gate load
-Xdummyp vss gp vss vss sky130_fd_pr__nfet_01v8 w={18.82-0.8*width} l=0.15 nf=1 ad={(18.82-0.8*width)*0.29} as={(18.82-0.8*width)*0.29} pd={2*(19.11-0.8*width)} ps={2*(19.11-0.8*width)} $ 0.8 of the missing switch width matches its gate charge, plus a minimum dummy in every cell
-Xdummyn vss gn vss vss sky130_fd_pr__nfet_01v8 w={18.82-0.8*width} l=0.15 nf=1 ad={(18.82-0.8*width)*0.29} as={(18.82-0.8*width)*0.29} pd={2*(19.11-0.8*width)} ps={2*(19.11-0.8*width)} $ matches dummyp
+Xdummyp tail gp tail vss sky130_fd_pr__nfet_01v8 w={22.27-0.95*width} l=0.15 nf=1 ad={(22.27-0.95*width)*0.29} as={(22.27-0.95*width)*0.29} pd={2*(22.56-0.95*width)} ps={2*(22.56-0.95*width)} $ the missing switch width on the cell's own tail, so its gate charge follows the switch at every corner
+Xdummyn tail gn tail vss sky130_fd_pr__nfet_01v8 w={22.27-0.95*width} l=0.15 nf=1 ad={(22.27-0.95*width)*0.29} as={(22.27-0.95*width)*0.29} pd={2*(22.56-0.95*width)} ps={2*(22.56-0.95*width)} $ matches dummyp
 
 .ends dac_cell
