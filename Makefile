@@ -3,7 +3,7 @@ BENCHES := function linearity trim sfdr settle rout headroom timing
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build layout picture test check signoff typical clean
+.PHONY: all build layout picture test check signoff typical crossings clean
 
 all: typical
 
@@ -43,6 +43,11 @@ check: test signoff
 typical: build layout
 	@set -e; for bench in $(BENCHES); do signoff sim signoff/dac.toml $$bench --corner tt; done
 	@cat build/signoff/dac.sim.*/spec/table.md 2>/dev/null | sort -u
+
+# every bench of a block at the crossings of the operating ranges, outside CI
+crossings: build layout
+	signoff sim crossings/static.toml headroom rout powerup
+	signoff sim crossings/dynamic.toml timing settle
 
 clean:
 	rm -rf build
