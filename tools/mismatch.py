@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read_figures(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise RecordError(f"{path}:{number}: not a 'name = number' line: '{line.strip()}'")
+        name, text_value = match.groups()
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise RecordError(f"{path}:{number}: {name} is not a number") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{path}:{number}: {name} is not finite")
+        if name in figures:
+            raise RecordError(f"{path}:{number}: {name} printed twice")
+        figures[name] = value
+    return figures
+
+
+def gather(folder, bench, corner, names):
+    """figures of every mismatch sample that signoff sim left in folder, in sample order"""
+    runs = Path(folder) / "spec" / bench
+    if not runs.is_dir():
+        raise RecordError(f"{runs}: no runs of bench {bench}")
+
+    samples = {}
+    for run in runs.iterdir():
+        match = SAMPLE.match(run.name)
+        if run.is_dir() and match and match.group(1) == corner:
+            samples[int(match.group(2))] = run
+    if not samples:
+        raise RecordError(f"{runs}: no mismatch samples at {corner}")
+    missing = sorted(set(range(1, max(samples) + 1)) - set(samples))
+    if missing:
+        raise RecordError(f"{runs}: sample {missing[0]} at {corner} is missing")
+
+    values = {name: [] for name in names}
+    for number in sorted(samples):
+        figures = read_figures(samples[number] / "post.log")
+        for name in names:
+            if name not in figures:
+                raise RecordError(f"{samples[number] / 'post.log'}: no {name}")
+            values[name].append(figures[name])
+    return {name: np.array(found) for name, found in values.items()}
+
+
+def spread(values):
+    values = np.asarray(values, dtype=float)
+    sigma = float(np.std(values, ddof=1)) if values.size > 1 else math.nan
+    return {"count": int(values.size), "least": float(values.min()), "greatest": float(values.max()),
+            "mean": float(values.mean()), "sigma": sigma}
+
+
+def number(value, digits):
+    return "n/a" if math.isnan(value) else f"{value:.{digits}f}"
+
+
+def table(header, rows):
+    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule]
+
+
+def render(linearity, sfdr, source):
+    lines = ["Mismatch record", "===============", ""]
+    lines += [f"Every figure below comes from the schematic, with fixed-seed mismatch samples ({source}).",
+              "INL and DNL are the largest magnitudes over the 256 codes of a sample. The worst is the",
+              "largest of the samples, and sigma is the spread of that figure across the samples.", ""]
+
+    rows = []
+    for corner, figures in linearity:
+        inl, dnl = spread(figures["inl_lsb"]), spread(figures["dnl_lsb"])
+        rows.append([corner, str(inl["count"]), number(inl["greatest"], 4), number(inl["mean"], 4),
+                     number(inl["sigma"], 4), number(dnl["greatest"], 4), number(dnl["mean"], 4),
+                     number(dnl["sigma"], 4)])
+    lines += ["Static linearity", "----------------", ""]
+    lines += table(["Corner", "Samples", "Worst INL", "Mean INL", "INL sigma", "Worst DNL", "Mean DNL",
+                    "DNL sigma"], rows)
+    lines += ["", "All figures are in LSB.", ""]
+
+    if sfdr:
+        lines += ["Spectrum at 21.48 MHz", "---------------------", ""]
+        rows = []
+        for corner, figures in sfdr:
+            tone = spread(figures["sfdr_dbc"])
+            row = [corner, str(tone["count"]), number(tone["least"], 2), number(tone["greatest"], 2)]
+            if "circuit_spur_dbc" in figures:
+                spur = spread(figures["circuit_spur_dbc"])
+                row += [number(spur["least"], 2), number(spur["greatest"], 2), number(spur["sigma"], 2)]
+            else:
+                row += ["not printed"] * 3
+            rows.append(row)
+        lines += table(["Corner", "Samples", "Worst SFDR", "Best SFDR", "Least spur", "Greatest spur",
+                        "Spur sigma"], rows)
+        lines += ["", "SFDR and the circuit-only spur (the output less its fitted ideal zero-order hold) are in dBc.", ""]
+    return "\n".join(lines)
+
+
+def pair(text):
+    corner, _, folder = text.partition("=")
+    if not corner or not folder:
+        raise argparse.ArgumentTypeError(f"'{text}' is not CORNER=FOLDER")
+    return corner, folder
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Worst figures and spread of the mismatch samples of signoff sim runs.")
+    parser.add_argument("--linearity", type=pair, action="append", default=[], metavar="CORNER=FOLDER",
+                        help="--out folder of a linearity run with --samples")
+    parser.add_argument("--sfdr", type=pair, action="append", default=[], metavar="CORNER=FOLDER",
+                        help="--out folder of an sfdr run with --samples")
+    parser.add_argument("--no-spur", action="store_true", help="the sfdr post of these runs printed no circuit_spur_dbc")
+    parser.add_argument("--source", required=True, help="what was run, for the record's first paragraph")
+    parser.add_argument("--output", required=True, help="reStructuredText file to write")
+    args = parser.parse_args(argv)
+    if not args.linearity:
+        parser.error("give at least one --linearity run")
+
+    try:
+        linearity = [(corner, gather(folder, "linearity", corner, ["inl_lsb", "dnl_lsb"]))
+                     for corner, folder in args.linearity]
+        names = ["sfdr_dbc"] if args.no_spur else ["sfdr_dbc", "circuit_spur_dbc"]
+        sfdr = [(corner, gather(folder, "sfdr", corner, names)) for corner, folder in args.sfdr]
+    except RecordError as error:
+        print(f"mismatch: error: {error}", file=sys.stderr)
+        return 1
+
+    Path(args.output).write_text(render(linearity, sfdr, args.source))
+    for corner, figures in linearity:
+        print(f"{corner}: {figures['inl_lsb'].size} samples, worst inl {figures['inl_lsb'].max():.4f} lsb, "
+              f"worst dnl {figures['dnl_lsb'].max():.4f} lsb")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
