@@ -49,11 +49,12 @@ def test_other_corner_and_bench_ignored(tmp_path):
     assert list(figures["inl_lsb"]) == [0.1]
 
 
-def test_record_written(tmp_path):
-    linearity = sample_runs(tmp_path / "lin", "linearity", "tt", linearity_rows([(0.12, 0.08), (0.18, 0.30)]))
+@pytest.mark.parametrize("order", [1, -1])
+def test_record_written(tmp_path, order):
+    linearity = sample_runs(tmp_path / "lin", "linearity", "tt", linearity_rows([(0.12, 0.08), (0.18, 0.30)][::order]))
     sfdr = sample_runs(tmp_path / "sfdr", "sfdr", "tt", [
         "sfdr_dbc = 58.80\ncircuit_spur_dbc = -80.00\ncircuit_spur_bin = 33\n",
-        "sfdr_dbc = 58.60\ncircuit_spur_dbc = -76.00\ncircuit_spur_bin = 22\n"])
+        "sfdr_dbc = 58.60\ncircuit_spur_dbc = -76.00\ncircuit_spur_bin = 22\n"][::order])
     output = tmp_path / "record.rst"
     result = run_script("tools/mismatch.py", "--linearity", f"tt={linearity}", "--sfdr", f"tt={sfdr}",
                         "--source", "a test", "--output", output)

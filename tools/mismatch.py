@@ -110,13 +110,9 @@ def render(linearity, sfdr, source):
         rows = []
         for corner, figures in sfdr:
             tone = spread(figures["sfdr_dbc"])
-            row = [corner, str(tone["count"]), number(tone["least"], 2), number(tone["greatest"], 2)]
-            if "circuit_spur_dbc" in figures:
-                spur = spread(figures["circuit_spur_dbc"])
-                row += [number(spur["least"], 2), number(spur["greatest"], 2), number(spur["sigma"], 2)]
-            else:
-                row += ["not printed"] * 3
-            rows.append(row)
+            spur = spread(figures["circuit_spur_dbc"])
+            rows.append([corner, str(tone["count"]), number(tone["least"], 2), number(tone["greatest"], 2),
+                         number(spur["least"], 2), number(spur["greatest"], 2), number(spur["sigma"], 2)])
         lines += table(["Corner", "Samples", "Worst SFDR", "Best SFDR", "Least spur", "Greatest spur",
                         "Spur sigma"], rows)
         lines += ["", "SFDR and the circuit-only spur (the output less its fitted ideal zero-order hold) are in dBc.", ""]
@@ -136,7 +132,6 @@ def main(argv=None):
                         help="--out folder of a linearity run with --samples")
     parser.add_argument("--sfdr", type=pair, action="append", default=[], metavar="CORNER=FOLDER",
                         help="--out folder of an sfdr run with --samples")
-    parser.add_argument("--no-spur", action="store_true", help="the sfdr post of these runs printed no circuit_spur_dbc")
     parser.add_argument("--source", required=True, help="what was run, for the record's first paragraph")
     parser.add_argument("--output", required=True, help="reStructuredText file to write")
     args = parser.parse_args(argv)
@@ -146,8 +141,7 @@ def main(argv=None):
     try:
         linearity = [(corner, gather(folder, "linearity", corner, ["inl_lsb", "dnl_lsb"]))
                      for corner, folder in args.linearity]
-        names = ["sfdr_dbc"] if args.no_spur else ["sfdr_dbc", "circuit_spur_dbc"]
-        sfdr = [(corner, gather(folder, "sfdr", corner, names)) for corner, folder in args.sfdr]
+        sfdr = [(corner, gather(folder, "sfdr", corner, ["sfdr_dbc", "circuit_spur_dbc"])) for corner, folder in args.sfdr]
     except RecordError as error:
         print(f"mismatch: error: {error}", file=sys.stderr)
         return 1
