@@ -81,6 +81,20 @@ def test_missing_sample_number(tmp_path):
         gather(tmp_path, "linearity", "tt", ["inl_lsb"])
 
 
+def test_first_samples_only(tmp_path):
+    sample_runs(tmp_path, "linearity", "tt", linearity_rows([(0.1, 0.2), (0.3, 0.1)]) + [None])
+    figures = gather(tmp_path, "linearity", "tt", ["inl_lsb", "dnl_lsb"], count=2)
+    assert list(figures["inl_lsb"]) == [0.1, 0.3]
+    with pytest.raises(RecordError, match="sample 4 at tt is missing"):
+        gather(tmp_path, "linearity", "tt", ["inl_lsb"], count=4)
+
+
+def test_count_must_be_positive(tmp_path):
+    result = run_script("tools/mismatch.py", "--linearity", f"tt={tmp_path}:0", "--source", "a test",
+                        "--output", tmp_path / "record.rst")
+    assert result.returncode != 0 and "CORNER=FOLDER:COUNT" in result.stderr
+
+
 def test_no_samples(tmp_path):
     sample_runs(tmp_path, "linearity", "ss_cold", linearity_rows([(0.1, 0.2)]))
     with pytest.raises(RecordError, match="no mismatch samples at tt"):

@@ -42,8 +42,8 @@ def read_figures(path):
     return figures
 
 
-def gather(folder, bench, corner, names):
-    """figures of every mismatch sample that signoff sim left in folder, in sample order"""
+def gather(folder, bench, corner, names, count=None):
+    """figures of the mismatch samples that signoff sim left in folder, in sample order, all of them or the first count"""
     runs = Path(folder) / "spec" / bench
     if not runs.is_dir():
         raise RecordError(f"{runs}: no runs of bench {bench}")
@@ -55,12 +55,13 @@ def gather(folder, bench, corner, names):
             samples[int(match.group(2))] = run
     if not samples:
         raise RecordError(f"{runs}: no mismatch samples at {corner}")
-    missing = sorted(set(range(1, max(samples) + 1)) - set(samples))
+    last = count or max(samples)
+    missing = sorted(set(range(1, last + 1)) - set(samples))
     if missing:
         raise RecordError(f"{runs}: sample {missing[0]} at {corner} is missing")
 
     values = {name: [] for name in names}
-    for number in sorted(samples):
+    for number in range(1, last + 1):
         figures = read_figures(samples[number] / "post.log")
         for name in names:
             if name not in figures:
@@ -119,18 +120,19 @@ def render(linearity, sfdr, source):
     return "\n".join(lines)
 
 
-def pair(text):
+def run_folder(text):
     corner, _, folder = text.partition("=")
-    if not corner or not folder:
-        raise argparse.ArgumentTypeError(f"'{text}' is not CORNER=FOLDER")
-    return corner, folder
+    folder, _, count = folder.partition(":")
+    if not corner or not folder or count and not (count.isdigit() and int(count) > 0):
+        raise argparse.ArgumentTypeError(f"'{text}' is not CORNER=FOLDER or CORNER=FOLDER:COUNT")
+    return corner, folder, int(count) if count else None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Worst figures and spread of the mismatch samples of signoff sim runs.")
-    parser.add_argument("--linearity", type=pair, action="append", default=[], metavar="CORNER=FOLDER",
-                        help="--out folder of a linearity run with --samples")
-    parser.add_argument("--sfdr", type=pair, action="append", default=[], metavar="CORNER=FOLDER",
+    parser.add_argument("--linearity", type=run_folder, action="append", default=[], metavar="CORNER=FOLDER[:COUNT]",
+                        help="--out folder of a linearity run with --samples, and the number of its first samples to take")
+    parser.add_argument("--sfdr", type=run_folder, action="append", default=[], metavar="CORNER=FOLDER[:COUNT]",
                         help="--out folder of an sfdr run with --samples")
     parser.add_argument("--source", required=True, help="what was run, for the record's first paragraph")
     parser.add_argument("--output", required=True, help="reStructuredText file to write")
@@ -139,9 +141,10 @@ def main(argv=None):
         parser.error("give at least one --linearity run")
 
     try:
-        linearity = [(corner, gather(folder, "linearity", corner, ["inl_lsb", "dnl_lsb"]))
-                     for corner, folder in args.linearity]
-        sfdr = [(corner, gather(folder, "sfdr", corner, ["sfdr_dbc", "circuit_spur_dbc"])) for corner, folder in args.sfdr]
+        linearity = [(corner, gather(folder, "linearity", corner, ["inl_lsb", "dnl_lsb"], count))
+                     for corner, folder, count in args.linearity]
+        sfdr = [(corner, gather(folder, "sfdr", corner, ["sfdr_dbc", "circuit_spur_dbc"], count))
+                for corner, folder, count in args.sfdr]
     except RecordError as error:
         print(f"mismatch: error: {error}", file=sys.stderr)
         return 1
