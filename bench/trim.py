@@ -16,6 +16,11 @@ from fstrim import TrimError, choose_code  # noqa: E402
 # the last .param and .temp win, so these follow the header
 NOMINAL = [".param vdd=1.8 vddio=3.3", ".temp 27"]
 
+# every op starts from these states, and optran with a zero step keeps ngspice from falling back to a transient op
+CELLS = [f"t{k}" for k in range(1, 16)] + ["b3", "b2", "b1", "b0"]
+NODESETS = [f".nodeset v(xdut.xcell_{cell}.q)={{vdd}} v(xdut.xcell_{cell}.qb)=0 v(xdut.xcell_{cell}.xlatch.db)=0"
+            f" v(xdut.xcell_{cell}.xdriver.drive_p)=0 v(xdut.xcell_{cell}.xdriver.drive_n)={{vdd}}" for cell in CELLS]
+
 
 def deck(trim_codes, nominal):
     lines = [f"* full-scale current at trim codes {' '.join(map(str, trim_codes))}",
@@ -33,11 +38,12 @@ def deck(trim_codes, nominal):
               "+ trim4 trim3 trim2 trim1 trim0 outp outn vdd vddio 0 dac_core", "",
               "* terminations with current sensing", "vsensep vddio termp 0", "vsensen vddio termn 0",
               "rtermp termp outp 50", "rtermn termn outn 50", "",
+              "* latch and driver states of code 255", *NODESETS, "",
               ".options reltol=1e-6 abstol=1e-13", ".control"]
     for index, code in enumerate(trim_codes):
         if index:
             lines += [f"alterparam trimcode={code}", "reset"]
-        lines += ["op", f"let ifs_trim{code}_ma = (i(vsensep) - i(vsensen))*1e3", f"print ifs_trim{code}_ma"]
+        lines += ["optran 1 1 0 0 1u 0", "op", f"let ifs_trim{code}_ma = (i(vsensep) - i(vsensen))*1e3", f"print ifs_trim{code}_ma"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
