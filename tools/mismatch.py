@@ -91,7 +91,8 @@ def table(header, rows):
 
 def render(linearity, sfdr, source):
     lines = ["Mismatch record", "===============", ""]
-    lines += [f"Every figure below comes from the schematic, with fixed-seed mismatch samples ({source}).",
+    lines += ["This file is written by tools/mismatch.py. Every figure comes from the schematic, with",
+              f"fixed-seed mismatch samples: {source}.", "",
               "INL and DNL are the largest magnitudes over the 256 codes of a sample. The worst is the",
               "largest of the samples, and sigma is the spread of that figure across the samples.", ""]
 
