@@ -3,7 +3,7 @@ BENCHES := function linearity trim sfdr settle rout headroom timing
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build layout picture test check signoff typical crossings clean
+.PHONY: all build layout picture test check signoff typical crossings mismatch clean
 
 all: typical
 
@@ -48,6 +48,22 @@ typical: build layout
 crossings: build layout
 	signoff sim crossings/static.toml headroom rout powerup
 	signoff sim crossings/dynamic.toml timing settle
+
+# fixed-seed mismatch samples, four runs at a time, written to doc/mismatch.rst
+MISMATCH := build/mismatch
+SAMPLES_TT ?= 200
+SAMPLES_EXTREME ?= 50
+SAMPLES_SFDR ?= 5
+
+mismatch: build layout
+	signoff sim signoff/dac.toml linearity --corner tt --samples $(SAMPLES_TT) -j 4 --out $(MISMATCH)/linearity_tt
+	signoff sim signoff/dac.toml linearity --corner ss_cold --samples $(SAMPLES_EXTREME) -j 4 --out $(MISMATCH)/linearity_ss_cold
+	signoff sim signoff/dac.toml linearity --corner ff_hot --samples $(SAMPLES_EXTREME) -j 4 --out $(MISMATCH)/linearity_ff_hot
+	signoff sim signoff/dac.toml sfdr --corner tt --samples $(SAMPLES_SFDR) -j 4 --out $(MISMATCH)/sfdr_tt
+	$(PYTHON) tools/mismatch.py --output doc/mismatch.rst \
+	  --source "make mismatch, commit $$(git rev-parse --short HEAD)" \
+	  --linearity tt=$(MISMATCH)/linearity_tt --linearity ss_cold=$(MISMATCH)/linearity_ss_cold \
+	  --linearity ff_hot=$(MISMATCH)/linearity_ff_hot --sfdr tt=$(MISMATCH)/sfdr_tt
 
 clean:
 	rm -rf build
