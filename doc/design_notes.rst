@@ -172,6 +172,12 @@ Turn-around input cascode
    untrimmed full scale is 4.006, 3.980 and 4.038 mA at tt, ss_cold and
    ff_hot (extracted array, commit 21a6e7e).
 
+Full-scale drift with the long turn-around
+   With the turn-around input as a plain diode, the full scale drifts
+   -0.59 to +0.60 % over temperature and supplies at ss_cold (trim bench,
+   commit 0629ba9), against -0.28 to +0.26 % with the cascoded input. The
+   row allows 2 %, and the plan gave the mirror 0.5 % of it.
+
 Native leg cascodes
    With the long turn-around units the turn node sits lower at the slow
    nfet, cold, low-supply crossings, and the native leg cascodes kept
@@ -347,3 +353,50 @@ Ports at the origin
    instead of the top, because the device loop reused the name of the
    array's top edge for a gate-contact flag. LVS still matched, since the
    labels sat on the right metal. The loop variables were renamed.
+
+Crossings
+---------
+
+The crossings of the operating ranges are simulated by crossings/static.toml
+and crossings/dynamic.toml, which tools/crossings.py writes (``make
+crossings``). The static configuration runs the headroom, rout and powerup
+benches at every combination of process (ss, sf, fs, ff), temperature (-20
+and 85 C), vdd (1.62 and 1.98 V), vddio (2.97 and 3.63 V) and reference (45
+and 55 uA), with the passives at the end opposite the process, 64
+crossings and tt. The headroom bench sets the trim code that a part takes
+at its reference. The dynamic configuration runs the timing and settle
+benches with both supplies low or both high, 16 crossings and tt, the
+reference at 50 uA because the trim corrects it. The trim bench was not run
+at the sf and fs crossings. The worst figure of each bench, schematic with
+the extracted cs_array:
+
+====================== ============ ================= ===============================
+Figure                 Limit        Worst             Crossing
+====================== ============ ================= ===============================
+array and cell margin  >= 100 mV    101.5 mV          sf, cold, vdd 1.62, vddio 2.97, 45 uA
+array cascode margin   >= 100 mV    104.1 mV          sf, hot, vdd 1.62, vddio 2.97, 45 uA
+bias mirror margin     >= 100 mV    105.2 mV          sf, cold, vdd 1.62, vddio 2.97, 45 uA
+vddio mirror margin    >= 300 mV    321.7 mV          fs, hot, vdd 1.98, vddio 2.97, 55 uA
+rout                   >= 100 kohm  2 426 kohm        sf, cold, vdd 1.62, vddio 3.63, 45 uA
+thin-oxide node        <= 1.98 V    1.979 V           fs, hot, vdd 1.98, vddio 2.97, 55 uA
+vddio current, no vdd  <= 0.05 mA   0.0026 mA         ff, cold, vddio 3.63
+line margin            >= 200 ps    1 427 ps          sf, cold, both supplies low
+clock insertion        (300 ps)     268 ps            ss, cold, both supplies low
+clock to crossing      (600 ps)     538 ps            ss, cold, both supplies low
+skew                   <= 3 ps      2.07 ps           fs, cold, both supplies low
+rail peak              <= 10 mV     7.98 mV           fs, hot, both supplies high
+rail at next opening   <= 1 mV      0.87 mV           ss, hot, both supplies low
+settling               <= 2 ns      0.574 ns          fs, hot, both supplies low
+====================== ============ ================= ===============================
+
+The static figures come from ``signoff sim crossings/static.toml headroom
+rout powerup`` at commit 92082f6 (the rout bench of that commit), the
+dynamic ones from ``signoff sim crossings/dynamic.toml timing settle`` at
+commit 2750af7. What failed at the crossings on the way there, each mended
+and described above: the array cascode and source split across the core
+supply, the turn-around input cascode at fast and hot crossings, the native
+leg cascodes and the clamp sink at the slow-nfet cold crossings, the vddio
+mirror's vcasout output (298 mV, mended by a 10 % wider vcasout triode), and
+the skew of the binary cells (4.5 ps at the fs, hot, low-supply crossing
+with dummy loads on vss). signoff/crossed.toml keeps the four worst static
+crossings as corners of its own, so CI holds them.

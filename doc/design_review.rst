@@ -120,3 +120,144 @@ exercised the fix; a row whose test does not exist yet says so.
      - make test regenerates the plan. make layout draws the array from the
        plan's slot map and reads 0.0969 LSB for the same bowl from the
        extracted positions (doc/layout.rst).
+
+First cut review
+----------------
+
+The first cut of the whole DAC (commit 6865de4, schematic) was reviewed by
+reading its netlists and by simulations made for the review at tt, ss_cold
+and ff_hot and at crossings of process, temperature and supply. The
+crossings of the operating ranges are simulated by two configurations that
+tools/crossings.py writes: crossings/static.toml runs the headroom, rout and
+powerup benches at every crossing of process, temperature, both supplies
+and the reference, and crossings/dynamic.toml runs the timing and settle
+benches with both supplies at one end. signoff/crossed.toml keeps the four
+worst static crossings in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - At ff_hot the decoder's reset state never reached lines t1 to t7, and
+       no bench checked the reset code.
+     - With rst_n low from time zero the co-simulated decoder sees no
+       falling edge, so its asynchronous reset never acts and the lines stay
+       at 0 V (probe runs at tt and ff_hot). Every bench lowers rst_n after
+       0.3 ns; the function bench holds it over the first two rising edges,
+       and the bridges show an unknown line at mid-rail. The review's own run
+       was not repeated.
+     - function bench, code 128 in its first two periods: 0 wrong codes at
+       tt, ss_cold and ff_hot (commit 2750af7).
+   * - D2
+     - serious
+     - The lines arrived 1.54 ns after the clock at tt, about 1 ns late.
+     - d_cosim's own default output delay of 1 ns. Its delay now carries the
+       decoder's clock-to-output, 0.35 ns at 1.8 V scaled as vdd to the -4,
+       stated in each deck until the flow times it.
+     - timing bench, line_margin row (>= 200 ps at ss_cold): 1427 ps at the
+       worst crossing (sf, cold, low supplies, crossings/dynamic.toml at
+       commit 2750af7).
+   * - D3, D4
+     - moderate
+     - vhi dipped 11.7 to 14.0 mV at a full-scale step with 2 to 3 mV left
+       at the next edge, vhi was 1.482 V at ss_cold, and vclamp_lo spiked
+       32 to 43 mV.
+     - replica_bias: 60 pF and a 2.4 mA follower on vhi, 14 pF on
+       vclamp_lo, driver and replica clamps halved, tail replica retuned so
+       vhi is 1.468 V at ss_cold.
+     - timing bench, rail_peak (<= 10 mV) and rail_edge (<= 1 mV, at the
+       next latch opening, where the cells next switch): 7.98 and 0.87 mV at
+       the worst crossings. Half a period after the step, at the clock rise,
+       2.1 to 3.0 mV is left (rail_rise_mv, printed).
+   * - D5
+     - moderate
+     - The driver kicked each gate the wrong way, a 9 to 10 LSB pre-shoot.
+     - The pull-up's gate-drain capacitance coupled the drive edge into a
+       released gate. A 3 um pfet on each gate, driven from the opposite
+       drive node, cancels the kick.
+     - timing bench, preshoot_lsb 1.34 at worst over the crossings; glitch
+       impulse of the full-scale step 41.0 pV s and of the 127/128 carry
+       0.84 pV s at worst (printed, no row).
+   * - D6
+     - moderate
+     - Turning-on cells crossed 4.8 to 7.2 ps before turning-off cells.
+     - retime_latch: both write gates from equal inverters with equal loads.
+       The dummy gate loads now sit on each cell's own tail at 0.95 of the
+       missing switch width, because loads tied to vss left the binary cells
+       4.5 ps early at hot, low-supply crossings.
+     - timing bench, skew row (<= 3 ps): 2.07 ps at worst over the
+       crossings. The sfdr bench prints the circuit-only spur.
+   * - D7
+     - moderate
+     - b0's narrow switch left its common node at 0.519 V at ss_cold, and
+       the headroom bench covered only a 16 LSB cell.
+     - Switch widths of 23, 11.6, 6, 3.6 and 2.2 um for one switch Vgs at
+       every weight; the headroom bench covers the 16, 8, 4, 2 and 1 LSB
+       cells.
+     - headroom row: 101.5 mV at worst over the 65 static crossings.
+   * - D8
+     - minor
+     - The clock took 431 ps from the pin to the latches at ss_cold, and the
+       latch clock overshot vdd by 45 to 63 mV.
+     - One clkbuf_16 through a 1 kohm poly resistor.
+     - timing bench, clock_insertion_ps 268 ps at worst over the crossings.
+       The latch clock still overshoots vdd by 15 mV at ff_hot (probe deck),
+       so a thin-oxide node reaches 1.995 V for tens of ps; the decoder's own
+       buf_2 lines do the same by 33 mV.
+   * - D9
+     - moderate
+     - The measurement tests missed slips, and fstrim refused parts whose
+       end code trims them within 1 % and blamed the part for readings in
+       another unit.
+     - Tests for the largest magnitude of INL and DNL in both orders and
+       signs, non-finite values refused by the reader, and the worst of
+       unequal code errors. fstrim takes an end code within 1 % with a note,
+       names a unit slip (UnitError, or the reading in a RatioError) and a
+       part out of range, and prints its usage for --help.
+     - tests/test_linearity.py, test_wrdata.py, test_code_errors.py,
+       test_fstrim.py and tests/cases/fstrim_cases.csv.
+   * - D10
+     - serious
+     - The array cascode kept 42 mV above Vdsat at a slow, hot, low-supply
+       crossing, and the bias mirror's turn-around cascode was in triode at
+       ff_hot.
+     - The vcasn stack no longer sees vdd. The turn-around input is a plain
+       long-channel diode, the native leg cascodes are wider, and the vhi
+       and clamp sinks run at a quarter of their density. The headroom bench
+       covers the bias mirror (bias_headroom row) at the code a part is
+       trimmed to.
+     - headroom rows at all 65 static crossings: array and cells 101.5 mV,
+       bias mirror 105.2 mV, vddio-side mirror 321.7 mV at worst
+       (crossings/static.toml at commit 92082f6).
+   * - D11
+     - moderate
+     - At a fast, cold, high-supply crossing the rout bench fell back to a
+       transient operating point.
+     - ngspice 45 falls back to a transient operating point without an
+       error once gmin stepping fails. The linearity, rout and trim benches
+       start every operating point from .nodeset lines that set each latch
+       and driver to the state of the code, and turn the fallback off
+       (optran with a zero step), so a point converges by Newton or gmin
+       stepping or the run fails. The linearity bench steps its codes in
+       time instead of a DC sweep.
+     - rout at that crossing (ff, -20 C, vdd 1.98 V, vddio 3.63 V, 45 uA):
+       2 841 kohm for each output by Newton and gmin stepping (commit
+       0629ba9). The linearity and trim benches were not run there on
+       these circuits; on the circuits of commit 6865de4 all three failed
+       to converge at that crossing once the fallback was off.
+   * - D12
+     - moderate
+     - The SFDR equals the quantization limit, so an ideal model would also
+       agree within 3 dB.
+     - The sfdr bench prints the circuit-only spur; the model's comparison
+       comes with the model.
+     - sfdr bench, circuit_spur_dbc: -77.94 (tt), -76.96 (ss_cold) and
+       -76.73 dBc (ff_hot), each at bin 33, the third harmonic (commit
+       2750af7).
