@@ -122,8 +122,13 @@ The project needs `signoff`, the sign-off command installed on the design
 machines, together with ngspice, Icarus Verilog, Magic and the sky130A PDK under
 $PDK_ROOT. `signoff run signoff/dac.toml` simulates every bench at the
 typical, slow-cold and fast-hot corners and holds each figure to the locked
-limits in signoff/dac.limits.toml. Only a last line of SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that every failure is on the pending list.
+limits in signoff/dac.limits.toml. signoff/cs_array.toml signs off the drawn
+array (DRC, LVS and its tail time constant), and signoff/crossed.toml holds
+the static rows at the four worst crossings of the operating ranges. The
+blocks and their schematics are listed once, in spice/cells.toml, where
+cs_array also has its layout key, so every bench simulates the extracted
+array. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that every failure is on the pending list.
 
 ## Use
 
@@ -134,9 +139,12 @@ off; SIGNOFF OPEN means that every failure is on the pending list.
 | `make test` | Only the tests and the generators' checks |
 | `make layout` | Draws cs_array in Magic into build/layout and checks its gradient INL and source-rail drop; the sign-off targets run it first |
 | `make picture` | Redraws doc/cs_array.png from the GDS |
+| `make crossings` | Runs the static benches at the 64 crossings of process, temperature, supplies and reference, and the timing and settle benches at 16 crossings (doc/design_notes.rst, Crossings) |
+| `make mismatch` | The mismatch record: 200 fixed-seed linearity samples at tt, 50 at ss_cold and at ff_hot and five sfdr samples at tt, written to doc/mismatch.rst |
 | `python3 trim/fstrim.py 0 I0 31 I31` | The production trim: readings in mA at trim codes 0 and 31, the chosen code out |
 
-Generated files: spice/cs_array.sp (tools/array_plan.py) and
-bench/stimulus/ (tools/stimulus.py). `make test` fails when either differs
-from its generator. doc/cs_array.png is made by tools/layout_picture.py
+Generated files: spice/cs_array.sp (tools/array_plan.py),
+bench/stimulus/ (tools/stimulus.py), crossings/ (tools/crossings.py) and
+doc/mismatch.rst (tools/mismatch.py, `make mismatch`). `make test` fails
+when one of the first three differs from its generator. doc/cs_array.png is made by tools/layout_picture.py
 from the GDS (`make picture`).
