@@ -108,69 +108,70 @@ Transient run time
    legs are single devices with one finger for each unit. The sfdr bench
    still takes 8 to 11 CPU minutes against the 6 minutes planned.
 
-Linearity run time
-   Every point of the 256-code DC sweep falls back to gmin stepping. The
-   cause was narrowed down with ngspice runs of parts of the macro, at tt
-   for the first two findings:
+Linearity sweep
+   The first deck swept the code in one DC sweep, and every one of its 256
+   points fell back to gmin stepping from zero volts, at 250 to 763 CPU
+   seconds a sample. With gminfactor=100 and bypass=1 a slow-cold sample
+   once ended on a false operating point (iref at 0.37 V, 4745 LSB of INL).
+   The cause is the predictor of the ngspice DC sweep, which starts every
+   point from the last two solutions extrapolated by one step. In a tt run
+   started from .nodeset lines at the code-0 solution, Newton alone
+   followed the sweep through the flip of the 1 LSB cell (its line at
+   0.97 V) and failed at the next point, 18 mV further on, where the
+   flipped nodes were started one more flip beyond the rails. 1000
+   iterations did not recover it. ngspice then restarts the point by gmin
+   stepping from zero volts, and a sweep whose first point needed gmin
+   stepping needed it at every later point, even with no line moving.
 
-   - Once one point of a DC sweep has needed gmin stepping, the following
-     points need it too, even where nothing changes: bias_mirror alone
-     cost 78 iterations a point, all of them gmin steps. With .nodeset
-     lines at its operating point the same sweep took 36 iterations for
-     six points, and the whole DAC swept points without a code change at
-     about 7 iterations a point.
-   - A code change flips a latch and a driver. One cell with the bias
-     mirror, the replica and the array flips in about 30 Newton
-     iterations; with all 19 cells present the same single flip of the
-     1 LSB cell did not converge in 2000, and neither did an operating
-     point started from .nodeset lines at the previous code. So every
-     code of the sweep needs gmin stepping, and the design is unchanged.
-   - ngspice's dynamic gmin stepping compares the iterations of each step
-     with itl2. The deck had itl2=10, so the steps shrank towards nothing
-     and often failed over to true gmin stepping: an ff_hot mismatch sample
-     took 25 s a point, and a run of the ff_hot samples of commit a83abf1
-     had done 48 to 149 of the 256 points after 20 minutes, eight runs in
-     parallel. Twelve codes of three mismatch samples and the typical
-     corner, all with the same outputs to ten digits, took these numbers
-     of iterations:
+   The deck now steps the codes in time. Every code is held for 20 ns after
+   a 100 ps edge, and backward Euler steps that may double at every point
+   (trtol=1e7) end each slot on the DC solution of its code. Slots of 5 and
+   10 ns left 0.013 and 0.005 LSB of settling error over codes 0 to 15. The
+   output is read where the next edge starts, which is always a time point.
+   While the readings fell between time points, code 0 read 0.01 to
+   0.11 LSB off, depending on the edge, because linearize had no saved
+   point before the first reading.
 
-     ==================  =====  ============  =============  =============
-     Setting             tt     ff_hot s. 3   ss_cold s. 4   ss_cold s. 3
-     ==================  =====  ============  =============  =============
-     itl2=100            2883   2311          6008           14493
-     itl2=100, factor 3  2537   1587          3480           3515
-     itl2=100, factor 2  2897   2037          2280           2314
-     ==================  =====  ============  =============  =============
+   The two decks at tt, the DC sweep of commit 6865de4 and the time steps
+   of commit 3b8ee47, with the same mismatch seeds (schematic):
 
-     (With itl2=10, sixteen codes of ff_hot sample 3 took 32616 iterations
-     against 3083 with itl2=100.) The deck now sets itl2=100,
-     gminfactor=2 and noopiter. Over whole sweeps some samples still fall
-     over to true gmin stepping: six of the ten at ss_cold, at 4
-     to 88 of their 256 points, and one at tt, at 88 points. The ten
-     ss_cold samples took 127 CPU minutes against 160 with the default
-     factor of 10. With the present deck a sample costs 250 (ff_hot), 413
-     (tt) and 763 (ss_cold) CPU seconds on average, against the 60 s
-     planned, and the ten samples of a corner took 12 to 24 minutes with
-     four to eight runs in parallel.
+   ==========  =======  =======  =======  =======  ===========  =========
+   Run         INL old  INL new  DNL old  DNL new  Level diff.  Time old
+   ==========  =======  =======  =======  =======  ===========  =========
+   nominal     0.0017   0.0021   0.0018   0.0026   0.0019       290 s
+   sample 1    0.1240   0.1244   0.1420   0.1427   0.0024       308 s
+   ==========  =======  =======  =======  =======  ===========  =========
 
-CI run of commit a83abf1
-   The clean-clone CI of a83abf1 ended SIGNOFF FAIL after 6879 s. The
-   printed tail of its report held only the pending rows, so the item that
-   failed outside them was not seen. A row's run that passes its time-out
-   fails, the default time-out is 30 minutes, and at that commit ff_hot
-   and ss_cold linearity samples took 25 minutes and more, so those runs
-   are the likely failure; this was not confirmed. The linearity bench
-   now has a time-out of 45 minutes and the sfdr bench one of 40 (it had
-   20). Since then the longest linearity run took 17 minutes in the CI
-   run of commit 894bb32 and about 20 in the bench runs of the README
-   (above), and the longest sfdr run 6 minutes in that CI run.
+   Figures are in LSB. The level difference is the largest change of the
+   differential output at any code, and the time of the old deck is the
+   wall time of its one ngspice process on a loaded machine. The new deck
+   took 63 s of ngspice CPU for the nominal run. In the runs of the
+   mismatch record (doc/mismatch.rst) a sample took 60 and 88 s of
+   ngspice CPU at tt, 57 and 79 s at ss_cold and 55 and 76 s at ff_hot (mean and
+   largest, parsing included, with four runs at a time). The first ten
+   samples read 0.1466 LSB of INL and 0.1427 LSB of DNL at worst at tt,
+   0.1774 and 0.1937 LSB at ss_cold and 0.1461 and 0.1238 LSB at ff_hot,
+   against 0.147, 0.142, 0.178, 0.193, 0.146 and 0.124 LSB with the DC
+   sweep. The time-out of the linearity bench is 10 minutes (it was 45).
 
-False operating point in the linearity sweep
-   With gminfactor=100 and bypass=1 added to the linearity deck, the first
-   point of a slow-cold mismatch sample left dynamic gmin stepping for true
-   gmin stepping, which ended on a solution with iref at 0.37 V and the
-   array off, and the sample read 4745 LSB of INL. Either option alone gave
-   the right first points, but neither has been run over a whole sample at
-   every corner. The deck now sets gminfactor=2 and no bypass (above), and
-   the thirty samples run with it at the three corners read at most
-   0.178 LSB of INL.
+Operating points of the DC benches
+   At a fast, cold, high-supply crossing (ff, -20 C, vdd 1.98 V, vddio
+   3.63 V) both DC sweeps of the rout bench failed dynamic and true gmin
+   stepping, and ngspice fell back to a transient operating point without
+   an error, because ngspice 45 runs optran by default. The outputs then
+   read 40.4 and 2887 kohm. The linearity, rout and trim benches now start
+   every operating point from .nodeset lines that set each latch and driver
+   to the state of the code, and optran with a zero step turns the
+   transient fallback off. A point then converges by Newton or gmin
+   stepping, or the run fails.
+
+   At that crossing the three benches now fail after dynamic and true gmin
+   stepping: rout in both halves, linearity at its first operating point
+   and trim at the operating point of its run conditions. The trim bench
+   had reached that point by source stepping, which fails once .nodeset
+   lines hold the latch nodes at full supply. Without the .nodeset lines and
+   with source stepping allowed, linearity converged there (nominal,
+   0.0149 LSB of INL and 0.0167 LSB of DNL) and so did trim, but rout did
+   not. The crossing is not a sign-off corner, and whether the circuit has
+   a proper DC state there is still open. The transient operating point of
+   the first rout deck read 40.4 kohm at outp, below the 100 kohm limit.

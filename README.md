@@ -50,22 +50,26 @@ iref, trim[4:0] -> bias_mirror -vbn-> cs_array (15 x 16 LSB as 4 quarters, 8, 4,
 
 All figures come from the schematic: transistor level with junction areas
 and estimated wire loads, no extracted layout yet. Each comes from a run of
-`signoff sim signoff/dac.toml BENCH --corner CORNER`: the linearity rows,
-ten mismatch samples at each corner, from the deck of commit f3ac131, and
-every other row from commit 64f69e9, whose circuits and other decks are
-unchanged since. The whole `signoff run` of CI repeats every row.
+`signoff sim signoff/dac.toml BENCH --corner CORNER`. The linearity rows are
+the first ten samples of the mismatch record (below), run with the deck of
+commit 3b8ee47, and the rout row comes from the deck of commit 7776231. The
+fs_trim and fs_drift rows come from the trim bench of commit 64f69e9. The
+present trim bench (commit 9f34887) differs only in how its operating points
+start, and it read 3.9944 mA at trim code 16 at tt, 27 C and nominal supplies.
+Every other row comes from commit 64f69e9, whose circuits and other decks
+are unchanged since. The whole `signoff run` of CI repeats every row.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_tt and function, wrongly converted codes | 0 | 0 | 0 | 0 |
 | fs_trim, full scale after trim, iref 45 to 55 uA | 3.96 to 4.04 mA | 3.9927 to 3.9965 | 3.9861 to 3.9913 | 3.9992 to 4.0031 |
 | fs_drift, code held | -2 to +2 % | -0.32 to +0.34 | -0.28 to +0.26 | -0.36 to +0.55 |
-| inl, 10 mismatch samples | <= 0.5 LSB | 0.147 | 0.178 | 0.146 |
-| dnl, 10 mismatch samples | <= 0.5 LSB | 0.142 | 0.193 | 0.124 |
+| inl, 10 mismatch samples | <= 0.5 LSB | 0.147 | 0.177 | 0.146 |
+| dnl, 10 mismatch samples | <= 0.5 LSB | 0.143 | 0.194 | 0.124 |
 | sfdr at 21.48 MHz | >= 46 dBc | 58.88 | 58.71 | 58.98 |
 | power, typical corner only | <= 40 mW | 22.52 | | |
 | settling, both edges | <= 2 ns | 0.544 | 0.545 | 0.553 |
-| rout, each output | >= 100 kohm | 16 558 | 28 113 | 5 005 |
+| rout, each output | >= 100 kohm | 16 555 | 28 124 | 5 005 |
 | headroom above Vdsat (project row) | >= 100 mV | 121.5 | 121.7 | 120.1 |
 | vddio-side mirror headroom (project row) | >= 300 mV | 805 | 421 | 1 177 |
 | thin-oxide node, any supply state (project row) | <= 1.98 V | 1.799 | 1.619 | 1.979 |
@@ -75,6 +79,24 @@ The quantization limit of the SFDR tone is 58.9 dBc, so at every corner the
 spectrum is set by the 128-point code sequence rather than by the circuit.
 The thin-oxide figure at ff_hot is the 1.98 V core supply itself. Rows not
 built yet are listed in signoff/pending.
+
+## Mismatch record
+
+`make mismatch` simulates fixed-seed mismatch samples of the linearity bench
+(200 at tt and 50 at each extreme corner) and five sfdr samples at tt, four
+runs at a time, and tools/mismatch.py writes their worst figures and spread
+to doc/mismatch.rst. The record there comes from the linearity deck of
+commit 3b8ee47 and the sfdr deck of commit 05fb8c8 (schematic).
+
+| Corner | Samples | Worst INL | INL sigma | Worst DNL | DNL sigma |
+|---|---|---|---|---|---|
+| tt | 200 | 0.251 | 0.035 | 0.176 | 0.025 |
+| ss_cold | 50 | 0.211 | 0.034 | 0.200 | 0.035 |
+| ff_hot | 50 | 0.189 | 0.032 | 0.144 | 0.022 |
+
+INL and DNL are in LSB. Five tt samples read 58.51 to 58.95 dBc of SFDR at
+21.48 MHz, and their circuit-only spur (the output less its fitted ideal
+zero-order hold) lies between -72.93 and -68.25 dBc.
 
 ## Sign-off
 
@@ -92,6 +114,7 @@ off; SIGNOFF OPEN means that every failure is on the pending list.
 | `make check` | The test command: unit tests of the measurements and the trim script, the generators' checks, then `signoff run` on every configuration in signoff/ |
 | `make` | Simulates the whole DAC at the typical corner, bench by bench, and prints the results table |
 | `make test` | Only the tests and the generators' checks |
+| `make mismatch` | The mismatch record (above), about two hours with four runs at a time; not part of `make check` |
 | `python3 trim/fstrim.py 0 I0 31 I31` | The production trim: readings in mA at trim codes 0 and 31, the chosen code out |
 
 Generated files: spice/cs_array.sp (tools/array_plan.py) and
