@@ -25,13 +25,13 @@ iref, trim[4:0] -> bias_mirror -vbn-> cs_array (15 x 16 LSB as 4 quarters, 8, 4,
 
 | Block | File | Function |
 |---|---|---|
-| bias_mirror | spice/bias_mirror.sp | Copies iref into the array master with gain (84 + trim)/100 through cascoded nfet legs and a cascoded pfet_01v8_lvt turn-around |
-| replica_bias | spice/replica_bias.sp | Diode stacks that set vcasn, vcasout, vclamp_lo and the gate of the native vhi follower, 43 pF of decoupling on vhi |
+| bias_mirror | spice/bias_mirror.sp | Copies iref into the array master with gain (84 + trim)/100 through cascoded nfet legs and a long-channel pfet_01v8_lvt turn-around with cascoded outputs |
+| replica_bias | spice/replica_bias.sp | Diode stacks that set vcasn, vcasout, vclamp_lo and the gate of the native vhi follower, 60 pF of decoupling and a 2.4 mA follower on vhi, 14 pF on vclamp_lo |
 | cs_array | spice/cs_array.sp, layout/cs_array.tcl | 8 x 8 quarter units and a ring of 36 dummies; netlist written by tools/array_plan.py, layout drawn in Magic from the same slot map (doc/layout.rst) |
-| switch_cell | spice/switch_cell.sp | Switch pair, output cascodes and keep-alive sinks of 1/8 of the cell current, scaled by weight |
-| retime_latch | spice/retime_latch.sp | Clocked differential latch, transparent while clk is low |
-| limit_driver | spice/limit_driver.sp | Cross-coupled pair on vdd, pull-up from vhi, clamped pull-down to vlo |
-| dac_cell, dac_core | spice/dac_cell.sp, spice/dac_core.sp | The levels above, with the clock buffers and estimated wire loads |
+| switch_cell | spice/switch_cell.sp | Switch pair sized per weight for one switch Vgs, output cascodes and keep-alive sinks of 1/8 of the cell current |
+| retime_latch | spice/retime_latch.sp | Clocked differential latch, transparent while clk is low, both write gates driven alike |
+| limit_driver | spice/limit_driver.sp | Cross-coupled pair on vdd, pull-up from vhi, clamped pull-down to vlo, neutralizing pfets against the wrong-way kick |
+| dac_cell, dac_core | spice/dac_cell.sp, spice/dac_core.sp | The levels above: one clkbuf_16 through a 1 kohm poly resistor to all nineteen latches, dummy gate loads on each cell's tail, estimated wire loads of the row |
 | dac_decoder | rtl/dac_decoder.sv | Registered thermometer decoder, reset to code 128 |
 
 ## Ports of dac_core
@@ -48,73 +48,58 @@ iref, trim[4:0] -> bias_mirror -vbn-> cs_array (15 x 16 LSB as 4 quarters, 8, 4,
 
 ## Results
 
-All figures come from the schematic: transistor level with junction areas
-and estimated wire loads, no extracted layout yet. Each comes from a run of
-`signoff sim signoff/dac.toml BENCH --corner CORNER`. The whole
-`signoff run` of CI repeats every row.
-
-The cells as repaired (commit 0931314: replica_bias, limit_driver,
-retime_latch, switch_cell and dac_cell changed) have been run on these rows
-so far. An empty place has not been run on them yet.
+Every figure below comes from one run of `make check` at commit 0629ba9
+(`signoff run` on every configuration in signoff/). The blocks are
+simulated from their schematics with junction areas, and cs_array from its
+extracted layout (capacitance only). The linearity rows are ten fixed-seed
+mismatch samples at each corner, and fs_trim and fs_drift cover the
+reference at 45, 50 and 55 uA and the eight supply and temperature points.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt and function, wrongly converted codes | 0 | 0 | 0 | 0 |
-| sfdr at 21.48 MHz | >= 46 dBc | 58.86 | | |
-| power, typical corner only | <= 40 mW | 26.09 | | |
-| settling, both edges | <= 2 ns | 0.583 | 0.582 | 0.593 |
-| rout, each output | >= 100 kohm | | 27 903 | 5 180 |
-| headroom above Vdsat (project row) | >= 100 mV | 121.7 | 116.7 | 133.8 |
-| vddio-side mirror headroom (project row) | >= 300 mV | 805 | 421 | 1 177 |
-| thin-oxide node, any supply state (project row) | <= 1.98 V | | 1.619 | 1.979 |
-| vddio current with vdd absent (project row) | <= 0.05 mA | | 0.0011 | 0.0025 |
-| line_margin, line at 50 % to latch opening (project row) | >= 200 ps, ss_cold | 721 | 617 | 807 |
-| skew, switch-gate crossings at one edge (project row) | <= 3 ps | 0.11 | 1.99 | 0.17 |
-| rail_peak, vhi and vclamp_lo at a full-scale step (project row) | <= 10 mV | 7.13 | 6.27 | 7.89 |
-| rail_edge, left at the next latch opening (project row) | <= 1 mV | 0.53 | 0.36 | 0.79 |
+| function_tt and function, wrongly converted codes (code 128 after reset included) | 0 | 0 | 0 | 0 |
+| fs_trim, full scale after trim, iref 45 to 55 uA | 3.96 to 4.04 mA | 3.9919 to 4.0176 | 3.9854 to 4.0108 | 3.9830 to 4.0138 |
+| fs_drift, code held | -2 to +2 % | -0.55 to +0.60 | -0.59 to +0.60 | -0.52 to +0.64 |
+| inl, 10 mismatch samples | <= 0.5 LSB | 0.180 | 0.208 | 0.160 |
+| dnl, 10 mismatch samples | <= 0.5 LSB | 0.110 | 0.157 | 0.129 |
+| sfdr at 21.48 MHz | >= 46 dBc | 58.81 | 58.69 | 58.91 |
+| power, typical corner only | <= 40 mW | 26.52 | | |
+| settling, both edges | <= 2 ns | 0.546 | 0.547 | 0.552 |
+| rout, each output | >= 100 kohm | 16 272 | 24 742 | 5 026 |
+| headroom, array and cell stacks (project row) | >= 100 mV | 122.9 | 103.2 | 134.5 |
+| bias_headroom, bias mirror (project row) | >= 100 mV | 126.1 | 108.4 | 147.0 |
+| mirror_headroom, vddio-side mirror (project row) | >= 300 mV | 819 | 451 | 1 183 |
+| thin_oxide, any supply state (project row) | <= 1.98 V | 1.797 | 1.618 | 1.977 |
+| dead_vdd_current (project row) | <= 0.05 mA | 0.0018 | 0.0011 | 0.0025 |
+| line_margin, line at 50 % to latch opening (project row) | >= 200 ps, ss_cold | | 1 453 | |
+| skew, switch-gate crossings at one edge (project row) | <= 3 ps | 1.26 | 1.97 | 0.92 |
+| rail_peak, vhi and vclamp_lo at a full-scale step (project row) | <= 10 mV | 6.75 | 5.93 | 7.48 |
+| rail_edge, left at the next latch opening (project row) | <= 1 mV | 0.48 | 0.35 | 0.70 |
 
-The timing bench also prints the clock insertion delay (277, 433 and 225 ps
-at tt, ss_cold and ff_hot), the clock-to-crossing delay (323, 469 and
-254 ps), what is left on the rails at the clock rise half a period after a
-full-scale step (2.45, 2.12 and 3.00 mV), the wrong-way pre-shoot of the
-output before a full-scale step (0.85, 2.29 and 0.00 LSB) and the glitch
-impulse of the full-scale step (34.1, 35.3 and 35.0 pV s) and of the
-127/128 carry (0.111, 0.124 and 0.111 pV s).
+The same run prints these figures, which hold no row:
 
-The first cut (commit 64f69e9, the linearity rows from the deck of commit
-f3ac131 with ten mismatch samples at each corner) gave the figures below.
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| circuit-only spur at 21.48 MHz (output less its fitted ideal zero-order hold), dBc | -77.94 | -76.96 | -76.73 |
+| clock insertion, clk pin to the latches, ps | 207 | 287 | 177 |
+| clock to switch-gate crossing, ps | 362 | 559 | 273 |
+| left on the rails at the clock rise after a full-scale step, mV | 2.22 | 2.02 | 2.68 |
+| wrong-way pre-shoot before a full-scale step, LSB | 0.28 | 1.43 | 0.00 |
+| glitch impulse of the full-scale step, pV s | 34.1 | 35.0 | 35.2 |
+| glitch impulse of the 127/128 carry, pV s | 0.58 | 0.72 | 0.56 |
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function_tt and function, wrongly converted codes | 0 | 0 | 0 | 0 |
-| fs_trim, full scale after trim, iref 45 to 55 uA | 3.96 to 4.04 mA | 3.9927 to 3.9965 | 3.9861 to 3.9913 | 3.9992 to 4.0031 |
-| fs_drift, code held | -2 to +2 % | -0.32 to +0.34 | -0.28 to +0.26 | -0.36 to +0.55 |
-| inl, 10 mismatch samples | <= 0.5 LSB | 0.147 | 0.177 | 0.146 |
-| dnl, 10 mismatch samples | <= 0.5 LSB | 0.143 | 0.194 | 0.124 |
-| sfdr at 21.48 MHz | >= 46 dBc | 58.88 | 58.71 | 58.98 |
-| power, typical corner only | <= 40 mW | 22.52 | | |
-| settling, both edges | <= 2 ns | 0.544 | 0.545 | 0.553 |
-| rout, each output | >= 100 kohm | 16 555 | 28 124 | 5 005 |
-| headroom above Vdsat (project row) | >= 100 mV | 121.5 | 121.7 | 120.1 |
-| vddio-side mirror headroom (project row) | >= 300 mV | 805 | 421 | 1 177 |
-| thin-oxide node, any supply state (project row) | <= 1.98 V | 1.799 | 1.619 | 1.979 |
-| vddio current with vdd absent (project row) | <= 0.05 mA | 0.0012 | 0.0007 | 0.0018 |
-| line_margin (project row, timing bench of commit 0931314) | >= 200 ps, ss_cold | 719 | 598 | 805 |
-| skew (project row, same) | <= 3 ps | 5.20 | 7.41 | 3.68 |
-| rail_peak (project row, same) | <= 10 mV | 32.4 | 43.0 | 32.3 |
-| rail_edge (project row, same) | <= 1 mV | 1.63 | 1.22 | 2.21 |
+The circuit-only spur of all three corners is the third harmonic (bin 33).
+The quantization limit of the SFDR tone is 58.9 dBc, so the SFDR itself is
+set by the 128-point code sequence rather than by the circuit. The
+thin-oxide figure at ff_hot is the 1.98 V core supply itself. The
+crossings of the operating ranges, their worst figures and the runs behind
+them are in doc/design_notes.rst (Crossings), the drawn array's own
+figures in doc/layout.rst. Rows not built yet are listed in
+signoff/pending.
 
-Since commit 2d78a01 every DAC bench simulates the extracted cs_array
-(capacitance only) with the other blocks as schematics. On it, at tt, rout
-is 16 556 kohm, settling 0.561 ns, SFDR 58.89 dBc and no code is wrongly
-converted, and settling is 0.560 ns at ss_cold and 0.569 ns at ff_hot
-(doc/layout.rst names the runs). The other rows have not been rerun on it.
-The drawn array's own figures are in doc/layout.rst.
-
-The quantization limit of the SFDR tone is 58.9 dBc, so at every corner the
-spectrum is set by the 128-point code sequence rather than by the circuit.
-The thin-oxide figure at ff_hot is the 1.98 V core supply itself. Rows not
-built yet are listed in signoff/pending.
+The first cut (commit 6865de4, schematic throughout) read 0.178 LSB of INL
+and 0.193 LSB of DNL at worst, 58.71 dBc of SFDR at worst, 22.52 mW, and a
+skew of 5.2 to 7.4 ps with 32 to 43 mV on the rails at a full-scale step.
 
 ## Mismatch record
 
