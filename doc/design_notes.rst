@@ -178,6 +178,15 @@ Full-scale drift with the long turn-around
    commit 0629ba9), against -0.28 to +0.26 % with the cascoded input. The
    row allows 2 %, and the plan gave the mirror 0.5 % of it.
 
+Clamp sink at the slow-nfet cold crossings
+   With the replica clamps halved, vclamp_lo fell to 0.144 V at the sf,
+   cold, low-supply crossing, and its sink kept 34 mV above Vdsat. The
+   sink and the vhi sinks now run at a quarter of their density (the rep2
+   diode and its copies at L = 0.5 um and twice the width), and the
+   replica clamps are 2.6 um wide, 0.65 of a driver clamp, which lifts
+   vclamp_lo about 15 mV. The sink keeps 105 mV there (headroom bench on
+   crossings/static.toml, commit 92082f6).
+
 Native leg cascodes
    With the long turn-around units the turn node sits lower at the slow
    nfet, cold, low-supply crossings, and the native leg cascodes kept

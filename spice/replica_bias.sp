@@ -63,11 +63,11 @@ Xhighbleed vhi vddio vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.
 Xiolow low_ref vio vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half the reference
 Xlowdiode low_ref low_ref low_source vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ switch length, wide for a low vgs
 Xlowbottom low_source low_ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ triode, sets vlo
-Xclamp0 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
-Xclamp1 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
-Xclamp2 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
-Xclamp3 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ half a driver clamp, keeps the replica at its density ratio to the driver clamp
-Xclampsink vclamp_lo irep2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ long for a low vdsat at 0.3 v
+Xclamp0 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 0.65 of a driver clamp, lower density lifts vclamp_lo 15 mV for the sink at slow-nfet cold crossings
+Xclamp1 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 0.65 of a driver clamp, lower density lifts vclamp_lo 15 mV for the sink at slow-nfet cold crossings
+Xclamp2 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 0.65 of a driver clamp, lower density lifts vclamp_lo 15 mV for the sink at slow-nfet cold crossings
+Xclamp3 vclamp_lo vclamp_lo low_ref vhi sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 0.65 of a driver clamp, lower density lifts vclamp_lo 15 mV for the sink at slow-nfet cold crossings
+Xclampsink vclamp_lo irep2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ a quarter of rep2, low vdsat with vclamp_lo near 0.15 v at slow-nfet cold crossings
 
 * decoupling
 Xdecaphigh0 vss vhi vss vss sky130_fd_pr__nfet_01v8 w=220 l=5 nf=10 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ 8.6 pf, short fingers for low series resistance, seven keep the droop under 10 mv
