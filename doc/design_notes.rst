@@ -250,8 +250,10 @@ Clock overshoot and insertion
    poly resistor in series take 262 and 288 ps (rising, falling) at
    ss_cold and leave 15 mV of overshoot at ff_hot (probe deck of the tree
    into nineteen latch clock inputs and 50 fF). The overshoot of a
-   switching CMOS node is not removed this way, and the kit's buf_2 lines
-   of the decoder show 33 mV at ff_hot too.
+   switching CMOS node is not removed this way: in the whole DAC at ff_hot
+   the latch clock reaches 1.995 V, the latch output q 2.018 V and the
+   kit's buf_2 lines of the decoder 2.013 V, each for tens of ps (probe of
+   the settle deck, commit 7a1ff53). This is still open.
 
 Transient run time
    ngspice cuts trtol to 1 for XSPICE devices, so the function bench took

@@ -208,9 +208,11 @@ worst static crossings in CI.
        latch clock overshot vdd by 45 to 63 mV.
      - One clkbuf_16 through a 1 kohm poly resistor.
      - timing bench, clock_insertion_ps 268 ps at worst over the crossings.
-       The latch clock still overshoots vdd by 15 mV at ff_hot (probe deck),
-       so a thin-oxide node reaches 1.995 V for tens of ps; the decoder's own
-       buf_2 lines do the same by 33 mV.
+       Switching nodes still overshoot vdd at ff_hot for tens of ps: the
+       latch clock reaches 1.995 V and the latch output q 2.018 V (probe of
+       the settle deck at commit 7a1ff53), and the decoder's own buf_2 lines
+       2.013 V. This is open; the thin_oxide row covers the supply states
+       only.
    * - D9
      - moderate
      - The measurement tests missed slips, and fstrim refused parts whose

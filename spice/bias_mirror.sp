@@ -45,8 +45,8 @@ Xbiasdiode vcasp vcasp bias_mid vdd sky130_fd_pr__pfet_01v8_lvt w=11.5 l=0.5 nf=
 
 * turn-around input
 * plain diodes: a cascode here needs a threshold of its own vdsat plus both margins, which the lvt
-* device lacks at fast and hot corners. the long channel keeps the outputs, whose cascodes hold them
-* 0.2 to 0.4 v below the diode's vsd, within 0.5 % of the input.
+* device lacks at fast and hot corners. the outputs' cascodes hold them 0.2 to 0.4 v below the
+* diode's vsd, which costs 2 % at this long channel, so the output units are 2 % wider.
 Xturn0 turn turn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=4 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ turn-around unit
 Xturn1 turn turn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=4 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ turn-around unit
 Xturn2 turn turn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=4 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ turn-around unit
