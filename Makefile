@@ -49,17 +49,18 @@ crossings: build layout
 	signoff sim crossings/static.toml headroom rout powerup
 	signoff sim crossings/dynamic.toml timing settle
 
-# fixed-seed mismatch samples, four runs at a time, written to doc/mismatch.rst
+# fixed-seed mismatch samples, written to doc/mismatch.rst with the cell currents' spread
 MISMATCH := build/mismatch
 SAMPLES_TT ?= 200
 SAMPLES_EXTREME ?= 50
 SAMPLES_SFDR ?= 5
+MISMATCH_JOBS ?= 4
 
 mismatch: build layout
-	signoff sim signoff/dac.toml linearity --corner tt --samples $(SAMPLES_TT) -j 4 --out $(MISMATCH)/linearity_tt
-	signoff sim signoff/dac.toml linearity --corner ss_cold --samples $(SAMPLES_EXTREME) -j 4 --out $(MISMATCH)/linearity_ss_cold
-	signoff sim signoff/dac.toml linearity --corner ff_hot --samples $(SAMPLES_EXTREME) -j 4 --out $(MISMATCH)/linearity_ff_hot
-	signoff sim signoff/dac.toml sfdr --corner tt --samples $(SAMPLES_SFDR) -j 4 --out $(MISMATCH)/sfdr_tt
+	signoff sim signoff/dac.toml linearity --corner tt --samples $(SAMPLES_TT) -j $(MISMATCH_JOBS) --out $(MISMATCH)/linearity_tt
+	signoff sim signoff/dac.toml linearity --corner ss_cold --samples $(SAMPLES_EXTREME) -j $(MISMATCH_JOBS) --out $(MISMATCH)/linearity_ss_cold
+	signoff sim signoff/dac.toml linearity --corner ff_hot --samples $(SAMPLES_EXTREME) -j $(MISMATCH_JOBS) --out $(MISMATCH)/linearity_ff_hot
+	signoff sim signoff/dac.toml sfdr --corner tt --samples $(SAMPLES_SFDR) -j $(MISMATCH_JOBS) --out $(MISMATCH)/sfdr_tt
 	$(PYTHON) tools/mismatch.py --output doc/mismatch.rst \
 	  --source "make mismatch, commit $$(git rev-parse --short HEAD)" \
 	  --linearity tt=$(MISMATCH)/linearity_tt --linearity ss_cold=$(MISMATCH)/linearity_ss_cold \

@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from linearity import order_by_code
+from wrdata import DataError, read_differential
+
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
 
@@ -70,6 +73,54 @@ def gather(folder, bench, corner, names, count=None):
     return {name: np.array(found) for name, found in values.items()}
 
 
+# each cell's step as (code with it on, code with it off, weight in LSB), binary cells off
+CELLS = [(f"t{k}", 16 * k, 16 * (k - 1), 16) for k in range(1, 16)]
+CELLS += [("b3", 8, 0, 8), ("b2", 4, 0, 4), ("b1", 2, 0, 2), ("b0", 1, 0, 1)]
+
+
+def cell_errors(levels):
+    """relative error of each cell's step against its weight, with the LSB taken from the end points"""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (256,):
+        raise RecordError(f"need 256 levels, got {levels.size}")
+    lsb = (levels[255] - levels[0]) / 255
+    if lsb == 0:
+        raise RecordError("output at code 255 equals output at code 0")
+    return np.array([(levels[on] - levels[off]) / (weight * lsb) - 1 for _, on, off, weight in CELLS])
+
+
+def cell_spread(errors):
+    """relative sigma of each weight over the samples, each cell about its own mean, and the
+    unit sigma it implies (a cell of w units spreads as the unit over the square root of w)"""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 2 or errors.shape[1] != len(CELLS) or errors.shape[0] < 2:
+        raise RecordError("need the cell errors of two samples or more")
+    deviations = errors - errors.mean(axis=0)
+    found = {}
+    for weight in sorted({weight for *_, weight in CELLS}, reverse=True):
+        columns = [index for index, (*_, cell_weight) in enumerate(CELLS) if cell_weight == weight]
+        sigma = float(np.sqrt(np.sum(deviations[:, columns] ** 2) / (len(columns) * (errors.shape[0] - 1))))
+        found[weight] = {"cells": len(columns), "sigma": sigma, "unit": sigma * math.sqrt(weight)}
+    return found
+
+
+def gather_cells(folder, corner, count=None):
+    """cell errors of every linearity sample, read from the levels each run left"""
+    runs = Path(folder) / "spec" / "linearity"
+    samples = sorted((int(SAMPLE.match(run.name).group(2)), run) for run in runs.iterdir()
+                     if run.is_dir() and SAMPLE.match(run.name) and SAMPLE.match(run.name).group(1) == corner)
+    if count:
+        samples = samples[:count]
+    errors = []
+    for _, run in samples:
+        try:
+            codes, values = read_differential(run / "linearity.dat")
+            errors.append(cell_errors(order_by_code(codes, values)))
+        except (DataError, OSError) as error:
+            raise RecordError(f"{run}: {error}") from None
+    return np.array(errors)
+
+
 def spread(values):
     values = np.asarray(values, dtype=float)
     sigma = float(np.std(values, ddof=1)) if values.size > 1 else math.nan
@@ -89,7 +140,7 @@ def table(header, rows):
     return lines + [rule]
 
 
-def render(linearity, sfdr, source):
+def render(linearity, sfdr, source, cells=()):
     lines = ["Mismatch record", "===============", ""]
     lines += ["This file is written by tools/mismatch.py. Every figure comes from the schematic, with",
               f"fixed-seed mismatch samples: {source}.", "",
@@ -106,6 +157,22 @@ def render(linearity, sfdr, source):
     lines += table(["Corner", "Samples", "Worst INL", "Mean INL", "INL sigma", "Worst DNL", "Mean DNL",
                     "DNL sigma"], rows)
     lines += ["", "All figures are in LSB.", ""]
+
+    if cells:
+        lines += ["Cell currents", "-------------", ""]
+        lines += ["Each cell's step is read from the static levels of every sample (the code with the cell on",
+                  "less the code with it off, binary cells off), against its weight. Sigma is taken about each",
+                  "cell's own mean over the samples, so that the systematic part is left out. The unit sigma is",
+                  "that of one LSB of current, as the square root of the weight times the cell's sigma.", ""]
+        rows = []
+        for corner, found in cells:
+            for weight, figures in found.items():
+                rows.append([corner, str(weight), str(figures["cells"]), number(100 * figures["sigma"], 3),
+                             number(100 * figures["unit"], 3)])
+        lines += table(["Corner", "Weight (LSB)", "Cells", "Cell sigma (%)", "Unit sigma (%)"], rows)
+        corner, found = next(((corner, found) for corner, found in cells if corner == "tt"), cells[0])
+        lines += ["", f"The unit sigma of the 16 LSB cells at {corner} is the one the model's mismatch draws take.", "",
+                  f"Unit current sigma: {100 * found[16]['unit']:.3f} %", ""]
 
     if sfdr:
         lines += ["Spectrum at 21.48 MHz", "---------------------", ""]
@@ -146,11 +213,13 @@ def main(argv=None):
                      for corner, folder, count in args.linearity]
         sfdr = [(corner, gather(folder, "sfdr", corner, ["sfdr_dbc", "circuit_spur_dbc"], count))
                 for corner, folder, count in args.sfdr]
+        cells = [(corner, cell_spread(gather_cells(folder, corner, count)))
+                 for corner, folder, count in args.linearity]
     except RecordError as error:
         print(f"mismatch: error: {error}", file=sys.stderr)
         return 1
 
-    Path(args.output).write_text(render(linearity, sfdr, args.source))
+    Path(args.output).write_text(render(linearity, sfdr, args.source, cells))
     for corner, figures in linearity:
         print(f"{corner}: {figures['inl_lsb'].size} samples, worst inl {figures['inl_lsb'].max():.4f} lsb, "
               f"worst dnl {figures['dnl_lsb'].max():.4f} lsb")
