@@ -62,7 +62,7 @@ mismatch: build layout
 	signoff sim signoff/dac.toml linearity --corner ff_hot --samples $(SAMPLES_EXTREME) -j $(MISMATCH_JOBS) --out $(MISMATCH)/linearity_ff_hot
 	signoff sim signoff/dac.toml sfdr --corner tt --samples $(SAMPLES_SFDR) -j $(MISMATCH_JOBS) --out $(MISMATCH)/sfdr_tt
 	$(PYTHON) tools/mismatch.py --output doc/mismatch.rst \
-	  --source "make mismatch, commit $$(git rev-parse --short HEAD)" \
+	  --source "make mismatch at commit $$(git rev-parse --short HEAD), blocks from their schematics and cs_array extracted" \
 	  --linearity tt=$(MISMATCH)/linearity_tt --linearity ss_cold=$(MISMATCH)/linearity_ss_cold \
 	  --linearity ff_hot=$(MISMATCH)/linearity_ff_hot --sfdr tt=$(MISMATCH)/sfdr_tt
 

@@ -142,8 +142,8 @@ def table(header, rows):
 
 def render(linearity, sfdr, source, cells=()):
     lines = ["Mismatch record", "===============", ""]
-    lines += ["This file is written by tools/mismatch.py. Every figure comes from the schematic, with",
-              f"fixed-seed mismatch samples: {source}.", "",
+    lines += ["This file is written by tools/mismatch.py. Every figure comes from fixed-seed mismatch",
+              f"samples: {source}.", "",
               "INL and DNL are the largest magnitudes over the 256 codes of a sample. The worst is the",
               "largest of the samples, and sigma is the spread of that figure across the samples.", ""]
 
