@@ -3,7 +3,7 @@ BENCHES := function linearity trim sfdr settle rout headroom timing
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build layout picture test check signoff typical crossings mismatch clean
+.PHONY: all build layout picture test check signoff typical crossings mismatch datasheet clean
 
 all: typical
 
@@ -64,6 +64,43 @@ mismatch: build layout
 	  --source "make mismatch, commit $$(git rev-parse --short HEAD)" \
 	  --linearity tt=$(MISMATCH)/linearity_tt --linearity ss_cold=$(MISMATCH)/linearity_ss_cold \
 	  --linearity ff_hot=$(MISMATCH)/linearity_ff_hot --sfdr tt=$(MISMATCH)/sfdr_tt
+
+# the datasheet's runs at the typical corner and its curves in doc/, two runs at a time with make -j 2
+SHEET := build/datasheet
+SHEET_SOURCES := $(wildcard spice/*.sp) spice/cells.toml build/layout/cs_array.gds
+SHEET_RUNS := $(SHEET)/sfdr_tt/spec/sfdr/tt/sfdr.dat \
+  $(SHEET)/sfdr49_tt/spec/sfdr49/tt/sfdr49.dat \
+  $(SHEET)/linearity_tt/spec/linearity/tt/linearity.dat \
+  $(SHEET)/linearity_sample/spec/linearity/tt_sample_1/linearity.dat \
+  $(SHEET)/settle_tt/spec/settle/tt/settle.dat \
+  $(SHEET)/trim_sweep/done \
+  $(SHEET)/noise_tt/spec/noise/tt/noise.dat
+
+datasheet: $(SHEET_RUNS)
+	$(PYTHON) tools/datasheet_plots.py --runs $(SHEET) --out doc --source "commit $$(git rev-parse --short HEAD)"
+
+$(SHEET)/sfdr_tt/spec/sfdr/tt/sfdr.dat: bench/sfdr.sp bench/stimulus/tone11.sp $(SHEET_SOURCES) | build
+	signoff sim signoff/dac.toml sfdr --corner tt -j 1 --out $(SHEET)/sfdr_tt
+
+$(SHEET)/sfdr49_tt/spec/sfdr49/tt/sfdr49.dat: bench/sfdr49.sp bench/stimulus/tone49.sp $(SHEET_SOURCES) | build
+	signoff sim bench/datasheet.toml sfdr49 --corner tt -j 1 --out $(SHEET)/sfdr49_tt
+
+$(SHEET)/linearity_tt/spec/linearity/tt/linearity.dat: bench/linearity.sp $(SHEET_SOURCES)
+	signoff sim signoff/dac.toml linearity --corner tt --samples 0 -j 1 --out $(SHEET)/linearity_tt
+
+$(SHEET)/linearity_sample/spec/linearity/tt_sample_1/linearity.dat: bench/linearity.sp $(SHEET_SOURCES)
+	signoff sim signoff/dac.toml linearity --corner tt --samples 1 -j 1 --out $(SHEET)/linearity_sample
+
+$(SHEET)/settle_tt/spec/settle/tt/settle.dat: bench/settle.sp bench/stimulus/step.sp $(SHEET_SOURCES) | build
+	signoff sim signoff/dac.toml settle --corner tt -j 1 --out $(SHEET)/settle_tt
+
+# signoff sim leaves no file of its own that says a command bench ran, so the target is a stamp
+$(SHEET)/trim_sweep/done: bench/trim_sweep.py bench/trim.py $(SHEET_SOURCES)
+	signoff sim bench/datasheet.toml trim_sweep --corner tt --at iref=45e-6,50e-6,55e-6 -j 1 --out $(SHEET)/trim_sweep
+	touch $@
+
+$(SHEET)/noise_tt/spec/noise/tt/noise.dat: bench/noise.sp $(SHEET_SOURCES)
+	signoff sim bench/datasheet.toml noise --corner tt -j 1 --out $(SHEET)/noise_tt
 
 clean:
 	rm -rf build
