@@ -341,6 +341,20 @@ CI run of commit a83abf1
    of that time is replaced (above), and its bench now has a time-out of
    10 minutes.
 
+Noise analysis input
+   The noise bench's .noise stopped with "Too many iterations without
+   convergence" right after the operating point that the op before it had
+   reached. The input source it named, the reference of bench/supplies.sp,
+   has no AC value. The bench now names a source of its own (ac 1 on a
+   resistor marked noisy=0), apart from the macro, because only the output
+   noise is wanted (noise bench, tt).
+
+Noise band
+   A sweep of 20 points a decade from 1 kHz ended at 112 MHz, the last
+   point below 125 MHz, so the integrated output noise left out a tenth of
+   the white band (9.63 against 10.18 uV from each termination). The
+   sweep now runs from 1.25 kHz, five decades, and ends at 125 MHz.
+
 Layout
 ------
 

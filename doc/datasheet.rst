@@ -1,0 +1,558 @@
+eldon-steer datasheet
+=====================
+
+8-bit 250 MS/s current-steering transmit DAC, SKY130 hard macro
+
+Description
+-----------
+
+eldon-steer is an 8-bit current-steering DAC that drives the equalising
+transmitter of a short-reach optical link at 250 MS/s. It converts an
+offset-binary code into a differential current of 4.00 mA full scale, which
+the two outputs sink from 50 ohm terminations to the 3.3 V termination
+supply. The full-scale current is trimmed in production by a 5-bit code.
+
+The converter is segmented 4/4. A registered decoder turns the upper four
+code bits into fifteen thermometer lines of 16 LSB each and passes the lower
+four bits to binary cells of 8, 4, 2 and 1 LSB. Every cell retimes its line
+in a clocked latch, so all nineteen cells switch on one clock edge, and
+steers its current through a low-swing nfet_01v8 switch pair. Thick-oxide
+nfet_g5v0d10v5 cascodes isolate the switches from the outputs and hold the
+switch drains near 1.1 V. The current sources and their cascodes form a
+common-centroid array with a dummy ring (doc/layout.rst). A trimmed bias
+mirror copies the 50 uA reference into the array, and a diode-stacked
+replica sets every cascode gate and the two levels of the switch drivers.
+No block is self-biased and no block contains a feedback amplifier.
+
+::
+
+   code[7:0] -> dac_decoder (clk rising) -> t1..t15, b3..b0 -> 19 x dac_cell -> outp, outn
+                                                               | retime_latch (open while clk is low)
+   clk ------> clock buffer ------------------------------->   | limit_driver (vhi rail, clamp at vlo)
+                                                               | switch_cell (switch pair, hv cascodes)
+   iref, trim[4:0] -> bias_mirror -vbn-> cs_array (15 x 16 LSB, 8, 4, 2, 1 LSB, dummy ring)
+                          `-> replica_bias -> vcasn, vcasout, vhi, vclamp_lo
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 18 60
+
+   * - Pin
+     - Type
+     - Level
+     - Function
+   * - code[7:0]
+     - input
+     - CMOS, vdd
+     - Sample code, offset binary, sampled at the rising edge of clk
+   * - clk
+     - input
+     - CMOS, vdd
+     - 250 MHz conversion clock, to the decoder and to the cells' latches
+   * - rst_n
+     - input
+     - CMOS, vdd
+     - Asynchronous reset of the decoder, active low; sets code 128
+   * - trim[4:0]
+     - input
+     - CMOS, vdd
+     - Full-scale trim code, static; code 16 is the untrimmed setting
+   * - iref
+     - input
+     - about 0.8 V
+     - Reference current of 50 uA, sunk by the macro
+   * - outp, outn
+     - output
+     - vddio - 0.2 V to vddio
+     - Current outputs; code 255 steers the full scale into outp
+   * - vdd
+     - supply
+     - 1.8 V
+     - Core supply: decoder, clock buffer, latches, drivers and bias
+   * - vddio
+     - supply
+     - 3.3 V
+     - Termination supply and output cascode bias
+   * - vss
+     - ground
+     - 0 V
+     - Ground of both supplies
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Core supply vdd
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Termination supply vddio
+     - 2.97
+     - 3.30
+     - 3.63
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Reference current iref
+     - 45
+     - 50
+     - 55
+     - uA
+   * - Clock frequency
+     -
+     - 250
+     - 250
+     - MHz
+   * - Termination to vddio, each output
+     -
+     - 50
+     -
+     - ohm
+   * - Load capacitance to vss, each output
+     -
+     - 2
+     -
+     - pF
+
+The macro has been verified only within these conditions, and no absolute
+maximum ratings have been characterised beyond them. The thin-oxide devices
+see 1.977 V at vdd = 1.98 V (ff_hot), so vdd must never exceed 1.98 V. The
+supplies may come up in either order. With vdd absent and the reference
+present, vddio draws at most 0.0025 mA.
+
+Electrical characteristics
+--------------------------
+
+Every figure below is a simulation in ngspice. The blocks are simulated
+from their schematics with junction areas, and cs_array from its extracted
+layout (capacitance only). Min and max are taken over the corners tt
+(27 C, nominal supplies), ss_cold (-20 C, supplies -10 %) and ff_hot (85 C,
+supplies +10 %), and typ is the tt figure. The source column names the run.
+
+* [C] ``make check`` (``signoff run`` on every configuration) at commit
+  0629ba9.
+* [D] ``make datasheet`` at commit DATASHEET_COMMIT, tt only.
+* [M] ``make mismatch`` at commits 3b8ee47 and 05fb8c8, the first-cut
+  circuits with the schematic cs_array (doc/mismatch.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 9 9 9 8 9
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Resolution
+     -
+     -
+     - 8
+     -
+     - bit
+     -
+   * - Full-scale differential current after trim
+     - 27 C, nominal supplies, iref 45 to 55 uA
+     - 3.983
+     - 4.000
+     - 4.018
+     - mA
+     - [C]
+   * - Full-scale drift, trim code held
+     - supplies and temperature over their ranges
+     - -0.59
+     -
+     - +0.64
+     - %
+     - [C]
+   * - Trim step
+     - trim codes 0 to 31
+     -
+     - 1
+     -
+     - %
+     - design
+   * - INL, before trim
+     - 10 mismatch samples at each corner
+     -
+     - 0.180
+     - 0.208
+     - LSB
+     - [C]
+   * - DNL, before trim
+     - 10 mismatch samples at each corner
+     -
+     - 0.110
+     - 0.157
+     - LSB
+     - [C]
+   * - INL, before trim
+     - 200 samples at tt, 50 at each extreme corner
+     -
+     - 0.251
+     -
+     - LSB
+     - [M]
+   * - SFDR
+     - 21.48 MHz, full-scale 128-point tone
+     - 58.69
+     - 58.81
+     - 58.91
+     - dBc
+     - [C]
+   * - Circuit-only spur (output less its fitted ideal zero-order hold)
+     - 21.48 MHz
+     -
+     - -77.94
+     - -76.73
+     - dBc
+     - [C]
+   * - SFDR
+     - 95.70 MHz, full-scale 128-point tone
+     -
+     - SFDR49_DBC
+     -
+     - dBc
+     - [D]
+   * - Settling time to 0.5 LSB after the 50 % crossing
+     - full-scale step, both edges
+     -
+     - 0.546
+     - 0.552
+     - ns
+     - [C]
+   * - Glitch impulse, full-scale step
+     -
+     -
+     - 34.1
+     - 35.2
+     - pV s
+     - [C]
+   * - Glitch impulse, 127/128 carry
+     -
+     -
+     - 0.58
+     - 0.72
+     - pV s
+     - [C]
+   * - Output resistance at DC, each output
+     - all cells steered to the output
+     - 5 026
+     - 16 272
+     -
+     - kohm
+     - [C]
+   * - Output noise density, differential (estimate)
+     - code 255, 100 MHz
+     -
+     - NOISE_SPOT_NV
+     -
+     - nV/sqrt(Hz)
+     - [D]
+   * - Output noise, differential (estimate)
+     - code 255, 1.25 kHz to 125 MHz
+     -
+     - NOISE_RMS_UV
+     -
+     - uV rms
+     - [D]
+   * - Power, both supplies, terminations included
+     - 21.48 MHz tone at 250 MS/s
+     -
+     - 26.52
+     -
+     - mW
+     - [C]
+
+The quantization limits of the two tones are 58.9 dBc (21.48 MHz) and
+56.7 dBc (95.70 MHz), so at 21.48 MHz the SFDR is set by the code sequence
+rather than by the circuit. The circuit-only spur of every corner at
+21.48 MHz is the third harmonic. The [M] record comes from the first-cut
+circuits and has not been repeated on the present circuits and the
+extracted array.
+
+Typical performance curves
+--------------------------
+
+Each curve is drawn by tools/datasheet_plots.py from the runs of
+``make datasheet`` at the typical corner, and each plot names its bench and
+commit. The PNG files are generated and committed with their script.
+
+Output spectrum
+   The 21.48 MHz full-scale tone (sfdr bench), the differential output over
+   128 clock periods resampled at 32 points a period. Bins 1 to 64 cover
+   the first Nyquist zone. The tone and the largest spur are marked.
+   SPECTRUM_SENTENCE
+
+.. image:: datasheet_spectrum.png
+
+Static linearity
+   INL and DNL against code (linearity bench), for the nominal circuit and
+   for mismatch sample 1 of the fixed seeds. The nominal circuit reads
+   LINEARITY_NOMINAL, and the mismatch sample LINEARITY_SAMPLE.
+
+.. image:: datasheet_linearity.png
+
+Full-scale step
+   Both full-scale steps of the settle bench against time from the 50 %
+   crossing, as the output in LSB and as the error from the final value,
+   with the 0.5 LSB band. The two edges settle in STEP_SETTLE.
+
+.. image:: datasheet_step.png
+
+Trim transfer
+   The full-scale current at every trim code at 27 C and nominal supplies,
+   for the reference at 45, 50 and 55 uA (trim_sweep bench). The band is
+   the 4.00 mA +-1 % that the trimmed part must meet. TRIM_SENTENCE
+
+.. image:: datasheet_trim.png
+
+Output noise
+   The differential output noise density at code 255 (noise bench), an
+   estimate from .noise as described under Output noise below.
+
+.. image:: datasheet_noise.png
+
+SFDR against output frequency
+   SFDR of full-scale 128-point tones from the real-number model across
+   the first Nyquist zone, with the circuit-only spur of each tone below
+   the tone. The transistor points at 21.48 MHz (sfdr bench) and 95.70 MHz
+   (sfdr49 bench) show where the model stands against the circuit. The
+   dotted line is the 46 dBc limit at 21.48 MHz and the short bar the
+   55 dBc stretch row at 95.70 MHz.
+
+.. image:: datasheet_sfdr_frequency.png
+
+Array layout
+   The drawn current-source array (doc/layout.rst).
+
+.. image:: cs_array.png
+   :width: 240
+
+Digital interface
+-----------------
+
+The code is sampled by the decoder at the rising edge of clk, and its
+registered lines settle while clk is high. Every cell latch is transparent
+while clk is low, so all nineteen cells change after the falling edge of
+clk, and decoder glitches never reach a switch. A code sampled at rising
+edge k reaches the output half a clock period later, plus the clock
+insertion delay and the latch and driver delay.
+
+::
+
+   clk       ____/~~~~~~~~~\_________/~~~~~~~~~\_________
+   code      ==X==== n ===X===== n+1 =====X================
+   lines     =======X======== n =========X======== n+1 ====
+   latches   open   | shut  |   open     | shut  |  open
+   outputs   ================X======= n =========X=== n+1 =
+
+The lines change a clock-to-output delay after the rising edge, and the
+outputs 0.45 to 0.85 ns after the falling edge at the clk pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 8 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Clock period
+     -
+     - 4.0
+     -
+     - ns
+     - design
+   * - Clock pin to the latches (insertion delay)
+     - 177
+     - 207
+     - 287
+     - ps
+     - [C]
+   * - Latch opening to switch-gate crossing
+     - 273
+     - 362
+     - 559
+     - ps
+     - [C]
+   * - Latency, sampling edge to output switching
+     - 2.45
+     - 2.57
+     - 2.85
+     - ns
+     - [C], sum
+   * - Skew between switch-gate crossings at one edge
+     -
+     - 1.26
+     - 1.97
+     - ps
+     - [C]
+   * - Decoder line at 50 % to latch opening (ss_cold)
+     - 1 453
+     -
+     -
+     - ps
+     - [C]
+
+The latency is half the 4 ns period plus the two delays above it, taken
+at the same corner, for a clock of 50 % duty cycle. After rst_n is asserted the decoder holds
+code 128 (mid-scale) until the first rising edge after its release.
+
+Output network
+--------------
+
+Each output is terminated through 50 ohm to vddio and loaded with 2 pF to
+vss, and every figure above was simulated with exactly that network. The
+differential output v(outp) - v(outn) runs from +0.2 V at code 0 to -0.2 V
+at code 255. Besides the steered current, each output cascode carries a
+keep-alive current of 1/8 of its cell current, so each output sinks a
+constant 0.5 mA more and sits 25 mV below vddio even when it carries no
+signal current. The keep-alive adds no differential current.
+
+The output cascodes and the array are sized for outputs between
+vddio - 0.2 V and vddio. A termination of another value, or a load that
+moves the outputs out of that range, takes headroom from the output
+cascodes and is not covered by the figures above.
+
+Full-scale trim
+---------------
+
+Trim code c sets the full-scale current to (84 + c)/100 of its value at
+code 16, so one step is 1 % and the range is -16 % to +15 %. The tester
+measures the full-scale current at trim codes 0 and 31, and
+``trim/fstrim.py`` chooses the code nearest 4.00 mA. The procedure, the
+readings that the script refuses and the acceptance test are in
+doc/trim_procedure.rst. After trim the full-scale current is within 1 % at
+every process corner for a reference of 45 to 55 uA, and it drifts by less
+than 0.7 % across supply and temperature with the code held.
+
+Output noise
+------------
+
+The output noise is an estimate. ngspice has no periodic noise analysis
+and its devices make no noise in a transient, so the noise of the clocked
+circuit is taken from a small-signal .noise analysis at a static code. The
+noise bench (bench/noise.sp) holds the clock low, which makes every latch
+transparent, drives every cell line high for code 255 and sweeps from
+1.25 kHz to 125 MHz at the differential output, with the terminations and
+the pad load in place. tools/noise.py integrates the density over the
+sweep. It also integrates ngspice's own total of the device contributions
+and fails if the two differ by more than 2 %, because the kit gives a
+fully-on nfet_g5v0d10v5 negative thermal noise, which would lower the
+summed density but not the total of the parts. In this run they agree.
+
+NOISE_PARAGRAPH
+
+Code 255 is the worst static code, because the bias mirror's noise is
+common to every cell and reaches the differential output in proportion to
+the code's distance from mid-scale. At mid-scale it cancels to first
+order. Clock jitter, the noise of the switching transients and the
+quantization noise of the 8-bit code (49.9 dB for a full-scale sine) are
+not included.
+
+Power
+-----
+
+The macro takes 26.52 mW from both supplies at 250 MS/s with the 21.48 MHz
+full-scale tone at tt, the terminations included [C].
+
+Results summary
+---------------
+
+The results of a sign-off run are kept in this layout, one row for each
+locked row and a second table for the figures that hold no row. The source
+line above each table names the run, and a figure from the model or the
+schematic alone says so in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 10 10 10 16
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - From
+   * - function_tt, function: wrongly converted codes
+     - 0
+     - 0
+     - 0
+     - 0
+     - transistors
+   * - fs_trim: full scale after trim, iref 45 to 55 uA (mA)
+     - 3.96 to 4.04
+     - 3.9919 to 4.0176
+     - 3.9854 to 4.0108
+     - 3.9830 to 4.0138
+     - transistors
+   * - fs_drift: code held (%)
+     - -2 to +2
+     - -0.55 to +0.60
+     - -0.59 to +0.60
+     - -0.52 to +0.64
+     - transistors
+   * - inl, 10 mismatch samples (LSB)
+     - <= 0.5
+     - 0.180
+     - 0.208
+     - 0.160
+     - transistors
+   * - dnl, 10 mismatch samples (LSB)
+     - <= 0.5
+     - 0.110
+     - 0.157
+     - 0.129
+     - transistors
+   * - sfdr at 21.48 MHz (dBc)
+     - >= 46
+     - 58.81
+     - 58.69
+     - 58.91
+     - transistors
+   * - power, typical corner only (mW)
+     - <= 40
+     - 26.52
+     -
+     -
+     - transistors
+   * - settling, both edges (ns)
+     - <= 2
+     - 0.546
+     - 0.547
+     - 0.552
+     - extracted array
+   * - rout, each output (kohm)
+     - >= 100
+     - 16 272
+     - 24 742
+     - 5 026
+     - extracted array
+
+The project rows (headroom, bias_headroom, mirror_headroom, thin_oxide,
+dead_vdd_current, line_margin, skew, rail_peak, rail_edge) follow in the
+same table, and the printed figures (circuit-only spur, clock insertion,
+clock to crossing, glitch impulses) in a second table with the columns
+Figure, tt, ss_cold and ff_hot. Rows judged on the model, the logic bench
+or the flow take the same columns, with model, logic or flow under From.
+The figures shown are those of [C].
