@@ -89,7 +89,7 @@ $(SHEET)/linearity_tt/spec/linearity/tt/linearity.dat: bench/linearity.sp $(SHEE
 	signoff sim signoff/dac.toml linearity --corner tt --samples 0 -j 1 --out $(SHEET)/linearity_tt
 
 $(SHEET)/linearity_sample/spec/linearity/tt_sample_1/linearity.dat: bench/linearity.sp $(SHEET_SOURCES)
-	signoff sim signoff/dac.toml linearity --corner tt --samples 1 -j 1 --out $(SHEET)/linearity_sample
+	signoff sim signoff/dac.toml linearity --corner tt --samples 2 -j 1 --out $(SHEET)/linearity_sample
 
 $(SHEET)/settle_tt/spec/settle/tt/settle.dat: bench/settle.sp bench/stimulus/step.sp $(SHEET_SOURCES) | build
 	signoff sim signoff/dac.toml settle --corner tt -j 1 --out $(SHEET)/settle_tt

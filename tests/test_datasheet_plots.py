@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import run_script, write_wrdata
-from datasheet_plots import read_model_sweep, spectrum_dbc, step_trace, trim_currents
+from datasheet_plots import read_model_sweep, spectrum_dbc, step_trace, trim_currents, trim_nonlinearity
 from wrdata import DataError
 
 POINTS = 4096
@@ -89,6 +89,22 @@ def test_trim_current_garbled(bad):
         trim_currents(text)
 
 
+def test_trim_line_exact():
+    assert trim_nonlinearity(3.36 + 0.04 * np.arange(32)) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("code, shift", [(10, 0.5), (20, -0.25)])
+def test_trim_bent_code(code, shift):
+    current = 3.36 + 0.04 * np.arange(32)
+    current[code] += 0.04 * shift
+    assert trim_nonlinearity(current) == pytest.approx(abs(shift), rel=1e-9)
+
+
+def test_trim_falling_current():
+    with pytest.raises(DataError):
+        trim_nonlinearity(4.6 - 0.04 * np.arange(32))
+
+
 def test_trim_empty_log():
     with pytest.raises(DataError):
         trim_currents("")
@@ -154,3 +170,16 @@ def test_script_makes_what_it_can(tmp_path):
 def test_script_needs_source(tmp_path):
     done = run_script("tools/datasheet_plots.py", "--runs", tmp_path)
     assert done.returncode == 2
+
+
+def test_trim_log_by_reference(tmp_path):
+    from datasheet_plots import trim_log
+
+    base = tmp_path / "trim_sweep" / "spec" / "trim_sweep"
+    for iref in ("4.5e-05", "5e-05", "5.5e-05"):
+        (base / f"tt_iref_{iref}").mkdir(parents=True)
+        (base / f"tt_iref_{iref}" / "command.log").write_text(iref)
+    assert trim_log(tmp_path, 45)[0] == "4.5e-05"
+    assert trim_log(tmp_path, 55)[0] == "5.5e-05"
+    with pytest.raises(DataError):
+        trim_log(tmp_path, 60)

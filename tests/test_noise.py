@@ -101,6 +101,13 @@ def test_script_prints_figures(tmp_path):
     assert "snr_db = " in done.stdout
 
 
+def test_script_prefix(tmp_path):
+    spectrum, parts, _ = white_case(tmp_path)
+    done = run_script("tools/noise.py", spectrum, "--parts", parts, "--prefix", "mid_")
+    assert done.returncode == 0, done.stderr
+    assert all(line.startswith("mid_noise_") or line.startswith("mid_snr_") for line in done.stdout.splitlines())
+
+
 def test_script_missing_parts(tmp_path):
     spectrum, _, _ = white_case(tmp_path)
     done = run_script("tools/noise.py", spectrum, "--parts", tmp_path / "absent.txt")

@@ -90,14 +90,32 @@ def trim_currents(text, source="run log"):
 
 
 def trim_log(runs, iref_ua):
-    folders = sorted((runs / "trim_sweep" / "spec" / "trim_sweep").glob(f"tt*iref*{iref_ua:g}*"))
-    if len(folders) != 1:
-        raise DataError(f"expected one trim_sweep run at iref {iref_ua} uA under {runs}, found {len(folders)}")
-    path = folders[0] / "run.log"
+    """command log of the trim_sweep run whose folder names this reference"""
+    found = []
+    for folder in (runs / "trim_sweep" / "spec" / "trim_sweep").glob("tt_iref_*"):
+        try:
+            iref = float(folder.name.removeprefix("tt_iref_"))
+        except ValueError:
+            continue
+        if math.isclose(iref * 1e6, iref_ua, rel_tol=1e-6):
+            found.append(folder)
+    if len(found) != 1:
+        raise DataError(f"expected one trim_sweep run at iref {iref_ua} uA under {runs}, found {len(found)}")
+    path = found[0] / "command.log"
     try:
         return path.read_text(), path
     except OSError as error:
         raise DataError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def trim_nonlinearity(current):
+    """largest departure from the line through the two end codes, in steps of that line"""
+    current = np.asarray(current, dtype=float)
+    step = (current[-1] - current[0]) / (current.size - 1)
+    if not step > 0:
+        raise DataError("full-scale current does not rise with the trim code")
+    line = current[0] + step * np.arange(current.size)
+    return float(np.max(np.abs(current - line)) / step)
 
 
 # model sweep
@@ -193,7 +211,7 @@ def plot_linearity(runs, out, source):
         axis.set_xlabel("code")
         axis.set_ylabel(f"{name} (LSB)")
         axis.legend(loc="lower right", fontsize=6)
-    save(figure, out / "datasheet_linearity.png", f"linearity bench, tt, seed of sample 1, {source}, {CIRCUIT}")
+    save(figure, out / "datasheet_linearity.png", f"linearity bench, tt, nominal and fixed-seed sample 1, {source}, {CIRCUIT}")
     return "linearity: " + ", ".join(f"{label} INL {np.max(np.abs(inl)):.4f} DNL {np.max(np.abs(dnl)):.4f}"
                                      for label, inl, dnl in curves)
 
@@ -235,17 +253,22 @@ def plot_trim(runs, out, source):
     axis.set_ylabel("full-scale current (mA)")
     axis.legend(loc="upper left")
     save(figure, out / "datasheet_trim.png", f"trim_sweep bench, tt, 27 C, nominal supplies, {source}, {CIRCUIT}")
-    return "trim: " + ", ".join(f"{iref} uA {current[0]:.4f} to {current[-1]:.4f} mA" for iref, current in sweeps)
+    return "trim: " + ", ".join(f"{iref} uA {current[0]:.4f} to {current[-1]:.4f} mA, "
+                                f"{trim_nonlinearity(current):.3f} step from the end-point line" for iref, current in sweeps)
 
 
 def plot_noise(runs, out, source):
-    frequency, density = read_spectrum(runs / "noise_tt" / "spec" / "noise" / "tt" / "noise.dat")
+    folder = runs / "noise_tt" / "spec" / "noise" / "tt"
+    curves = [(code, *read_spectrum(folder / name)) for code, name in (("255", "noise.dat"), ("128", "noise_mid.dat"))]
     figure, (axis,) = new_figure()
-    axis.loglog(frequency, density * 1e9, linewidth=1.0)
+    for code, frequency, density in curves:
+        axis.loglog(frequency, density * 1e9, linewidth=1.0, label=f"code {code}")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("differential output noise (nV/sqrt(Hz))")
-    save(figure, out / "datasheet_noise.png", f"noise bench (.noise estimate), tt, code 255, {source}, {CIRCUIT}")
-    return f"noise: {density[-1] * 1e9:.3f} nV/sqrt(Hz) at {frequency[-1] / 1e6:.1f} MHz"
+    axis.legend(loc="upper right")
+    save(figure, out / "datasheet_noise.png", f"noise bench (.noise estimate), tt, {source}, {CIRCUIT}")
+    return "noise: " + ", ".join(f"code {code} {density[-1] * 1e9:.3f} nV/sqrt(Hz) at {frequency[-1] / 1e6:.1f} MHz"
+                                 for code, frequency, density in curves)
 
 
 def transistor_points(runs):

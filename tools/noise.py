@@ -109,6 +109,7 @@ def main(argv=None):
     parser.add_argument("--spot", type=float, default=100e6, help="frequency of the spot density (Hz)")
     parser.add_argument("--full-scale", type=float, default=0.4,
                         help="differential output from code 0 to code 255, peak to peak (V)")
+    parser.add_argument("--prefix", default="", help="put before every printed name")
     args = parser.parse_args(argv)
 
     for name, value in (("--band-end", args.band_end), ("--spot", args.spot), ("--full-scale", args.full_scale)):
@@ -122,7 +123,7 @@ def main(argv=None):
         return 1
 
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{args.prefix}{name} = {value:.4g}")
     return 0
 
 
