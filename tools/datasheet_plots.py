@@ -4,6 +4,7 @@ import csv
 import math
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -164,8 +165,9 @@ def new_figure(columns=1):
 
 
 def save(figure, path, caption):
-    figure.text(0.01, 0.01, caption, fontsize=6, color="0.35")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    lines = textwrap.wrap(caption, 140)
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6, color="0.35")
+    figure.tight_layout(rect=(0, 0.035 * len(lines) + 0.005, 1, 1))
     figure.savefig(path, dpi=DPI)
     import matplotlib.pyplot as plt
     plt.close(figure)
