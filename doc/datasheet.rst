@@ -146,7 +146,7 @@ supplies +10 %), and typ is the tt figure. The source column names the run.
 
 * [C] ``make check`` (``signoff run`` on every configuration) at commit
   0629ba9.
-* [D] ``make datasheet`` at commit DATASHEET_COMMIT, tt only.
+* [D] ``make datasheet`` at commit 90be794, tt only.
 * [M] ``make mismatch`` at commits 3b8ee47 and 05fb8c8, the first-cut
   circuits with the schematic cs_array (doc/mismatch.rst).
 
@@ -227,7 +227,14 @@ supplies +10 %), and typ is the tt figure. The source column names the run.
    * - SFDR
      - 95.70 MHz, full-scale 128-point tone
      -
-     - SFDR49_DBC
+     - 56.67
+     -
+     - dBc
+     - [D]
+   * - Circuit-only spur
+     - 95.70 MHz
+     -
+     - -73.93
      -
      - dBc
      - [D]
@@ -262,14 +269,14 @@ supplies +10 %), and typ is the tt figure. The source column names the run.
    * - Output noise density, differential (estimate)
      - code 255, 100 MHz
      -
-     - NOISE_SPOT_NV
+     - 2.29
      -
      - nV/sqrt(Hz)
      - [D]
    * - Output noise, differential (estimate)
      - code 255, 1.25 kHz to 125 MHz
      -
-     - NOISE_RMS_UV
+     - 69.9
      -
      - uV rms
      - [D]
@@ -282,9 +289,10 @@ supplies +10 %), and typ is the tt figure. The source column names the run.
      - [C]
 
 The quantization limits of the two tones are 58.9 dBc (21.48 MHz) and
-56.7 dBc (95.70 MHz), so at 21.48 MHz the SFDR is set by the code sequence
-rather than by the circuit. The circuit-only spur of every corner at
-21.48 MHz is the third harmonic. The [M] record comes from the first-cut
+56.7 dBc (95.70 MHz), so at both tones the SFDR is set by the code
+sequence rather than by the circuit. The circuit-only spur of every corner
+at 21.48 MHz is the third harmonic (bin 33), and at 95.70 MHz (tt) it lies
+in bin 47. The [M] record comes from the first-cut
 circuits and has not been repeated on the present circuits and the
 extracted array.
 
@@ -299,28 +307,37 @@ Output spectrum
    The 21.48 MHz full-scale tone (sfdr bench), the differential output over
    128 clock periods resampled at 32 points a period. Bins 1 to 64 cover
    the first Nyquist zone. The tone and the largest spur are marked.
-   SPECTRUM_SENTENCE
+   The largest spur, -58.81 dBc in bin 41 (80.08 MHz), belongs to the
+   quantized code sequence. With the ideal zero-order hold of the codes
+   fitted and removed, the largest spur of the circuit is -77.94 dBc in
+   bin 33.
 
 .. image:: datasheet_spectrum.png
 
 Static linearity
    INL and DNL against code (linearity bench), for the nominal circuit and
    for mismatch sample 1 of the fixed seeds. The nominal circuit reads
-   LINEARITY_NOMINAL, and the mismatch sample LINEARITY_SAMPLE.
+   0.002 LSB of INL and 0.003 LSB of DNL, and the mismatch sample
+   0.063 LSB and 0.087 LSB.
 
 .. image:: datasheet_linearity.png
 
 Full-scale step
    Both full-scale steps of the settle bench against time from the 50 %
    crossing, as the output in LSB and as the error from the final value,
-   with the 0.5 LSB band. The two edges settle in STEP_SETTLE.
+   with the 0.5 LSB band and the 2 ns limit. Both edges settle in
+   0.546 ns.
 
 .. image:: datasheet_step.png
 
 Trim transfer
    The full-scale current at every trim code at 27 C and nominal supplies,
    for the reference at 45, 50 and 55 uA (trim_sweep bench). The band is
-   the 4.00 mA +-1 % that the trimmed part must meet. TRIM_SENTENCE
+   the 4.00 mA +-1 % that the trimmed part must meet. From the readings
+   at codes 0 and 31 the trim script chooses codes 27, 16 and 7, which
+   give 3.9919, 4.0058 and 4.0176 mA. No code departs from the line
+   through codes 0 and 31 by more than 0.034 step, and one step is
+   0.99 % of the current at code 16.
 
 .. image:: datasheet_trim.png
 
@@ -453,22 +470,53 @@ The output noise is an estimate. ngspice has no periodic noise analysis
 and its devices make no noise in a transient, so the noise of the clocked
 circuit is taken from a small-signal .noise analysis at a static code. The
 noise bench (bench/noise.sp) holds the clock low, which makes every latch
-transparent, drives every cell line high for code 255 and sweeps from
-1.25 kHz to 125 MHz at the differential output, with the terminations and
-the pad load in place. tools/noise.py integrates the density over the
-sweep. It also integrates ngspice's own total of the device contributions
-and fails if the two differ by more than 2 %, because the kit gives a
-fully-on nfet_g5v0d10v5 negative thermal noise, which would lower the
-summed density but not the total of the parts. In this run they agree.
+transparent, sets code 255 and then code 128 on the cell lines, and sweeps
+from 1.25 kHz to 125 MHz at the differential output, with the terminations
+and the pad load in place. tools/noise.py integrates the density over the
+sweep. It also reads ngspice's own total of the device contributions and
+fails if the two differ by more than 2 %, because the kit gives a fully-on
+nfet_g5v0d10v5 negative thermal noise, which would lower the summed density
+but not the total of the parts. In this run they agree at both codes.
 
-NOISE_PARAGRAPH
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16 18
 
-Code 255 is the worst static code, because the bias mirror's noise is
-common to every cell and reaches the differential output in proportion to
-the code's distance from mid-scale. At mid-scale it cancels to first
-order. Clock jitter, the noise of the switching transients and the
-quantization noise of the 8-bit code (49.9 dB for a full-scale sine) are
-not included.
+   * - Figure at tt [D]
+     - Code 255
+     - Code 128
+     - Unit
+   * - Density at 100 MHz, differential voltage
+     - 2.29
+     - 2.26
+     - nV/sqrt(Hz)
+   * - Density at 100 MHz, as differential current into 50 ohm
+     - 45.9
+     - 45.2
+     - pA/sqrt(Hz)
+   * - Density at 1.25 kHz, differential voltage
+     - 264
+     - 30
+     - nV/sqrt(Hz)
+   * - Integrated from 1.25 kHz to 125 MHz
+     - 69.9
+     - 25.8
+     - uV rms
+   * - SNR implied for a full-scale sine (141 mV rms)
+     - 66.1
+     - 74.8
+     - dB
+
+Near 100 MHz the density is nearly flat and the same at both codes. The
+two terminations give 0.91 nV/sqrt(Hz) each, about a third of the noise
+power there. Below a few MHz the noise of the bias mirror dominates at code 255.
+Its master source, reference, master feed and fixed leg carry 83 % of the
+integrated power there. This noise is common to every cell, so it reaches
+the differential output in proportion to the code's distance from
+mid-scale and cancels to first order at code 128. A full-scale sine
+therefore lies between the two columns, and code 255 bounds it. Clock
+jitter, the noise of the switching transients and the quantization noise
+of the 8-bit code (49.9 dB for a full-scale sine) are not included.
 
 Power
 -----
