@@ -55,11 +55,11 @@ Pins
    * - rst_n
      - input
      - CMOS, vdd
-     - Asynchronous reset of the decoder, active low; sets code 128
+     - Asynchronous reset of the decoder, active low, to code 128
    * - trim[4:0]
      - input
      - CMOS, vdd
-     - Full-scale trim code, static; code 16 is the untrimmed setting
+     - Full-scale trim code, static, 16 untrimmed
    * - iref
      - input
      - about 0.8 V
@@ -67,7 +67,7 @@ Pins
    * - outp, outn
      - output
      - vddio - 0.2 V to vddio
-     - Current outputs; code 255 steers the full scale into outp
+     - Current outputs, code 255 steering the full scale into outp
    * - vdd
      - supply
      - 1.8 V
@@ -342,8 +342,8 @@ Trim transfer
 .. image:: datasheet_trim.png
 
 Output noise
-   The differential output noise density at code 255 (noise bench), an
-   estimate from .noise as described under Output noise below.
+   The differential output noise density at codes 255 and 128 (noise
+   bench), an estimate from .noise as described under Output noise below.
 
 .. image:: datasheet_noise.png
 
@@ -529,8 +529,9 @@ Results summary
 
 The results of a sign-off run are kept in this layout, one row for each
 locked row and a second table for the figures that hold no row. The source
-line above each table names the run, and a figure from the model or the
-schematic alone says so in its row.
+line above each table names the run. The From column says what was
+simulated, where circuit means the blocks' schematics with the extracted
+cs_array.
 
 .. list-table::
    :header-rows: 1
@@ -547,55 +548,55 @@ schematic alone says so in its row.
      - 0
      - 0
      - 0
-     - transistors
+     - circuit
    * - fs_trim: full scale after trim, iref 45 to 55 uA (mA)
      - 3.96 to 4.04
      - 3.9919 to 4.0176
      - 3.9854 to 4.0108
      - 3.9830 to 4.0138
-     - transistors
+     - circuit
    * - fs_drift: code held (%)
      - -2 to +2
      - -0.55 to +0.60
      - -0.59 to +0.60
      - -0.52 to +0.64
-     - transistors
+     - circuit
    * - inl, 10 mismatch samples (LSB)
      - <= 0.5
      - 0.180
      - 0.208
      - 0.160
-     - transistors
+     - circuit
    * - dnl, 10 mismatch samples (LSB)
      - <= 0.5
      - 0.110
      - 0.157
      - 0.129
-     - transistors
+     - circuit
    * - sfdr at 21.48 MHz (dBc)
      - >= 46
      - 58.81
      - 58.69
      - 58.91
-     - transistors
+     - circuit
    * - power, typical corner only (mW)
      - <= 40
      - 26.52
      -
      -
-     - transistors
+     - circuit
    * - settling, both edges (ns)
      - <= 2
      - 0.546
      - 0.547
      - 0.552
-     - extracted array
+     - circuit
    * - rout, each output (kohm)
      - >= 100
      - 16 272
      - 24 742
      - 5 026
-     - extracted array
+     - circuit
 
 The project rows (headroom, bias_headroom, mirror_headroom, thin_oxide,
 dead_vdd_current, line_margin, skew, rail_peak, rail_edge) follow in the
