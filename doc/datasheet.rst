@@ -138,11 +138,12 @@ present, vddio draws at most 0.0025 mA.
 Electrical characteristics
 --------------------------
 
-Every figure below is a simulation in ngspice. The blocks are simulated
-from their schematics with junction areas, and cs_array from its extracted
-layout (capacitance only). Min and max are taken over the corners tt
-(27 C, nominal supplies), ss_cold (-20 C, supplies -10 %) and ff_hot (85 C,
-supplies +10 %), and typ is the tt figure. The source column names the run.
+Every figure below that is not marked design is a simulation in ngspice. The
+blocks are simulated from their schematics with junction areas, and cs_array
+from its extracted layout (capacitance only). Min and max are taken over the
+corners tt (27 C, nominal supplies), ss_cold (-20 C, supplies -10 %) and
+ff_hot (85 C, supplies +10 %), and typ is the tt figure. The source column
+names the run.
 
 * [C] ``make check`` (``signoff run`` on every configuration) at commit
   0629ba9.
@@ -171,10 +172,10 @@ supplies +10 %), and typ is the tt figure. The source column names the run.
    * - Full-scale differential current after trim
      - 27 C, nominal supplies, iref 45 to 55 uA
      - 3.983
-     - 4.000
+     - 4.006
      - 4.018
      - mA
-     - [C]
+     - [C], typ [D]
    * - Full-scale drift, trim code held
      - supplies and temperature over their ranges
      - -0.59
@@ -206,8 +207,8 @@ supplies +10 %), and typ is the tt figure. The source column names the run.
    * - INL, before trim
      - 200 samples at tt, 50 at each extreme corner
      -
-     - 0.251
      -
+     - 0.251
      - LSB
      - [M]
    * - SFDR
@@ -288,7 +289,8 @@ supplies +10 %), and typ is the tt figure. The source column names the run.
      - mW
      - [C]
 
-The quantization limits of the two tones are 58.9 dBc (21.48 MHz) and
+The typical full-scale current is that of the code the trim script chooses
+for a reference of 50 uA. The quantization limits of the two tones are 58.9 dBc (21.48 MHz) and
 56.7 dBc (95.70 MHz), so at both tones the SFDR is set by the code
 sequence rather than by the circuit. The circuit-only spur of every corner
 at 21.48 MHz is the third harmonic (bin 33), and at 95.70 MHz (tt) it lies
