@@ -147,7 +147,7 @@ names the run.
 
 * [C] ``make check`` (``signoff run`` on every configuration) at commit
   0629ba9.
-* [D] ``make datasheet`` at commit 90be794, tt only.
+* [D] ``make datasheet`` at commit 09f870b, tt only.
 * [M] ``make mismatch`` at commits 3b8ee47 and 05fb8c8, the first-cut
   circuits with the schematic cs_array (doc/mismatch.rst).
 
