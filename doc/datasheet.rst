@@ -380,7 +380,7 @@ insertion delay and the latch and driver delay.
    clk       ____/~~~~~~~~~\_________/~~~~~~~~~\_________
    code      ==X==== n ===X===== n+1 =====X================
    lines     =======X======== n =========X======== n+1 ====
-   latches   open   | shut  |   open     | shut  |  open
+   latches   open|  shut   |  open   |  shut   |  open
    outputs   ================X======= n =========X=== n+1 =
 
 The lines change a clock-to-output delay after the rising edge, and the
