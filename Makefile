@@ -97,6 +97,7 @@ $(SHEET)/settle_tt/spec/settle/tt/settle.dat: bench/settle.sp bench/stimulus/ste
 # signoff sim leaves no file of its own that says a command bench ran, so the target is a stamp
 $(SHEET)/trim_sweep/done: bench/trim_sweep.py bench/trim.py $(SHEET_SOURCES)
 	signoff sim bench/datasheet.toml trim_sweep --corner tt --at iref=45e-6,50e-6,55e-6 -j 1 --out $(SHEET)/trim_sweep
+	test $$(grep -l '^ifs_trim31_ma' $(SHEET)/trim_sweep/spec/trim_sweep/tt_iref_*/command.log | wc -l) -eq 3
 	touch $@
 
 $(SHEET)/noise_tt/spec/noise/tt/noise.dat: bench/noise.sp $(SHEET_SOURCES)

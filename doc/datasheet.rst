@@ -71,7 +71,7 @@ Pins
    * - vdd
      - supply
      - 1.8 V
-     - Core supply: decoder, clock buffer, latches, drivers and bias
+     - Core supply of the decoder, clock buffer, latches, drivers and bias
    * - vddio
      - supply
      - 3.3 V
@@ -133,7 +133,8 @@ The macro has been verified only within these conditions, and no absolute
 maximum ratings have been characterised beyond them. The thin-oxide devices
 see 1.977 V at vdd = 1.98 V (ff_hot), so vdd must never exceed 1.98 V. The
 supplies may come up in either order. With vdd absent and the reference
-present, vddio draws at most 0.0025 mA.
+present, vddio draws at most 0.0025 mA. These figures are the thin_oxide
+and dead_vdd_current rows of [C] below.
 
 Electrical characteristics
 --------------------------
@@ -463,7 +464,7 @@ measures the full-scale current at trim codes 0 and 31, and
 readings that the script refuses and the acceptance test are in
 doc/trim_procedure.rst. After trim the full-scale current is within 1 % at
 every process corner for a reference of 45 to 55 uA, and it drifts by less
-than 0.7 % across supply and temperature with the code held.
+than 0.7 % across supply and temperature with the code held [C].
 
 Output noise
 ------------
@@ -545,19 +546,19 @@ cs_array.
      - ss_cold
      - ff_hot
      - From
-   * - function_tt, function: wrongly converted codes
+   * - function_tt and function, wrongly converted codes
      - 0
      - 0
      - 0
      - 0
      - circuit
-   * - fs_trim: full scale after trim, iref 45 to 55 uA (mA)
+   * - fs_trim, full scale after trim, iref 45 to 55 uA (mA)
      - 3.96 to 4.04
      - 3.9919 to 4.0176
      - 3.9854 to 4.0108
      - 3.9830 to 4.0138
      - circuit
-   * - fs_drift: code held (%)
+   * - fs_drift, code held (%)
      - -2 to +2
      - -0.55 to +0.60
      - -0.59 to +0.60
