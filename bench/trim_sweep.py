@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Full-scale current at every trim code, 27 C and nominal supplies, the run's reference."""
-
 import sys
 
 from trim import currents
