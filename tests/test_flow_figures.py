@@ -1,0 +1,135 @@
+import pytest
+
+from flow_figures import (CORNERS, DESIGN, FlowError, clock_to_output, compare, read_corner, read_timing_deck,
+                          route_violations, timing_deck)
+from conftest import run_script
+
+PORTS = [f"therm[{k}]" for k in range(15)] + [f"bin[{k}]" for k in range(4)]
+
+
+def corner_text(setup, hold, late, early, cell="sky130_fd_sc_hd__buf_2", ports=PORTS):
+    lines = [f"setup_slack_ns = {setup}", f"hold_slack_ns = {hold}",
+             f"clock_to_output_late_ns = {late}", f"clock_to_output_early_ns = {early}"]
+    lines += [f"output_cell {port} {cell}" for port in ports]
+    return "\n".join(lines) + "\n"
+
+
+def write_run(folder, corners, violations=0, listed=None, deck=None):
+    for corner, text in corners.items():
+        (folder / f"{corner}.txt").write_text(text)
+    (folder / "logs" / DESIGN).mkdir(parents=True)
+    (folder / "reports" / DESIGN).mkdir(parents=True)
+    (folder / "logs" / DESIGN / "5_2_route.log").write_text(
+        "[INFO DRT-0199]   Number of violations = 12.\n"
+        f"[INFO DRT-0199]   Number of violations = {violations}.\n")
+    count = violations if listed is None else listed
+    (folder / "reports" / DESIGN / "5_route_drc.rpt").write_text("violation type: Short\n  bbox\n" * count)
+    if deck is not None:
+        (folder / "decoder_timing.sp").write_text(deck)
+    return folder
+
+
+GOOD = {
+    "slow": corner_text(-0.25, 0.31, 1.42, 1.10),
+    "fast": corner_text(0.90, 0.04, 0.52, 0.38),
+    "typical": corner_text(0.60, 0.20, 0.75, 0.61),
+}
+
+
+def test_corner_figures(tmp_path):
+    path = tmp_path / "slow.txt"
+    path.write_text(GOOD["slow"])
+    assert read_corner(path) == pytest.approx({"setup_slack_ns": -0.25, "hold_slack_ns": 0.31,
+                                               "clock_to_output_late_ns": 1.42, "clock_to_output_early_ns": 1.10})
+
+
+def test_testbench_values_take_latest_at_slow_and_earliest_at_fast(tmp_path):
+    corners = {}
+    for corner in CORNERS:
+        (tmp_path / corner).write_text(GOOD[corner])
+        corners[corner] = read_corner(tmp_path / corner)
+    assert clock_to_output(corners) == pytest.approx({"slow": 1.42, "fast": 0.38, "typical": 0.75})
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    corner_text(-0.25, 0.31, 1.42, 1.10).replace("hold_slack_ns", "hold_slack"),
+    corner_text(-0.25, "nan", 1.42, 1.10),
+    corner_text(-0.25, "x", 1.42, 1.10),
+    corner_text(-0.25, 0.31, 1.42, 1.10, cell="sky130_fd_sc_hd__buf_6"),
+    corner_text(-0.25, 0.31, 1.42, 1.10, ports=PORTS[:-1]),
+    corner_text(-0.25, 0.31, 1.10, 1.42),
+    corner_text(-0.25, 0.31, 1.42, 1.10) + "setup_slack_ns = 1.0\n",
+])
+def test_bad_corner_reports_fail(tmp_path, text):
+    path = tmp_path / "slow.txt"
+    path.write_text(text)
+    with pytest.raises(FlowError):
+        read_corner(path)
+
+
+def test_missing_corner_report_fails(tmp_path):
+    with pytest.raises(FlowError):
+        read_corner(tmp_path / "slow.txt")
+
+
+def test_route_violations_take_the_last_count(tmp_path):
+    run = write_run(tmp_path, GOOD, violations=3)
+    assert route_violations(run / "logs" / DESIGN / "5_2_route.log", run / "reports" / DESIGN / "5_route_drc.rpt") == 3
+
+
+def test_route_count_must_match_the_listed_violations(tmp_path):
+    run = write_run(tmp_path, GOOD, violations=0, listed=2)
+    with pytest.raises(FlowError):
+        route_violations(run / "logs" / DESIGN / "5_2_route.log", run / "reports" / DESIGN / "5_route_drc.rpt")
+
+
+def test_missing_drc_report_fails(tmp_path):
+    run = write_run(tmp_path, GOOD)
+    (run / "reports" / DESIGN / "5_route_drc.rpt").unlink()
+    with pytest.raises(FlowError):
+        route_violations(run / "logs" / DESIGN / "5_2_route.log", run / "reports" / DESIGN / "5_route_drc.rpt")
+
+
+def test_timing_deck_round_trip(tmp_path):
+    values = {"slow": 1.511, "fast": 0.378, "typical": 0.749}
+    path = tmp_path / "decoder_timing.sp"
+    path.write_text(timing_deck(values))
+    assert read_timing_deck(path) == pytest.approx(values)
+    assert compare(values, values) == []
+
+
+def test_differences_beyond_rounding_are_named_either_way():
+    measured = {"slow": 1.511, "fast": 0.378, "typical": 0.749}
+    assert compare({**measured, "fast": 0.379}, measured) == ["fast"]
+    assert compare({**measured, "slow": 1.510}, measured) == ["slow"]
+    assert compare({**measured, "typical": 0.7494}, measured) == []
+
+
+def test_script_prints_the_worst_of_both_corners(tmp_path):
+    run = write_run(tmp_path, GOOD)
+    deck = tmp_path / "committed.sp"
+    deck.write_text(timing_deck({"slow": 1.42, "fast": 0.38, "typical": 0.75}))
+    result = run_script("tools/flow_figures.py", run, "--timing", deck)
+    assert result.returncode == 0, result.stderr
+    assert "setup_slack_ns = -0.250" in result.stdout
+    assert "hold_slack_ns = 0.040" in result.stdout
+    assert "route_violations = 0" in result.stdout
+
+
+def test_script_fails_on_a_stale_timing_deck(tmp_path):
+    run = write_run(tmp_path, GOOD)
+    deck = tmp_path / "committed.sp"
+    deck.write_text(timing_deck({"slow": 1.20, "fast": 0.38, "typical": 0.75}))
+    result = run_script("tools/flow_figures.py", run, "--timing", deck)
+    assert result.returncode != 0
+    assert "setup_slack_ns" not in result.stdout
+
+
+def test_script_fails_without_a_corner(tmp_path):
+    run = write_run(tmp_path, GOOD)
+    (run / "typical.txt").unlink()
+    deck = tmp_path / "committed.sp"
+    deck.write_text(timing_deck({"slow": 1.42, "fast": 0.38, "typical": 0.75}))
+    result = run_script("tools/flow_figures.py", run, "--timing", deck)
+    assert result.returncode != 0
