@@ -6,18 +6,18 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/dac_decoder.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HIERARCHICAL = 0
 
-# slow and fast corners, each colder and further from nominal supply than the DAC's own
+# slow corner below ss_cold in supply and temperature, fast corner the kit's fastest ff Liberty
 export LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# set and set-reset flops rise 0.4 to 0.5 ns later than reset flops at the slow corner, so the reset-to-one bits
-# are stored inverted in reset flops
+# Set and set-reset flops rise 0.4 to 0.5 ns later than reset flops at the slow corner, so they are
+# kept out and the reset-to-one bits are stored inverted in reset flops.
 export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_1 sky130_fd_sc_hd__dfstp_2 sky130_fd_sc_hd__dfstp_4 \
     sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dfsbp_2 sky130_fd_sc_hd__dfbbp_1 sky130_fd_sc_hd__dfbbn_1 sky130_fd_sc_hd__dfbbn_2
 
-# one clock buffer for all nineteen registers
+# clock tree
 export CTS_CLUSTER_SIZE = 20
 export CTS_CLUSTER_DIAMETER = 100
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_8
@@ -26,7 +26,7 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 
-# the power grid's met4 straps need a die of a few pitches
+# die
 export DIE_AREA = 0 0 80 80
 export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.4
