@@ -2,6 +2,8 @@
 
 * decoder in icarus. The d_cosim output delay stands for the clock-to-output time, because
 * d_cosim otherwise adds its own default of 1 ns; the input bridges only sample.
+* tclkq is the flow's time from the clk pin to the output cells' inputs at 50 %. The output
+* bridge ramps over 80 ps, so d_cosim switches 40 ps earlier.
 ainputs [rst_n clk code7 code6 code5 code4 code3 code2 code1 code0]
 + [d_rst d_clk d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] input_bridge
 adecoder [d_rst d_clk d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
@@ -9,7 +11,7 @@ adecoder [d_rst d_clk d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_
 aoutputs [d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_b3 d_b2 d_b1 d_b0]
 + [q_t15 q_t14 q_t13 q_t12 q_t11 q_t10 q_t9 q_t8 q_t7 q_t6 q_t5 q_t4 q_t3 q_t2 q_t1 q_b3 q_b2 q_b1 q_b0] output_bridge
 .model input_bridge adc_bridge(in_low={0.45*level} in_high={0.55*level} rise_delay=1p fall_delay=1p)
-.model decoder d_cosim delay={tclkq} simulation="ivlng" sim_args=["$ROOT/build/rtl/dac_decoder.vvp"]
+.model decoder d_cosim delay={tclkq-40p} simulation="ivlng" sim_args=["$ROOT/build/rtl/dac_decoder.vvp"]
 .model output_bridge dac_bridge(out_low=0 out_high={level} out_undef={level/2} t_rise=80p t_fall=80p)
 
 * output cells, as the placed decoder's own

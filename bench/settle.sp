@@ -1,15 +1,17 @@
 * settle: full-scale steps, code 0 to 255 and back
 
 .param vdd=1.8 vddio=3.3 iref=50u
-* decoder clock-to-output until the flow times it: 0.35 ns at 1.8 V, scaled as vdd to the -4
-.param tclkq={0.35n*pwr(1.8/vdd, 4)}
 
 .include spice/dac_cell.sp
 .include spice/dac_core.sp
 .include bench/decoder_front.sp
+.include bench/decoder_timing.sp
 .include bench/supplies.sp
 .include bench/trim16.sp
 .include bench/stimulus/step.sp
+
+* decoder clock-to-output of the routed decoder, picked by the corner's supply
+.param tclkq={vdd < 1.7 ? tclkq_slow : vdd > 1.9 ? tclkq_fast : tclkq_typical}
 
 * clock and reset
 vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
