@@ -424,3 +424,50 @@ mirror's vcasout output (298 mV, mended by a 10 % wider vcasout triode), and
 the skew of the binary cells (4.5 ps at the fs, hot, low-supply crossing
 with dummy loads on vss). signoff/crossed.toml keeps the four worst static
 crossings as corners of its own, so CI holds them.
+
+Decoder
+-------
+
+The figures below come from flow/run.sh (routed layout, extracted
+parasitics, 5 % derate) and from the logic bench in Icarus.
+
+Slow set flops
+   Synthesis mapped the eight reset-to-one registers (t1 to t8) to
+   dfstp_2, whose clock-to-Q rise is 1.31 ns at ss_n40C_1v60 against
+   0.69 ns for dfrtp_1, and the worst setup slack was -0.82 ns. With dfbbp
+   the slack was -0.62 ns. Set and set-reset flops are now kept out of
+   synthesis, so those bits are stored inverted in dfrtp_1 and leave
+   through an inverter, and the slack is -0.37 ns.
+
+Output cells resized
+   The flow upsized the port buffers to buf_6, while the testbenches
+   simulate a buf_2 behind the decoder's clock-to-output. After global
+   placement the output cells are set back to buf_2 and marked dont_touch
+   (flow/output_cells.tcl).
+
+Reset removal
+   With rst_n bounded like a data input (input delay down to 0.2 ns), hold
+   repair put a 1.6 ns delay gate on the reset net, whose 1.0 ns slew then
+   raised the flops' removal time to 1.17 ns. Reset is asserted without a
+   clock, so its hold (removal) check is dropped and only its release is
+   timed, by the recovery check.
+
+Line window not met
+   The setup slack at the slow corner stays at -0.374 ns while the hold
+   slack at the fast corner is only 0.041 ns. The window counts from the
+   clk pin, 0.45 ns to 1.5 ns, a ratio of 3.3, or 3.0 with the derates.
+   Clock tree, register and output cell take 1.87 ns at ss_n40C_1v60 and
+   0.48 ns at ff_n40C_1v95, a ratio near 3.9 that no sizing of these cells
+   changes much. A faster path is faster at the fast corner too, where
+   hold repair then adds the delay back. The window itself must widen, for
+   example an earliest change taken from the latches' clock insertion at
+   the fast corner (0.45 ns is the 300 ps insertion budget plus 150 ps,
+   and the timing bench measures 207 ps at tt), or a latest arrival taken
+   from the line margin that the timing bench measures (516 ps at ss_cold
+   with the lines at 1.76 ns). The flow_setup row is unmet until then.
+
+Unknown test in the logic bench
+   In Icarus, $isunknown on a concatenation inside an automatic task
+   returned 1 for the known vector 19'b0000000000000010000, so every check
+   of a correct output failed under the off-by-one fault. The bench tests
+   a vector with ``^bits === 1'bx`` and single bits against 0 and 1.

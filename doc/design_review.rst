@@ -88,10 +88,12 @@ exercised the fix; a row whose test does not exist yet says so.
      - The flow can pass a decoder whose lines change during the latches'
        hold window or arrive after 1.5 ns, because no constraint carries the
        two budgets.
-     - The flow script will set minimum and maximum output delays from the
+     - flow/constraint.sdc sets minimum and maximum output delays from the
        latch hold plus clock insertion (earliest change 450 ps after clk)
-       and from the 1.5 ns line budget, both corners.
-     - Not built yet: the flow row is pending.
+       and from the 1.5 ns line budget, at both corners.
+     - flow bench (commit 3440632): hold slack 0.041 ns at the fast
+       corner, setup slack -0.374 ns at the slow corner, unmet (design
+       notes, Decoder).
    * - C2
      - moderate
      - Readings at adjacent codes (15 and 16, a step of 1.15 steps) make the
@@ -159,11 +161,12 @@ worst static crossings in CI.
      - serious
      - The lines arrived 1.54 ns after the clock at tt, about 1 ns late.
      - d_cosim's own default output delay of 1 ns. Its delay now carries the
-       decoder's clock-to-output, 0.35 ns at 1.8 V scaled as vdd to the -4,
-       stated in each deck until the flow times it.
-     - timing bench, line_margin row (>= 200 ps at ss_cold): 1427 ps at the
-       worst crossing (sf, cold, low supplies, crossings/dynamic.toml at
-       commit 2750af7).
+       routed decoder's clock-to-output from flow/run.sh
+       (bench/decoder_timing.sp), picked by the corner's vdd.
+     - timing bench, line_margin row (>= 200 ps at ss_cold): 516 ps at
+       ss_cold and 1290 ps at tt, lines at 1.76 ns after clk at ss_cold
+       (commit 3440632). The crossings were last run with the earlier
+       0.35 ns formula (1427 ps at the worst, commit 2750af7).
    * - D3, D4
      - moderate
      - vhi dipped 11.7 to 14.0 mV at a full-scale step with 2 to 3 mV left

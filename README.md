@@ -146,10 +146,14 @@ that every failure is on the pending list.
 | `make picture` | Redraws doc/cs_array.png from the GDS |
 | `make crossings` | Runs the static benches at the 64 crossings of process, temperature, supplies and reference, and the timing and settle benches at 16 crossings (doc/design_notes.rst, Crossings) |
 | `make mismatch` | The mismatch record: 200 fixed-seed linearity samples at tt, 50 at ss_cold and at ff_hot and five sfdr samples at tt, written to doc/mismatch.rst, about two hours with four runs at a time; not part of `make check` |
+| `python3 bench/logic.py` | The decoder's Icarus bench around the real-number model, with its reset test (doc/decoder.rst) |
+| `flow/run.sh` | The decoder through the stock sky130hd OpenROAD flow in build/flow, its slacks and routing violations; `--write` rewrites bench/decoder_timing.sp |
 | `python3 trim/fstrim.py 0 I0 31 I31` | The production trim: readings in mA at trim codes 0 and 31, the chosen code out |
 
 Generated files: spice/cs_array.sp (tools/array_plan.py),
 bench/stimulus/ (tools/stimulus.py), crossings/ (tools/crossings.py) and
-doc/mismatch.rst (tools/mismatch.py, `make mismatch`). `make test` fails
+doc/mismatch.rst (tools/mismatch.py, `make mismatch`), and
+bench/decoder_timing.sp (flow/run.sh --write), which the flow bench compares
+with its own run. `make test` fails
 when one of the first three differs from its generator. doc/cs_array.png is made by tools/layout_picture.py
 from the GDS (`make picture`).
