@@ -455,16 +455,21 @@ Reset removal
 Line window not met
    The setup slack at the slow corner stays at -0.374 ns while the hold
    slack at the fast corner is only 0.041 ns. The window counts from the
-   clk pin, 0.45 ns to 1.5 ns, a ratio of 3.3, or 3.0 with the derates.
-   Clock tree, register and output cell take 1.87 ns at ss_n40C_1v60 and
-   0.48 ns at ff_n40C_1v95, a ratio near 3.9 that no sizing of these cells
+   clk pin, 0.45 ns to 1.5 ns, a ratio of 3.3. Clock tree, register and
+   output cell take 1.87 ns at ss_n40C_1v60 and 0.48 ns at ff_n40C_1v95
+   (derates included), a ratio near 3.9 that no sizing of these cells
    changes much. A faster path is faster at the fast corner too, where
-   hold repair then adds the delay back. The window itself must widen, for
-   example an earliest change taken from the latches' clock insertion at
-   the fast corner (0.45 ns is the 300 ps insertion budget plus 150 ps,
-   and the timing bench measures 207 ps at tt), or a latest arrival taken
-   from the line margin that the timing bench measures (516 ps at ss_cold
-   with the lines at 1.76 ns). The flow_setup row is unmet until then.
+   hold repair then adds the delay back. A trial flow run with a
+   synchronous reset (dfxtp registers, no inverters, RTL not committed)
+   still gave -0.16 ns of setup slack with 0.00 ns of hold slack, the rise
+   of dfxtp at the slow corner against its fall at the fast one. The
+   window itself must widen. The earliest change could be taken from the
+   latches' clock insertion at the fast corner: 0.45 ns is the 300 ps
+   insertion budget plus 150 ps, while the timing bench measures 177 ps of
+   insertion at ff_hot, with the first line change 490 ps after the clk
+   pin. The latest arrival could be taken from the line margin that the
+   timing bench measures, 516 ps at ss_cold with the lines at 1.76 ns. The
+   flow_setup row is unmet until then.
 
 Unknown test in the logic bench
    In Icarus, $isunknown on a concatenation inside an automatic task
