@@ -18,7 +18,7 @@ set_false_path -hold -from [get_ports rst_n]
 
 # line window at the retiming latches
 # A line must not change before 450 ps after the clk rising edge (latch hold plus its clock insertion),
-# so the minimum output delay is negative. It must arrive 1.5 ns after the edge, 2.5 ns before the next.
+# so the minimum output delay is negative. It must arrive by 1.5 ns after the edge, 2.5 ns before the next.
 set_output_delay -max 2.5 -clock clk [all_outputs]
 set_output_delay -min -0.45 -clock clk [all_outputs]
 
