@@ -121,6 +121,7 @@ def test_known_figures(tmp_path):
     path = write(tmp_path / "timing.dat", *scenario(late={"b2": (2, 300e-12)}, skews={4: ("t8", -6e-12), 1: ("b0", 3e-12)}))
     figures = measure(path)
     assert figures["line_margin_ps"] == pytest.approx(800, abs=0.01)
+    assert figures["line_hold_ps"] == pytest.approx(900, abs=0.01)
     assert figures["clock_insertion_ps"] == pytest.approx(300, abs=0.01)
     assert figures["clk_to_crossing_ps"] == pytest.approx(403, abs=0.01)
     assert figures["skew_ps"] == pytest.approx(6, abs=0.01)
@@ -175,6 +176,23 @@ def test_preshoot_before_the_crossing(tmp_path, swap):
     assert figures["preshoot_lsb"] == 0
 
 
+# early lines in two periods; the earliest counts whichever period holds it
+@pytest.mark.parametrize("swap", [False, True])
+def test_line_hold_takes_the_earliest_change(tmp_path, swap):
+    early = {"t3": (1, -500e-12), "b2": (3, -300e-12)}
+    if swap:
+        early = {"t3": (1, -300e-12), "b2": (3, -500e-12)}
+    figures = measure(write(tmp_path / "timing.dat", *scenario(late=early)))
+    assert figures["line_hold_ps"] == pytest.approx(400, abs=0.01)
+    assert figures["line_margin_ps"] == pytest.approx(1100, abs=0.01)
+
+
+# a line that changes 100 ps before the latch close of its own launch
+def test_line_hold_before_the_close_is_negative(tmp_path):
+    figures = measure(write(tmp_path / "timing.dat", *scenario(late={"t8": (4, -1.0e-9)})))
+    assert figures["line_hold_ps"] == pytest.approx(-100, abs=0.01)
+
+
 def test_command_prints_figures(tmp_path):
     path = write(tmp_path / "timing.dat", *scenario())
     result = run_script("tools/timing.py", path)
@@ -182,6 +200,7 @@ def test_command_prints_figures(tmp_path):
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(printed["skew_ps"]) == pytest.approx(0, abs=0.01)
     assert float(printed["line_margin_ps"]) == pytest.approx(1100, abs=0.01)
+    assert float(printed["line_hold_ps"]) == pytest.approx(900, abs=0.01)
     assert {"rail_peak_mv", "rail_edge_mv", "glitch_fs_pvs", "glitch_carry_pvs",
             "clock_insertion_ps", "clk_to_crossing_ps"} <= printed.keys()
 

@@ -65,8 +65,9 @@ def measure(path):
     if launches.size == 0 or openings.size < 2 or closings.size == 0 or closings[-1] < openings[-2]:
         raise DataError(f"{path}: fewer than two latch openings after a clock rise")
 
-    # line arrival against the latch opening of its own launch
-    margins = []
+    # line arrival against the latch opening of its own launch, and its change against the latch
+    # close of that launch, which is negative for a line that changes before the close
+    margins, holds = [], []
     for line in lines:
         for t in crossings(time, line, middle):
             launch = last_before(launches, t)
@@ -75,7 +76,11 @@ def measure(path):
             opening = first_after(openings, launch)
             if opening is None:
                 raise DataError(f"{path}: line change at {t:.4g} s has no latch opening after it")
+            close = first_after(closings, launch)
+            if close is None or close > opening:
+                raise DataError(f"{path}: line change at {t:.4g} s has no latch close before its opening")
             margins.append(opening - t)
+            holds.append(t - close)
     if not margins:
         raise DataError(f"{path}: no line changes after the first clock rise")
 
@@ -118,6 +123,7 @@ def measure(path):
 
     figures = {
         "line_margin_ps": min(margins) * 1e12,
+        "line_hold_ps": min(holds) * 1e12,
         "clock_insertion_ps": max(insertions) * 1e12,
         "clk_to_crossing_ps": max(delays) * 1e12,
         "skew_ps": max(skews) * 1e12,
@@ -185,7 +191,7 @@ def preshoot(time, value, start, end):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Line margin, clock delays, skew, bias rails and glitch.")
+    parser = argparse.ArgumentParser(description="Line margin and hold, clock delays, skew, bias rails and glitch.")
     parser.add_argument("file", help="wrdata transient of the timing bench")
     args = parser.parse_args(argv)
     try:
