@@ -17,10 +17,13 @@ set_input_delay -min 0.5 -clock clk $inputs
 set_false_path -hold -from [get_ports rst_n]
 
 # line window at the retiming latches
-# A line must not change before 450 ps after the clk rising edge (latch hold plus its clock insertion),
-# so the minimum output delay is negative. It must arrive by 1.5 ns after the edge, 2.5 ns before the next.
-set_output_delay -max 2.5 -clock clk [all_outputs]
-set_output_delay -min -0.45 -clock clk [all_outputs]
+# A line may change 0.33 ns after the clk rise at the earliest: the largest clock insertion to the latches
+# at a fast corner (177 ps, timing bench at ff_hot), their hold (-7.9 ps, bench/latch_hold.sp at ff_hot,
+# taken as 0) and 150 ps. It must be valid 2.08 ns after the rise, 1.92 ns before the next: the latches
+# open 2.0 ns after the rise plus 287 ps of insertion (timing bench at ss_cold), less the 200 ps line
+# margin. The 20 fF of wire to the latch is part of the output load.
+set_output_delay -max 1.92 -clock clk [all_outputs]
+set_output_delay -min -0.33 -clock clk [all_outputs]
 
 # derates
 set_timing_derate -early 0.95
