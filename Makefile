@@ -1,5 +1,5 @@
 PYTHON ?= python3
-BENCHES := function linearity trim sfdr settle rout headroom timing
+BENCHES := function linearity trim sfdr settle rout headroom timing latch_hold
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 

@@ -34,22 +34,67 @@ Line window
 
 Each line must stay put until the latches have closed and must be valid
 before they open. Both bounds count from the rising edge at the clk pin and
-are written into flow/constraint.sdc as output delays:
+come from the latches' own timing on transistors. They are written into
+flow/constraint.sdc as output delays:
 
 ========================== ======== ===============================================
-Bound                      Value    Reason
+Bound                      Value    Basis
 ========================== ======== ===============================================
-earliest change            0.45 ns  latch hold plus the latches' clock insertion
-latest arrival             1.5 ns   line budget before the latch opens
+earliest change            0.33 ns  clock insertion at ff_hot (177 ps), latch hold
+                                    at ff_hot (0 ps) and 150 ps
+latest arrival             2.08 ns  latch opening 2.0 ns after the rise plus the
+                                    insertion at ss_cold (287 ps), less the 200 ps
+                                    line margin
 output load                25 fF    200 um line (20 fF) and one latch input
 code and rst_n input delay 0.5 to   launched on the same rising edge by registers
                            2.0 ns   behind their own clock tree
 ========================== ======== ===============================================
 
+The insertion is the time from the clk pin to the latch clock
+(clk_cells) at 50 %, from the timing bench. The largest insertion at a fast
+corner gives the earliest change, because a later close asks for a later
+line. The latch hold comes from bench/latch_hold.sp (below). The latest
+arrival needs no latch setup of its own, because the line_margin row
+(>= 200 ps at ss_cold) holds the margin on transistors. Only the maximum
+bound binds at the slow Liberty corner and only the minimum bound at the
+fast one, although both are applied at both.
+
 Every timing figure carries a 5 % derate, early and late. The outputs leave
 the decoder through sky130_fd_sc_hd__buf_2 cells, which the flow keeps at
 that size because the testbenches simulate the same cell at transistor
 level (bench/decoder_front.sp).
+
+Latch hold
+----------
+
+bench/latch_hold.sp drives the nineteen lines of dac_core from buf_2 cells
+through 20 fF, with the clock through the macro's own clock buffer. The
+lines are set while the latches are open, the clock rises once, and every
+other line then rises while the rest fall. A run passes when every switch
+gate stays within 10 mV of its level at the latch close (clk_cells at 50 %
+rising) until 0.8 ns after it, and every latch ends that time holding its
+state with at least 90 % of vdd between q and qb. The first run, with the
+lines about 250 ps after the close, must pass. Five halvings of -128 to
+128 ps follow, and the bench prints the time from the close to the earliest
+line at 50 % in the last run that passed (latch_hold_ps). The true hold
+lies up to 8 ps below the printed value.
+
+========= ============= ===========
+Corner    latch_hold_ps CPU time
+========= ============= ===========
+tt        -7.9          49 s
+ss_cold   -16.0         79 s
+ff_hot    -7.9          58 s
+========= ============= ===========
+
+The hold is negative because a line passes two inverters inside the latch
+before it reaches the write pair. A line that changes well after the close
+still pulls the held high side of the latch down by about 0.84 V at tt for
+about 250 ps, through its write device into the floating tail node, while
+the switch gates move 2 to 3 mV. The criterion is therefore placed on the
+switch gates and on the state at the end of the closed half period. The
+runs were made with the deck of commit 418a362 (schematic). The ss_cold run
+shared the machine with a function run and took 44 s of CPU time alone.
 
 Flow
 ----
@@ -60,21 +105,24 @@ OpenROAD session for each Liberty corner and reads the detailed router's
 count of violations. The slow corner is ss at -40 C and 1.60 V, the fast
 corner ff at -40 C and 1.95 V.
 
-The flow bench at commit 3440632 (routed layout with extracted parasitics,
-78 s wall time) gave:
+flow/run.sh at commit 799788a (routed layout with extracted parasitics,
+74 s wall time) gave:
 
 ======================== ========= ========= ==========
 Figure                   slow      fast      Limit
 ======================== ========= ========= ==========
-setup slack              -0.374 ns 0.883 ns  >= 0
-hold slack               0.152 ns  0.041 ns  >= 0
+setup slack              0.195 ns  1.458 ns  >= 0
+hold slack               0.162 ns  0.157 ns  >= 0
 route violations         0                   0
 ======================== ========= ========= ==========
 
-The setup slack is not met. The worst path is line t1: 0.58 ns of clock
-tree, 0.83 ns from clk to Q of the reset flop, 0.10 ns for the inverter of
-a reset-to-one bit and 0.36 ns in the output cell, 1.87 ns against 1.5 ns.
-The design notes give the cause.
+The latest line is t1 at the slow corner: 0.57 ns of clock tree, 0.84 ns
+from clk to Q of the reset flop, 0.11 ns for the inverter of a
+reset-to-one bit and 0.37 ns in the output cell, 1.885 ns against 2.08 ns.
+The earliest is b2 at the fast corner: 0.19 ns of clock tree, 0.19 ns from
+clk to Q and 0.11 ns in the output cell, 0.487 ns against 0.33 ns. Hold
+repair found no violation, and clock tree synthesis built two levels of
+clkbuf_8 (three buffers).
 
 Clock-to-output in the testbenches
 ----------------------------------
@@ -89,14 +137,27 @@ vdd of 1.7 V, tclkq_fast above 1.9 V and tclkq_typical between.
 ========= ========= ==========================================
 Corner    tclkq     Taken as
 ========= ========= ==========================================
-slow      1.511 ns  latest over all lines, ss_n40C_1v60
-fast      0.378 ns  earliest over all lines, ff_n40C_1v95
-typical   0.749 ns  latest over all lines, tt_025C_1v80
+slow      1.519 ns  latest over all lines, ss_n40C_1v60
+fast      0.375 ns  earliest over all lines, ff_n40C_1v95
+typical   0.754 ns  latest over all lines, tt_025C_1v80
 ========= ========= ==========================================
 
-With these values the timing bench (schematic, commit 3440632) puts line
-t8 at 1.76 ns after the clk rise at ss_cold and gives a line margin of
-516 ps at ss_cold and 1290 ps at tt.
+With these values the timing bench (schematic, commit 799788a) gives:
+
+=============================== ======== ======== ======== ==========
+Figure                          tt       ss_cold  ff_hot   Row
+=============================== ======== ======== ======== ==========
+line_margin_ps                  1284.9   507.6    1661.4   >= 200, ss_cold
+line_hold_ps                    722.6    1504.8   334.1    >= 150, ff_hot
+clock_insertion_ps              207.1    286.5    176.8
+CPU time of the run             62 s     49 s     67 s
+=============================== ======== ======== ======== ==========
+
+line_hold_ps is the smallest time from the latch clock (clk_cells) at 50 %
+rising to the first line change at a latch input after it, each line
+taken against the close of its own clk rise. The function bench at ff_hot
+with the same decoder gave 0 wrong codes (worst code error 0.048 LSB,
+324 s CPU time).
 
 Logic bench
 -----------

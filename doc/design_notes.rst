@@ -452,24 +452,29 @@ Reset removal
    clock, so its hold (removal) check is dropped and only its release is
    timed, by the recovery check.
 
-Line window not met
-   The setup slack at the slow corner stays at -0.374 ns while the hold
-   slack at the fast corner is only 0.041 ns. The window counts from the
-   clk pin, 0.45 ns to 1.5 ns, a ratio of 3.3. Clock tree, register and
-   output cell take 1.87 ns at ss_n40C_1v60 and 0.48 ns at ff_n40C_1v95
-   (derates included), a ratio near 3.9 that no sizing of these cells
-   changes much. A faster path is faster at the fast corner too, where
-   hold repair then adds the delay back. A trial flow run with a
-   synchronous reset (dfxtp registers, no inverters, RTL not committed)
-   still gave -0.16 ns of setup slack with 0.00 ns of hold slack, the rise
-   of dfxtp at the slow corner against its fall at the fast one. The
-   window itself must widen. The earliest change could be taken from the
-   latches' clock insertion at the fast corner: 0.45 ns is the 300 ps
-   insertion budget plus 150 ps, while the timing bench measures 177 ps of
-   insertion at ff_hot, with the first line change 490 ps after the clk
-   pin. The latest arrival could be taken from the line margin that the
-   timing bench measures, 516 ps at ss_cold with the lines at 1.76 ns. The
-   flow_setup row is unmet until then.
+Line window from the latches' own timing
+   With the window of the plan's budgets, 0.45 ns to 1.5 ns after the clk
+   rise, the setup slack at the slow corner was -0.374 ns while the hold
+   slack at the fast corner was 0.041 ns (commit 3440632). The window has a
+   ratio of 3.3, while clock tree, register and output cell take 1.87 ns
+   at ss_n40C_1v60 and 0.48 ns at ff_n40C_1v95 (derates included), a ratio
+   near 3.9 that no sizing of these cells changes much. A faster path is
+   faster at the fast corner too, where hold repair then adds the delay
+   back. A trial flow run with a synchronous reset (dfxtp registers, no
+   inverters, RTL not committed) still gave -0.16 ns of setup slack with
+   0.00 ns of hold slack.
+
+   The two budgets were taken before the clock tree of the cells existed.
+   The window is now taken from the latches' timing on transistors: the
+   clock insertion to the latches from the timing bench (177 ps at ff_hot,
+   287 ps at ss_cold), the latch hold from bench/latch_hold.sp (-7.9 ps at
+   ff_hot, taken as 0) and the 200 ps line margin. A line may change
+   0.33 ns after the rise and must be valid 2.08 ns after it. With the same
+   RTL and flow settings the flow then gives 0.195 ns of setup slack at the
+   slow corner and 0.157 ns of hold slack at the fast corner, with no hold
+   repair and no routing violation (commit 799788a). On transistors the
+   line_margin row holds the arrival at ss_cold and the line_hold row
+   (>= 150 ps at ff_hot) the earliest change after the latch close.
 
 Unknown test in the logic bench
    In Icarus, $isunknown on a concatenation inside an automatic task

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits and the plan. A second review of the plan
-added four cases (C1 to C4). Each row gives the failing case, its severity,
+added four cases (C1 to C4), and the decoder's flow added C5. Each row gives the failing case, its severity,
 the fix and the test or run that covers it. "Run" names the first run that
 exercised the fix; a row whose test does not exist yet says so.
 
@@ -86,14 +86,13 @@ exercised the fix; a row whose test does not exist yet says so.
    * - C1
      - serious
      - The flow can pass a decoder whose lines change during the latches'
-       hold window or arrive after 1.5 ns, because no constraint carries the
-       two budgets.
-     - flow/constraint.sdc sets minimum and maximum output delays from the
-       latch hold plus clock insertion (earliest change 450 ps after clk)
-       and from the 1.5 ns line budget, at both corners.
-     - flow bench (commit 3440632): hold slack 0.041 ns at the fast
-       corner, setup slack -0.374 ns at the slow corner, unmet (design
-       notes, Decoder).
+       hold window or arrive after they open, because no constraint carries
+       the two bounds.
+     - flow/constraint.sdc sets minimum and maximum output delays, applied
+       at both corners. The first cut took them from the plan's budgets
+       (450 ps and 1.5 ns after clk); they now come from the latches' own
+       timing (C5).
+     - flow bench, flow_setup and flow_hold rows (commit 799788a, C5).
    * - C2
      - moderate
      - Readings at adjacent codes (15 and 16, a step of 1.15 steps) make the
@@ -122,6 +121,24 @@ exercised the fix; a row whose test does not exist yet says so.
      - make test regenerates the plan. make layout draws the array from the
        plan's slot map and reads 0.0969 LSB for the same bowl from the
        extracted positions (doc/layout.rst).
+   * - C5
+     - serious
+     - The plan's line window, 0.45 to 1.5 ns after the clk rise, has a
+       ratio of 3.3, while the kit's cells spread about 3.9 between
+       ss_n40C_1v60 and ff_n40C_1v95. The routed decoder took 1.87 ns at the
+       slow corner (setup slack -0.374 ns) and 0.48 ns at the fast corner
+       with hold repair (hold slack 0.041 ns), and no decoder can meet both
+       ends.
+     - The window comes from the latches' measured timing at each corner:
+       earliest change 0.33 ns (insertion 177 ps at ff_hot, latch hold
+       -7.9 ps at ff_hot taken as 0, plus 150 ps) and latest arrival
+       2.08 ns (opening 2.0 ns after the rise plus 287 ps of insertion at
+       ss_cold, less the 200 ps line margin). bench/latch_hold.sp measures
+       the hold.
+     - flow bench (commit 799788a): setup slack 0.195 ns at the slow
+       corner, hold slack 0.157 ns at the fast corner, 0 route violations.
+       timing bench with that decoder (commit 799788a): line_margin
+       507.6 ps at ss_cold, line_hold 334.1 ps at ff_hot.
 
 First cut review
 ----------------
@@ -163,10 +180,10 @@ worst static crossings in CI.
      - d_cosim's own default output delay of 1 ns. Its delay now carries the
        routed decoder's clock-to-output from flow/run.sh
        (bench/decoder_timing.sp), picked by the corner's vdd.
-     - timing bench, line_margin row (>= 200 ps at ss_cold): 516 ps at
-       ss_cold and 1290 ps at tt, lines at 1.76 ns after clk at ss_cold
-       (commit 3440632). The crossings were last run with the earlier
-       0.35 ns formula (1427 ps at the worst, commit 2750af7).
+     - timing bench, line_margin row (>= 200 ps at ss_cold): 507.6 ps at
+       ss_cold and 1284.9 ps at tt with the decoder routed under the
+       window of C5 (commit 799788a). The crossings were last run with
+       the earlier 0.35 ns formula (1427 ps at the worst, commit 2750af7).
    * - D3, D4
      - moderate
      - vhi dipped 11.7 to 14.0 mV at a full-scale step with 2 to 3 mV left
