@@ -1,0 +1,179 @@
+Decoder
+=======
+
+dac_decoder (rtl/dac_decoder.sv) registers the code on the rising edge of
+clk and drives the nineteen lines of the cells. The upper four code bits
+become the fifteen thermometer lines and the lower four bits pass straight
+through as the binary lines. The retiming latches of the cells take the
+lines while clk is low, so a code sampled at one rising edge steers the
+output from the following falling edge, one and a half periods later.
+
+Ports
+-----
+
+========== ========= ======================================================
+Port       Direction Function
+========== ========= ======================================================
+clk        in        250 MHz clock, rising edge
+rst_n      in        asynchronous reset, active low
+code[7:0]  in        offset binary code, 0 to 255
+therm[k-1] out       line t_k, high when code[7:4] >= k (k = 1 to 15)
+bin[3:0]   out       lines b3 to b0, code[3:0]
+========== ========= ======================================================
+
+Reset
+-----
+
+While rst_n is low the outputs hold code 128: therm is 15'h00ff (t1 to t8
+high) and bin is 0. Reset is asserted without a clock. Its release is
+timed against clk as a recovery check, so it must be synchronous to clk
+outside the macro.
+
+Line window
+-----------
+
+Each line must stay put until the latches have closed and must be valid
+before they open. Both bounds count from the rising edge at the clk pin and
+come from the latches' own timing on transistors. They are written into
+flow/constraint.sdc as output delays:
+
+========================== ======== ===============================================
+Bound                      Value    Basis
+========================== ======== ===============================================
+earliest change            0.33 ns  clock insertion at ff_hot (177 ps), latch hold
+                                    at ff_hot (0 ps) and 150 ps
+latest arrival             2.08 ns  latch opening 2.0 ns after the rise plus the
+                                    insertion at ss_cold (287 ps), less the 200 ps
+                                    line margin
+output load                25 fF    200 um line (20 fF) and one latch input
+code and rst_n input delay 0.5 to   launched on the same rising edge by registers
+                           2.0 ns   behind their own clock tree
+========================== ======== ===============================================
+
+The insertion is the time from the clk pin to the latch clock
+(clk_cells) at 50 %, from the timing bench. The largest insertion at a fast
+corner gives the earliest change, because a later close asks for a later
+line. The latch hold comes from bench/latch_hold.sp (below). The latest
+arrival needs no latch setup of its own, because the line_margin row
+(>= 200 ps at ss_cold) holds the margin on transistors. Only the maximum
+bound binds at the slow Liberty corner and only the minimum bound at the
+fast one, although both are applied at both.
+
+Every timing figure carries a 5 % derate, early and late. The outputs leave
+the decoder through sky130_fd_sc_hd__buf_2 cells, which the flow keeps at
+that size because the testbenches simulate the same cell at transistor
+level (bench/decoder_front.sp).
+
+Latch hold
+----------
+
+bench/latch_hold.sp drives the nineteen lines of dac_core from buf_2 cells
+through 20 fF, with the clock through the macro's own clock buffer. The
+lines are set while the latches are open, the clock rises once, and every
+other line then rises while the rest fall. A run passes when every switch
+gate stays within 10 mV of its level at the latch close (clk_cells at 50 %
+rising) until 0.8 ns after it, and every latch ends that time holding its
+state with at least 90 % of vdd between q and qb. The first run, with the
+lines about 250 ps after the close, must pass. Five halvings of -128 to
+128 ps follow, and the bench prints the time from the close to the earliest
+line at 50 % in the last run that passed (latch_hold_ps). The true hold
+lies up to 8 ps below the printed value.
+
+========= ============= ===========
+Corner    latch_hold_ps CPU time
+========= ============= ===========
+tt        -7.9          49 s
+ss_cold   -16.0         79 s
+ff_hot    -7.9          58 s
+========= ============= ===========
+
+The hold is negative because a line passes two inverters inside the latch
+before it reaches the write pair. A line that changes well after the close
+still pulls the held high side of the latch down by about 0.84 V at tt for
+about 250 ps, through its write device into the floating tail node, while
+the switch gates move 2 to 3 mV. The criterion is therefore placed on the
+switch gates and on the state at the end of the closed half period. The
+runs were made with the deck of commit 418a362 (schematic). The ss_cold run
+shared the machine with a function run and took 44 s of CPU time alone.
+
+Flow
+----
+
+flow/run.sh runs the kit's OpenROAD flow for sky130hd in build/flow with
+flow/config.mk, then times the routed result with flow/report.tcl in one
+OpenROAD session for each Liberty corner and reads the detailed router's
+count of violations. The slow corner is ss at -40 C and 1.60 V, the fast
+corner ff at -40 C and 1.95 V.
+
+flow/run.sh at commit 799788a (routed layout with extracted parasitics,
+74 s wall time) gave:
+
+======================== ========= ========= ==========
+Figure                   slow      fast      Limit
+======================== ========= ========= ==========
+setup slack              0.195 ns  1.458 ns  >= 0
+hold slack               0.162 ns  0.157 ns  >= 0
+route violations         0                   0
+======================== ========= ========= ==========
+
+The latest line is t1 at the slow corner: 0.57 ns of clock tree, 0.84 ns
+from clk to Q of the reset flop, 0.11 ns for the inverter of a
+reset-to-one bit and 0.37 ns in the output cell, 1.885 ns against 2.08 ns.
+The earliest is b2 at the fast corner: 0.19 ns of clock tree, 0.19 ns from
+clk to Q and 0.11 ns in the output cell, 0.487 ns against 0.33 ns. Hold
+repair found no violation, and clock tree synthesis built two levels of
+clkbuf_8 (three buffers).
+
+Clock-to-output in the testbenches
+----------------------------------
+
+flow/run.sh also writes bench/decoder_timing.sp, the time from the clk pin
+to the inputs of the output cells, and fails when the committed file
+differs from the run by more than its rounding (``flow/run.sh --write``
+rewrites it). The output cells themselves are left out, because
+bench/decoder_front.sp simulates them. The decks take tclkq_slow below a
+vdd of 1.7 V, tclkq_fast above 1.9 V and tclkq_typical between.
+
+========= ========= ==========================================
+Corner    tclkq     Taken as
+========= ========= ==========================================
+slow      1.519 ns  latest over all lines, ss_n40C_1v60
+fast      0.375 ns  earliest over all lines, ff_n40C_1v95
+typical   0.754 ns  latest over all lines, tt_025C_1v80
+========= ========= ==========================================
+
+With these values the timing bench (schematic, commit 799788a) gives:
+
+=============================== ======== ======== ======== ==========
+Figure                          tt       ss_cold  ff_hot   Row
+=============================== ======== ======== ======== ==========
+line_margin_ps                  1284.9   507.6    1661.4   >= 200, ss_cold
+line_hold_ps                    722.6    1504.8   334.1    >= 150, ff_hot
+clock_insertion_ps              207.1    286.5    176.8
+CPU time of the run             62 s     49 s     67 s
+=============================== ======== ======== ======== ==========
+
+line_hold_ps is the smallest time from the latch clock (clk_cells) at 50 %
+rising to the first line change at a latch input after it, each line
+taken against the close of its own clk rise. The function bench at ff_hot
+with the same decoder gave 0 wrong codes (worst code error 0.048 LSB,
+324 s CPU time).
+
+Logic bench
+-----------
+
+bench/logic.py compiles bench/logic/dac_tb.sv with the decoder and the
+real-number model (model/dac_model.sv) in Icarus and runs it. The bench
+steps through every code up and down, each 16 LSB boundary and the
+mid-scale carry in both directions, full-scale steps and 200 codes from a
+fixed seed. 20 ps before each falling edge it compares v(outp) - v(outn)
+with the ideal value of the code steered since the previous falling edge,
+within a quarter of one code step, and checks that no decoder output is
+unknown. Reset is asserted at power-up and once in the middle of the
+sequence, and the decoder's outputs are counted for unknown bits and
+checked for code 128 each time. It prints failures and reset_unknowns, and
+fails without both.
+
+At commit 3440632 the bench made 777 output checks with failures = 0 and
+reset_unknowns = 0. With tests/faults/thermometer_compare_off_by_one.patch
+applied it gives failures = 726.
