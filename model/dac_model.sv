@@ -9,11 +9,8 @@ module dac_model (
 );
 
     localparam int CELLS = 19;
+    localparam int LSB_TOTAL = 255;
     localparam real FULL_SCALE = 4.00e-3;
-
-    // the outputs are exact at every step, so the step need only divide the 125 ps grid of the tone benches
-    real step_ps = 25.0;
-    initial void'($value$plusargs("model_step_ps=%f", step_ps));
 
     // cell order: t1..t15, then b3, b2, b1, b0
     function automatic string cell_name(input int k);
@@ -28,25 +25,153 @@ module dac_model (
         return 1 << (18 - k);
     endfunction
 
-    // parameters
+    // parameters, ideal unless a parameter file is given
     real vddio = 3.3;
     real r_term = 50.0;
     real c_load = 2.0e-12;
+    real c_cell_on = 0.0;
+    real c_cell_off = 0.0;
+    real g_cell_on = 0.0;
+    real g_cell_off = 0.0;
+    real rail_delay_up = 0.0;
+    real rail_delay_down = 0.0;
+    real tau_fast = 0.0;
+    real tau_slow = 0.0;
+    real tail_fraction = 0.0;
     real current [CELLS];
     real delay_up [CELLS];
     real delay_down [CELLS];
 
+    // derived
+    real tau_output;
+    real c_mean;
+    real coefficient_fast, coefficient_slow;
+
+    // the outputs are exact at every step, so the step need only divide the 125 ps grid of the tone benches
+    real step_ps = 25.0;
+
+    localparam int GLOBALS = 12;
+    localparam int PARAMETERS = GLOBALS + 3 * CELLS;
+
+    function automatic string parameter_name(input int i);
+        string globals [GLOBALS] = '{"vddio", "r_term", "c_load", "c_cell_on", "c_cell_off", "g_cell_on",
+                                     "g_cell_off", "rail_delay_up", "rail_delay_down", "tau_fast", "tau_slow",
+                                     "tail_fraction"};
+        if (i < GLOBALS)
+            return globals[i];
+        i -= GLOBALS;
+        case (i / CELLS)
+            0: return {"current_", cell_name(i % CELLS)};
+            1: return {"delay_up_", cell_name(i % CELLS)};
+            default: return {"delay_down_", cell_name(i % CELLS)};
+        endcase
+    endfunction
+
+    task automatic set_parameter(input int i, input real value);
+        case (i)
+            0: vddio = value;
+            1: r_term = value;
+            2: c_load = value;
+            3: c_cell_on = value;
+            4: c_cell_off = value;
+            5: g_cell_on = value;
+            6: g_cell_off = value;
+            7: rail_delay_up = value;
+            8: rail_delay_down = value;
+            9: tau_fast = value;
+            10: tau_slow = value;
+            11: tail_fraction = value;
+            default: begin
+                i -= GLOBALS;
+                case (i / CELLS)
+                    0: current[i % CELLS] = value;
+                    1: delay_up[i % CELLS] = value;
+                    default: delay_down[i % CELLS] = value;
+                endcase
+            end
+        endcase
+    endtask
+
+    // one parameter a line, "name value"; every parameter exactly once
+    task automatic read_parameters(input string path);
+        integer file, count, number;
+        string line, name, rest;
+        real value;
+        logic seen [PARAMETERS];
+        int index;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "dac_model: cannot open parameter file %s", path);
+        foreach (seen[i])
+            seen[i] = 1'b0;
+        number = 0;
+        while ($fgets(line, file)) begin
+            number++;
+            count = $sscanf(line, "%s %f %s", name, value, rest);
+            if (count <= 0)
+                continue;
+            if (count != 2)
+                $fatal(1, "dac_model: %s:%0d: not a parameter line", path, number);
+            index = -1;
+            for (int i = 0; i < PARAMETERS; i++)
+                if (parameter_name(i) == name)
+                    index = i;
+            if (index < 0)
+                $fatal(1, "dac_model: %s:%0d: unknown parameter %s", path, number, name);
+            if (seen[index])
+                $fatal(1, "dac_model: %s:%0d: %s given twice", path, number, name);
+            if (value != value || value - value != 0.0)
+                $fatal(1, "dac_model: %s:%0d: %s is not finite", path, number, name);
+            seen[index] = 1'b1;
+            set_parameter(index, value);
+        end
+        $fclose(file);
+        for (int i = 0; i < PARAMETERS; i++)
+            if (!seen[i])
+                $fatal(1, "dac_model: %s: parameter %s missing", path, parameter_name(i));
+        if (r_term <= 0.0 || c_load <= 0.0 || tau_fast < 0.0 || tau_slow < 0.0 || tail_fraction < 0.0 || tail_fraction > 1.0)
+            $fatal(1, "dac_model: %s: termination, load, time constants or tail fraction out of range", path);
+    endtask
+
+    // a mode of the cell current as it appears after the output pole; equal time constants are moved apart
+    // by a part in a million, because the closed form is singular there
+    function automatic real through_pole(input real amplitude, input real tau);
+        if (tau <= 0.0 || amplitude == 0.0)
+            return 0.0;
+        if ($abs(tau - tau_output) < 1.0e-6 * tau_output)
+            tau = tau_output * (1.0 + 1.0e-6);
+        return amplitude * tau / (tau - tau_output);
+    endfunction
+
+    function automatic real apart(input real tau);
+        if ($abs(tau - tau_output) < 1.0e-6 * tau_output)
+            return tau_output * (1.0 + 1.0e-6);
+        return tau;
+    endfunction
+
     initial begin
+        string path;
         for (int k = 0; k < CELLS; k++) begin
-            current[k] = FULL_SCALE / 255.0 * cell_weight(k);
+            current[k] = FULL_SCALE / LSB_TOTAL * cell_weight(k);
             delay_up[k] = 0.5e-9;
             delay_down[k] = 0.5e-9;
         end
+        if ($value$plusargs("model_parameters=%s", path))
+            read_parameters(path);
+        void'($value$plusargs("model_step_ps=%f", step_ps));
+        c_mean = c_load + LSB_TOTAL * (c_cell_on + c_cell_off) / 2.0;
+        tau_output = r_term * c_mean;
+        tau_fast = (tau_fast > 0.0) ? apart(tau_fast) : 0.0;
+        tau_slow = (tau_slow > 0.0) ? apart(tau_slow) : 0.0;
+        coefficient_fast = through_pole(1.0 - tail_fraction, tau_fast);
+        coefficient_slow = through_pole(tail_fraction, tau_slow);
     end
 
-    // cell state: target fraction of the cell current in outp, and its filtered value
+    // cell state: target fraction of the cell current in outp, and the modes of its filtered value
     real target [CELLS];
-    real filtered [CELLS];
+    real mode_fast [CELLS];
+    real mode_slow [CELLS];
+    real mode_output [CELLS];
     real updated [CELLS];
     real pending_time [CELLS];
     real pending_target [CELLS];
@@ -56,69 +181,94 @@ module dac_model (
         return $realtime * 1.0e-12;
     endfunction
 
-    // a cell's filtered fraction relaxes to its target with the output pole
-    function automatic real relaxed(input int k, input real time_s);
-        return target[k] + (filtered[k] - target[k]) * $exp(-(time_s - updated[k]) / (r_term * c_load));
+    function automatic real decay(input real elapsed, input real tau);
+        return (tau > 0.0) ? $exp(-elapsed / tau) : 0.0;
     endfunction
 
     task automatic advance(input int k, input real time_s);
-        filtered[k] = relaxed(k, time_s);
+        real elapsed;
+        elapsed = time_s - updated[k];
+        mode_fast[k] *= decay(elapsed, tau_fast);
+        mode_slow[k] *= decay(elapsed, tau_slow);
+        mode_output[k] *= decay(elapsed, tau_output);
         updated[k] = time_s;
+    endtask
+
+    function automatic real filtered(input int k, input real time_s);
+        real elapsed;
+        elapsed = time_s - updated[k];
+        return target[k] + mode_fast[k] * decay(elapsed, tau_fast) + mode_slow[k] * decay(elapsed, tau_slow)
+               + mode_output[k] * decay(elapsed, tau_output);
+    endfunction
+
+    // the current moves by step and settles with the fast and slow constants; the pole mode keeps the output continuous
+    task automatic switch_cell(input int k);
+        real step;
+        advance(k, pending_time[k]);
+        step = pending_target[k] - target[k];
+        mode_fast[k] -= coefficient_fast * step;
+        mode_slow[k] -= coefficient_slow * step;
+        mode_output[k] -= step - (coefficient_fast + coefficient_slow) * step;
+        target[k] = pending_target[k];
+        pending[k] = 1'b0;
     endtask
 
     // reset state is code 128
     initial begin
         for (int k = 0; k < CELLS; k++) begin
             target[k] = (k < 8) ? 1.0 : 0.0;
-            filtered[k] = target[k];
+            mode_fast[k] = 0.0;
+            mode_slow[k] = 0.0;
+            mode_output[k] = 0.0;
             updated[k] = 0.0;
             pending[k] = 1'b0;
         end
     end
 
-    // the retiming latches take the lines at the falling clock edge
-    wire [CELLS-1:0] lines = {therm, bin};
-
+    // the retiming latches take the lines at the falling clock edge; every cell that switches there
+    // loads the rails, so each one is late by the rail delay times the weight of the others
     always @(negedge clk) begin
-        real edge_time;
-        logic line;
+        real edge_time, switching;
+        logic line [CELLS];
         edge_time = now_s();
+        switching = 0.0;
         for (int k = 0; k < CELLS; k++) begin
-            line = (k < 15) ? therm[k] : bin[18 - k];
-            if (line !== 1'b0 && line !== 1'b1)
-                continue;
-            if (pending[k]) begin
-                advance(k, pending_time[k]);
-                target[k] = pending_target[k];
-                pending[k] = 1'b0;
-            end
-            if ((line ? 1.0 : 0.0) != target[k]) begin
+            line[k] = (k < 15) ? therm[k] : bin[18 - k];
+            if (pending[k])
+                switch_cell(k);
+            if ((line[k] === 1'b0 || line[k] === 1'b1) && (line[k] ? 1.0 : 0.0) != target[k])
+                switching += cell_weight(k);
+        end
+        for (int k = 0; k < CELLS; k++) begin
+            if ((line[k] === 1'b0 || line[k] === 1'b1) && (line[k] ? 1.0 : 0.0) != target[k]) begin
                 pending[k] = 1'b1;
-                pending_target[k] = line ? 1.0 : 0.0;
-                pending_time[k] = edge_time + (line ? delay_up[k] : delay_down[k]);
+                pending_target[k] = line[k] ? 1.0 : 0.0;
+                pending_time[k] = edge_time + (line[k] ? delay_up[k] + rail_delay_up * (switching - cell_weight(k))
+                                                       : delay_down[k] + rail_delay_down * (switching - cell_weight(k)));
             end
         end
     end
 
-    // outputs
+    // outputs, with the conductance of the cells steered to each side
     always begin
-        real time_s, sum_p, sum_n;
+        real time_s, current_p, current_n, conductance_p, conductance_n;
         time_s = now_s();
-        sum_p = 0.0;
-        sum_n = 0.0;
+        current_p = 0.0;
+        current_n = 0.0;
+        conductance_p = 0.0;
+        conductance_n = 0.0;
         for (int k = 0; k < CELLS; k++) begin
             real fraction;
-            if (pending[k] && pending_time[k] <= time_s) begin
-                advance(k, pending_time[k]);
-                target[k] = pending_target[k];
-                pending[k] = 1'b0;
-            end
-            fraction = relaxed(k, time_s);
-            sum_p += current[k] * fraction;
-            sum_n += current[k] * (1.0 - fraction);
+            if (pending[k] && pending_time[k] <= time_s)
+                switch_cell(k);
+            fraction = filtered(k, time_s);
+            current_p += current[k] * fraction;
+            current_n += current[k] * (1.0 - fraction);
+            conductance_p += cell_weight(k) * (fraction * g_cell_on + (1.0 - fraction) * g_cell_off);
+            conductance_n += cell_weight(k) * ((1.0 - fraction) * g_cell_on + fraction * g_cell_off);
         end
-        outp = vddio - r_term * sum_p;
-        outn = vddio - r_term * sum_n;
+        outp = (vddio / r_term - current_p) / (1.0 / r_term + conductance_p);
+        outn = (vddio / r_term - current_n) / (1.0 / r_term + conductance_n);
         #(step_ps);
     end
 

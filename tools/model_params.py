@@ -1,0 +1,289 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+from wrdata import DataError
+
+CELLS = [(f"t{k}", 16) for k in range(1, 16)] + [("b3", 8), ("b2", 4), ("b1", 2), ("b0", 1)]
+NAMES = [name for name, _ in CELLS]
+WEIGHTS = np.array([weight for _, weight in CELLS], dtype=float)
+FULL_SCALE_LSB = int(WEIGHTS.sum())
+
+GLOBAL_PARAMETERS = ["vddio", "r_term", "c_load", "c_cell_on", "c_cell_off", "g_cell_on", "g_cell_off",
+                     "rail_delay_up", "rail_delay_down", "tau_fast", "tau_slow", "tail_fraction"]
+PARAMETERS = GLOBAL_PARAMETERS + [f"{kind}_{name}" for kind in ("current", "delay_up", "delay_down") for name in NAMES]
+
+
+def code_lines(code):
+    """line levels of cells t1..t15, b3..b0 for one code"""
+    if not 0 <= code <= 255:
+        raise ValueError(f"code {code} is outside 0 to 255")
+    return [int(code >> 4 >= k) for k in range(1, 16)] + [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+# parameter file
+
+def write_parameters(path, values):
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise ValueError(f"parameters missing: {' '.join(missing)}")
+    unknown = sorted(set(values) - set(PARAMETERS))
+    if unknown:
+        raise ValueError(f"unknown parameters: {' '.join(unknown)}")
+    for name in PARAMETERS:
+        if not math.isfinite(values[name]):
+            raise ValueError(f"parameter {name} is not finite")
+    Path(path).write_text("".join(f"{name} {values[name]:.12e}\n" for name in PARAMETERS))
+
+
+def read_parameters(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DataError(f"{path}: cannot read ({error.strerror})") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in PARAMETERS:
+            raise DataError(f"{path}:{number}: not a parameter line: '{line.strip()}'")
+        if fields[0] in values:
+            raise DataError(f"{path}:{number}: {fields[0]} given twice")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise DataError(f"{path}:{number}: non-numeric value in '{line.strip()}'") from None
+        if not math.isfinite(value):
+            raise DataError(f"{path}:{number}: nan or inf value")
+        values[fields[0]] = value
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise DataError(f"{path}: parameters missing: {' '.join(missing)}")
+    return values
+
+
+def ideal_parameters(full_scale=4.0e-3, delay=0.5e-9):
+    values = {"vddio": 3.3, "r_term": 50.0, "c_load": 2.0e-12, "c_cell_on": 0.0, "c_cell_off": 0.0,
+              "g_cell_on": 0.0, "g_cell_off": 0.0, "rail_delay_up": 0.0, "rail_delay_down": 0.0,
+              "tau_fast": 0.0, "tau_slow": 0.0, "tail_fraction": 0.0}
+    for name, weight in CELLS:
+        values[f"current_{name}"] = full_scale / FULL_SCALE_LSB * weight
+        values[f"delay_up_{name}"] = delay
+        values[f"delay_down_{name}"] = delay
+    return values
+
+
+# cell currents
+
+def cell_currents(zero, single):
+    """each cell's current from the differential termination current at code 0 and with that cell alone on
+
+    Steering one cell from outn to outp moves its current from one side to the other, so the
+    difference of the two readings is twice the cell current.
+    """
+    single = np.asarray(single, dtype=float)
+    if single.shape != (len(CELLS),):
+        raise ValueError(f"{single.size} single-cell readings, {len(CELLS)} cells")
+    if not (math.isfinite(zero) and np.all(np.isfinite(single))):
+        raise DataError("reading is nan or inf")
+    currents = (single - zero) / 2
+    if np.any(currents <= 0):
+        wrong = [NAMES[i] for i in np.flatnonzero(currents <= 0)]
+        raise DataError(f"cells {' '.join(wrong)} do not steer current into outp")
+    return currents
+
+
+# output admittance of the cells, per LSB
+
+def cell_admittance(frequency, admittance, r_term, c_load):
+    """conductance and capacitance of the cells at one output, from the admittance seen there"""
+    if not (frequency > 0 and r_term > 0):
+        raise ValueError("frequency and termination must be positive")
+    cells = complex(admittance) - 1 / r_term - 2j * math.pi * frequency * c_load
+    return cells.real / FULL_SCALE_LSB, cells.imag / (2 * math.pi * frequency) / FULL_SCALE_LSB
+
+
+# switching delays
+
+def crossings(time, value, level=0.0):
+    """times and directions (+1 rising) where value passes level, linearly interpolated"""
+    above = value > level
+    index = np.flatnonzero(above[1:] != above[:-1]) + 1
+    before, after = value[index - 1] - level, value[index] - level
+    times = time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
+    return times, np.where(above[index], 1, -1)
+
+
+def switching_events(time, clock, gates):
+    """(cell index, direction, clock fall, crossing) for every switch-gate crossing
+
+    gates holds gp - gn of each cell. A crossing belongs to the latest falling clock edge before it.
+    """
+    middle = (clock.max() + clock.min()) / 2
+    if clock.max() - clock.min() < 0.5:
+        raise DataError("clock does not toggle")
+    falls, directions = crossings(time, clock, middle)
+    falls = falls[directions < 0]
+    if falls.size == 0:
+        raise DataError("no falling clock edge")
+    events = []
+    for index, gate in enumerate(gates):
+        for t, direction in zip(*crossings(time, gate)):
+            earlier = falls[falls < t]
+            if earlier.size:
+                events.append((index, int(direction), float(earlier[-1]), float(t)))
+    if not events:
+        raise DataError("no switch gate crosses after a falling clock edge")
+    return events
+
+
+def fit_delays(events):
+    """each cell's delay up and down with a single cell switching, and the extra delay per LSB switching
+
+    The delay of a cell is taken as its own delay plus rail_delay times the weight of the other cells
+    switching at the same edge, so the rail disturbance of a large step slows every cell in it.
+    """
+    switching = {}
+    for index, _, fall, _ in events:
+        switching[fall] = switching.get(fall, 0.0) + WEIGHTS[index]
+    rows, delays = [], []
+    columns = 2 * len(CELLS) + 2
+    for index, direction, fall, t in events:
+        row = np.zeros(columns)
+        side = 0 if direction > 0 else 1
+        row[side * len(CELLS) + index] = 1.0
+        row[2 * len(CELLS) + side] = switching[fall] - WEIGHTS[index]
+        rows.append(row)
+        delays.append(t - fall)
+    rows = np.array(rows)
+    seen = np.abs(rows[:, :2 * len(CELLS)]).sum(axis=0)
+    if np.any(seen == 0):
+        missing = [f"{NAMES[i % len(CELLS)]} {'up' if i < len(CELLS) else 'down'}" for i in np.flatnonzero(seen == 0)]
+        raise DataError(f"no crossing for {', '.join(missing)}")
+    if np.linalg.matrix_rank(rows) < columns:
+        raise DataError("edges do not separate the cell delays from the rail delay")
+    solution, *_ = np.linalg.lstsq(rows, np.array(delays), rcond=None)
+    residual = np.array(delays) - rows @ solution
+    return {"up": solution[:len(CELLS)], "down": solution[len(CELLS):2 * len(CELLS)],
+            "rail_up": solution[-2], "rail_down": solution[-1], "residual": residual}
+
+
+# settling
+
+def step_response(t, start, tau_output, tau_fast, tau_slow, tail):
+    """normalized output step of a cell current that starts at start and settles with two time
+    constants, seen through the output pole; this is the model's own equation"""
+    tp = np.maximum(np.asarray(t, dtype=float) - start, 0.0)
+    response = np.ones_like(tp)
+    coefficient_sum = 0.0
+    for amplitude, tau in ((1 - tail, tau_fast), (tail, tau_slow)):
+        if tau > 0:
+            tau = _apart(tau, tau_output)
+            coefficient = -amplitude * tau / (tau - tau_output)
+            response += coefficient * np.exp(-tp / tau)
+            coefficient_sum += coefficient
+    response += (-1 - coefficient_sum) * np.exp(-tp / tau_output)
+    return response
+
+
+def _apart(tau, tau_output):
+    # equal time constants make the closed form singular; a part in a million moves nothing measurable
+    if abs(tau - tau_output) < 1e-6 * tau_output:
+        return tau_output * (1 + 1e-6)
+    return tau
+
+
+def normalized_step(time, value, start, end, settled=0.5e-9):
+    """the step in start..end scaled from its level at start (0) to its mean over the last settled seconds (1)"""
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 10:
+        raise DataError(f"fewer than ten points from {start:.4g} to {end:.4g} s")
+    t, v = time[inside], value[inside]
+    initial = np.interp(start, time, value)
+    final = float(np.mean(v[t >= end - settled]))
+    if final == initial:
+        raise DataError(f"no step from {start:.4g} to {end:.4g} s")
+    return t, (v - initial) / (final - initial)
+
+
+def fit_settling(steps, tau_output):
+    """start of each step, tau_fast, tau_slow and tail fraction, by least squares over the given
+    normalized steps (list of (time, normalized value)); the tail fraction is solved exactly for
+    every trial of the time constants"""
+    if not steps:
+        raise DataError("no step to fit")
+
+    def solve(log_fast, log_slow, starts):
+        tau_fast, tau_slow = math.exp(log_fast), math.exp(log_slow)
+        fast = [step_response(t, s, tau_output, tau_fast, 0, 0) for (t, _), s in zip(steps, starts)]
+        slow = [step_response(t, s, tau_output, tau_slow, 0, 0) for (t, _), s in zip(steps, starts)]
+        a = np.concatenate([sl - fa for fa, sl in zip(fast, slow)])
+        b = np.concatenate([y - fa for (_, y), fa in zip(steps, fast)])
+        tail = float(np.clip(np.dot(a, b) / np.dot(a, a), 0, 1)) if np.dot(a, a) > 0 else 0.0
+        cost = float(np.sum((b - tail * a) ** 2))
+        return cost, tail
+
+    starts = []
+    for t, y in steps:
+        crossed = np.flatnonzero(y >= 0.5)
+        if crossed.size == 0:
+            raise DataError("step never reaches half way")
+        starts.append(float(t[crossed[0]]) - 80e-12)
+
+    def cost(vector):
+        return solve(vector[0], vector[1], vector[2:] * 1e-12)[0]
+
+    initial = np.array([math.log(20e-12), math.log(600e-12)] + [s * 1e12 for s in starts])
+    steps_size = np.array([0.5, 0.5] + [10.0] * len(starts))
+    best = nelder_mead(cost, initial, steps_size)
+    best = nelder_mead(cost, best, steps_size / 5)
+    fast, slow = math.exp(best[0]), math.exp(best[1])
+    _, tail = solve(best[0], best[1], best[2:] * 1e-12)
+    if fast > slow:
+        fast, slow, tail = slow, fast, 1 - tail
+    return {"tau_fast": fast, "tau_slow": slow, "tail_fraction": tail, "starts": list(best[2:] * 1e-12)}
+
+
+def nelder_mead(function, start, scale, iterations=2000, tolerance=1e-14):
+    points = [np.array(start, dtype=float)]
+    for i in range(len(start)):
+        point = np.array(start, dtype=float)
+        point[i] += scale[i]
+        points.append(point)
+    values = [function(p) for p in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[i] for i in order]
+        values = [values[i] for i in order]
+        if abs(values[-1] - values[0]) <= tolerance * (abs(values[0]) + 1e-30):
+            break
+        centroid = np.mean(points[:-1], axis=0)
+        reflected = centroid + (centroid - points[-1])
+        value = function(reflected)
+        if value < values[0]:
+            expanded = centroid + 2 * (centroid - points[-1])
+            expanded_value = function(expanded)
+            points[-1], values[-1] = (expanded, expanded_value) if expanded_value < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = centroid + 0.5 * (points[-1] - centroid)
+            contracted_value = function(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                for i in range(1, len(points)):
+                    points[i] = points[0] + 0.5 * (points[i] - points[0])
+                    values[i] = function(points[i])
+    return points[int(np.argmin(values))]
+
+
+def half_crossing_delay(tau_output, tau_fast, tau_slow, tail):
+    """time from a cell current's start to the 50 % point of the model's output step"""
+    t = np.linspace(0, 20 * max(tau_output, tau_fast, tau_slow if tail > 0 else 0), 200001)
+    y = step_response(t, 0.0, tau_output, tau_fast, tau_slow, tail)
+    index = int(np.flatnonzero(y >= 0.5)[0])
+    return float(t[index - 1] + (t[index] - t[index - 1]) * (0.5 - y[index - 1]) / (y[index] - y[index - 1]))
