@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+"""Real-number model against the transistors: cell currents, output admittance, switching delays and
+settling from block simulations of this run, the model's tones in Icarus, and the transistors' own tone."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from model_params import (CELLS, FULL_SCALE_LSB, NAMES, WEIGHTS, cell_admittance, cell_currents,  # noqa: E402
+                          code_lines, fit_delays, fit_settling, half_crossing_delay, ideal_parameters,
+                          normalized_step, switching_events, write_parameters)
+from model_tone import ModelError, compile_model, model_tone, tone_figures  # noqa: E402
+from wrdata import DataError, read_table  # noqa: E402
+
+PERIOD = 4e-9
+CLOCK_TO_LINE = 0.35e-9
+SLOT = 20e-9
+R_TERM = 50.0
+C_LOAD = 2e-12
+LOW_FREQUENCY = 1e3
+HIGH_FREQUENCY = 100e6
+PARALLEL = 3
+
+DEFAULTS = [".param vdd=1.8 vddio=3.3 iref=50u"]
+BLOCKS = ["spice/dac_cell.sp", "spice/dac_core.sp", "bench/supplies.sp", "bench/trim16.sp"]
+MACRO = ["xdut t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 clk iref",
+         "+ trim4 trim3 trim2 trim1 trim0 outp outn vdd vddio 0 dac_core"]
+
+
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|"
+                     r"unable to open input file|^undefined parameter")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def folder():
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def head(title):
+    lines = [f"* {title}", *DEFAULTS, f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return lines + [f".include {ROOT / name}" for name in BLOCKS]
+
+
+def nodesets(code):
+    lines = []
+    for name, level in zip(NAMES, code_lines(code)):
+        high, low = ("{vdd}", "0") if level else ("0", "{vdd}")
+        lines.append(f".nodeset v(xdut.xcell_{name}.q)={high} v(xdut.xcell_{name}.qb)={low}"
+                     f" v(xdut.xcell_{name}.xlatch.db)={low} v(xdut.xcell_{name}.xdriver.drive_p)={low}"
+                     f" v(xdut.xcell_{name}.xdriver.drive_n)={high}")
+    return lines
+
+
+def pwl(levels, times, edge):
+    """pwl text of a line that takes levels[i] (0 or 1, in units of vdd) from times[i]"""
+    points = [f"0 {{vdd*{levels[0]}}}"]
+    for i in range(1, len(levels)):
+        if levels[i] != levels[i - 1]:
+            points.append(f"{times[i]:.6g} {{vdd*{levels[i - 1]}}} {times[i] + edge:.6g} {{vdd*{levels[i]}}}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+# cell currents: the latches held open, codes 0 and each cell alone, one slot each
+
+def currents_deck():
+    patterns = [[0] * len(CELLS)] + [[int(j == i) for j in range(len(CELLS))] for i in range(len(CELLS))]
+    times = [i * SLOT for i in range(len(patterns))]
+    lines = head("model: cell currents, latches held open, code 0 and each cell alone")
+    lines += ["", "* clock held low, so every latch is transparent", "vclk clk 0 0", "", "* lines"]
+    for index, name in enumerate(NAMES):
+        lines.append(f"vline_{name} line_{name} 0 {pwl([p[index] for p in patterns], times, 100e-12)}")
+        lines.append(f"rline_{name} line_{name} {name} 50")
+    lines += ["", "* the macro", *MACRO, "", "* terminations with current sensing",
+              "vsensep vddio termp 0", "vsensen vddio termn 0", "rtermp termp outp 50", "rtermn termn outn 50",
+              "", "* latch and driver states of code 0", *nodesets(0), "",
+              ".options reltol=1e-6 abstol=1e-13", ".control", "set num_threads=1", "save i(vsensep) i(vsensen)",
+              f"tran 0.5n {len(patterns) * SLOT:.6g} 0 0.5n", "set wr_singlescale", "set wr_vecnames",
+              "wrdata currents.dat i(vsensep) i(vsensen)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_currents(path):
+    names, columns = read_table(path)
+    time = columns[names[0]]
+    for name in ("i(vsensep)", "i(vsensen)"):
+        if name not in columns:
+            raise DataError(f"{path}: no column {name}")
+    difference = columns["i(vsensep)"] - columns["i(vsensen)"]
+    readings = [float(np.interp((i + 1) * SLOT - 1e-9, time, difference)) for i in range(len(CELLS) + 1)]
+    if time[-1] < (len(CELLS) + 1) * SLOT - 1e-9:
+        raise DataError(f"{path}: ends at {time[-1]:.4g} s, before the last slot")
+    return cell_currents(readings[0], readings[1:])
+
+
+# output admittance at code 255: outp with every cell on, outn with every cell off
+
+def admittance_deck():
+    lines = head("model: output admittance at code 255")
+    lines += [f".include {ROOT / 'bench/static_lines.sp'}", "", "* the macro", *MACRO, "",
+              "* terminations, pad loads and test currents", "rtermp vddio outp 50", "rtermn vddio outn 50",
+              "cloadp outp 0 2p", "cloadn outn 0 2p", "iacp outp 0 dc 0 ac 0", "iacn outn 0 dc 0 ac 0", "",
+              "* latch and driver states of code 255", *nodesets(255), "",
+              ".options reltol=1e-7 abstol=1e-14 vntol=1e-9", ".control", "set num_threads=1",
+              "* operating point by newton or gmin steps from the states above, never by a transient",
+              "optran 1 1 0 0 1u 0", "op", "print v(outp) v(outn)"]
+    for side in ("p", "n"):
+        other = "n" if side == "p" else "p"
+        lines += [f"alter @iac{side}[acmag] = 1", f"alter @iac{other}[acmag] = 0"]
+        for band, frequency in (("low", LOW_FREQUENCY), ("high", HIGH_FREQUENCY)):
+            lines += [f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+                      f"let z_{side}_{band}_real = real(v(out{side}))", f"let z_{side}_{band}_imag = imag(v(out{side}))",
+                      f"print z_{side}_{band}_real z_{side}_{band}_imag"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_admittance(log):
+    level = re.search(r"(?m)^v\(outp\)\s*=\s*(\S+)", log), re.search(r"(?m)^v\(outn\)\s*=\s*(\S+)", log)
+    if not all(level):
+        raise DataError("admittance run printed no operating point")
+    values = {}
+    for side in ("p", "n"):
+        parts = {}
+        for band in ("low", "high"):
+            for kind in ("real", "imag"):
+                found = re.search(rf"(?m)^z_{side}_{band}_{kind}\s*=\s*(\S+)", log)
+                if not found:
+                    raise DataError(f"admittance run printed no z_{side}_{band}_{kind}")
+                parts[band, kind] = float(found.group(1))
+        # the test source draws its current out of the output, so the impedance is minus the voltage
+        low = -complex(parts["low", "real"], parts["low", "imag"])
+        high = -complex(parts["high", "real"], parts["high", "imag"])
+        conductance, _ = cell_admittance(LOW_FREQUENCY, 1 / low, R_TERM, C_LOAD)
+        _, capacitance = cell_admittance(HIGH_FREQUENCY, 1 / high, R_TERM, C_LOAD)
+        values[side] = (conductance, capacitance)
+    return {"level_on": float(level[0].group(1)), "level_off": float(level[1].group(1)),
+            "g_cell_on": values["p"][0], "c_cell_on": values["p"][1],
+            "g_cell_off": values["n"][0], "c_cell_off": values["n"][1]}
+
+
+# switching: each cell alone up and down, then steps of 255, 128 and 64 LSB, clocked as in the sfdr bench
+
+def step_patterns():
+    patterns = [[0] * len(CELLS)] * 2
+    for index in range(len(CELLS)):
+        patterns += [[int(j == index) for j in range(len(CELLS))], [0] * len(CELLS)]
+    for code in (255, 128, 64):
+        patterns += [code_lines(code)] * 4 + [[0] * len(CELLS)] * 4
+    return patterns
+
+
+def steps_deck(patterns):
+    times = [2e-9 + i * PERIOD + CLOCK_TO_LINE for i in range(len(patterns))]
+    lines = head("model: each cell alone up and down, then steps of 255, 128 and 64 LSB")
+    lines += ["", "* clock", "vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)", "rclk clk_source clk 50",
+              "", "* lines launched after the clock rise, through the decoder's own output cells"]
+    for index, name in enumerate(NAMES):
+        lines.append(f"vline_{name} line_{name} 0 {pwl([p[index] for p in patterns], times, 80e-12)}")
+        lines.append(f"rline_{name} line_{name} drive_{name} 50")
+        lines.append(f"xbuf_{name} drive_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+        lines.append(f"cwire_{name} {name} 0 20f")
+    gates = " ".join(f"v(xdut.xcell_{name}.gp,xdut.xcell_{name}.gn)" for name in NAMES)
+    lines += ["", "* the macro", *MACRO, "", "* terminations and pad load", "rtermp vddio outp 50",
+              "rtermn vddio outn 50", "cloadp outp 0 2p", "cloadn outn 0 2p", "",
+              "* latch and driver states of code 0", *nodesets(0), "",
+              ".options reltol=1e-4 method=gear xtrtol=7 klu", ".control", "set num_threads=1",
+              "save v(clk) v(outp) v(outn) " + " ".join(f"v(xdut.xcell_{n}.gp) v(xdut.xcell_{n}.gn)" for n in NAMES),
+              f"tran 10p {len(patterns) * PERIOD + 2e-9:.6g} 0 20p", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata steps.dat v(clk) v(outp) v(outn) {gates}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_steps(path, patterns, tau_output):
+    names, columns = read_table(path)
+    time = columns[names[0]]
+    if np.any(np.diff(time) <= 0):
+        raise DataError(f"{path}: time column does not increase")
+    try:
+        clock = columns["v(clk)"]
+        gates = [columns[f"v(xdut.xcell_{n}.gp,xdut.xcell_{n}.gn)"] for n in NAMES]
+        output = columns["v(outp)"] - columns["v(outn)"]
+    except KeyError as error:
+        raise DataError(f"{path}: no column {error}") from None
+    events = switching_events(time, clock, gates)
+    delays = fit_delays(events)
+
+    # full-scale steps, both directions, from the latch opening to the next
+    first = next(i for i, p in enumerate(patterns) if sum(p) == len(CELLS))
+    falls = sorted({f for _, _, f, _ in events})
+    steps, gate_means = [], []
+    for index in (first, first + 4):
+        fall = min(falls, key=lambda f: abs(f - (index + 1) * PERIOD))
+        steps.append(normalized_step(time, output, fall, fall + 4 * PERIOD))
+        crossing = [t for _, _, f, t in events if f == fall]
+        if len(crossing) != len(CELLS):
+            raise DataError(f"{path}: {len(crossing)} cells cross at the full-scale step near {fall:.4g} s")
+        gate_means.append(float(np.mean(crossing)))
+    settling = fit_settling(steps, tau_output)
+    gate_to_current = [s - g for s, g in zip(settling["starts"], gate_means)]
+    return delays, settling, gate_to_current, events
+
+
+# the transistors' own tone: the sfdr bench's deck
+
+def tone_deck():
+    text = (ROOT / "bench/sfdr.sp").read_text()
+    front = (ROOT / "bench/decoder_front.sp").read_text().replace("$ROOT", str(ROOT))
+    (folder() / "decoder_front.sp").write_text(front)
+    out = []
+    for line in text.splitlines():
+        if line.startswith(".param tclkq"):
+            out += [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", line]
+        elif line.startswith(".include bench/decoder_front.sp"):
+            out.append(f".include {folder() / 'decoder_front.sp'}")
+        elif line.startswith(".include "):
+            out.append(f".include {ROOT / line.split()[1]}")
+        else:
+            out.append(line)
+    if not any(line.startswith(".include " + os.environ["SIGNOFF_HEADER"]) for line in out):
+        raise SimulationError("bench/sfdr.sp has no .param tclkq line to place the header before")
+    return "\n".join(out) + "\n"
+
+
+def ngspice(name, text):
+    path = folder() / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=folder(),
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder() / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FAILURE.search(log):
+        raise SimulationError(f"ngspice failed in {name}, see {folder() / name}.log")
+    return log
+
+
+def main():
+    if not (ROOT / "build/rtl/dac_decoder.vvp").exists():
+        sys.exit("model: build/rtl/dac_decoder.vvp is missing, run make build")
+    patterns = step_patterns()
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        tone = pool.submit(ngspice, "tone", tone_deck())
+        steps = pool.submit(ngspice, "steps", steps_deck(patterns))
+        currents = pool.submit(ngspice, "currents", currents_deck())
+        admittance = pool.submit(ngspice, "admittance", admittance_deck())
+        try:
+            currents.result()
+            admittance_log = admittance.result()
+            steps.result()
+            tone.result()
+        except SimulationError as error:
+            sys.exit(f"model: {error}")
+
+    try:
+        cell_current = read_currents(folder() / "currents.dat")
+        admittance_values = read_admittance(admittance_log)
+    except DataError as error:
+        sys.exit(f"model: {error}")
+    c_cells = FULL_SCALE_LSB * (admittance_values["c_cell_on"] + admittance_values["c_cell_off"]) / 2
+    tau_output = R_TERM * (C_LOAD + c_cells)
+    try:
+        delays, settling, gate_to_current, _ = read_steps(folder() / "steps.dat", patterns, tau_output)
+    except DataError as error:
+        sys.exit(f"model: {error}")
+
+    # a cell's current starts a fixed time after its gates cross, taken from the full-scale steps
+    values = {"vddio": float(os.environ.get("SIGNOFF_VDDIO", "3.3")), "r_term": R_TERM, "c_load": C_LOAD,
+              "rail_delay_up": delays["rail_up"], "rail_delay_down": delays["rail_down"],
+              "tau_fast": settling["tau_fast"], "tau_slow": settling["tau_slow"],
+              "tail_fraction": settling["tail_fraction"]}
+    values.update({k: admittance_values[k] for k in ("g_cell_on", "g_cell_off", "c_cell_on", "c_cell_off")})
+    for index, name in enumerate(NAMES):
+        values[f"current_{name}"] = float(cell_current[index])
+        values[f"delay_up_{name}"] = float(delays["up"][index]) + gate_to_current[0]
+        values[f"delay_down_{name}"] = float(delays["down"][index]) + gate_to_current[1]
+    parameters = folder() / "model_parameters.txt"
+    write_parameters(parameters, values)
+
+    try:
+        binary = compile_model(folder())
+        with ThreadPoolExecutor(PARALLEL) as pool:
+            low = pool.submit(model_tone, binary, folder(), "model_tone11", 11, parameters)
+            high = pool.submit(model_tone, binary, folder(), "model_tone49", 49, parameters)
+            ideal = pool.submit(model_tone, binary, folder(), "ideal_tone11", 11)
+            model_sfdr, model_spur, model_bin = low.result()
+            hf_sfdr, _, _ = high.result()
+            ideal_sfdr, ideal_spur, _ = ideal.result()
+        transistor_sfdr, transistor_spur, transistor_bin = tone_figures(folder() / "sfdr.dat", 11)
+    except (ModelError, DataError) as error:
+        sys.exit(f"model: {error}")
+
+    print(f"full_scale_ma = {1e3 * float(cell_current.sum()):.5f}")
+    print(f"rail_delay_up_fs = {1e15 * delays['rail_up']:.3f}")
+    print(f"rail_delay_down_fs = {1e15 * delays['rail_down']:.3f}")
+    print(f"delay_spread_ps = {1e12 * float(np.ptp(np.concatenate([delays['up'], delays['down']]))):.3f}")
+    print(f"tau_fast_ps = {1e12 * settling['tau_fast']:.3f}")
+    print(f"tau_slow_ps = {1e12 * settling['tau_slow']:.3f}")
+    print(f"tail_fraction = {settling['tail_fraction']:.5f}")
+    print(f"cell_capacitance_ff = {1e15 * c_cells:.3f}")
+    print(f"model_sfdr_dbc = {model_sfdr:.2f}")
+    print(f"transistor_sfdr_dbc = {transistor_sfdr:.2f}")
+    print(f"sfdr_gap_db = {abs(model_sfdr - transistor_sfdr):.2f}")
+    print(f"sfdr_hf_dbc = {hf_sfdr:.2f}")
+    print(f"model_spur_dbc = {model_spur:.2f}")
+    print(f"model_spur_bin = {model_bin}")
+    print(f"transistor_spur_dbc = {transistor_spur:.2f}")
+    print(f"transistor_spur_bin = {transistor_bin}")
+    print(f"spur_gap_db = {abs(model_spur - transistor_spur):.2f}")
+    print(f"ideal_spur_dbc = {ideal_spur:.2f}")
+    print(f"ideal_sfdr_dbc = {ideal_sfdr:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
