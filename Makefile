@@ -3,7 +3,7 @@ BENCHES := function linearity trim sfdr settle rout headroom timing
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all build layout picture test check signoff typical crossings mismatch clean
+.PHONY: all build layout picture test check signoff typical crossings mismatch model-sweep model-mismatch model-fault clean
 
 all: typical
 
@@ -64,6 +64,36 @@ mismatch: build layout
 	  --source "make mismatch, commit $$(git rev-parse --short HEAD)" \
 	  --linearity tt=$(MISMATCH)/linearity_tt --linearity ss_cold=$(MISMATCH)/linearity_ss_cold \
 	  --linearity ff_hot=$(MISMATCH)/linearity_ff_hot --sfdr tt=$(MISMATCH)/sfdr_tt
+
+# model bench at tt; its parameter file feeds the long model records
+MODEL_TT := build/model_tt
+MODEL_SOURCES := bench/model.py model/dac_model.sv model/tone_tb.sv $(wildcard tools/model_*.py) $(wildcard spice/*.sp)
+FAULT := tests/faults/dummy_load_on_one_gate.patch
+
+$(MODEL_TT)/parameters.txt: $(MODEL_SOURCES) | build layout
+	rm -rf $(MODEL_TT)
+	signoff sim signoff/dac.toml model --corner tt --out $(MODEL_TT)
+	cp "$$(find $(MODEL_TT) -name model_parameters.txt | head -n 1)" $@
+	git rev-parse --short HEAD > $(MODEL_TT)/commit
+
+model-sweep: $(MODEL_TT)/parameters.txt
+	$(PYTHON) tools/model_sweep.py --parameters $< --csv doc/model_sweep.csv --doc doc/model.rst \
+	  --work build/model_sweep --source "the model bench at tt, commit $$(cat $(MODEL_TT)/commit)"
+
+model-mismatch: $(MODEL_TT)/parameters.txt
+	$(PYTHON) tools/model_mismatch.py --parameters $< --mismatch doc/mismatch.rst --doc doc/model.rst \
+	  --work build/model_mismatch --source "the model bench at tt, commit $$(cat $(MODEL_TT)/commit)"
+
+# the fault is applied to a copy of the committed tree, so the working tree is never patched
+model-fault: $(MODEL_TT)/parameters.txt
+	rm -rf build/model_fault
+	mkdir -p build/model_fault/tree/build
+	git archive HEAD | tar -x -C build/model_fault/tree
+	cp -r build/layout build/rtl build/model_fault/tree/build/
+	cd build/model_fault/tree && git apply --verbose ../../../$(FAULT)
+	cd build/model_fault/tree && signoff sim signoff/dac.toml model --corner tt --out ../run
+	$(PYTHON) tools/model_compare.py $(MODEL_TT) build/model_fault/run --patch $(FAULT) --doc doc/model.rst \
+	  --source "commit $$(cat $(MODEL_TT)/commit)"
 
 clean:
 	rm -rf build

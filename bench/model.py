@@ -14,9 +14,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-from model_params import (CELLS, FULL_SCALE_LSB, NAMES, WEIGHTS, cell_admittance, cell_currents,  # noqa: E402
-                          code_lines, fit_delays, fit_settling, half_crossing_delay, ideal_parameters,
-                          normalized_step, switching_events, write_parameters)
+from model_params import (CELLS, FULL_SCALE_LSB, NAMES, RAIL_POINTS, RAIL_SPACING, WEIGHTS, cell_admittance, cell_currents,  # noqa: E402
+                          code_lines, fit_delays, fit_rail_shape, fit_settling, normalized_step, switching_events,
+                          write_parameters)
 from model_tone import ModelError, compile_model, model_tone, tone_figures  # noqa: E402
 from wrdata import DataError, read_table  # noqa: E402
 
@@ -177,12 +177,19 @@ def steps_deck(patterns):
               "* latch and driver states of code 0", *nodesets(0), "",
               ".options reltol=1e-4 method=gear xtrtol=7 klu", ".control", "set num_threads=1",
               "save v(clk) v(outp) v(outn) " + " ".join(f"v(xdut.xcell_{n}.gp) v(xdut.xcell_{n}.gn)" for n in NAMES),
-              f"tran 10p {len(patterns) * PERIOD + 2e-9:.6g} 0 20p", "set wr_singlescale", "set wr_vecnames",
+              f"tran 10p {len(patterns) * PERIOD + 6e-9:.6g} 0 20p", "set wr_singlescale", "set wr_vecnames",
               f"wrdata steps.dat v(clk) v(outp) v(outn) {gates}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def crossing_time(time, normalized):
+    index = int(np.flatnonzero(normalized >= 0.5)[0])
+    return float(time[index - 1] + (time[index] - time[index - 1]) * (0.5 - normalized[index - 1])
+                 / (normalized[index] - normalized[index - 1]))
+
+
 def read_steps(path, patterns, tau_output):
+    """delays, settling of each weight class with its gate-to-current time, and the rail modulation"""
     names, columns = read_table(path)
     time = columns[names[0]]
     if np.any(np.diff(time) <= 0):
@@ -195,21 +202,62 @@ def read_steps(path, patterns, tau_output):
         raise DataError(f"{path}: no column {error}") from None
     events = switching_events(time, clock, gates)
     delays = fit_delays(events)
-
-    # full-scale steps, both directions, from the latch opening to the next
-    first = next(i for i, p in enumerate(patterns) if sum(p) == len(CELLS))
     falls = sorted({f for _, _, f, _ in events})
-    steps, gate_means = [], []
-    for index in (first, first + 4):
+
+    def edge(index):
+        """clock fall that takes pattern index, its gate crossings, and the step normalized up to the next change"""
         fall = min(falls, key=lambda f: abs(f - (index + 1) * PERIOD))
-        steps.append(normalized_step(time, output, fall, fall + 4 * PERIOD))
-        crossing = [t for _, _, f, t in events if f == fall]
-        if len(crossing) != len(CELLS):
-            raise DataError(f"{path}: {len(crossing)} cells cross at the full-scale step near {fall:.4g} s")
-        gate_means.append(float(np.mean(crossing)))
-    settling = fit_settling(steps, tau_output)
-    gate_to_current = [s - g for s, g in zip(settling["starts"], gate_means)]
-    return delays, settling, gate_to_current, events
+        if abs(fall - (index + 1) * PERIOD) > 0.5e-9:
+            raise DataError(f"{path}: no switching at the clock fall near {(index + 1) * PERIOD:.4g} s")
+        hold = next((j for j in range(index + 1, len(patterns)) if patterns[j] != patterns[index]), len(patterns)) - index
+        end = min(fall + hold * PERIOD - 0.2e-9, float(time[-1]))
+        crossings = {cell: t for cell, _, f, t in events if f == fall}
+        return fall, crossings, normalized_step(time, output, fall, end)
+
+    # the 16 LSB cells from the step to code 128, whose settled output is near zero, so the rail adds nothing
+    half = next(i for i, p in enumerate(patterns) if p == code_lines(128))
+    settling, gate_to_current = {}, {}
+    fall, crossings, step = edge(half)
+    fitted = fit_settling([step], tau_output)
+    settling[16] = fitted
+    gate_to_current[16] = fitted["starts"][0] - float(np.mean(list(crossings.values())))
+    reference_time = step[0] - crossing_time(*step)
+    reference = step[1]
+
+    # each binary cell alone, up and down; small cells reach the output later, and not alike in the two directions
+    for index in range(15, len(CELLS)):
+        weight = int(WEIGHTS[index])
+        alone = [int(j == index) for j in range(len(CELLS))]
+        up = next(i for i, p in enumerate(patterns) if p == alone)
+        records, gates_crossing = [], []
+        for position in (up, up + 1):
+            fall, crossings, step = edge(position)
+            if list(crossings) != [index]:
+                raise DataError(f"{path}: cells {sorted(crossings)} cross where {NAMES[index]} alone should")
+            records.append(step)
+            gates_crossing.append(crossings[index])
+        fitted = fit_settling(records, tau_output)
+        settling[weight] = fitted
+        gate_to_current[weight] = tuple(s - g for s, g in zip(fitted["starts"], gates_crossing))
+    gate_to_current[16] = (gate_to_current[16], gate_to_current[16])
+
+    # rail modulation from every step of thermometer cells alone, timed from the clock fall to its crossing
+    records, origins = [], []
+    for index, pattern in enumerate(patterns[1:], start=1):
+        previous = patterns[index - 1]
+        count = sum(1 for a, b in zip(previous, pattern) if a != b)
+        if count == 0 or any(a != b for a, b in zip(previous[15:], pattern[15:])):
+            continue
+        fall, _, (t, normalized) = edge(index)
+        before = float(np.interp(fall, time, output))
+        after = before + (float(np.interp(t[-1], time, output)) - before) / normalized[-1]
+        crossing = crossing_time(t, normalized)
+        records.append((t - crossing, normalized, before, after, count))
+        origins.append(crossing - fall)
+    _, shape = fit_rail_shape(records)
+    rail = {"rail_origin": float(np.mean(origins))}
+    rail.update({f"rail_{i:03d}": float(value) for i, value in enumerate(shape)})
+    return delays, settling, gate_to_current, rail
 
 
 # the transistors' own tone: the sfdr bench's deck
@@ -270,20 +318,20 @@ def main():
     c_cells = FULL_SCALE_LSB * (admittance_values["c_cell_on"] + admittance_values["c_cell_off"]) / 2
     tau_output = R_TERM * (C_LOAD + c_cells)
     try:
-        delays, settling, gate_to_current, _ = read_steps(folder() / "steps.dat", patterns, tau_output)
+        delays, settling, gate_to_current, rail = read_steps(folder() / "steps.dat", patterns, tau_output)
     except DataError as error:
         sys.exit(f"model: {error}")
 
-    # a cell's current starts a fixed time after its gates cross, taken from the full-scale steps
+    # a cell's current starts a fixed time after its gates cross, taken per weight from the steps
     values = {"vddio": float(os.environ.get("SIGNOFF_VDDIO", "3.3")), "r_term": R_TERM, "c_load": C_LOAD,
-              "rail_delay_up": delays["rail_up"], "rail_delay_down": delays["rail_down"],
-              "tau_fast": settling["tau_fast"], "tau_slow": settling["tau_slow"],
-              "tail_fraction": settling["tail_fraction"]}
+              "rail_delay_up": delays["rail_up"], "rail_delay_down": delays["rail_down"], **rail}
     values.update({k: admittance_values[k] for k in ("g_cell_on", "g_cell_off", "c_cell_on", "c_cell_off")})
+    for weight, fitted in settling.items():
+        values.update({f"{kind}_{weight}": fitted[kind] for kind in ("tau_fast", "tau_slow", "tail_fraction")})
     for index, name in enumerate(NAMES):
         values[f"current_{name}"] = float(cell_current[index])
-        values[f"delay_up_{name}"] = float(delays["up"][index]) + gate_to_current[0]
-        values[f"delay_down_{name}"] = float(delays["down"][index]) + gate_to_current[1]
+        values[f"delay_up_{name}"] = float(delays["up"][index]) + gate_to_current[int(WEIGHTS[index])][0]
+        values[f"delay_down_{name}"] = float(delays["down"][index]) + gate_to_current[int(WEIGHTS[index])][1]
     parameters = folder() / "model_parameters.txt"
     write_parameters(parameters, values)
 
@@ -304,9 +352,13 @@ def main():
     print(f"rail_delay_up_fs = {1e15 * delays['rail_up']:.3f}")
     print(f"rail_delay_down_fs = {1e15 * delays['rail_down']:.3f}")
     print(f"delay_spread_ps = {1e12 * float(np.ptp(np.concatenate([delays['up'], delays['down']]))):.3f}")
-    print(f"tau_fast_ps = {1e12 * settling['tau_fast']:.3f}")
-    print(f"tau_slow_ps = {1e12 * settling['tau_slow']:.3f}")
-    print(f"tail_fraction = {settling['tail_fraction']:.5f}")
+    for weight, fitted in settling.items():
+        print(f"tau_fast_{weight}_ps = {1e12 * fitted['tau_fast']:.3f}")
+        print(f"tau_slow_{weight}_ps = {1e12 * fitted['tau_slow']:.3f}")
+        print(f"tail_fraction_{weight} = {fitted['tail_fraction']:.5f}")
+    shape = np.array([rail[f"rail_{i:03d}"] for i in range(RAIL_POINTS)])
+    print(f"rail_peak_ppm = {1e6 * float(shape[np.argmax(np.abs(shape))]):.3f}")
+    print(f"rail_area_fs = {1e15 * float(np.sum(shape)) * RAIL_SPACING:.4f}")
     print(f"cell_capacitance_ff = {1e15 * c_cells:.3f}")
     print(f"model_sfdr_dbc = {model_sfdr:.2f}")
     print(f"transistor_sfdr_dbc = {transistor_sfdr:.2f}")

@@ -9,6 +9,11 @@ module dac_model (
 );
 
     localparam int CELLS = 19;
+    localparam int CLASSES = 5;
+    localparam int RAIL_POINTS = 181;
+    localparam real RAIL_FIRST = -0.5e-9;
+    localparam real RAIL_SPACING = 25.0e-12;
+    localparam int EDGES = 3;
     localparam int LSB_TOTAL = 255;
     localparam real FULL_SCALE = 4.00e-3;
 
@@ -25,6 +30,15 @@ module dac_model (
         return 1 << (18 - k);
     endfunction
 
+    // settling classes by weight: 16, 8, 4, 2, 1 LSB
+    function automatic int cell_class(input int k);
+        return (k < 15) ? 0 : k - 14;
+    endfunction
+
+    function automatic int class_weight(input int c);
+        return 16 >> c;
+    endfunction
+
     // parameters, ideal unless a parameter file is given
     real vddio = 3.3;
     real r_term = 50.0;
@@ -35,31 +49,50 @@ module dac_model (
     real g_cell_off = 0.0;
     real rail_delay_up = 0.0;
     real rail_delay_down = 0.0;
-    real tau_fast = 0.0;
-    real tau_slow = 0.0;
-    real tail_fraction = 0.0;
+    real rail_origin = 0.0;
+    real rail_shape [RAIL_POINTS];
+    real tau_fast [CLASSES];
+    real tau_slow [CLASSES];
+    real tail_fraction [CLASSES];
     real current [CELLS];
     real delay_up [CELLS];
     real delay_down [CELLS];
 
+    // the last edges that switched cells, oldest overwritten first
+    real edge_time [EDGES];
+    real edge_count [EDGES];
+    int edge_next = 0;
+
     // derived
     real tau_output;
     real c_mean;
-    real coefficient_fast, coefficient_slow;
+    real coefficient_fast [CLASSES];
+    real coefficient_slow [CLASSES];
 
     // the outputs are exact at every step, so the step need only divide the 125 ps grid of the tone benches
     real step_ps = 25.0;
 
-    localparam int GLOBALS = 12;
-    localparam int PARAMETERS = GLOBALS + 3 * CELLS;
+    localparam int GLOBALS = 10;
+    localparam int PER_CLASS = GLOBALS + 3 * CLASSES;
+    localparam int PER_RAIL = PER_CLASS + RAIL_POINTS;
+    localparam int PARAMETERS = PER_RAIL + 3 * CELLS;
 
     function automatic string parameter_name(input int i);
         string globals [GLOBALS] = '{"vddio", "r_term", "c_load", "c_cell_on", "c_cell_off", "g_cell_on",
-                                     "g_cell_off", "rail_delay_up", "rail_delay_down", "tau_fast", "tau_slow",
-                                     "tail_fraction"};
+                                     "g_cell_off", "rail_delay_up", "rail_delay_down", "rail_origin"};
         if (i < GLOBALS)
             return globals[i];
-        i -= GLOBALS;
+        if (i < PER_CLASS) begin
+            i -= GLOBALS;
+            case (i / CLASSES)
+                0: return $sformatf("tau_fast_%0d", class_weight(i % CLASSES));
+                1: return $sformatf("tau_slow_%0d", class_weight(i % CLASSES));
+                default: return $sformatf("tail_fraction_%0d", class_weight(i % CLASSES));
+            endcase
+        end
+        if (i < PER_RAIL)
+            return $sformatf("rail_%03d", i - PER_CLASS);
+        i -= PER_RAIL;
         case (i / CELLS)
             0: return {"current_", cell_name(i % CELLS)};
             1: return {"delay_up_", cell_name(i % CELLS)};
@@ -78,11 +111,18 @@ module dac_model (
             6: g_cell_off = value;
             7: rail_delay_up = value;
             8: rail_delay_down = value;
-            9: tau_fast = value;
-            10: tau_slow = value;
-            11: tail_fraction = value;
-            default: begin
+            9: rail_origin = value;
+            default: if (i < PER_CLASS) begin
                 i -= GLOBALS;
+                case (i / CLASSES)
+                    0: tau_fast[i % CLASSES] = value;
+                    1: tau_slow[i % CLASSES] = value;
+                    default: tail_fraction[i % CLASSES] = value;
+                endcase
+            end else if (i < PER_RAIL) begin
+                rail_shape[i - PER_CLASS] = value;
+            end else begin
+                i -= PER_RAIL;
                 case (i / CELLS)
                     0: current[i % CELLS] = value;
                     1: delay_up[i % CELLS] = value;
@@ -129,8 +169,11 @@ module dac_model (
         for (int i = 0; i < PARAMETERS; i++)
             if (!seen[i])
                 $fatal(1, "dac_model: %s: parameter %s missing", path, parameter_name(i));
-        if (r_term <= 0.0 || c_load <= 0.0 || tau_fast < 0.0 || tau_slow < 0.0 || tail_fraction < 0.0 || tail_fraction > 1.0)
-            $fatal(1, "dac_model: %s: termination, load, time constants or tail fraction out of range", path);
+        if (r_term <= 0.0 || c_load <= 0.0)
+            $fatal(1, "dac_model: %s: termination or load out of range", path);
+        for (int c = 0; c < CLASSES; c++)
+            if (tau_fast[c] < 0.0 || tau_slow[c] < 0.0 || tail_fraction[c] < 0.0 || tail_fraction[c] > 1.0)
+                $fatal(1, "dac_model: %s: settling of the %0d LSB cells out of range", path, class_weight(c));
     endtask
 
     // a mode of the cell current as it appears after the output pole; equal time constants are moved apart
@@ -156,15 +199,28 @@ module dac_model (
             delay_up[k] = 0.5e-9;
             delay_down[k] = 0.5e-9;
         end
+        for (int c = 0; c < CLASSES; c++) begin
+            tau_fast[c] = 0.0;
+            tau_slow[c] = 0.0;
+            tail_fraction[c] = 0.0;
+        end
+        foreach (rail_shape[i])
+            rail_shape[i] = 0.0;
+        foreach (edge_time[e]) begin
+            edge_time[e] = -1.0;
+            edge_count[e] = 0.0;
+        end
         if ($value$plusargs("model_parameters=%s", path))
             read_parameters(path);
         void'($value$plusargs("model_step_ps=%f", step_ps));
         c_mean = c_load + LSB_TOTAL * (c_cell_on + c_cell_off) / 2.0;
         tau_output = r_term * c_mean;
-        tau_fast = (tau_fast > 0.0) ? apart(tau_fast) : 0.0;
-        tau_slow = (tau_slow > 0.0) ? apart(tau_slow) : 0.0;
-        coefficient_fast = through_pole(1.0 - tail_fraction, tau_fast);
-        coefficient_slow = through_pole(tail_fraction, tau_slow);
+        for (int c = 0; c < CLASSES; c++) begin
+            tau_fast[c] = (tau_fast[c] > 0.0) ? apart(tau_fast[c]) : 0.0;
+            tau_slow[c] = (tau_slow[c] > 0.0) ? apart(tau_slow[c]) : 0.0;
+            coefficient_fast[c] = through_pole(1.0 - tail_fraction[c], tau_fast[c]);
+            coefficient_slow[c] = through_pole(tail_fraction[c], tau_slow[c]);
+        end
     end
 
     // cell state: target fraction of the cell current in outp, and the modes of its filtered value
@@ -177,6 +233,7 @@ module dac_model (
     real pending_target [CELLS];
     logic pending [CELLS];
 
+
     function automatic real now_s();
         return $realtime * 1.0e-12;
     endfunction
@@ -188,8 +245,8 @@ module dac_model (
     task automatic advance(input int k, input real time_s);
         real elapsed;
         elapsed = time_s - updated[k];
-        mode_fast[k] *= decay(elapsed, tau_fast);
-        mode_slow[k] *= decay(elapsed, tau_slow);
+        mode_fast[k] *= decay(elapsed, tau_fast[cell_class(k)]);
+        mode_slow[k] *= decay(elapsed, tau_slow[cell_class(k)]);
         mode_output[k] *= decay(elapsed, tau_output);
         updated[k] = time_s;
     endtask
@@ -197,21 +254,42 @@ module dac_model (
     function automatic real filtered(input int k, input real time_s);
         real elapsed;
         elapsed = time_s - updated[k];
-        return target[k] + mode_fast[k] * decay(elapsed, tau_fast) + mode_slow[k] * decay(elapsed, tau_slow)
-               + mode_output[k] * decay(elapsed, tau_output);
+        return target[k] + mode_fast[k] * decay(elapsed, tau_fast[cell_class(k)])
+               + mode_slow[k] * decay(elapsed, tau_slow[cell_class(k)]) + mode_output[k] * decay(elapsed, tau_output);
     endfunction
 
-    // the current moves by step and settles with the fast and slow constants; the pole mode keeps the output continuous
+    // the current moves by step and settles with the fast and slow constants of its class; the pole mode
+    // keeps the output continuous
     task automatic switch_cell(input int k);
         real step;
+        int c;
+        c = cell_class(k);
         advance(k, pending_time[k]);
         step = pending_target[k] - target[k];
-        mode_fast[k] -= coefficient_fast * step;
-        mode_slow[k] -= coefficient_slow * step;
-        mode_output[k] -= step - (coefficient_fast + coefficient_slow) * step;
+        mode_fast[k] -= coefficient_fast[c] * step;
+        mode_slow[k] -= coefficient_slow[c] * step;
+        mode_output[k] -= step - (coefficient_fast[c] + coefficient_slow[c]) * step;
         target[k] = pending_target[k];
         pending[k] = 1'b0;
     endtask
+
+    // rail disturbance, as measured at the output: every cell switching at an edge adds the rail shape,
+    // which scales the current of every cell
+    function automatic real rail(input real time_s);
+        real total, position;
+        int i;
+        total = 0.0;
+        for (int e = 0; e < EDGES; e++) begin
+            if (edge_count[e] == 0.0)
+                continue;
+            position = (time_s - edge_time[e] - rail_origin - RAIL_FIRST) / RAIL_SPACING;
+            if (position < 0.0 || position >= RAIL_POINTS - 1)
+                continue;
+            i = $rtoi(position);
+            total += edge_count[e] * (rail_shape[i] + (position - i) * (rail_shape[i + 1] - rail_shape[i]));
+        end
+        return total;
+    endfunction
 
     // reset state is code 128
     initial begin
@@ -226,32 +304,37 @@ module dac_model (
     end
 
     // the retiming latches take the lines at the falling clock edge; every cell that switches there
-    // loads the rails, so each one is late by the rail delay times the weight of the others
+    // loads the rails alike, so each one is late by the rail delay times the number of others
     always @(negedge clk) begin
-        real edge_time, switching;
+        real fall_time, switching;
         logic line [CELLS];
-        edge_time = now_s();
+        fall_time = now_s();
         switching = 0.0;
         for (int k = 0; k < CELLS; k++) begin
             line[k] = (k < 15) ? therm[k] : bin[18 - k];
             if (pending[k])
                 switch_cell(k);
             if ((line[k] === 1'b0 || line[k] === 1'b1) && (line[k] ? 1.0 : 0.0) != target[k])
-                switching += cell_weight(k);
+                switching += 1.0;
+        end
+        if (switching > 0.0) begin
+            edge_time[edge_next] = fall_time;
+            edge_count[edge_next] = switching;
+            edge_next = (edge_next + 1) % EDGES;
         end
         for (int k = 0; k < CELLS; k++) begin
             if ((line[k] === 1'b0 || line[k] === 1'b1) && (line[k] ? 1.0 : 0.0) != target[k]) begin
                 pending[k] = 1'b1;
                 pending_target[k] = line[k] ? 1.0 : 0.0;
-                pending_time[k] = edge_time + (line[k] ? delay_up[k] + rail_delay_up * (switching - cell_weight(k))
-                                                       : delay_down[k] + rail_delay_down * (switching - cell_weight(k)));
+                pending_time[k] = fall_time + (line[k] ? delay_up[k] + rail_delay_up * (switching - 1.0)
+                                                       : delay_down[k] + rail_delay_down * (switching - 1.0));
             end
         end
     end
 
     // outputs, with the conductance of the cells steered to each side
     always begin
-        real time_s, current_p, current_n, conductance_p, conductance_n;
+        real time_s, current_p, current_n, conductance_p, conductance_n, scale;
         time_s = now_s();
         current_p = 0.0;
         current_n = 0.0;
@@ -267,8 +350,9 @@ module dac_model (
             conductance_p += cell_weight(k) * (fraction * g_cell_on + (1.0 - fraction) * g_cell_off);
             conductance_n += cell_weight(k) * ((1.0 - fraction) * g_cell_on + fraction * g_cell_off);
         end
-        outp = (vddio / r_term - current_p) / (1.0 / r_term + conductance_p);
-        outn = (vddio / r_term - current_n) / (1.0 / r_term + conductance_n);
+        scale = 1.0 + rail(time_s);
+        outp = (vddio / r_term - current_p * scale) / (1.0 / r_term + conductance_p);
+        outn = (vddio / r_term - current_n * scale) / (1.0 / r_term + conductance_n);
         #(step_ps);
     end
 

@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from model_params import ideal_parameters, write_parameters
+from model_params import RAIL_GRID, ideal_parameters, write_parameters
 from model_tone import ModelError, compile_model, model_tone, run_codes
 from wrdata import read_table
 
@@ -80,13 +80,31 @@ def test_parameter_file_is_read(binary, tmp_path):
 
 
 def test_rail_delay_gives_third_harmonic(binary, tmp_path):
-    # a delay that grows with the weight switching makes an error in step times step magnitude, so bin 33
+    # a delay that grows with the cells switching makes an error in step times step magnitude, so bin 33
     values = ideal_parameters()
-    values["rail_delay_up"] = values["rail_delay_down"] = 0.1e-12
+    values["rail_delay_up"] = values["rail_delay_down"] = 1.6e-12
     write_parameters(tmp_path / "p.txt", values)
     _, spur, spur_bin = model_tone(binary, tmp_path, "rail", 11, tmp_path / "p.txt")
     assert spur_bin == 33
     assert -85 < spur < -65
+
+
+@pytest.mark.parametrize("gain", [1e-4, -1e-4])
+def test_rail_gain_gives_third_harmonic(binary, tmp_path, gain):
+    # the rail scales every cell by the number switching: output times step magnitude, so bin 33 for either sign
+    values = ideal_parameters()
+    values["rail_origin"] = 0.7e-9
+    for i, t in enumerate(RAIL_GRID):
+        values[f"rail_{i:03d}"] = gain * np.exp(-t / 1e-9) if t > 0 else 0.0
+    write_parameters(tmp_path / "p.txt", values)
+    _, spur, spur_bin = model_tone(binary, tmp_path, "gain", 11, tmp_path / "p.txt")
+    assert spur_bin == 33
+    assert -100 < spur < -60
+    for i, t in enumerate(RAIL_GRID):
+        values[f"rail_{i:03d}"] *= 2
+    write_parameters(tmp_path / "p.txt", values)
+    _, doubled, _ = model_tone(binary, tmp_path, "gain2", 11, tmp_path / "p.txt")
+    assert doubled - spur == pytest.approx(6.02, abs=0.3)
 
 
 def test_one_late_cell_is_seen(binary, tmp_path):

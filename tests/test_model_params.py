@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from model_params import (CELLS, FULL_SCALE_LSB, NAMES, PARAMETERS, WEIGHTS, cell_admittance, cell_currents,
-                          code_lines, fit_delays, fit_settling, half_crossing_delay, ideal_parameters,
-                          normalized_step, read_parameters, step_response, switching_events, write_parameters)
+                          code_lines, fit_delays, fit_rail_shape, fit_settling, ideal_parameters,
+                          normalized_step, read_parameters, RAIL_GRID, SWITCHING, step_response, switching_events,
+                          write_parameters)
 from wrdata import DataError
 
 PERIOD = 4e-9
@@ -40,8 +41,8 @@ def test_parameters_round_trip(tmp_path):
 
 def test_writer_refuses_missing_and_nan(tmp_path):
     values = ideal_parameters()
-    del values["tau_fast"]
-    with pytest.raises(ValueError, match="tau_fast"):
+    del values["tau_fast_8"]
+    with pytest.raises(ValueError, match="tau_fast_8"):
         write_parameters(tmp_path / "p.txt", values)
     values = ideal_parameters()
     values["current_b2"] = math.nan
@@ -52,7 +53,7 @@ def test_writer_refuses_missing_and_nan(tmp_path):
 
 @pytest.mark.parametrize("edit", [
     lambda text: text.replace("tau_slow", "tau_slower"),
-    lambda text: text.replace("\ntail_fraction 0", "\ntail_fraction zero"),
+    lambda text: text.replace("\ntail_fraction_4 0", "\ntail_fraction_4 zero"),
     lambda text: text.replace("\nr_term 5", "\nr_term 5 ohm 5"),
     lambda text: text.replace("\nc_load 2", "\nc_load nan\nx 2"),
     lambda text: text + "r_term 5.0e+01\n",
@@ -130,11 +131,11 @@ def gate_bench(delays_up, delays_down, rail_up, rail_down, patterns, step=1e-12)
         level = -1.0
         previous = [0] * 19
         for fall, pattern in zip(falls, patterns):
-            switching = sum(WEIGHTS[j] for j in range(19) if pattern[j] != previous[j])
+            switching = sum(1 for j in range(19) if pattern[j] != previous[j])
             if pattern[k] != previous[k]:
                 up = pattern[k] == 1
-                delay = (delays_up[k] + rail_up * (switching - WEIGHTS[k]) if up
-                         else delays_down[k] + rail_down * (switching - WEIGHTS[k]))
+                delay = (delays_up[k] + rail_up * (switching - 1) if up
+                         else delays_down[k] + rail_down * (switching - 1))
                 crossing = fall + delay
                 points += [(crossing - 20e-12, level), (crossing + 20e-12, -level)]
                 level = -level
@@ -156,12 +157,12 @@ def test_delays_known():
     rng = np.random.default_rng(3)
     up = 0.40e-9 + 2e-12 * rng.random(19)
     down = 0.43e-9 + 2e-12 * rng.random(19)
-    time, clock, gates = gate_bench(up, down, 40e-15, 25e-15, patterns())
+    time, clock, gates = gate_bench(up, down, 60e-15, 25e-15, patterns())
     found = fit_delays(switching_events(time, clock, gates))
     assert found["up"] == pytest.approx(up, abs=0.05e-12)
     assert found["down"] == pytest.approx(down, abs=0.05e-12)
-    assert found["rail_up"] == pytest.approx(40e-15, rel=0.01)
-    assert found["rail_down"] == pytest.approx(25e-15, rel=0.01)
+    assert found["rail_up"] == pytest.approx(60e-15, rel=0.02)
+    assert found["rail_down"] == pytest.approx(25e-15, rel=0.02)
 
 
 def test_delays_directions_not_swapped():
@@ -199,7 +200,6 @@ def test_step_response_pole_only():
     t = np.array([0.0, 100e-12, 200e-12, 1e-9])
     y = step_response(t + 50e-12, 50e-12, TAU_OUTPUT, 0.0, 0.0, 0.0)
     assert y == pytest.approx(1 - np.exp(-t / TAU_OUTPUT), abs=1e-12)
-    assert half_crossing_delay(TAU_OUTPUT, 0.0, 0.0, 0.0) == pytest.approx(math.log(2) * TAU_OUTPUT, rel=1e-4)
 
 
 def test_step_response_continuous_and_settled():
@@ -247,3 +247,36 @@ def test_fit_settling_refuses_no_steps():
 def test_names_and_weights():
     assert NAMES[0] == "t1" and NAMES[14] == "t15" and NAMES[15:] == ["b3", "b2", "b1", "b0"]
     assert WEIGHTS.sum() == 255 and len(CELLS) == 19
+
+
+# rail modulation
+
+def rail_records(rail, counts_and_levels):
+    t = np.arange(-0.8e-9, 4.2e-9, 5e-12)
+    shape = 1 / (1 + np.exp(-t / 40e-12))
+    records = []
+    for count, before, after in counts_and_levels:
+        output = before + (after - before) * shape
+        y = shape + count * output * rail(t) / (after - before)
+        records.append((t, y, before, after, count))
+    return records
+
+
+STEPS = [(8, 0.2, 0.0), (8, 0.0, 0.2), (4, 0.2, 0.1), (4, 0.1, 0.2), (1, 0.2, 0.175), (1, 0.175, 0.2)]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_rail_shape_known(sign):
+    def rail(t):
+        return sign * (30e-6 * np.exp(-np.maximum(t, 0) / 1e-9) * (t > 0) - 60e-6 * ((t > -0.4e-9) & (t < -0.2e-9)))
+    _, found = fit_rail_shape(rail_records(rail, STEPS))
+    outside = (RAIL_GRID <= SWITCHING[0]) | (RAIL_GRID >= SWITCHING[1])
+    assert found[outside] == pytest.approx(rail(RAIL_GRID[outside]), abs=0.5e-6)
+
+
+def test_rail_shape_needs_two_kinds_of_step():
+    records = rail_records(lambda t: 0 * t, [(8, 0.2, 0.0), (8, 0.2, 0.0)])
+    with pytest.raises(DataError):
+        fit_rail_shape(records)
+    with pytest.raises(DataError):
+        fit_rail_shape(records[:1])

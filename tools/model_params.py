@@ -10,9 +10,18 @@ NAMES = [name for name, _ in CELLS]
 WEIGHTS = np.array([weight for _, weight in CELLS], dtype=float)
 FULL_SCALE_LSB = int(WEIGHTS.sum())
 
+CLASSES = [16, 8, 4, 2, 1]
 GLOBAL_PARAMETERS = ["vddio", "r_term", "c_load", "c_cell_on", "c_cell_off", "g_cell_on", "g_cell_off",
-                     "rail_delay_up", "rail_delay_down", "tau_fast", "tau_slow", "tail_fraction"]
-PARAMETERS = GLOBAL_PARAMETERS + [f"{kind}_{name}" for kind in ("current", "delay_up", "delay_down") for name in NAMES]
+                     "rail_delay_up", "rail_delay_down", "rail_origin"]
+RAIL_FIRST = -0.5e-9
+RAIL_SPACING = 25e-12
+RAIL_POINTS = 181
+RAIL_GRID = RAIL_FIRST + RAIL_SPACING * np.arange(RAIL_POINTS)
+SWITCHING = (-0.15e-9, 0.3e-9)
+CLASS_PARAMETERS = [f"{kind}_{weight}" for kind in ("tau_fast", "tau_slow", "tail_fraction") for weight in CLASSES]
+RAIL_PARAMETERS = [f"rail_{i:03d}" for i in range(RAIL_POINTS)]
+PARAMETERS = (GLOBAL_PARAMETERS + CLASS_PARAMETERS + RAIL_PARAMETERS
+              + [f"{kind}_{name}" for kind in ("current", "delay_up", "delay_down") for name in NAMES])
 
 
 def code_lines(code):
@@ -68,7 +77,8 @@ def read_parameters(path):
 def ideal_parameters(full_scale=4.0e-3, delay=0.5e-9):
     values = {"vddio": 3.3, "r_term": 50.0, "c_load": 2.0e-12, "c_cell_on": 0.0, "c_cell_off": 0.0,
               "g_cell_on": 0.0, "g_cell_off": 0.0, "rail_delay_up": 0.0, "rail_delay_down": 0.0,
-              "tau_fast": 0.0, "tau_slow": 0.0, "tail_fraction": 0.0}
+              "rail_origin": 0.0}
+    values.update({name: 0.0 for name in CLASS_PARAMETERS + RAIL_PARAMETERS})
     for name, weight in CELLS:
         values[f"current_{name}"] = full_scale / FULL_SCALE_LSB * weight
         values[f"delay_up_{name}"] = delay
@@ -141,21 +151,22 @@ def switching_events(time, clock, gates):
 
 
 def fit_delays(events):
-    """each cell's delay up and down with a single cell switching, and the extra delay per LSB switching
+    """each cell's delay up and down with a single cell switching, and the extra delay per other cell switching
 
-    The delay of a cell is taken as its own delay plus rail_delay times the weight of the other cells
-    switching at the same edge, so the rail disturbance of a large step slows every cell in it.
+    The delay of a cell is taken as its own delay plus rail_delay times the number of other cells
+    switching at the same edge. Every cell loads the rails alike, because its switch and dummy gates
+    add up to the same width at every weight.
     """
     switching = {}
     for index, _, fall, _ in events:
-        switching[fall] = switching.get(fall, 0.0) + WEIGHTS[index]
+        switching[fall] = switching.get(fall, 0) + 1
     rows, delays = [], []
     columns = 2 * len(CELLS) + 2
     for index, direction, fall, t in events:
         row = np.zeros(columns)
         side = 0 if direction > 0 else 1
         row[side * len(CELLS) + index] = 1.0
-        row[2 * len(CELLS) + side] = switching[fall] - WEIGHTS[index]
+        row[2 * len(CELLS) + side] = switching[fall] - 1
         rows.append(row)
         delays.append(t - fall)
     rows = np.array(rows)
@@ -281,9 +292,56 @@ def nelder_mead(function, start, scale, iterations=2000, tolerance=1e-14):
     return points[int(np.argmin(values))]
 
 
-def half_crossing_delay(tau_output, tau_fast, tau_slow, tail):
-    """time from a cell current's start to the 50 % point of the model's output step"""
-    t = np.linspace(0, 20 * max(tau_output, tau_fast, tau_slow if tail > 0 else 0), 200001)
-    y = step_response(t, 0.0, tau_output, tau_fast, tau_slow, tail)
-    index = int(np.flatnonzero(y >= 0.5)[0])
-    return float(t[index - 1] + (t[index] - t[index - 1]) * (0.5 - y[index - 1]) / (y[index] - y[index - 1]))
+def static_levels(values):
+    """settled v(outp) - v(outn) of the model at each of the 256 codes, by the model's own output equation"""
+    currents = np.array([values[f"current_{name}"] for name in NAMES])
+    r_term, vddio = values["r_term"], values["vddio"]
+    levels = []
+    for code in range(256):
+        on = np.array(code_lines(code), dtype=float)
+        current_p, current_n = np.dot(currents, on), np.dot(currents, 1 - on)
+        conductance_p = np.dot(WEIGHTS, on * values["g_cell_on"] + (1 - on) * values["g_cell_off"])
+        conductance_n = np.dot(WEIGHTS, (1 - on) * values["g_cell_on"] + on * values["g_cell_off"])
+        outp = (vddio / r_term - current_p) / (1 / r_term + conductance_p)
+        outn = (vddio / r_term - current_n) / (1 / r_term + conductance_n)
+        levels.append(outp - outn)
+    return np.array(levels)
+
+
+# rail modulation
+
+def fit_rail_shape(records, grid=RAIL_GRID):
+    """common step shape and rail modulation per switching cell, at each time of the grid
+
+    Each record is (time after the step's 50 % crossing, normalized step, settled output before and after
+    the step, number of cells switching). A record reads s(t) + x(t) h(t), where s is the step shape
+    shared by all, h the relative change of every cell current per switching cell, and
+    x = count * output(t) / (after - before); s and h are solved by least squares at every time, from
+    the records that cover it.
+    """
+    if len(records) < 2:
+        raise DataError("the rail modulation needs two steps or more")
+    shape, rail = np.empty(len(grid)), np.empty(len(grid))
+    columns = []
+    for t, y, before, after, count in records:
+        if after == before or count < 1:
+            raise DataError("rail record without a step")
+        y_grid = np.interp(grid, t, y)
+        covered = (grid >= t[0]) & (grid <= t[-1])
+        columns.append((y_grid, count * (before + (after - before) * y_grid) / (after - before), covered))
+    for i in range(len(grid)):
+        if SWITCHING[0] < grid[i] < SWITCHING[1]:
+            continue
+        used = [c for c in columns if c[2][i]]
+        y = np.array([c[0][i] for c in used])
+        x = np.array([c[1][i] for c in used])
+        if len(used) < 2 or np.ptp(x) < 1e-6 * max(1.0, np.max(np.abs(x))):
+            raise DataError(f"steps do not separate the rail from the step shape at {grid[i]:.3g} s")
+        design = np.vstack([np.ones_like(x), x]).T
+        (shape[i], rail[i]), *_ = np.linalg.lstsq(design, y, rcond=None)
+
+    # while the step itself moves, cell-to-cell skew swamps the rail, so the rail is bridged linearly there
+    inside = (grid > SWITCHING[0]) & (grid < SWITCHING[1])
+    rail[inside] = np.interp(grid[inside], grid[~inside], rail[~inside])
+    shape[inside] = np.interp(grid[inside], grid[~inside], shape[~inside])
+    return shape, rail

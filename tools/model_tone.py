@@ -11,6 +11,7 @@ TONE_PERIODS = 140
 
 # the testbench samples every 125 ps and the model is exact at each of its own steps, so a step of 125 ps loses nothing
 STEP_PS = 125
+RUN_LIMIT_S = 300
 
 
 class ModelError(RuntimeError):
@@ -36,7 +37,10 @@ def run_codes(binary, folder, name, codes, parameters=None, periods=TONE_PERIODS
                f"+model_step_ps={STEP_PS}"]
     if parameters is not None:
         command.append(f"+model_parameters={parameters}")
-    done = subprocess.run(command, capture_output=True, text=True)
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"model run {name} took longer than {RUN_LIMIT_S} s") from None
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise ModelError(f"model run {name} failed, see {folder / name}.log")
