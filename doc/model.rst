@@ -1,0 +1,141 @@
+Real-number model
+=================
+
+model/dac_model.sv is a real-number model of dac_core for Icarus Verilog
+(``iverilog -g2012``). It has the ports of the decoder's side of the macro
+and drives its two outputs as real voltages.
+
+==========  =========  ============  ===========================================
+Port        Direction  Type          Meaning
+==========  =========  ============  ===========================================
+clk         in         logic         clock; the cells take new lines at its fall
+therm       in         logic [14:0]  therm[k-1] is line t_k
+bin         in         logic [3:0]   lines b3 to b0
+outp, outn  out        real          output voltages in volts
+==========  =========  ============  ===========================================
+
+Equations
+---------
+
+Every cell k of the nineteen (t1 to t15 of 16 LSB, b3 to b0 of 8, 4, 2 and
+1 LSB) steers its current I_k to outp while its latched line is high and to
+outn while it is low. Code 255 steers the full scale into outp, so outp is
+then lowest, and the cells start at code 128. At a falling clock edge every
+cell whose line differs from its state switches after its own delay,
+``delay_up`` towards outp and ``delay_down`` towards outn, plus
+``rail_delay`` times the number of other cells switching at that edge.
+
+The fraction x_k of a cell's current in outp then moves to its new value
+with two time constants of its weight class, tau_fast and tau_slow, the
+slow part being ``tail_fraction`` of the step. Each output is terminated by
+r_term to vddio and loaded by c_load plus the capacitance of the cells, so
+the cell currents pass through one pole of time constant
+r_term (c_load + 255 (c_cell_on + c_cell_off) / 2). The model evaluates the
+exponential modes of every cell in closed form, so its outputs are exact at
+every step of its sample loop and no event time is rounded to the step.
+
+The rail disturbance r(t) is the sum over the last three switching edges of
+the number of cells that switched there times the rail shape h, taken
+``rail_origin`` after the falling clock edge. It scales the current of every
+cell, so with G_p the conductance of the cells at outp,
+
+   v(outp) = (vddio / r_term - (1 + r) sum_k I_k y_k) / (1 / r_term + G_p)
+
+where y_k is x_k after the output pole, and outn follows with 1 - y_k.
+G_p is the per-LSB conductance g_cell_on of the cells steered to outp plus
+g_cell_off of the others, times their weights.
+
+Without ``+model_parameters=PATH`` the cells are ideal: 4.00 mA / 255 per
+LSB, 0.5 ns of delay in both directions, no settling, no rail, 50 ohm and
+2 pF. With it, every parameter is read from the file, one ``name value``
+a line, and a missing, repeated, unknown or unreadable parameter stops the
+simulation with $fatal. ``+model_step_ps=N`` sets the sample loop's step
+(25 ps unless given).
+
+Parameters
+----------
+
+====================  ======  =====================================================
+Name                  Unit    Meaning
+====================  ======  =====================================================
+vddio, r_term         V, ohm  termination
+c_load                F       load on each output
+c_cell_on/off         F       capacitance per LSB of cells steered to / away from an output
+g_cell_on/off         S       conductance per LSB of the same
+current_<cell>        A       current of each cell
+delay_up/down_<cell>  s       clock fall to the start of the cell's current step
+rail_delay_up/down    s       extra delay per other cell switching at the edge
+tau_fast_<w>          s       fast settling of the cells of weight w
+tau_slow_<w>          s       slow settling of the same
+tail_fraction_<w>             slow part of the step
+rail_origin           s       clock fall to the time origin of the rail shape
+rail_000 to rail_180          rail shape per switching cell, -0.5 ns to 4.0 ns in 25 ps steps
+====================  ======  =====================================================
+
+Model bench
+-----------
+
+The model bench (bench/model.py, ``signoff sim signoff/dac.toml model``)
+takes every parameter from simulations of the blocks at the corner of its
+own run. Four decks run, three at a time:
+
+========== ==================================================================
+Deck       Measures
+========== ==================================================================
+currents   latches held open, code 0 and each cell alone for 20 ns each; the
+           termination currents give each cell current
+admittance code 255 from set latch states; an ac test current at each
+           output gives the conductance (1 kHz) and capacitance (100 MHz) of
+           the cells on and off
+steps      each cell alone up and down, then steps of 255, 128 and 64 LSB,
+           clocked as in the sfdr bench, lines through the decoder's buf_2
+           output cells; gives the switch-gate crossings, the settling of
+           each weight, the gate-to-current time and the rail shape
+tone       the sfdr bench's own deck, 21.48 MHz
+========== ==================================================================
+
+The delays are fitted to every switch-gate crossing of the steps run as a
+delay per cell and direction plus the rail delay. The 16 LSB settling is
+fitted to the step to code 128, whose settled output is near zero, so the
+rail does not enter it. Each binary cell is fitted alone in both
+directions, because the small cells reach the output tens of ps after
+their gates cross. The rail shape is solved at every point of its grid
+from all steps of thermometer cells alone, as the common step shape plus
+the output times the number of cells switching times h. Between 0.15 ns
+before and 0.3 ns after the crossing the cells' own skew swamps the rail,
+so h is bridged linearly there.
+
+The bench then runs the model at 21.48 MHz (M = 11) and 95.70 MHz (M = 49)
+with these parameters and at 21.48 MHz with ideal cells, and measures every
+tone as tools/sfdr.py does.
+
+====================== ===========================================================
+Figure                 Meaning
+====================== ===========================================================
+sfdr_gap_db            abs(model SFDR - transistor SFDR), 21.48 MHz (locked, <= 3 dB)
+sfdr_hf_dbc            model SFDR at 95.70 MHz (stretch, >= 55 dBc)
+spur_gap_db            abs difference of the circuit-only spurs (project, <= 3 dB)
+model_spur_dbc         circuit-only spur of the model, 21.48 MHz
+transistor_spur_dbc    circuit-only spur of the transistors, 21.48 MHz
+ideal_spur_dbc         circuit-only spur of the model with ideal cells
+model_sfdr_dbc         model SFDR, 21.48 MHz
+transistor_sfdr_dbc    transistor SFDR, 21.48 MHz
+====================== ===========================================================
+
+Results
+-------
+
+Sweep against output frequency
+------------------------------
+
+Not yet run.
+
+Mismatch draws
+--------------
+
+Not yet run.
+
+Circuit fault
+-------------
+
+Not yet run.
