@@ -14,9 +14,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-from model_params import (CELLS, FULL_SCALE_LSB, NAMES, RAIL_GRID, RAIL_POINTS, RAIL_SPACING, WEIGHTS, cell_admittance, cell_currents,  # noqa: E402
-                          code_lines, fit_delays, fit_rail_shape, fit_settling, normalized_step, step_response,
-                          switching_events, write_parameters)
+from model_params import (CELLS, FULL_SCALE_LSB, NAMES, RAIL_GRID, RAIL_POINTS, RAIL_SPACING,  # noqa: E402
+                          WEIGHTS, area_start, cell_admittance, cell_currents, code_lines, fit_delays,
+                          fit_rail_shape, fit_settling, normalized_step, switching_events, write_parameters)
 from model_tone import ModelError, compile_model, model_tone, tone_figures  # noqa: E402
 from wrdata import DataError, read_table  # noqa: E402
 
@@ -231,21 +231,14 @@ def read_steps(path, patterns, tau_output):
     rail = {"rail_origin": float(np.mean(origins))}
     rail.update({f"rail_{i:03d}": float(value) for i, value in enumerate(shape)})
 
-    def cell_start(position, fitted, start, weight):
-        """the fitted start moved so that the model's step, rail included, has the area of the transistors' step
-
-        A least-squares fit of the shape alone misplaces the small cells' steps by tens of ps in area,
-        and the circuit-only spur follows the area.
-        """
+    def cell_start(position, fitted, start):
         fall, _, (t, normalized) = edge(position)
         before = float(np.interp(fall, time, output))
         after = before + (float(np.interp(t[-1], time, output)) - before) / normalized[-1]
         count = sum(1 for a, b in zip(patterns[position - 1], patterns[position]) if a != b)
         level = before + (after - before) * normalized
         rail_part = count * level * np.interp(t - fall - rail["rail_origin"], RAIL_GRID, shape, left=0, right=0) / (after - before)
-        model = step_response(t, start, tau_output, fitted["tau_fast"], fitted["tau_slow"], fitted["tail_fraction"])
-        transistor_area = np.trapezoid(1 - normalized + rail_part, t)
-        return start + float(transistor_area - np.trapezoid(1 - model, t))
+        return area_start(t, normalized, rail_part, start, tau_output, fitted)
 
     # the 16 LSB cells from the step to code 128, whose settled output is near zero, so the rail adds little
     half = next(i for i, p in enumerate(patterns) if p == code_lines(128))
@@ -253,7 +246,7 @@ def read_steps(path, patterns, tau_output):
     fall, crossings, step = edge(half)
     fitted = fit_settling([step], tau_output)
     settling[16] = fitted
-    start = cell_start(half, fitted, fitted["starts"][0], 16)
+    start = cell_start(half, fitted, fitted["starts"][0])
     gate_to_current[16] = (start - float(np.mean(list(crossings.values()))),) * 2
 
     # each binary cell alone, up and down; small cells reach the output later, and not alike in the two directions
@@ -270,7 +263,7 @@ def read_steps(path, patterns, tau_output):
             gates_crossing.append(crossings[index])
         fitted = fit_settling(steps, tau_output)
         settling[weight] = fitted
-        starts = [cell_start(p, fitted, s, weight) for p, s in zip((up, up + 1), fitted["starts"])]
+        starts = [cell_start(p, fitted, s) for p, s in zip((up, up + 1), fitted["starts"])]
         gate_to_current[weight] = tuple(s - g for s, g in zip(starts, gates_crossing))
     return delays, settling, gate_to_current, rail
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model_params import (CELLS, FULL_SCALE_LSB, NAMES, PARAMETERS, WEIGHTS, cell_admittance, cell_currents,
+from model_params import (CELLS, area_start, FULL_SCALE_LSB, NAMES, PARAMETERS, WEIGHTS, cell_admittance, cell_currents,
                           code_lines, fit_delays, fit_rail_shape, fit_settling, ideal_parameters,
                           normalized_step, read_parameters, RAIL_GRID, SWITCHING, step_response, switching_events,
                           write_parameters)
@@ -280,3 +280,24 @@ def test_rail_shape_needs_two_kinds_of_step():
         fit_rail_shape(records)
     with pytest.raises(DataError):
         fit_rail_shape(records[:1])
+
+
+# step placement by area
+
+@pytest.mark.parametrize("shift", [30e-12, -30e-12])
+def test_area_start_moves_by_the_area(shift):
+    time = np.arange(0, 4e-9, 2e-12)
+    fitted = {"tau_fast": 40e-12, "tau_slow": 0.0, "tail_fraction": 0.0}
+    transistor = step_response(time, 0.7e-9 + shift, TAU_OUTPUT, 40e-12, 0.0, 0.0)
+    start = area_start(time, transistor, np.zeros_like(time), 0.7e-9, TAU_OUTPUT, fitted)
+    assert start == pytest.approx(0.7e-9 + shift, abs=0.2e-12)
+
+
+def test_area_start_leaves_the_rail_to_the_model():
+    # a rail share of known area that the model adds itself moves the start the other way
+    time = np.arange(0, 4e-9, 2e-12)
+    fitted = {"tau_fast": 40e-12, "tau_slow": 0.0, "tail_fraction": 0.0}
+    rail = np.where(time > 1e-9, 0.01, 0.0)
+    transistor = step_response(time, 0.7e-9, TAU_OUTPUT, 40e-12, 0.0, 0.0) + rail
+    start = area_start(time, transistor, rail, 0.7e-9, TAU_OUTPUT, fitted)
+    assert start == pytest.approx(0.7e-9, abs=0.2e-12)

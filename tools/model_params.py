@@ -258,6 +258,18 @@ def fit_settling(steps, tau_output):
     return {"tau_fast": fast, "tau_slow": slow, "tail_fraction": tail, "starts": list(best[2:] * 1e-12)}
 
 
+def area_start(time, normalized, rail_part, start, tau_output, fitted):
+    """the fitted start moved so that the model's step, rail included, has the area of the transistors' step
+
+    A least-squares fit of the shape alone misplaces the small cells' steps by tens of ps in area,
+    and the circuit-only spur follows the area. rail_part is the rail's share of the normalized step,
+    which the model adds by itself.
+    """
+    model = step_response(time, start, tau_output, fitted["tau_fast"], fitted["tau_slow"], fitted["tail_fraction"])
+    transistor_area = np.trapezoid(1 - np.asarray(normalized) + np.asarray(rail_part), time)
+    return start + float(transistor_area - np.trapezoid(1 - model, time))
+
+
 def nelder_mead(function, start, scale, iterations=2000, tolerance=1e-14):
     points = [np.array(start, dtype=float)]
     for i in range(len(start)):
