@@ -2,7 +2,6 @@
 """Real-number model against the transistors: cell currents, output admittance, switching delays and
 settling from block simulations of this run, the model's tones in Icarus, and the transistors' own tone."""
 
-import math
 import os
 import re
 import subprocess

@@ -424,3 +424,52 @@ mirror's vcasout output (298 mV, mended by a 10 % wider vcasout triode), and
 the skew of the binary cells (4.5 ps at the fs, hot, low-supply crossing
 with dummy loads on vss). signoff/crossed.toml keeps the four worst static
 crossings as corners of its own, so CI holds them.
+
+Model
+-----
+
+The attempts below compare the circuit-only spur of the model with that of
+the transistors at tt, 21.48 MHz (-77.94 dBc, bin 33). Each comes from the
+currents, admittance, steps and tone decks of the model bench at tt
+(schematic blocks, extracted cs_array), run once, with the parameter
+extraction of that attempt applied to the same block results. The model
+cells of every attempt carry the measured cell currents, output admittance
+and per-cell switch-gate delays, and a rail delay of 47 fs (up) and 57 fs
+(down) per other cell switching.
+
+Settling fitted by shape (attempt 1)
+   The settling of each weight was fitted by least squares to its step
+   (the 16 LSB cells to the step to code 128, each binary cell alone), and
+   the rail modulation as two exponentials per switching cell fitted to the
+   steps of 4 and 8 thermometer cells (gain 102 ppm, 9 ps and 1.43 ns). The
+   model read -87.73 dBc at bin 63. Scaling the rail gain by 3, only as a
+   check of the mechanism, moved the spur to bin 33 at -81.9 dBc, and no
+   fitted rail of these steps came near the transistors.
+
+Rail shape measured point by point (attempt 2)
+   The rail modulation was solved on a 25 ps grid as the common step shape
+   plus the output times the number of cells switching times a rail shape,
+   from all 34 steps of thermometer cells alone, and the binary cells' start
+   was taken per direction. The model read -88.10 dBc at bin 63. The rail
+   shape dips to about -90 ppm per cell 0.2 ns before the crossing, peaks at
+   46 ppm 0.7 ns after it and decays with about 1.5 ns. Zeroing the rail moved the model spur by 0.1 dB, so the rail
+   is not what sets the transistors' spur.
+
+Steps placed by area (attempt 3)
+   Setting the binary cells' delays equal to the 16 LSB cells' moved the
+   model spur by 12 dB, so the spur follows the timing of the binary cells
+   against the thermometer cells. Their shape fit had put the small cells'
+   current steps 40 to 80 ps after their gates cross with no settling, which
+   matches the 50 % crossing (b0 is 26 to 50 ps late there) but not the
+   area: by area the transistors' binary steps are 9 to 48 ps earlier than
+   the fitted ones. Each step is now moved so that the model's step, rail
+   included, has the area of the transistors' step over its window. The
+   model reads -76.96 dBc at bin 33, and its residual spectrum follows the
+   transistors' bin by bin (bins 33, 55, 51, 29, 21, 53, 41 and 23 within
+   1.2 dB and 25 degrees). Zeroing the rail then moves the spur by 0.5 dB.
+
+The transistors' spur therefore comes from the skew of the binary cells
+against the thermometer cells at the output, measured by area, not from the
+switch gates (whose crossings agree within 1.2 ps) nor mainly from the rail
+disturbance. The odd harmonics follow because the binary code changes at
+almost every sample while the thermometer cells carry the tone.

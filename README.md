@@ -146,10 +146,18 @@ that every failure is on the pending list.
 | `make picture` | Redraws doc/cs_array.png from the GDS |
 | `make crossings` | Runs the static benches at the 64 crossings of process, temperature, supplies and reference, and the timing and settle benches at 16 crossings (doc/design_notes.rst, Crossings) |
 | `make mismatch` | The mismatch record: 200 fixed-seed linearity samples at tt, 50 at ss_cold and at ff_hot and five sfdr samples at tt, written to doc/mismatch.rst, about two hours with four runs at a time; not part of `make check` |
+| `make model-sweep` | The model's SFDR and circuit-only spur for coherent tones of M = 1 to 61 cycles, parameters from a model bench run at tt, written to doc/model.rst and doc/model_sweep.csv |
+| `make model-mismatch` | 1000 fixed-seed draws of the model's cell currents with the unit current's sigma from doc/mismatch.rst: INL, DNL and SFDR at 21.48 MHz, written to doc/model.rst |
+| `make model-fault` | The model bench at tt on a copy of the project with tests/faults/dummy_load_on_one_gate.patch applied, against the unpatched run, written to doc/model.rst |
 | `python3 trim/fstrim.py 0 I0 31 I31` | The production trim: readings in mA at trim codes 0 and 31, the chosen code out |
+
+The real-number model of the cells (model/dac_model.sv) and its bench are
+described in doc/model.rst.
 
 Generated files: spice/cs_array.sp (tools/array_plan.py),
 bench/stimulus/ (tools/stimulus.py), crossings/ (tools/crossings.py) and
-doc/mismatch.rst (tools/mismatch.py, `make mismatch`). `make test` fails
+doc/mismatch.rst (tools/mismatch.py, `make mismatch`), doc/model_sweep.csv and
+the last three sections of doc/model.rst (tools/model_sweep.py, tools/model_mismatch.py,
+tools/model_compare.py). `make test` fails
 when one of the first three differs from its generator. doc/cs_array.png is made by tools/layout_picture.py
 from the GDS (`make picture`).
