@@ -141,3 +141,30 @@ def test_figures_missing_or_garbled(tmp_path):
         figures(tmp_path / "b")
     with pytest.raises(DataError):
         figures(tmp_path / "none")
+
+
+# the mismatch record end to end, on a few draws with a sigma typed in here
+
+def test_mismatch_record_runs(tmp_path):
+    from model_mismatch import main
+    from model_params import write_parameters
+    write_parameters(tmp_path / "p.txt", ideal_parameters())
+    (tmp_path / "mismatch.rst").write_text("Unit current sigma: 0.84 %\n")
+    (tmp_path / "model.rst").write_text("Model\n=====\n\nMismatch draws\n--------------\n\nstale record\n")
+    assert main(["--parameters", str(tmp_path / "p.txt"), "--mismatch", str(tmp_path / "mismatch.rst"),
+                 "--doc", str(tmp_path / "model.rst"), "--source", "a test", "--draws", "3", "--parallel", "1",
+                 "--work", str(tmp_path / "work")]) == 0
+    text = (tmp_path / "model.rst").read_text()
+    assert "stale record" not in text and "drawn 3 times with seed 1" in text and "0.84 %" in text
+
+
+def test_mismatch_record_fails_without_sigma(tmp_path):
+    from model_mismatch import main
+    from model_params import write_parameters
+    write_parameters(tmp_path / "p.txt", ideal_parameters())
+    (tmp_path / "mismatch.rst").write_text("Worst INL 0.25\n")
+    (tmp_path / "model.rst").write_text("Mismatch draws\n--------------\n\nstale record\n")
+    assert main(["--parameters", str(tmp_path / "p.txt"), "--mismatch", str(tmp_path / "mismatch.rst"),
+                 "--doc", str(tmp_path / "model.rst"), "--source", "a test", "--draws", "3",
+                 "--work", str(tmp_path / "work")]) == 1
+    assert "stale record" in (tmp_path / "model.rst").read_text()
