@@ -154,7 +154,7 @@ def test_mismatch_record_runs(tmp_path):
     assert main(["--parameters", str(tmp_path / "p.txt"), "--mismatch", str(tmp_path / "mismatch.rst"),
                  "--doc", str(tmp_path / "model.rst"), "--source", "a test", "--draws", "3", "--parallel", "1",
                  "--work", str(tmp_path / "work")]) == 0
-    text = (tmp_path / "model.rst").read_text()
+    text = " ".join((tmp_path / "model.rst").read_text().split())
     assert "stale record" not in text and "drawn 3 times with seed 1" in text and "0.84 %" in text
 
 
