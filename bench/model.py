@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Real-number model against the transistors: cell currents, output admittance, switching delays and
-settling from block simulations of this run, the model's tones in Icarus, and the transistors' own tone."""
+"""Real-number model of the cells against the transistors, at one corner."""
 
 import os
 import re
@@ -330,7 +329,9 @@ def main():
         sys.exit(f"model: {error}")
 
     # a cell's current starts a fixed time after its gates cross, taken per weight from the steps
-    values = {"vddio": float(os.environ.get("SIGNOFF_VDDIO", "3.3")), "r_term": R_TERM, "c_load": C_LOAD,
+    if "SIGNOFF_VDDIO" not in os.environ:
+        sys.exit("model: SIGNOFF_VDDIO is not set, so the termination voltage of this corner is unknown")
+    values = {"vddio": float(os.environ["SIGNOFF_VDDIO"]), "r_term": R_TERM, "c_load": C_LOAD,
               "rail_delay_up": delays["rail_up"], "rail_delay_down": delays["rail_down"], **rail}
     values.update({k: admittance_values[k] for k in ("g_cell_on", "g_cell_off", "c_cell_on", "c_cell_off")})
     for weight, fitted in settling.items():
