@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -379,6 +380,8 @@ def main():
     print(f"spur_gap_db = {abs(model_spur - transistor_spur):.2f}")
     print(f"ideal_spur_dbc = {ideal_spur:.2f}")
     print(f"ideal_sfdr_dbc = {ideal_sfdr:.2f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
     return 0
 
 
