@@ -90,7 +90,7 @@ model-fault: $(MODEL_TT)/parameters.txt
 	mkdir -p build/model_fault/tree/build
 	git archive HEAD | tar -x -C build/model_fault/tree
 	cp -r build/layout build/rtl build/model_fault/tree/build/
-	cd build/model_fault/tree && git apply --verbose ../../../$(FAULT)
+	cd build/model_fault/tree && git init -q && git apply --verbose ../../../$(FAULT)
 	cd build/model_fault/tree && signoff sim signoff/dac.toml model --corner tt --out ../run
 	$(PYTHON) tools/model_compare.py $(MODEL_TT) build/model_fault/run --patch $(FAULT) --doc doc/model.rst \
 	  --source "commit $$(cat $(MODEL_TT)/commit)"
