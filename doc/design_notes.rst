@@ -434,7 +434,7 @@ currents, admittance, steps and tone decks of the model bench at tt
 (schematic blocks, extracted cs_array), run once, with the parameter
 extraction of that attempt applied to the same block results. The model
 cells of every attempt carry the measured cell currents, output admittance
-and per-cell switch-gate delays, and a rail delay of 47 fs (up) and 57 fs
+and per-cell switch-gate delays, and a rail delay of 39 fs (up) and 48 fs
 (down) per other cell switching.
 
 Settling fitted by shape (attempt 1)

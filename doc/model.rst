@@ -125,6 +125,40 @@ transistor_sfdr_dbc    transistor SFDR, 21.48 MHz
 Results
 -------
 
+The model bench was run once at each corner with ``signoff sim
+signoff/dac.toml model --corner NAME``: tt at commit 087b9f5, ss_cold at
+commit 1222f64 and ff_hot at commit ee13a57 (the bench's extraction is the
+same in all three). The blocks are simulated from their schematics with
+junction areas and cs_array from its extracted layout. The model figures
+come from the model with the parameters of the same run.
+
+=====================  ==========  =======  =======  =======
+Figure                 Limit       tt       ss_cold  ff_hot
+=====================  ==========  =======  =======  =======
+sfdr_gap_db            <= 3 dB     0.03     0.02     0.05
+spur_gap_db (project)  <= 3 dB     0.98     0.23     0.43
+sfdr_hf_dbc (stretch)  >= 55 dBc   56.67    56.59    56.74
+model_sfdr_dbc                     58.83    58.67    58.96
+transistor_sfdr_dbc                58.81    58.69    58.91
+model_spur_dbc                     -76.96   -77.19   -77.16
+transistor_spur_dbc                -77.94   -76.96   -76.73
+ideal_spur_dbc                     -116.08  -116.08  -116.08
+=====================  ==========  =======  =======  =======
+
+Both circuit-only spurs fall in bin 33 (the third harmonic) at every
+corner. The model with ideal cells meets the SFDR agreement as well (58.86
+dBc is the quantization limit of the tone), which is why the spur
+comparison is made, and its circuit-only spur lies 39 dB below the
+transistors'. At 95.70 MHz the model reads the quantization limit of that
+tone (56.7 dBc) within 0.1 dB at every corner. The spur of the transistors comes from the skew of the binary
+cells against the thermometer cells at the output, measured by the area of
+each cell's step (doc/design_notes.rst, Model).
+
+The runs took 14.4, 12.5 and 15.0 minutes of wall time with three ngspice
+runs at once, and 1 235 s (ss_cold) and 1 446 s (ff_hot) of CPU time; the
+tt run was not timed, and the same decks at tt took 868 s (tone), 337 s
+(steps) and 22 s (admittance) of CPU when run by hand.
+
 Sweep against output frequency
 ------------------------------
 
