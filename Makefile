@@ -89,11 +89,12 @@ model-fault: $(MODEL_TT)/parameters.txt
 	rm -rf build/model_fault
 	mkdir -p build/model_fault/tree/build
 	git archive HEAD | tar -x -C build/model_fault/tree
+	git rev-parse --short HEAD > build/model_fault/commit
 	cp -r build/layout build/rtl build/model_fault/tree/build/
 	cd build/model_fault/tree && git init -q && git apply --verbose ../../../$(FAULT)
 	cd build/model_fault/tree && signoff sim signoff/dac.toml model --corner tt --out ../run
 	$(PYTHON) tools/model_compare.py $(MODEL_TT) build/model_fault/run --patch $(FAULT) --doc doc/model.rst \
-	  --source "commit $$(cat $(MODEL_TT)/commit)"
+	  --source "the unpatched one at commit $$(cat $(MODEL_TT)/commit) and the patched one at commit $$(cat build/model_fault/commit)"
 
 clean:
 	rm -rf build
