@@ -430,9 +430,9 @@ Model
 
 The attempts below compare the circuit-only spur of the model with that of
 the transistors at tt, 21.48 MHz (-77.94 dBc, bin 33). Each comes from the
-currents, admittance, steps and tone decks of the model bench at tt
-(schematic blocks, extracted cs_array), run once, with the parameter
-extraction of that attempt applied to the same block results. The model
+currents, admittance, steps and tone decks of the model bench, run once by
+hand at tt with the corner's header (schematic blocks, extracted cs_array),
+with the parameter extraction of that attempt applied to the same results. The model
 cells of every attempt carry the measured cell currents, output admittance
 and per-cell switch-gate delays, and a rail delay of 39 fs (up) and 48 fs
 (down) per other cell switching.
@@ -467,6 +467,9 @@ Steps placed by area (attempt 3)
    model reads -76.96 dBc at bin 33, and its residual spectrum follows the
    transistors' bin by bin (bins 33, 55, 51, 29, 21, 53, 41 and 23 within
    1.2 dB and 25 degrees). Zeroing the rail then moves the spur by 0.5 dB.
+   The rail shape within 0.2 ns before the crossing (down to -580 ppm per
+   cell at tt) is poorly conditioned, because the cells' own skew dominates
+   there.
 
 The transistors' spur therefore comes from the skew of the binary cells
 against the thermometer cells at the output, measured by area, not from the

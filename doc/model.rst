@@ -148,7 +148,7 @@ ideal_spur_dbc                     -116.08  -116.08  -116.08
 Both circuit-only spurs fall in bin 33 (the third harmonic) at every
 corner. The model with ideal cells meets the SFDR agreement as well (58.86
 dBc is the quantization limit of the tone), which is why the spur
-comparison is made, and its circuit-only spur lies 39 dB below the
+comparison is made, and its circuit-only spur lies 38 dB below the
 transistors'. At 95.70 MHz the model reads the quantization limit of that
 tone (56.7 dBc) within 0.1 dB at every corner. The spur of the transistors comes from the skew of the binary
 cells against the thermometer cells at the output, measured by the area of
