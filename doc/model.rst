@@ -1,0 +1,242 @@
+Real-number model
+=================
+
+model/dac_model.sv is a real-number model of dac_core for Icarus Verilog
+(``iverilog -g2012``). It has the ports of the decoder's side of the macro
+and drives its two outputs as real voltages.
+
+==========  =========  ============  ===========================================
+Port        Direction  Type          Meaning
+==========  =========  ============  ===========================================
+clk         in         logic         clock; the cells take new lines at its fall
+therm       in         logic [14:0]  therm[k-1] is line t_k
+bin         in         logic [3:0]   lines b3 to b0
+outp, outn  out        real          output voltages in volts
+==========  =========  ============  ===========================================
+
+Equations
+---------
+
+Every cell k of the nineteen (t1 to t15 of 16 LSB, b3 to b0 of 8, 4, 2 and
+1 LSB) steers its current I_k to outp while its latched line is high and to
+outn while it is low. Code 255 steers the full scale into outp, so outp is
+then lowest, and the cells start at code 128. At a falling clock edge every
+cell whose line differs from its state switches after its own delay,
+``delay_up`` towards outp and ``delay_down`` towards outn, plus
+``rail_delay`` times the number of other cells switching at that edge.
+
+The fraction x_k of a cell's current in outp then moves to its new value
+with two time constants of its weight class, tau_fast and tau_slow, the
+slow part being ``tail_fraction`` of the step. Each output is terminated by
+r_term to vddio and loaded by c_load plus the capacitance of the cells, so
+the cell currents pass through one pole of time constant
+r_term (c_load + 255 (c_cell_on + c_cell_off) / 2). The model evaluates the
+exponential modes of every cell in closed form, so its outputs are exact at
+every step of its sample loop and no event time is rounded to the step.
+
+The rail disturbance r(t) is the sum over the last three switching edges of
+the number of cells that switched there times the rail shape h, taken
+``rail_origin`` after the falling clock edge. It scales the current of every
+cell, so with G_p the conductance of the cells at outp,
+
+   v(outp) = (vddio / r_term - (1 + r) sum_k I_k y_k) / (1 / r_term + G_p)
+
+where y_k is x_k after the output pole, and outn follows with 1 - y_k.
+G_p is the per-LSB conductance g_cell_on of the cells steered to outp plus
+g_cell_off of the others, times their weights.
+
+Without ``+model_parameters=PATH`` the cells are ideal: 4.00 mA / 255 per
+LSB, 0.5 ns of delay in both directions, no settling, no rail, 50 ohm and
+2 pF. With it, every parameter is read from the file, one ``name value``
+a line, and a missing, repeated, unknown or unreadable parameter stops the
+simulation with $fatal. ``+model_step_ps=N`` sets the sample loop's step
+(25 ps unless given).
+
+Parameters
+----------
+
+====================  ======  =====================================================
+Name                  Unit    Meaning
+====================  ======  =====================================================
+vddio, r_term         V, ohm  termination
+c_load                F       load on each output
+c_cell_on/off         F       capacitance per LSB of cells steered to / away from an output
+g_cell_on/off         S       conductance per LSB of the same
+current_<cell>        A       current of each cell
+delay_up/down_<cell>  s       clock fall to the start of the cell's current step
+rail_delay_up/down    s       extra delay per other cell switching at the edge
+tau_fast_<w>          s       fast settling of the cells of weight w
+tau_slow_<w>          s       slow settling of the same
+tail_fraction_<w>             slow part of the step
+rail_origin           s       clock fall to the time origin of the rail shape
+rail_000 to rail_180          rail shape per switching cell, -0.5 ns to 4.0 ns in 25 ps steps
+====================  ======  =====================================================
+
+Model bench
+-----------
+
+The model bench (bench/model.py, ``signoff sim signoff/dac.toml model``)
+takes every parameter from simulations of the blocks at the corner of its
+own run. Four decks run, three at a time:
+
+========== ==================================================================
+Deck       Measures
+========== ==================================================================
+currents   latches held open, code 0 and each cell alone for 20 ns each; the
+           termination currents give each cell current
+admittance code 255 from set latch states; an ac test current at each
+           output gives the conductance (1 kHz) and capacitance (100 MHz) of
+           the cells on and off
+steps      each cell alone up and down, then steps of 255, 128 and 64 LSB,
+           clocked as in the sfdr bench, lines through the decoder's buf_2
+           output cells; gives the switch-gate crossings, the settling of
+           each weight, the gate-to-current time and the rail shape
+tone       the sfdr bench's own deck, 21.48 MHz
+========== ==================================================================
+
+The delays are fitted to every switch-gate crossing of the steps run as a
+delay per cell and direction plus the rail delay. The 16 LSB settling is
+fitted to the step to code 128, whose settled output is near zero, so the
+rail does not enter it. Each binary cell is fitted alone in both
+directions, because the small cells reach the output tens of ps after
+their gates cross. The rail shape is solved at every point of its grid
+from all steps of thermometer cells alone, as the common step shape plus
+the output times the number of cells switching times h. Between 0.15 ns
+before and 0.3 ns after the crossing the cells' own skew swamps the rail,
+so h is bridged linearly there.
+
+The bench then runs the model at 21.48 MHz (M = 11) and 95.70 MHz (M = 49)
+with these parameters and at 21.48 MHz with ideal cells, and measures every
+tone as tools/sfdr.py does.
+
+====================== ===========================================================
+Figure                 Meaning
+====================== ===========================================================
+sfdr_gap_db            abs(model SFDR - transistor SFDR), 21.48 MHz (locked, <= 3 dB)
+sfdr_hf_dbc            model SFDR at 95.70 MHz (stretch, >= 55 dBc)
+spur_gap_db            abs difference of the circuit-only spurs (project, <= 3 dB)
+model_spur_dbc         circuit-only spur of the model, 21.48 MHz
+transistor_spur_dbc    circuit-only spur of the transistors, 21.48 MHz
+ideal_spur_dbc         circuit-only spur of the model with ideal cells
+model_sfdr_dbc         model SFDR, 21.48 MHz
+transistor_sfdr_dbc    transistor SFDR, 21.48 MHz
+====================== ===========================================================
+
+Results
+-------
+
+The model bench was run once at each corner with ``signoff sim
+signoff/dac.toml model --corner NAME``: tt at commit 087b9f5, ss_cold at
+commit 1222f64 and ff_hot at commit ee13a57 (the bench's extraction is the
+same in all three). The blocks are simulated from their schematics with
+junction areas and cs_array from its extracted layout. The model figures
+come from the model with the parameters of the same run.
+
+=====================  ==========  =======  =======  =======
+Figure                 Limit       tt       ss_cold  ff_hot
+=====================  ==========  =======  =======  =======
+sfdr_gap_db            <= 3 dB     0.03     0.02     0.05
+spur_gap_db (project)  <= 3 dB     0.98     0.23     0.43
+sfdr_hf_dbc (stretch)  >= 55 dBc   56.67    56.59    56.74
+model_sfdr_dbc                     58.83    58.67    58.96
+transistor_sfdr_dbc                58.81    58.69    58.91
+model_spur_dbc                     -76.96   -77.19   -77.16
+transistor_spur_dbc                -77.94   -76.96   -76.73
+ideal_spur_dbc                     -116.08  -116.08  -116.08
+=====================  ==========  =======  =======  =======
+
+Both circuit-only spurs fall in bin 33 (the third harmonic) at every
+corner. The model with ideal cells meets the SFDR agreement as well (58.86
+dBc is the quantization limit of the tone), which is why the spur
+comparison is made, and its circuit-only spur lies 38 dB below the
+transistors'. At 95.70 MHz the model reads the quantization limit of that
+tone (56.7 dBc) within 0.1 dB at every corner. The spur of the transistors comes from the skew of the binary
+cells against the thermometer cells at the output, measured by the area of
+each cell's step (doc/design_notes.rst, Model).
+
+With the planted circuit fault of tests/faults/dummy_load_on_one_gate.patch
+the spread of the switch-gate delays grows from 1.3 to 12.5 ps at tt, and
+the circuit-only spurs of model and transistors rise together to -66.33 and
+-66.40 dBc (bin 24), 0.07 dB apart (section Circuit fault).
+
+The runs took 14.4, 12.5 and 15.0 minutes of wall time with three ngspice
+runs at once, and 1 235 s (ss_cold) and 1 446 s (ff_hot) of CPU time; the
+tt run was not timed, and the same decks at tt took 868 s (tone), 337 s
+(steps) and 22 s (admittance) of CPU when run by hand.
+
+Sweep against output frequency
+------------------------------
+
+This section is generated by tools/model_sweep.py (``make model-sweep``)
+from the model with the parameters of the model bench at tt, commit 087b9f5.
+Every tone is a coherent 128-point full-scale tone at 250 MS/s with an odd
+number of cycles M, measured as the sfdr bench measures its own. The
+circuit-only spur is the largest of bins 1 to 64 of the output less its
+fitted ideal zero-order hold. The lowest SFDR is 54.14 dBc at 119.14 MHz (M
+= 61), and the same figures are in doc/model_sweep.csv.
+
+=========  ==  ==========  ===================  ========
+f (MHz)    M   SFDR (dBc)  Circuit spur (dBc)   Spur bin
+=========  ==  ==========  ===================  ========
+1.95       1   58.11       -77.15               33
+5.86       3   58.91       -77.92               29
+9.77       5   57.47       -76.35               37
+13.67      7   59.05       -76.54               63
+17.58      9   57.49       -75.64               41
+21.48      11  58.83       -76.96               33
+25.39      13  58.32       -75.06               45
+29.30      15  57.62       -74.73               45
+33.20      17  59.07       -74.01               51
+37.11      19  57.13       -73.40               57
+41.02      21  59.52       -73.13               63
+44.92      23  57.31       -74.62               59
+48.83      25  57.69       -73.83               57
+52.73      27  58.15       -74.98               47
+56.64      29  56.88       -73.64               61
+60.55      31  59.39       -76.19               35
+64.45      33  56.49       -73.33               63
+68.36      35  58.56       -75.20               59
+72.27      37  56.73       -72.94               59
+76.17      39  56.79       -76.85               61
+80.08      41  57.74       -72.94               55
+83.98      43  55.84       -75.62               55
+87.89      45  57.67       -72.89               51
+91.80      47  55.53       -75.23               53
+95.70      49  56.67       -72.95               47
+99.61      51  55.86       -74.52               53
+103.52     53  55.28       -72.83               43
+107.42     55  56.68       -76.60               37
+111.33     57  54.38       -72.98               39
+115.23     59  55.53       -74.78               49
+119.14     61  54.14       -73.17               35
+=========  ==  ==========  ===================  ========
+
+Mismatch draws
+--------------
+
+Not run yet. ``make model-mismatch`` stops with a message until
+doc/mismatch.rst records the unit current's sigma as a line
+``Unit current sigma: X %``, which tools/mismatch.py will write.
+
+Circuit fault
+-------------
+
+This section is generated by tools/model_compare.py (``make model-fault``)
+from two model bench runs at tt, the unpatched one at commit 087b9f5 and the
+patched one at commit 6428ff5. The patched run simulates a copy of the
+project with tests/faults/dummy_load_on_one_gate.patch applied.
+
+=====================  ==========  ==========  ==========
+Figure                 Unpatched   Patched     Change
+=====================  ==========  ==========  ==========
+model_sfdr_dbc         58.830      58.540      -0.290
+model_spur_dbc         -76.960     -66.330     +10.630
+transistor_sfdr_dbc    58.810      58.530      -0.280
+transistor_spur_dbc    -77.940     -66.400     +11.540
+spur_gap_db            0.980       0.070       -0.910
+sfdr_gap_db            0.030       0.010       -0.020
+sfdr_hf_dbc            56.670      56.680      +0.010
+delay_spread_ps        1.305       12.481      +11.176
+rail_delay_up_fs       39.236      44.295      +5.059
+rail_delay_down_fs     48.183      46.312      -1.871
+=====================  ==========  ==========  ==========
