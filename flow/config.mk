@@ -17,10 +17,8 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_1 sky130_fd_sc_hd__dfstp_2 sky130_fd_sc_hd__dfstp_4 \
     sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dfsbp_2 sky130_fd_sc_hd__dfbbp_1 sky130_fd_sc_hd__dfbbn_1 sky130_fd_sc_hd__dfbbn_2
 
-# clock tree
-export CTS_CLUSTER_SIZE = 20
-export CTS_CLUSTER_DIAMETER = 100
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_8
+# clock tree of one buffer
+export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/clock_tree.tcl
 
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05

@@ -1,6 +1,7 @@
 current_design dac_decoder
 
-create_clock -name clk -period 4.0 [get_ports clk]
+# clk is high at least 2.0 ns in every 4.0 ns period
+create_clock -name clk -period 4.0 -waveform {0 2.0} [get_ports clk]
 
 set inputs [get_ports {code[*] rst_n}]
 
@@ -17,13 +18,16 @@ set_input_delay -min 0.5 -clock clk $inputs
 set_false_path -hold -from [get_ports rst_n]
 
 # line window at the retiming latches
-# A line may change 0.33 ns after the clk rise at the earliest: the largest clock insertion to the latches
-# at a fast corner (177 ps, timing bench at ff_hot), their hold (-7.9 ps, bench/latch_hold.sp at ff_hot,
-# taken as 0) and 150 ps. It must be valid 2.08 ns after the rise, 1.92 ns before the next: the latches
-# open 2.0 ns after the rise plus 287 ps of insertion (timing bench at ss_cold), less the 200 ps line
-# margin. The 20 fF of wire to the latch is part of the output load.
-set_output_delay -max 1.92 -clock clk [all_outputs]
-set_output_delay -min -0.33 -clock clk [all_outputs]
+# The latches close on the clk rise and open on the clk fall, each after the clock insertion of the
+# analog tree. A line may change 0.355 ns after the clk rise at the earliest: the largest rising-edge
+# insertion at the fast crossings (194.4 ps, fs at -20 C, 1.98 V, res high), the latch hold taken
+# as 0 (-7.9 ps by bench/latch_hold.sp at ff_hot), 150 ps and 10 ps of insertion spread. It must
+# be valid 0.298 ns before the clk fall at the latest: 550 ps before the latch opens, where the
+# switching time no longer moves with the line's arrival (bench/line_setup.sp at ss_cold), less the
+# smallest falling-edge insertion at the slow crossings (262.0 ps, ss at 85 C, 1.62 V, res low) and
+# 10 ps of spread. The 20 fF of wire to the latch is part of the output load.
+set_output_delay -max 0.298 -clock clk -clock_fall [all_outputs]
+set_output_delay -min -0.355 -clock clk -add_delay [all_outputs]
 
 # derates
 set_timing_derate -early 0.95

@@ -1,0 +1,144 @@
+* line_setup: switch-gate crossing against the line arrival before the latch opening
+
+.param vdd=1.8 vddio=3.3 iref=50u
+
+.include spice/dac_cell.sp
+.include spice/dac_core.sp
+.include bench/supplies.sp
+.include bench/trim16.sp
+
+* clock, one period from 0.2 ns
+vclk clk_source 0 pulse(0 {vdd} 0.2n 100p 100p 1.9n 4n)
+rclk clk_source clk 50
+
+* lines from the decoder's output cells, every other one rising
+vup up_source 0 pwl(0 0 0.8n 0 0.88n {vdd})
+vdown down_source 0 pwl(0 {vdd} 0.8n {vdd} 0.88n 0)
+xbuf_t1 up_source 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
+xbuf_t2 down_source 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
+xbuf_t3 up_source 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
+xbuf_t4 down_source 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
+xbuf_t5 up_source 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2
+xbuf_t6 down_source 0 0 vdd vdd t6 sky130_fd_sc_hd__buf_2
+xbuf_t7 up_source 0 0 vdd vdd t7 sky130_fd_sc_hd__buf_2
+xbuf_t8 down_source 0 0 vdd vdd t8 sky130_fd_sc_hd__buf_2
+xbuf_t9 up_source 0 0 vdd vdd t9 sky130_fd_sc_hd__buf_2
+xbuf_t10 down_source 0 0 vdd vdd t10 sky130_fd_sc_hd__buf_2
+xbuf_t11 up_source 0 0 vdd vdd t11 sky130_fd_sc_hd__buf_2
+xbuf_t12 down_source 0 0 vdd vdd t12 sky130_fd_sc_hd__buf_2
+xbuf_t13 up_source 0 0 vdd vdd t13 sky130_fd_sc_hd__buf_2
+xbuf_t14 down_source 0 0 vdd vdd t14 sky130_fd_sc_hd__buf_2
+xbuf_t15 up_source 0 0 vdd vdd t15 sky130_fd_sc_hd__buf_2
+xbuf_b3 down_source 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+xbuf_b2 up_source 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+xbuf_b1 down_source 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+xbuf_b0 up_source 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+
+* lines to the cells, about 200 um at 0.1 fF/um
+cwire_t1 t1 0 20f
+cwire_t2 t2 0 20f
+cwire_t3 t3 0 20f
+cwire_t4 t4 0 20f
+cwire_t5 t5 0 20f
+cwire_t6 t6 0 20f
+cwire_t7 t7 0 20f
+cwire_t8 t8 0 20f
+cwire_t9 t9 0 20f
+cwire_t10 t10 0 20f
+cwire_t11 t11 0 20f
+cwire_t12 t12 0 20f
+cwire_t13 t13 0 20f
+cwire_t14 t14 0 20f
+cwire_t15 t15 0 20f
+cwire_b3 b3 0 20f
+cwire_b2 b2 0 20f
+cwire_b1 b1 0 20f
+cwire_b0 b0 0 20f
+
+* the macro
+xdut t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 clk iref trim4 trim3 trim2 trim1 trim0
++ outp outn vdd vddio 0 dac_core
+
+* terminations and pad load
+rtermp vddio outp 50
+rtermn vddio outn 50
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.options reltol=1e-4 method=gear klu
+.control
+set num_threads=1
+save v(vdd) v(xdut.clk_cells) v(t1) v(t2)
+foreach cell t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0
+  save v(xdut.xcell_{$cell}.gp) v(xdut.xcell_{$cell}.gn)
+end
+
+* The first run changes the lines about 350 ps after the latch close and is the reference. Each
+* later run moves the sources so that both lines reach 50 % at the latch inputs the given time
+* before the opening, and prints the largest move of a switch-gate crossing against the reference,
+* cells with a rising line and with a falling line apart. The figure is taken at 550 ps, the line
+* margin of flow/constraint.sdc.
+set first = 1
+foreach arrival 0 1000e-12 800e-12 700e-12 600e-12 550e-12 500e-12 400e-12 300e-12 200e-12
+  if $first eq 0
+    let up_start = $opening - $arrival - $up_delay
+    let down_start = $opening - $arrival - $down_delay
+    let level = v(vdd)[0]
+    let up_stop = up_start + 80p
+    let down_stop = down_start + 80p
+    alter @vup[pwl] = [ 0 0 $&up_start 0 $&up_stop $&level ]
+    alter @vdown[pwl] = [ 0 $&level $&down_start $&level $&down_stop 0 ]
+  end
+  tran 1p 3.2n 0 5p
+
+  let half = v(vdd)[0] / 2
+  meas tran close when v(xdut.clk_cells)=half rise=1
+  meas tran open when v(xdut.clk_cells)=half fall=1
+  meas tran up_line when v(t1)=half rise=1
+  meas tran down_line when v(t2)=half fall=1
+  foreach cell t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0
+    let gate_{$cell} = v(xdut.xcell_{$cell}.gp) - v(xdut.xcell_{$cell}.gn)
+    meas tran x_{$cell} when gate_{$cell}=0 cross=1 from=$&open
+  end
+
+  if $first eq 1
+    set first = 0
+    set reference = $curplot
+    let up_source_delay = up_line - 0.8n
+    let down_source_delay = down_line - 0.8n
+    set up_delay = "$&up_source_delay"
+    set down_delay = "$&down_source_delay"
+    set opening = "$&open"
+    let after_close = min(up_line, down_line) - close
+    echo line_setup: reference, lines $&after_close s after the latch close
+  else
+    let up_shift = 0
+    let down_shift = 0
+    set side = 1
+    foreach cell t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0
+      let shift = abs(x_{$cell} - {$reference}.x_{$cell}) * 1e12
+      if $side eq 1
+        if shift gt up_shift
+          let up_shift = shift
+        end
+        set side = 0
+      else
+        if shift gt down_shift
+          let down_shift = shift
+        end
+        set side = 1
+      end
+    end
+    let up_arrival = (open - up_line) * 1e12
+    let down_arrival = (open - down_line) * 1e12
+    echo line_setup: lines $&up_arrival / $&down_arrival ps before the opening, crossings moved $&up_shift / $&down_shift ps (rising / falling line)
+    if $arrival eq 550e-12
+      let line_shift_ps = up_shift
+      if down_shift gt up_shift
+        let line_shift_ps = down_shift
+      end
+      echo line_shift_ps = $&line_shift_ps
+    end
+  end
+end
+.endc
