@@ -46,11 +46,13 @@ def waveform(time, points):
 
 # piecewise-linear bench signals whose answers are known; skews maps an opening index to
 # (cell, extra delay), late maps a line to (launch index, extra arrival)
-def scenario(codes=CODES, late=None, skews=None, rails=None, glitches=None, clock_swing=1.8, slow_falls=None):
+def scenario(codes=CODES, late=None, skews=None, rails=None, glitches=None, clock_swing=1.8, slow_falls=None,
+             slow_rises=None):
     time = np.arange(0, 29e-9 + STEP / 2, STEP)
     late = late or {}
     skews = skews or {}
     slow_falls = slow_falls or {}
+    slow_rises = slow_rises or {}
     states = [RESET_CODE] + list(codes)
     columns = {}
 
@@ -60,7 +62,8 @@ def scenario(codes=CODES, late=None, skews=None, rails=None, glitches=None, cloc
         rise = [(launch(k) - 50e-12, 0.0), (launch(k) + 50e-12, clock_swing)]
         fall = [(launch(k) + 2e-9 - 50e-12, clock_swing), (launch(k) + 2e-9 + 50e-12, 0.0)]
         clock += rise + fall
-        cells += [(t + INSERTION, v) for t, v in rise] + [(t + INSERTION + slow_falls.get(k, 0), v) for t, v in fall]
+        cells += [(t + INSERTION + slow_rises.get(k, 0), v) for t, v in rise]
+        cells += [(t + INSERTION + slow_falls.get(k, 0), v) for t, v in fall]
     clock.append((time[-1], 0.0))
     cells.append((time[-1], 0.0))
     columns["v(clk)"] = waveform(time, clock)
@@ -123,6 +126,8 @@ def test_known_figures(tmp_path):
     assert figures["line_margin_ps"] == pytest.approx(800, abs=0.01)
     assert figures["line_hold_ps"] == pytest.approx(900, abs=0.01)
     assert figures["clock_insertion_ps"] == pytest.approx(300, abs=0.01)
+    assert figures["clock_insertion_rise_ps"] == pytest.approx(300, abs=0.01)
+    assert figures["clock_insertion_fall_ps"] == pytest.approx(300, abs=0.01)
     assert figures["clk_to_crossing_ps"] == pytest.approx(403, abs=0.01)
     assert figures["skew_ps"] == pytest.approx(6, abs=0.01)
     assert figures["vhi_peak_mv"] == pytest.approx(12, abs=1e-6)
@@ -161,6 +166,17 @@ def test_worst_of_unequal_values(tmp_path, swap):
     assert figures["line_margin_ps"] == pytest.approx(600, abs=0.01)
     assert figures["glitch_fs_pvs"] == pytest.approx(0.5 * 160 * 30e-3 + 0.4 * 3, abs=1e-3)
     assert figures["glitch_carry_pvs"] == pytest.approx(0.5 * 160 * 25e-3 + 0.4 / 255 * 3, abs=1e-3)
+
+
+# the latest rise and the earliest fall of clk_cells, apart from each other
+@pytest.mark.parametrize("swap", [False, True])
+def test_insertion_of_each_edge(tmp_path, swap):
+    slow_rises = {2: 15e-12, 3: 25e-12} if not swap else {2: 25e-12, 3: 15e-12}
+    slow_falls = {5: -20e-12, 6: -10e-12} if not swap else {5: -10e-12, 6: -20e-12}
+    figures = measure(write(tmp_path / "timing.dat", *scenario(slow_rises=slow_rises, slow_falls=slow_falls)))
+    assert figures["clock_insertion_rise_ps"] == pytest.approx(325, abs=0.01)
+    assert figures["clock_insertion_fall_ps"] == pytest.approx(280, abs=0.01)
+    assert figures["clock_insertion_ps"] == pytest.approx(300, abs=0.01)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -202,7 +218,8 @@ def test_command_prints_figures(tmp_path):
     assert float(printed["line_margin_ps"]) == pytest.approx(1100, abs=0.01)
     assert float(printed["line_hold_ps"]) == pytest.approx(900, abs=0.01)
     assert {"rail_peak_mv", "rail_edge_mv", "glitch_fs_pvs", "glitch_carry_pvs",
-            "clock_insertion_ps", "clk_to_crossing_ps"} <= printed.keys()
+            "clock_insertion_ps", "clock_insertion_rise_ps", "clock_insertion_fall_ps",
+            "clk_to_crossing_ps"} <= printed.keys()
 
 
 # refusals

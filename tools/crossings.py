@@ -51,7 +51,27 @@ def text(kind):
                   'post = "python3 tools/settling.py $SIGNOFF_DIR/settle.dat --edge 15.9e-9 27.9e-9 --edge 27.9e-9 39.9e-9"', "",
                   "[[spec]]", 'name = "settling"', 'figure = "settle.settle_ns"', "max = 2.0", 'unit = "ns"',
                   'about = "Full-scale step settled to 0.5 LSB after the 50% crossing, 2 pF on each output"', ""]
+        lines += window_rows()
     return "\n".join(lines)
+
+
+# the line window's rows where its ends bind: the latch close at the fast high-supply crossings,
+# the latch opening at the slow low-supply ones
+def window_rows():
+    fast = [f'"{p}_{t}_vh_ih"' for p in ("fs", "ff") for t in TEMPERATURES]
+    slow = [f'"ss_{t}_vl_il"' for t in TEMPERATURES]
+    rows = [("line_hold", "line_hold_ps", "min = 150", fast,
+             "Smallest time from the latch clock's rise to the first change of a line at a latch input after it"),
+            ("clock_insertion_rise", "clock_insertion_rise_ps", "max = 194.4", fast,
+             "Largest delay from the clk pin's rise to the latch clock's rise, the hold end of flow/constraint.sdc"),
+            ("clock_insertion_fall", "clock_insertion_fall_ps", "min = 262", slow,
+             "Smallest delay from the clk pin's fall to the latch clock's fall, the setup end of flow/constraint.sdc")]
+    lines = []
+    for name, figure, limit, corners, about in rows:
+        lines += ["[[spec]]", f'name = "{name}"', f'figure = "timing.{figure}"', limit, 'unit = "ps"',
+                  f"corners = [{', '.join(corners)}]",
+                  'reason = "the ends of the line window bind at these crossings"', f'about = "{about}"', ""]
+    return lines
 
 
 def main():

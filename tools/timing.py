@@ -84,6 +84,7 @@ def measure(path):
     if not margins:
         raise DataError(f"{path}: no line changes after the first clock rise")
 
+    # clock insertion of each edge: the rise closes the latches, the fall opens them
     insertions = []
     for fall in pin_falls:
         opening = first_after(openings, fall)
@@ -91,6 +92,13 @@ def measure(path):
             insertions.append(opening - fall)
     if not insertions:
         raise DataError(f"{path}: no clock pin fall reaches clk_cells")
+    rise_insertions = []
+    for rise in launches:
+        close = first_after(closings, rise)
+        if close is not None and close - rise < 2e-9:
+            rise_insertions.append(close - rise)
+    if not rise_insertions:
+        raise DataError(f"{path}: no clock pin rise reaches clk_cells")
 
     # switch-gate crossings, grouped by the opening that caused them
     groups = {}
@@ -125,6 +133,8 @@ def measure(path):
         "line_margin_ps": min(margins) * 1e12,
         "line_hold_ps": min(holds) * 1e12,
         "clock_insertion_ps": max(insertions) * 1e12,
+        "clock_insertion_rise_ps": max(rise_insertions) * 1e12,
+        "clock_insertion_fall_ps": min(insertions) * 1e12,
         "clk_to_crossing_ps": max(delays) * 1e12,
         "skew_ps": max(skews) * 1e12,
     }
