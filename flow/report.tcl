@@ -10,7 +10,7 @@ set_propagated_clock [all_clocks]
 puts "setup_slack_ns = [format %.4f [expr {[sta::worst_slack_cmd max] * 1e9}]]"
 puts "hold_slack_ns = [format %.4f [expr {[sta::worst_slack_cmd min] * 1e9}]]"
 
-# clock-to-output at each output cell's input
+# clock-to-output at each output cell's input, per line as latest rise and fall, then earliest
 # The testbenches simulate the output cells at transistor level (bench/decoder_front.sp), so the
 # decoder's own delay is taken from the clk pin to their inputs, clock tree and registers included.
 set late 0
@@ -20,6 +20,13 @@ foreach port [get_ports -filter "direction == output"] {
     set cell [get_cells -of_objects $pin]
     set input [get_pins -of_objects $cell -filter "direction == input"]
     puts "output_cell [get_name $port] [get_property $cell ref_name]"
+    set arrivals {}
+    foreach bound {max min} {
+      foreach edge {rise fall} {
+        lappend arrivals [format %.4f [get_property $input arrival_${bound}_$edge]]
+      }
+    }
+    puts "line [get_name $port] [join $arrivals]"
     foreach edge {rise fall} {
       set late [expr {max($late, [get_property $input arrival_max_$edge])}]
       set early [expr {min($early, [get_property $input arrival_min_$edge])}]

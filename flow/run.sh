@@ -29,7 +29,7 @@ for corner in slow:ss_n40C_1v60 fast:ff_n40C_1v95 typical:tt_025C_1v80; do
     echo "flow: timing report at ${corner%%:*} failed" >&2
     exit 1
   }
-  grep -E '^(setup_slack_ns|hold_slack_ns|clock_to_output_(late|early)_ns) = |^output_cell ' "${corner%%:*}.log" > "${corner%%:*}.txt" || true
+  grep -E '^(setup_slack_ns|hold_slack_ns|clock_to_output_(late|early)_ns) = |^(output_cell|line) ' "${corner%%:*}.log" > "${corner%%:*}.txt" || true
 done
 
 cd "$root"

@@ -1,16 +1,23 @@
 import pytest
 
-from flow_figures import (CORNERS, DESIGN, FlowError, clock_to_output, compare, read_corner, read_timing_deck,
-                          route_violations, timing_deck)
+from flow_figures import (CORNERS, DESIGN, FlowError, clock_to_output, compare, line_delays, read_corner,
+                          read_timing_deck, route_violations, timing_deck)
 from conftest import run_script
 
 PORTS = [f"therm[{k}]" for k in range(15)] + [f"bin[{k}]" for k in range(4)]
 
 
-def corner_text(setup, hold, late, early, cell="sky130_fd_sc_hd__buf_2", ports=PORTS):
+# line k arrives k ps after the first and the last rises at the latest, each fall 20 ps before its rise
+def arrivals(port, late, early):
+    k = PORTS.index(port) * 1e-3
+    return f"line {port} {late - 0.018 + k:.4f} {late - 0.038 + k:.4f} {early + k:.4f} {early + k:.4f}"
+
+
+def corner_text(setup, hold, late, early, cell="sky130_fd_sc_hd__buf_2", ports=PORTS, line_ports=None):
     lines = [f"setup_slack_ns = {setup}", f"hold_slack_ns = {hold}",
              f"clock_to_output_late_ns = {late}", f"clock_to_output_early_ns = {early}"]
     lines += [f"output_cell {port} {cell}" for port in ports]
+    lines += [arrivals(port, late, early) for port in (ports if line_ports is None else line_ports)]
     return "\n".join(lines) + "\n"
 
 
@@ -39,8 +46,28 @@ GOOD = {
 def test_corner_figures(tmp_path):
     path = tmp_path / "slow.txt"
     path.write_text(GOOD["slow"])
-    assert read_corner(path) == pytest.approx({"setup_slack_ns": -0.25, "hold_slack_ns": 0.31,
-                                               "clock_to_output_late_ns": 1.42, "clock_to_output_early_ns": 1.10})
+    figures = read_corner(path)
+    lines = figures.pop("lines")
+    assert figures == pytest.approx({"setup_slack_ns": -0.25, "hold_slack_ns": 0.31,
+                                     "clock_to_output_late_ns": 1.42, "clock_to_output_early_ns": 1.10})
+    assert lines["t1"]["late"] == pytest.approx((1.402, 1.382))
+    assert lines["t1"]["early"] == pytest.approx((1.10, 1.10))
+    assert lines["b0"]["late"] == pytest.approx((1.417, 1.397))
+    assert lines["t15"]["early"] == pytest.approx((1.114, 1.114))
+
+
+# the deck takes each line's latest edges at slow and typical and its earliest at fast
+def test_line_delays_pick_the_bound_of_each_corner(tmp_path):
+    corners = {}
+    for corner in CORNERS:
+        (tmp_path / corner).write_text(GOOD[corner])
+        corners[corner] = read_corner(tmp_path / corner)
+    values = line_delays(corners)
+    assert len(values) == 3 * 19 * 2
+    assert values["slow_t1_rise"] == pytest.approx(1.402)
+    assert values["slow_t1_fall"] == pytest.approx(1.382)
+    assert values["fast_b3_rise"] == pytest.approx(0.398)
+    assert values["typical_t15_fall"] == pytest.approx(0.726)
 
 
 def test_testbench_values_take_latest_at_slow_and_earliest_at_fast(tmp_path):
@@ -60,6 +87,11 @@ def test_testbench_values_take_latest_at_slow_and_earliest_at_fast(tmp_path):
     corner_text(-0.25, 0.31, 1.42, 1.10, ports=PORTS[:-1]),
     corner_text(-0.25, 0.31, 1.10, 1.42),
     corner_text(-0.25, 0.31, 1.42, 1.10) + "setup_slack_ns = 1.0\n",
+    corner_text(-0.25, 0.31, 1.42, 1.10, line_ports=PORTS[:-1]),
+    corner_text(-0.25, 0.31, 1.42, 1.10) + "line therm[0] 1.0 1.0 1.0\n",
+    corner_text(-0.25, 0.31, 1.42, 1.10, line_ports=PORTS[1:]) + "line therm[1] 1.0 1.0 1.0 1.0\n",
+    corner_text(-0.25, 0.31, 1.42, 1.10, line_ports=PORTS[1:]) + "line therm[0] 1.0 1.0 1.1 1.0\n",
+    corner_text(-0.25, 0.31, 1.42, 1.10, line_ports=PORTS[1:]) + "line out[0] 1.0 1.0 1.0 1.0\n",
 ])
 def test_bad_corner_reports_fail(tmp_path, text):
     path = tmp_path / "slow.txt"
@@ -93,10 +125,20 @@ def test_missing_drc_report_fails(tmp_path):
 
 def test_timing_deck_round_trip(tmp_path):
     values = {"slow": 1.511, "fast": 0.378, "typical": 0.749}
+    values |= {f"{corner}_{name}_{edge}": 0.5 + k * 0.01 for corner in CORNERS
+               for k, name in enumerate(["t1", "t2", "b0"]) for edge in ("rise", "fall")}
     path = tmp_path / "decoder_timing.sp"
     path.write_text(timing_deck(values))
     assert read_timing_deck(path) == pytest.approx(values)
     assert compare(values, values) == []
+    assert ".param tclkq_b0_fall={vdd < 1.7 ? tclkq_slow_b0_fall : vdd > 1.9 ? tclkq_fast_b0_fall : " \
+           "tclkq_typical_b0_fall}" in path.read_text()
+
+
+def test_a_line_missing_from_the_deck_differs():
+    measured = {"slow": 1.511, "fast": 0.378, "typical": 0.749, "slow_t1_rise": 1.2}
+    assert compare({"slow": 1.511, "fast": 0.378, "typical": 0.749}, measured) == ["slow_t1_rise"]
+    assert compare({**measured, "slow_t1_rise": 1.202}, measured) == ["slow_t1_rise"]
 
 
 def test_differences_beyond_rounding_are_named_either_way():
@@ -106,10 +148,18 @@ def test_differences_beyond_rounding_are_named_either_way():
     assert compare({**measured, "typical": 0.7494}, measured) == []
 
 
+def good_values(tmp_path):
+    corners = {}
+    for corner in CORNERS:
+        (tmp_path / f"{corner}.report").write_text(GOOD[corner])
+        corners[corner] = read_corner(tmp_path / f"{corner}.report")
+    return {key: round(value, 3) for key, value in {**clock_to_output(corners), **line_delays(corners)}.items()}
+
+
 def test_script_prints_the_worst_of_both_corners(tmp_path):
     run = write_run(tmp_path, GOOD)
     deck = tmp_path / "committed.sp"
-    deck.write_text(timing_deck({"slow": 1.42, "fast": 0.38, "typical": 0.75}))
+    deck.write_text(timing_deck(good_values(tmp_path)))
     result = run_script("tools/flow_figures.py", run, "--timing", deck)
     assert result.returncode == 0, result.stderr
     assert "setup_slack_ns = -0.250" in result.stdout
@@ -120,7 +170,7 @@ def test_script_prints_the_worst_of_both_corners(tmp_path):
 def test_script_fails_on_a_stale_timing_deck(tmp_path):
     run = write_run(tmp_path, GOOD)
     deck = tmp_path / "committed.sp"
-    deck.write_text(timing_deck({"slow": 1.20, "fast": 0.38, "typical": 0.75}))
+    deck.write_text(timing_deck({**good_values(tmp_path), "slow": 1.20}))
     result = run_script("tools/flow_figures.py", run, "--timing", deck)
     assert result.returncode != 0
     assert "setup_slack_ns" not in result.stdout
@@ -130,6 +180,6 @@ def test_script_fails_without_a_corner(tmp_path):
     run = write_run(tmp_path, GOOD)
     (run / "typical.txt").unlink()
     deck = tmp_path / "committed.sp"
-    deck.write_text(timing_deck({"slow": 1.42, "fast": 0.38, "typical": 0.75}))
+    deck.write_text(timing_deck(good_values(tmp_path)))
     result = run_script("tools/flow_figures.py", run, "--timing", deck)
     assert result.returncode != 0
