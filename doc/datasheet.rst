@@ -149,6 +149,8 @@ names the run.
 * [C] ``make check`` (``signoff run`` on every configuration) at commit
   0629ba9.
 * [D] ``make datasheet`` at commit 09f870b, tt only.
+* [T] ``signoff sim signoff/dac.toml timing`` at commit TCOMMIT (schematic),
+  with the decoder routed under the line window of doc/decoder.rst.
 * [M] ``make mismatch`` at commits 3b8ee47 and 05fb8c8, the first-cut
   circuits with the schematic cs_array (doc/mismatch.rst).
 
@@ -369,10 +371,13 @@ Array layout
 Digital interface
 -----------------
 
-The code is sampled by the decoder at the rising edge of clk, and its
-registered lines settle while clk is high. Every cell latch is transparent
-while clk is low, so all nineteen cells change after the falling edge of
-clk, and decoder glitches never reach a switch. A code sampled at rising
+The code is sampled by the decoder at the rising edge of clk. Its
+registered lines change while the cell latches are shut, no earlier than
+0.355 ns after that edge, and are valid at least 550 ps before the latches
+open. Every cell latch is transparent while clk is low, so all nineteen
+cells change after the falling edge of clk, and decoder glitches never
+reach a switch. clk must be high for at least 2.0 ns in every period,
+because the latest line is timed against the falling edge. A code sampled at rising
 edge k reaches the output half a clock period later, plus the clock
 insertion delay and the latch and driver delay.
 
@@ -403,6 +408,12 @@ outputs 0.45 to 0.85 ns after the falling edge at the clk pin.
      -
      - ns
      - design
+   * - Clock high time
+     - 2.0
+     -
+     -
+     - ns
+     - design
    * - Clock pin to the latches (insertion delay)
      - 177
      - 207
@@ -428,14 +439,14 @@ outputs 0.45 to 0.85 ns after the falling edge at the clk pin.
      - ps
      - [C]
    * - Decoder line at 50 % to latch opening (ss_cold)
-     - 1 453
+     - LINEMARGIN
      -
      -
      - ps
-     - [C]
+     - [T]
 
 The latency is half the 4 ns period plus the two delays above it, taken
-at the same corner, for a clock of 50 % duty cycle. After rst_n is asserted the decoder holds
+at the same corner, for a clock high time of 2.0 ns. After rst_n is asserted the decoder holds
 code 128 (mid-scale) until the first rising edge after its release.
 
 Output network

@@ -33,31 +33,58 @@ Line window
 -----------
 
 Each line must stay put until the latches have closed and must be valid
-before they open. Both bounds count from the rising edge at the clk pin and
-come from the latches' own timing on transistors. They are written into
-flow/constraint.sdc as output delays:
+early enough before they open that the switching time no longer depends on
+its arrival. The latches close at the clk rise and open at the clk fall,
+each after the insertion of the analog clock tree (clk pin to clk_cells at
+50 %). Both bounds are written into flow/constraint.sdc as output delays,
+the earliest change against the rising edge and the latest arrival against
+the falling edge, and the clock is declared with a 2.0 ns high time:
 
-========================== ======== ===============================================
-Bound                      Value    Basis
-========================== ======== ===============================================
-earliest change            0.33 ns  clock insertion at ff_hot (177 ps), latch hold
-                                    at ff_hot (0 ps) and 150 ps
-latest arrival             2.08 ns  latch opening 2.0 ns after the rise plus the
-                                    insertion at ss_cold (287 ps), less the 200 ps
-                                    line margin
-output load                25 fF    200 um line (20 fF) and one latch input
-code and rst_n input delay 0.5 to   launched on the same rising edge by registers
-                           2.0 ns   behind their own clock tree
-========================== ======== ===============================================
+========================== ========= ==============================================
+Bound                      Value     Basis
+========================== ========= ==============================================
+minimum clk high time      2.0 ns    create_clock -waveform {0 2.0}
+earliest change            0.355 ns  after the rise: largest rising-edge insertion
+                                     at the fast crossings (194.4 ps, fs, -20 C,
+                                     1.98 V, res high), latch hold (0 ps), 150 ps
+                                     and 10 ps of insertion spread
+latest arrival             0.298 ns  before the fall: 550 ps line margin less the
+                                     smallest falling-edge insertion at the slow
+                                     crossings (262.0 ps, ss, 85 C, 1.62 V, res
+                                     low) and 10 ps of spread
+output load                25 fF     200 um line (20 fF) and one latch input
+code and rst_n input delay 0.5 to    launched on the same rising edge by registers
+                           2.0 ns    behind their own clock tree
+========================== ========= ==============================================
 
-The insertion is the time from the clk pin to the latch clock
-(clk_cells) at 50 %, from the timing bench. The largest insertion at a fast
-corner gives the earliest change, because a later close asks for a later
-line. The latch hold comes from bench/latch_hold.sp (below). The latest
-arrival needs no latch setup of its own, because the line_margin row
-(>= 200 ps at ss_cold) holds the margin on transistors. Only the maximum
-bound binds at the slow Liberty corner and only the minimum bound at the
-fast one, although both are applied at both.
+The line margin comes from bench/line_setup.sp, which moves both line
+directions to a set time before the latch opening and prints how far each
+switch-gate crossing moves against a run with the lines just after the
+close. A line that changes late in the closed phase leaves the latch still
+recovering from its kickback when it opens. At ss_cold (schematic, commit
+be3a576, 188 s of CPU time for the ten runs) the crossings moved:
+
+============================ ================= ==================
+Line before the opening      Rising line (ps)  Falling line (ps)
+============================ ================= ==================
+1000 ps                      0.30              0.29
+800 ps                       0.50              0.48
+700 ps                       0.64              0.60
+600 ps                       0.81              0.76
+550 ps                       0.92              0.85
+500 ps                       1.05              0.96
+400 ps                       1.40              1.25
+300 ps                       2.21              1.76
+200 ps                       8.71              3.39
+============================ ================= ==================
+
+550 ps is the shortest margin that keeps the move under 1 ps, and the
+line_shift row holds it there (<= 1 ps at ss_cold). The rows
+clock_insertion_rise (<= 194.4 ps) and clock_insertion_fall (>= 262 ps) tie
+the SDC to the analog clock tree at ff_hot and ss_cold, and
+crossings/dynamic.toml holds them with line_hold at the crossings where the
+ends bind. Only the maximum bound binds at the slow Liberty corner and only
+the minimum bound at the fast one, although both are applied at both.
 
 Every timing figure carries a 5 % derate, early and late. The outputs leave
 the decoder through sky130_fd_sc_hd__buf_2 cells, which the flow keeps at
@@ -105,24 +132,26 @@ OpenROAD session for each Liberty corner and reads the detailed router's
 count of violations. The slow corner is ss at -40 C and 1.60 V, the fast
 corner ff at -40 C and 1.95 V.
 
-flow/run.sh at commit 799788a (routed layout with extracted parasitics,
-74 s wall time) gave:
+The clock is a single buf_12 at the centre of the flops
+(flow/clock_tree.tcl), and the inverters of the reset-to-one bits are set
+to inv_2 (flow/output_cells.tcl). flow/run.sh at commit be3a576 (routed
+layout with extracted parasitics, 84 s wall time) gave:
 
 ======================== ========= ========= ==========
 Figure                   slow      fast      Limit
 ======================== ========= ========= ==========
-setup slack              0.195 ns  1.458 ns  >= 0
-hold slack               0.162 ns  0.157 ns  >= 0
+setup slack              0.015 ns  1.154 ns  >= 0
+hold slack               0.366 ns  0.064 ns  >= 0
 route violations         0                   0
 ======================== ========= ========= ==========
 
-The latest line is t1 at the slow corner: 0.57 ns of clock tree, 0.84 ns
-from clk to Q of the reset flop, 0.11 ns for the inverter of a
-reset-to-one bit and 0.37 ns in the output cell, 1.885 ns against 2.08 ns.
-The earliest is b2 at the fast corner: 0.19 ns of clock tree, 0.19 ns from
-clk to Q and 0.11 ns in the output cell, 0.487 ns against 0.33 ns. Hold
-repair found no violation, and clock tree synthesis built two levels of
-clkbuf_8 (three buffers).
+The latest line is t2 at the slow corner: 0.36 ns of clock, 0.88 ns from
+clk to Q of the reset flop, 0.11 ns in the inverter of its reset-to-one
+bit and 0.34 ns in the output cell, 1.687 ns against 1.702 ns (2.0 ns less
+0.298 ns). The earliest is b2 at the fast corner: 0.12 ns of clock,
+0.19 ns from clk to Q and 0.11 ns in the output cell, 0.419 ns against
+0.355 ns. Before the change the clock tree had two levels of clkbuf_8
+(0.57 ns at the slow corner, 0.19 ns at the fast one).
 
 Clock-to-output in the testbenches
 ----------------------------------
@@ -137,9 +166,9 @@ vdd of 1.7 V, tclkq_fast above 1.9 V and tclkq_typical between.
 ========= ========= ==========================================
 Corner    tclkq     Taken as
 ========= ========= ==========================================
-slow      1.519 ns  latest over all lines, ss_n40C_1v60
-fast      0.375 ns  earliest over all lines, ff_n40C_1v95
-typical   0.754 ns  latest over all lines, tt_025C_1v80
+slow      1.342 ns  latest over all lines, ss_n40C_1v60
+fast      0.307 ns  earliest over all lines, ff_n40C_1v95
+typical   0.652 ns  latest over all lines, tt_025C_1v80
 ========= ========= ==========================================
 
 With these values the timing bench (schematic, commit 799788a) gives:

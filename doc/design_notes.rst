@@ -490,6 +490,40 @@ Line window from the latches' own timing
    line_margin row holds the arrival at ss_cold and the line_hold row
    (>= 150 ps at ff_hot) the earliest change after the latch close.
 
+Setup end inside the latch's kickback
+   The 200 ps line margin let the switching time depend on the arrival:
+   at ss_cold the crossings moved 8.7 ps (rising line) with the lines
+   200 ps before the opening and 1.05 ps at 500 ps (bench/line_setup.sp,
+   commit be3a576). A line that changes in the closed phase kicks the held
+   node of the latch, which has not recovered when a late line meets the
+   opening. The line margin is now 550 ps (0.92 ps), the setup end counts
+   from the clk fall with a 2.0 ns minimum high time and the smallest
+   falling-edge insertion at the slow crossings less 10 ps, and the hold
+   end from the largest rising-edge insertion at the fast crossings plus
+   10 ps. The line_shift row holds the move under 1 ps at ss_cold.
+
+Decoder too slow for the new window
+   Against 1.702 ns the routed decoder reached 1.885 ns. Its clock tree
+   had two levels of clkbuf_8, because the tree builder splits more than
+   15 sinks, and took 0.57 ns at the slow corner. A single buffer placed
+   by flow/clock_tree.tcl with the tree builder told to skip clk takes
+   0.39 ns. Reset flops with Q_N (dfrbp_1) in place of the inverter made
+   the reset-to-one bits slower (1.09 ns from clk to Q_N against 0.96 ns
+   for dfrtp_1 and inv_1), so they were not kept. The resizer did not
+   touch the inverters, which flow/output_cells.tcl now sets to inv_2, and
+   buf_12 in place of clkbuf_16 lowers the load on the clk pin. The setup
+   slack is 0.015 ns and the hold slack 0.064 ns (commit be3a576).
+
+Latch kickback on every code change (open)
+   Every line change falls in the closed phase, so the latch is kicked on
+   every code change. The held-high node dips to about half the supply:
+   0.864 of 1.62 V at ss_cold, 0.951 V at tt, 1.055 of 1.98 V at ff_hot
+   and 0.992 of 1.98 V at ff, -20 C, res high. bench/latch_hold.sp checks
+   the state only 0.8 ns after the close and the switch gates to 10 mV, at
+   three corners and without mismatch. Holding the latch's tail node
+   would cut the kick and the sensitivity to late data. This is not
+   mended here.
+
 Unknown test in the logic bench
    In Icarus, $isunknown on a concatenation inside an automatic task
    returned 1 for the known vector 19'b0000000000000010000, so every check

@@ -55,16 +55,19 @@ def text(kind):
     return "\n".join(lines)
 
 
-# the line window's rows where its ends bind: the latch close at the fast high-supply crossings,
-# the latch opening at the slow low-supply ones
+# the line window's rows where its ends bind: the latch close and the earliest line change at the
+# high-supply crossings, the latch opening and the latest line at the low-supply ones
 def window_rows():
-    fast = [f'"{p}_{t}_vh_ih"' for p in ("fs", "ff") for t in TEMPERATURES]
-    slow = [f'"ss_{t}_vl_il"' for t in TEMPERATURES]
+    fast = [f'"{p}_{t}_vh_ih"' for p in PROCESSES for t in TEMPERATURES]
+    slow = [f'"{p}_{t}_vl_il"' for p in PROCESSES for t in TEMPERATURES]
+    slow_process = [f'"ss_{t}_vl_il"' for t in TEMPERATURES]
     rows = [("line_hold", "line_hold_ps", "min = 150", fast,
              "Smallest time from the latch clock's rise to the first change of a line at a latch input after it"),
-            ("clock_insertion_rise", "clock_insertion_rise_ps", "max = 194.4", fast,
+            ("clock_insertion_rise", "clock_insertion_rise_ps", "max = 210", fast,
              "Largest delay from the clk pin's rise to the latch clock's rise, the hold end of flow/constraint.sdc"),
-            ("clock_insertion_fall", "clock_insertion_fall_ps", "min = 262", slow,
+            ("line_margin", "line_margin_ps", "min = 550", slow,
+             "Smallest time from a line reaching 50 % at a latch input to the latch opening"),
+            ("clock_insertion_fall", "clock_insertion_fall_ps", "min = 261", slow_process,
              "Smallest delay from the clk pin's fall to the latch clock's fall, the setup end of flow/constraint.sdc")]
     lines = []
     for name, figure, limit, corners, about in rows:
@@ -72,21 +75,3 @@ def window_rows():
                   f"corners = [{', '.join(corners)}]",
                   'reason = "the ends of the line window bind at these crossings"', f'about = "{about}"', ""]
     return lines
-
-
-def main():
-    stale = []
-    for kind in ("static", "dynamic"):
-        path = FOLDER / f"{kind}.toml"
-        if "--check" not in sys.argv[1:]:
-            path.write_text(text(kind))
-        elif not path.exists() or path.read_text() != text(kind):
-            stale.append(path.name)
-    if stale:
-        print(f"crossings/ differs from tools/crossings.py: {' '.join(stale)}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
