@@ -149,7 +149,7 @@ names the run.
 * [C] ``make check`` (``signoff run`` on every configuration) at commit
   0629ba9.
 * [D] ``make datasheet`` at commit 09f870b, tt only.
-* [T] ``signoff sim signoff/dac.toml timing`` at commit TCOMMIT (schematic),
+* [T] ``signoff sim signoff/dac.toml timing`` at commit 57df52f (schematic),
   with the decoder routed under the line window of doc/decoder.rst.
 * [M] ``make mismatch`` at commits 3b8ee47 and 05fb8c8, the first-cut
   circuits with the schematic cs_array (doc/mismatch.rst).
@@ -373,7 +373,7 @@ Digital interface
 
 The code is sampled by the decoder at the rising edge of clk. Its
 registered lines change while the cell latches are shut, no earlier than
-0.355 ns after that edge, and are valid at least 550 ps before the latches
+0.370 ns after that edge, and are valid at least 550 ps before the latches
 open. Every cell latch is transparent while clk is low, so all nineteen
 cells change after the falling edge of clk, and decoder glitches never
 reach a switch. clk must be high for at least 2.0 ns in every period,
@@ -434,12 +434,12 @@ outputs 0.45 to 0.85 ns after the falling edge at the clk pin.
      - [C], sum
    * - Skew between switch-gate crossings at one edge
      -
-     - 1.26
-     - 1.97
+     - 1.29
+     - 2.15
      - ps
-     - [C]
+     - [T]
    * - Decoder line at 50 % to latch opening (ss_cold)
-     - LINEMARGIN
+     - 680
      -
      -
      - ps

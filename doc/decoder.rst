@@ -44,14 +44,14 @@ the falling edge, and the clock is declared with a 2.0 ns high time:
 Bound                      Value     Basis
 ========================== ========= ==============================================
 minimum clk high time      2.0 ns    create_clock -waveform {0 2.0}
-earliest change            0.355 ns  after the rise: largest rising-edge insertion
-                                     at the fast crossings (194.4 ps, fs, -20 C,
-                                     1.98 V, res high), latch hold (0 ps), 150 ps
-                                     and 10 ps of insertion spread
-latest arrival             0.298 ns  before the fall: 550 ps line margin less the
+earliest change            0.370 ns  after the rise: largest rising-edge insertion
+                                     at the high-supply crossings (209.6 ps, fs,
+                                     85 C, 1.98 V, res high), latch hold (0 ps),
+                                     150 ps and 10 ps of insertion spread
+latest arrival             0.299 ns  before the fall: 550 ps line margin less the
                                      smallest falling-edge insertion at the slow
-                                     crossings (262.0 ps, ss, 85 C, 1.62 V, res
-                                     low) and 10 ps of spread
+                                     low-supply crossings (261.0 ps, ss, 85 C,
+                                     1.62 V, res low) and 10 ps of spread
 output load                25 fF     200 um line (20 fF) and one latch input
 code and rst_n input delay 0.5 to    launched on the same rising edge by registers
                            2.0 ns    behind their own clock tree
@@ -80,10 +80,11 @@ Line before the opening      Rising line (ps)  Falling line (ps)
 
 550 ps is the shortest margin that keeps the move under 1 ps, and the
 line_shift row holds it there (<= 1 ps at ss_cold). The rows
-clock_insertion_rise (<= 194.4 ps) and clock_insertion_fall (>= 262 ps) tie
-the SDC to the analog clock tree at ff_hot and ss_cold, and
-crossings/dynamic.toml holds them with line_hold at the crossings where the
-ends bind. Only the maximum bound binds at the slow Liberty corner and only
+clock_insertion_rise (<= 210 ps) and clock_insertion_fall (>= 261 ps) tie
+the SDC to the analog clock tree at ff_hot and ss_cold.
+crossings/dynamic.toml holds clock_insertion_rise and line_hold at every
+high-supply crossing, line_margin (>= 550 ps) at every low-supply crossing
+and clock_insertion_fall at the ss low-supply crossings. Only the maximum bound binds at the slow Liberty corner and only
 the minimum bound at the fast one, although both are applied at both.
 
 Every timing figure carries a 5 % derate, early and late. The outputs leave
@@ -134,23 +135,23 @@ corner ff at -40 C and 1.95 V.
 
 The clock is a single buf_12 at the centre of the flops
 (flow/clock_tree.tcl), and the inverters of the reset-to-one bits are set
-to inv_2 (flow/output_cells.tcl). flow/run.sh at commit be3a576 (routed
-layout with extracted parasitics, 84 s wall time) gave:
+to inv_2 (flow/output_cells.tcl). flow/run.sh at commit 57df52f (routed
+layout with extracted parasitics, 81 s wall time) gave:
 
 ======================== ========= ========= ==========
 Figure                   slow      fast      Limit
 ======================== ========= ========= ==========
-setup slack              0.015 ns  1.154 ns  >= 0
-hold slack               0.366 ns  0.064 ns  >= 0
+setup slack              0.013 ns  1.151 ns  >= 0
+hold slack               0.367 ns  0.048 ns  >= 0
 route violations         0                   0
 ======================== ========= ========= ==========
 
 The latest line is t2 at the slow corner: 0.36 ns of clock, 0.88 ns from
 clk to Q of the reset flop, 0.11 ns in the inverter of its reset-to-one
-bit and 0.34 ns in the output cell, 1.687 ns against 1.702 ns (2.0 ns less
-0.298 ns). The earliest is b2 at the fast corner: 0.12 ns of clock,
-0.19 ns from clk to Q and 0.11 ns in the output cell, 0.419 ns against
-0.355 ns. Before the change the clock tree had two levels of clkbuf_8
+bit and 0.34 ns in the output cell, 1.688 ns against 1.701 ns (2.0 ns less
+0.299 ns). The earliest is b2 at the fast corner: 0.12 ns of clock,
+0.19 ns from clk to Q and 0.11 ns in the output cell, 0.418 ns against
+0.370 ns. Before the change the clock tree had two levels of clkbuf_8
 (0.57 ns at the slow corner, 0.19 ns at the fast one).
 
 Clock-to-output in the testbenches
@@ -160,33 +161,41 @@ flow/run.sh also writes bench/decoder_timing.sp, the time from the clk pin
 to the inputs of the output cells, and fails when the committed file
 differs from the run by more than its rounding (``flow/run.sh --write``
 rewrites it). The output cells themselves are left out, because
-bench/decoder_front.sp simulates them. The decks take tclkq_slow below a
-vdd of 1.7 V, tclkq_fast above 1.9 V and tclkq_typical between.
+bench/decoder_front.sp simulates them. The decks take the slow value below
+a vdd of 1.7 V, the fast value above 1.9 V and the typical value between.
+The file gives each line's own rise and fall (latest at slow and typical,
+earliest at fast) and, for decks that take one value, the worst over all
+lines. The timing and function benches give each line its own: d_cosim
+switches after 10 ps and a d_buffer per line adds the rest of that line's
+delay for each edge. The other benches take the single value.
 
-========= ========= ==========================================
-Corner    tclkq     Taken as
-========= ========= ==========================================
-slow      1.342 ns  latest over all lines, ss_n40C_1v60
-fast      0.307 ns  earliest over all lines, ff_n40C_1v95
-typical   0.652 ns  latest over all lines, tt_025C_1v80
-========= ========= ==========================================
+========= ========= =============== ==========================================
+Corner    tclkq     Lines           Taken as
+========= ========= =============== ==========================================
 
-With these values the timing bench (schematic, commit 799788a) gives:
+slow      1.346 ns  1.075-1.346 ns  latest over all lines, ss_n40C_1v60
+fast      0.307 ns  0.307-0.388 ns  earliest over all lines, ff_n40C_1v95
+typical   0.654 ns  0.519-0.654 ns  latest over all lines, tt_025C_1v80
+========= ========= =============== ==========================================
 
-=============================== ======== ======== ======== ==========
+With these values the timing bench (schematic, commit 57df52f) gives:
+
+=============================== ======== ======== ======== =================
 Figure                          tt       ss_cold  ff_hot   Row
-=============================== ======== ======== ======== ==========
-line_margin_ps                  1284.9   507.6    1661.4   >= 200, ss_cold
-line_hold_ps                    722.6    1504.8   334.1    >= 150, ff_hot
-clock_insertion_ps              207.1    286.5    176.8
-CPU time of the run             62 s     49 s     67 s
-=============================== ======== ======== ======== ==========
+=============================== ======== ======== ======== =================
+line_margin_ps                  1384.8   680.4    1647.7   >= 550, ss_cold
+line_hold_ps                    490.4    1073.8   274.4    >= 150, ff_hot
+clock_insertion_rise_ps         196.1    262.5    164.3    <= 210, ff_hot
+clock_insertion_fall_ps         206.9    286.4    176.5    >= 261, ss_cold
+skew_ps                         1.29     2.15     0.91     <= 3
+CPU time of the run             68 s     86 s     74 s
+=============================== ======== ======== ======== =================
 
 line_hold_ps is the smallest time from the latch clock (clk_cells) at 50 %
 rising to the first line change at a latch input after it, each line
-taken against the close of its own clk rise. The function bench at ff_hot
-with the same decoder gave 0 wrong codes (worst code error 0.048 LSB,
-324 s CPU time).
+taken against the close of its own clk rise. The function bench at ss_cold with the
+same decoder gave 0 wrong codes (worst code error 0.026 LSB, 251 s CPU
+time).
 
 Logic bench
 -----------

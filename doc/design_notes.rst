@@ -498,12 +498,21 @@ Setup end inside the latch's kickback
    node of the latch, which has not recovered when a late line meets the
    opening. The line margin is now 550 ps (0.92 ps), the setup end counts
    from the clk fall with a 2.0 ns minimum high time and the smallest
-   falling-edge insertion at the slow crossings less 10 ps, and the hold
-   end from the largest rising-edge insertion at the fast crossings plus
-   10 ps. The line_shift row holds the move under 1 ps at ss_cold.
+   falling-edge insertion at the slow low-supply crossings less 10 ps, and
+   the hold end from the largest rising-edge insertion at the high-supply
+   crossings plus 10 ps. The line_shift row holds the move under 1 ps at
+   ss_cold.
+
+Hold end from the cold fast crossing only
+   Taken at fs, -20 C, 1.98 V with the resistor high, the rising-edge
+   insertion was 193.4 ps and the hold end 0.355 ns. The 17 dynamic
+   crossings (commit 650e2e4) gave 209.6 ps at fs, 85 C, 1.98 V and
+   209.1 ps at ss, 85 C, 1.98 V, so the damped clock tree is slowest hot
+   at the high supply too. The hold end is now 0.370 ns, and the
+   clock_insertion_rise row holds 210 ps at every high-supply crossing.
 
 Decoder too slow for the new window
-   Against 1.702 ns the routed decoder reached 1.885 ns. Its clock tree
+   Against about 1.70 ns the routed decoder reached 1.885 ns. Its clock tree
    had two levels of clkbuf_8, because the tree builder splits more than
    15 sinks, and took 0.57 ns at the slow corner. A single buffer placed
    by flow/clock_tree.tcl with the tree builder told to skip clk takes
@@ -512,7 +521,7 @@ Decoder too slow for the new window
    for dfrtp_1 and inv_1), so they were not kept. The resizer did not
    touch the inverters, which flow/output_cells.tcl now sets to inv_2, and
    buf_12 in place of clkbuf_16 lowers the load on the clk pin. The setup
-   slack is 0.015 ns and the hold slack 0.064 ns (commit be3a576).
+   slack is 0.013 ns and the hold slack 0.048 ns (commit 57df52f).
 
 Latch kickback on every code change (open)
    Every line change falls in the closed phase, so the latch is kicked on

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits and the plan. A second review of the plan
-added four cases (C1 to C4), and the decoder's flow added C5. Each row gives the failing case, its severity,
+added four cases (C1 to C4), the decoder's flow added C5, and a review of
+the line window of C5 added W1 to W5. Each row gives the failing case, its severity,
 the fix and the test or run that covers it. "Run" names the first run that
 exercised the fix; a row whose test does not exist yet says so.
 
@@ -139,6 +140,60 @@ exercised the fix; a row whose test does not exist yet says so.
        corner, hold slack 0.157 ns at the fast corner, 0 route violations.
        timing bench with that decoder (commit 799788a): line_margin
        507.6 ps at ss_cold, line_hold 334.1 ps at ff_hot.
+   * - W1
+     - serious
+     - The 200 ps line margin of C5 left the switching time dependent on
+       the line's arrival. At ss_cold the crossings moved 8.6 ps with the
+       lines 201 ps before the opening, because the latch's kickback is
+       still under way when it opens, and d_cosim gave every line the same
+       delay, so the skew row could not see the decoder's spread.
+     - The margin is 550 ps, where the crossings move 0.92 ps
+       (bench/line_setup.sp, line_shift row <= 1 ps at ss_cold). The
+       decoder was rebuilt to meet it: one clock buffer level
+       (flow/clock_tree.tcl) and inv_2 on the reset-to-one bits. Each line
+       takes its own rise and fall delay from the flow in the timing and
+       function benches.
+     - line_setup at ss_cold (commit be3a576). flow bench (commit
+       57df52f): setup slack 0.013 ns, hold slack 0.048 ns, 0 route
+       violations. timing bench at ss_cold (commit 57df52f): line_margin
+       680.4 ps, skew 2.15 ps.
+   * - W2
+     - moderate
+     - The setup end assumed a clk high time of exactly 2.0 ns, which no
+       document stated.
+     - The clock is declared with create_clock -waveform {0 2.0} and the
+       latest arrival counts from its fall. The datasheet and
+       doc/decoder.rst state a minimum clk high time of 2.0 ns.
+     - flow bench (commit 57df52f).
+   * - W3
+     - moderate
+     - Nothing tied constraint.sdc to the measured clock insertion, and the
+       plan's 300 ps budget no longer matched the window.
+     - tools/timing.py prints the rising-edge and falling-edge insertion
+       apart. clock_insertion_rise (<= 210 ps) and clock_insertion_fall
+       (>= 261 ps) hold the values the SDC assumes at ff_hot and ss_cold,
+       and at the crossings where each end binds.
+     - tests/test_timing.py; timing bench at tt, ss_cold and ff_hot and
+       the dynamic crossings (commit 57df52f).
+   * - W4
+     - minor
+     - Each end was taken at one corner without the resistor's own corner
+       or the insertion spread, and line_hold ran at ff_hot only.
+     - The ends use the largest rising-edge insertion at the high-supply
+       crossings (209.6 ps at fs, 85 C, 1.98 V, res high, larger than the
+       review's 194.4 ps at -20 C) plus 10 ps, and the smallest
+       falling-edge insertion at the slow low-supply crossings (261.0 ps at
+       ss, 85 C, 1.62 V, res low) less 10 ps. line_hold runs at every
+       high-supply crossing, line_margin at every low-supply one.
+     - signoff sim crossings/dynamic.toml timing, 17 crossings (commit
+       57df52f): CROSSFIG.
+   * - W5
+     - minor
+     - The datasheet still said the lines settle while clk is high and gave
+       1 453 ps of line margin.
+     - Digital interface and timing table updated, with the clock high time
+       and the line window.
+     - doc/datasheet.rst.
 
 First cut review
 ----------------
