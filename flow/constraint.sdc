@@ -22,11 +22,11 @@ set_false_path -hold -from [get_ports rst_n]
 # analog tree. A line may change 0.370 ns after the clk rise at the earliest: the largest rising-edge
 # insertion at the high-supply crossings (209.6 ps, fs at 85 C, 1.98 V, res high), the latch hold
 # taken as 0 (-7.9 ps by bench/latch_hold.sp at ff_hot), 150 ps and 10 ps of insertion spread. It
-# must be valid 0.299 ns before the clk fall at the latest: 550 ps before the latch opens, where the
+# must be valid 0.300 ns before the clk fall at the latest: 550 ps before the latch opens, where the
 # switching time no longer moves with the line's arrival (bench/line_setup.sp at ss_cold), less the
-# smallest falling-edge insertion at the slow low-supply crossings (261.0 ps, ss at 85 C, 1.62 V,
-# res low) and 10 ps of spread. The 20 fF of wire to the latch is part of the output load.
-set_output_delay -max 0.299 -clock clk -clock_fall [all_outputs]
+# smallest falling-edge insertion at the slow low-supply crossings (260.7 ps at ss, 85 C, 1.62 V,
+# res low, taken as 260 ps) and 10 ps of spread. The 20 fF of wire to the latch is part of the output load.
+set_output_delay -max 0.300 -clock clk -clock_fall [all_outputs]
 set_output_delay -min -0.370 -clock clk -add_delay [all_outputs]
 
 # derates

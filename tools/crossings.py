@@ -67,7 +67,7 @@ def window_rows():
              "Largest delay from the clk pin's rise to the latch clock's rise, the hold end of flow/constraint.sdc"),
             ("line_margin", "line_margin_ps", "min = 550", slow,
              "Smallest time from a line reaching 50 % at a latch input to the latch opening"),
-            ("clock_insertion_fall", "clock_insertion_fall_ps", "min = 261", slow_process,
+            ("clock_insertion_fall", "clock_insertion_fall_ps", "min = 260", slow_process,
              "Smallest delay from the clk pin's fall to the latch clock's fall, the setup end of flow/constraint.sdc")]
     lines = []
     for name, figure, limit, corners, about in rows:
@@ -75,3 +75,21 @@ def window_rows():
                   f"corners = [{', '.join(corners)}]",
                   'reason = "the ends of the line window bind at these crossings"', f'about = "{about}"', ""]
     return lines
+
+
+def main():
+    stale = []
+    for kind in ("static", "dynamic"):
+        path = FOLDER / f"{kind}.toml"
+        if "--check" not in sys.argv[1:]:
+            path.write_text(text(kind))
+        elif not path.exists() or path.read_text() != text(kind):
+            stale.append(path.name)
+    if stale:
+        print(f"crossings/ differs from tools/crossings.py: {' '.join(stale)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
