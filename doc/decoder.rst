@@ -48,10 +48,11 @@ earliest change            0.370 ns  after the rise: largest rising-edge inserti
                                      at the high-supply crossings (209.6 ps, fs,
                                      85 C, 1.98 V, res high), latch hold (0 ps),
                                      150 ps and 10 ps of insertion spread
-latest arrival             0.299 ns  before the fall: 550 ps line margin less the
+latest arrival             0.300 ns  before the fall: 550 ps line margin less the
                                      smallest falling-edge insertion at the slow
-                                     low-supply crossings (261.0 ps, ss, 85 C,
-                                     1.62 V, res low) and 10 ps of spread
+                                     low-supply crossings (260.7 ps, ss, 85 C,
+                                     1.62 V, res low, taken as 260 ps) and
+                                     10 ps of spread
 output load                25 fF     200 um line (20 fF) and one latch input
 code and rst_n input delay 0.5 to    launched on the same rising edge by registers
                            2.0 ns    behind their own clock tree
@@ -80,7 +81,7 @@ Line before the opening      Rising line (ps)  Falling line (ps)
 
 550 ps is the shortest margin that keeps the move under 1 ps, and the
 line_shift row holds it there (<= 1 ps at ss_cold). The rows
-clock_insertion_rise (<= 210 ps) and clock_insertion_fall (>= 261 ps) tie
+clock_insertion_rise (<= 210 ps) and clock_insertion_fall (>= 260 ps) tie
 the SDC to the analog clock tree at ff_hot and ss_cold.
 crossings/dynamic.toml holds clock_insertion_rise and line_hold at every
 high-supply crossing, line_margin (>= 550 ps) at every low-supply crossing
@@ -135,21 +136,21 @@ corner ff at -40 C and 1.95 V.
 
 The clock is a single buf_12 at the centre of the flops
 (flow/clock_tree.tcl), and the inverters of the reset-to-one bits are set
-to inv_2 (flow/output_cells.tcl). flow/run.sh at commit 57df52f (routed
-layout with extracted parasitics, 81 s wall time) gave:
+to inv_2 (flow/output_cells.tcl). flow/run.sh at commit c8ce3bb (routed
+layout with extracted parasitics, 70 s wall time) gave:
 
 ======================== ========= ========= ==========
 Figure                   slow      fast      Limit
 ======================== ========= ========= ==========
-setup slack              0.013 ns  1.151 ns  >= 0
+setup slack              0.012 ns  1.151 ns  >= 0
 hold slack               0.367 ns  0.048 ns  >= 0
 route violations         0                   0
 ======================== ========= ========= ==========
 
 The latest line is t2 at the slow corner: 0.36 ns of clock, 0.88 ns from
 clk to Q of the reset flop, 0.11 ns in the inverter of its reset-to-one
-bit and 0.34 ns in the output cell, 1.688 ns against 1.701 ns (2.0 ns less
-0.299 ns). The earliest is b2 at the fast corner: 0.12 ns of clock,
+bit and 0.34 ns in the output cell, 1.688 ns against 1.700 ns (2.0 ns less
+0.300 ns). The earliest is b2 at the fast corner: 0.12 ns of clock,
 0.19 ns from clk to Q and 0.11 ns in the output cell, 0.418 ns against
 0.370 ns. Before the change the clock tree had two levels of clkbuf_8
 (0.57 ns at the slow corner, 0.19 ns at the fast one).
@@ -178,7 +179,8 @@ fast      0.307 ns  0.307-0.388 ns  earliest over all lines, ff_n40C_1v95
 typical   0.654 ns  0.519-0.654 ns  latest over all lines, tt_025C_1v80
 ========= ========= =============== ==========================================
 
-With these values the timing bench (schematic, commit 57df52f) gives:
+With these values the timing bench (schematic, commit 57df52f, the same
+decoder timing as c8ce3bb) gives:
 
 =============================== ======== ======== ======== =================
 Figure                          tt       ss_cold  ff_hot   Row
@@ -186,7 +188,7 @@ Figure                          tt       ss_cold  ff_hot   Row
 line_margin_ps                  1384.8   680.4    1647.7   >= 550, ss_cold
 line_hold_ps                    490.4    1073.8   274.4    >= 150, ff_hot
 clock_insertion_rise_ps         196.1    262.5    164.3    <= 210, ff_hot
-clock_insertion_fall_ps         206.9    286.4    176.5    >= 261, ss_cold
+clock_insertion_fall_ps         206.9    286.4    176.5    >= 260, ss_cold
 skew_ps                         1.29     2.15     0.91     <= 3
 CPU time of the run             68 s     86 s     74 s
 =============================== ======== ======== ======== =================

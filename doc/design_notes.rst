@@ -418,10 +418,13 @@ vddio mirror margin    >= 300 mV    321.7 mV          fs, hot, vdd 1.98, vddio 2
 rout                   >= 100 kohm  2 426 kohm        sf, cold, vdd 1.62, vddio 3.63, 45 uA
 thin-oxide node        <= 1.98 V    1.979 V           fs, hot, vdd 1.98, vddio 2.97, 55 uA
 vddio current, no vdd  <= 0.05 mA   0.0026 mA         ff, cold, vddio 3.63
-line margin            >= 200 ps    1 427 ps          sf, cold, both supplies low
+line margin            >= 550 ps    653.9 ps          sf, cold, both supplies low
+line hold              >= 150 ps    240.7 ps          fs, hot, both supplies high
+rising-edge insertion  <= 210 ps    209.6 ps          fs, hot, both supplies high
+falling-edge insertion >= 260 ps    260.7 ps          ss, hot, both supplies low
 clock insertion        (300 ps)     268 ps            ss, cold, both supplies low
 clock to crossing      (600 ps)     538 ps            ss, cold, both supplies low
-skew                   <= 3 ps      2.07 ps           fs, cold, both supplies low
+skew                   <= 3 ps      2.19 ps           fs, cold, both supplies low
 rail peak              <= 10 mV     7.98 mV           fs, hot, both supplies high
 rail at next opening   <= 1 mV      0.87 mV           ss, hot, both supplies low
 settling               <= 2 ns      0.574 ns          fs, hot, both supplies low
@@ -429,8 +432,12 @@ settling               <= 2 ns      0.574 ns          fs, hot, both supplies low
 
 The static figures come from ``signoff sim crossings/static.toml headroom
 rout powerup`` at commit 92082f6 (the rout bench of that commit), the
-dynamic ones from ``signoff sim crossings/dynamic.toml timing settle`` at
-commit 2750af7. What failed at the crossings on the way there, each mended
+settling figure from ``signoff sim crossings/dynamic.toml timing settle``
+at commit 2750af7, and the timing figures from ``signoff sim
+crossings/dynamic.toml timing`` with the decoder of commit c8ce3bb, each
+line with its own delay (16 min of CPU time for the 17 runs). The falling-edge insertion row runs at
+the ss low-supply crossings only, line hold and rising-edge insertion at the
+high-supply crossings and line margin at the low-supply ones. What failed at the crossings on the way there, each mended
 and described above: the array cascode and source split across the core
 supply, the turn-around input cascode at fast and hot crossings, the native
 leg cascodes and the clamp sink at the slow-nfet cold crossings, the vddio
@@ -521,7 +528,7 @@ Decoder too slow for the new window
    for dfrtp_1 and inv_1), so they were not kept. The resizer did not
    touch the inverters, which flow/output_cells.tcl now sets to inv_2, and
    buf_12 in place of clkbuf_16 lowers the load on the clk pin. The setup
-   slack is 0.013 ns and the hold slack 0.048 ns (commit 57df52f).
+   slack is 0.012 ns and the hold slack 0.048 ns (commit c8ce3bb).
 
 Latch kickback on every code change (open)
    Every line change falls in the closed phase, so the latch is kicked on

@@ -154,7 +154,7 @@ exercised the fix; a row whose test does not exist yet says so.
        takes its own rise and fall delay from the flow in the timing and
        function benches.
      - line_setup at ss_cold (commit be3a576). flow bench (commit
-       57df52f): setup slack 0.013 ns, hold slack 0.048 ns, 0 route
+       c8ce3bb): setup slack 0.012 ns, hold slack 0.048 ns, 0 route
        violations. timing bench at ss_cold (commit 57df52f): line_margin
        680.4 ps, skew 2.15 ps.
    * - W2
@@ -164,17 +164,17 @@ exercised the fix; a row whose test does not exist yet says so.
      - The clock is declared with create_clock -waveform {0 2.0} and the
        latest arrival counts from its fall. The datasheet and
        doc/decoder.rst state a minimum clk high time of 2.0 ns.
-     - flow bench (commit 57df52f).
+     - flow bench (commit c8ce3bb).
    * - W3
      - moderate
      - Nothing tied constraint.sdc to the measured clock insertion, and the
        plan's 300 ps budget no longer matched the window.
      - tools/timing.py prints the rising-edge and falling-edge insertion
        apart. clock_insertion_rise (<= 210 ps) and clock_insertion_fall
-       (>= 261 ps) hold the values the SDC assumes at ff_hot and ss_cold,
+       (>= 260 ps) hold the values the SDC assumes at ff_hot and ss_cold,
        and at the crossings where each end binds.
-     - tests/test_timing.py; timing bench at tt, ss_cold and ff_hot and
-       the dynamic crossings (commit 57df52f).
+     - tests/test_timing.py; timing bench at tt, ss_cold and ff_hot
+       (commit 57df52f) and the dynamic crossings (commit c8ce3bb).
    * - W4
      - minor
      - Each end was taken at one corner without the resistor's own corner
@@ -182,11 +182,15 @@ exercised the fix; a row whose test does not exist yet says so.
      - The ends use the largest rising-edge insertion at the high-supply
        crossings (209.6 ps at fs, 85 C, 1.98 V, res high, larger than the
        review's 194.4 ps at -20 C) plus 10 ps, and the smallest
-       falling-edge insertion at the slow low-supply crossings (261.0 ps at
-       ss, 85 C, 1.62 V, res low) less 10 ps. line_hold runs at every
-       high-supply crossing, line_margin at every low-supply one.
+       falling-edge insertion at the slow low-supply crossings (260.7 ps at
+       ss, 85 C, 1.62 V, res low, taken as 260 ps) less 10 ps. line_hold
+       runs at every high-supply crossing, line_margin at every low-supply
+       one.
      - signoff sim crossings/dynamic.toml timing, 17 crossings (commit
-       57df52f): CROSSFIG.
+       c8ce3bb, 16 min of CPU time): line_hold 240.7 ps at fs, 85 C,
+       1.98 V, clock_insertion_rise 209.6 ps at the same crossing,
+       line_margin 653.9 ps at sf, -20 C, 1.62 V, clock_insertion_fall
+       260.7 ps at ss, 85 C, 1.62 V, skew 2.19 ps, every row met.
    * - W5
      - minor
      - The datasheet still said the lines settle while clk is high and gave
