@@ -79,14 +79,15 @@ Line before the opening      Rising line (ps)  Falling line (ps)
 200 ps                       8.71              3.39
 ============================ ================= ==================
 
-550 ps is the shortest margin that keeps the move under 1 ps, and the
-line_shift row holds it there (<= 1 ps at ss_cold). The rows
+550 ps is the shortest tested margin that keeps the move under 1 ps, and
+the line_shift row holds it there (<= 1 ps at ss_cold). The rows
 clock_insertion_rise (<= 210 ps) and clock_insertion_fall (>= 260 ps) tie
 the SDC to the analog clock tree at ff_hot and ss_cold.
 crossings/dynamic.toml holds clock_insertion_rise and line_hold at every
 high-supply crossing, line_margin (>= 550 ps) at every low-supply crossing
-and clock_insertion_fall at the ss low-supply crossings. Only the maximum bound binds at the slow Liberty corner and only
-the minimum bound at the fast one, although both are applied at both.
+and clock_insertion_fall at the ss low-supply crossings. Only the maximum
+bound binds at the slow Liberty corner and only the minimum bound at the
+fast one, although both are applied at both.
 
 Every timing figure carries a 5 % derate, early and late. The outputs leave
 the decoder through sky130_fd_sc_hd__buf_2 cells, which the flow keeps at

@@ -523,7 +523,7 @@ Decoder too slow for the new window
    had two levels of clkbuf_8, because the tree builder splits more than
    15 sinks, and took 0.57 ns at the slow corner. A single buffer placed
    by flow/clock_tree.tcl with the tree builder told to skip clk takes
-   0.39 ns. Reset flops with Q_N (dfrbp_1) in place of the inverter made
+   0.39 ns as clkbuf_16 and 0.36 ns as buf_12. Reset flops with Q_N (dfrbp_1) in place of the inverter made
    the reset-to-one bits slower (1.09 ns from clk to Q_N against 0.96 ns
    for dfrtp_1 and inv_1), so they were not kept. The resizer did not
    touch the inverters, which flow/output_cells.tcl now sets to inv_2, and
@@ -534,7 +534,8 @@ Latch kickback on every code change (open)
    Every line change falls in the closed phase, so the latch is kicked on
    every code change. The held-high node dips to about half the supply:
    0.864 of 1.62 V at ss_cold, 0.951 V at tt, 1.055 of 1.98 V at ff_hot
-   and 0.992 of 1.98 V at ff, -20 C, res high. bench/latch_hold.sp checks
+   and 0.992 of 1.98 V at ff, -20 C, res high (runs of the review of the
+   line window, W1 to W5, not repeated here). bench/latch_hold.sp checks
    the state only 0.8 ns after the close and the switch gates to 10 mV, at
    three corners and without mismatch. Holding the latch's tail node
    would cut the kick and the sensitivity to late data. This is not
