@@ -418,10 +418,13 @@ vddio mirror margin    >= 300 mV    321.7 mV          fs, hot, vdd 1.98, vddio 2
 rout                   >= 100 kohm  2 426 kohm        sf, cold, vdd 1.62, vddio 3.63, 45 uA
 thin-oxide node        <= 1.98 V    1.979 V           fs, hot, vdd 1.98, vddio 2.97, 55 uA
 vddio current, no vdd  <= 0.05 mA   0.0026 mA         ff, cold, vddio 3.63
-line margin            >= 200 ps    1 427 ps          sf, cold, both supplies low
+line margin            >= 550 ps    653.9 ps          sf, cold, both supplies low
+line hold              >= 150 ps    240.7 ps          fs, hot, both supplies high
+rising-edge insertion  <= 210 ps    209.6 ps          fs, hot, both supplies high
+falling-edge insertion >= 260 ps    260.7 ps          ss, hot, both supplies low
 clock insertion        (300 ps)     268 ps            ss, cold, both supplies low
 clock to crossing      (600 ps)     538 ps            ss, cold, both supplies low
-skew                   <= 3 ps      2.07 ps           fs, cold, both supplies low
+skew                   <= 3 ps      2.19 ps           fs, cold, both supplies low
 rail peak              <= 10 mV     7.98 mV           fs, hot, both supplies high
 rail at next opening   <= 1 mV      0.87 mV           ss, hot, both supplies low
 settling               <= 2 ns      0.574 ns          fs, hot, both supplies low
@@ -429,8 +432,12 @@ settling               <= 2 ns      0.574 ns          fs, hot, both supplies low
 
 The static figures come from ``signoff sim crossings/static.toml headroom
 rout powerup`` at commit 92082f6 (the rout bench of that commit), the
-dynamic ones from ``signoff sim crossings/dynamic.toml timing settle`` at
-commit 2750af7. What failed at the crossings on the way there, each mended
+settling figure from ``signoff sim crossings/dynamic.toml timing settle``
+at commit 2750af7, and the timing figures from ``signoff sim
+crossings/dynamic.toml timing`` with the decoder of commit c8ce3bb, each
+line with its own delay (16 min of CPU time for the 17 runs). The falling-edge insertion row runs at
+the ss low-supply crossings only, line hold and rising-edge insertion at the
+high-supply crossings and line margin at the low-supply ones. What failed at the crossings on the way there, each mended
 and described above: the array cascode and source split across the core
 supply, the turn-around input cascode at fast and hot crossings, the native
 leg cascodes and the clamp sink at the slow-nfet cold crossings, the vddio
@@ -489,6 +496,50 @@ Line window from the latches' own timing
    repair and no routing violation (commit 799788a). On transistors the
    line_margin row holds the arrival at ss_cold and the line_hold row
    (>= 150 ps at ff_hot) the earliest change after the latch close.
+
+Setup end inside the latch's kickback
+   The 200 ps line margin let the switching time depend on the arrival:
+   at ss_cold the crossings moved 8.7 ps (rising line) with the lines
+   200 ps before the opening and 1.05 ps at 500 ps (bench/line_setup.sp,
+   commit be3a576). A line that changes in the closed phase kicks the held
+   node of the latch, which has not recovered when a late line meets the
+   opening. The line margin is now 550 ps (0.92 ps), the setup end counts
+   from the clk fall with a 2.0 ns minimum high time and the smallest
+   falling-edge insertion at the slow low-supply crossings less 10 ps, and
+   the hold end from the largest rising-edge insertion at the high-supply
+   crossings plus 10 ps. The line_shift row holds the move under 1 ps at
+   ss_cold.
+
+Hold end from the cold fast crossing only
+   Taken at fs, -20 C, 1.98 V with the resistor high, the rising-edge
+   insertion was 193.4 ps and the hold end 0.355 ns. The 17 dynamic
+   crossings (commit 650e2e4) gave 209.6 ps at fs, 85 C, 1.98 V and
+   209.1 ps at ss, 85 C, 1.98 V, so the damped clock tree is slowest hot
+   at the high supply too. The hold end is now 0.370 ns, and the
+   clock_insertion_rise row holds 210 ps at every high-supply crossing.
+
+Decoder too slow for the new window
+   Against about 1.70 ns the routed decoder reached 1.885 ns. Its clock tree
+   had two levels of clkbuf_8, because the tree builder splits more than
+   15 sinks, and took 0.57 ns at the slow corner. A single buffer placed
+   by flow/clock_tree.tcl with the tree builder told to skip clk takes
+   0.39 ns as clkbuf_16 and 0.36 ns as buf_12. Reset flops with Q_N (dfrbp_1) in place of the inverter made
+   the reset-to-one bits slower (1.09 ns from clk to Q_N against 0.96 ns
+   for dfrtp_1 and inv_1), so they were not kept. The resizer did not
+   touch the inverters, which flow/output_cells.tcl now sets to inv_2, and
+   buf_12 in place of clkbuf_16 lowers the load on the clk pin. The setup
+   slack is 0.012 ns and the hold slack 0.048 ns (commit c8ce3bb).
+
+Latch kickback on every code change (open)
+   Every line change falls in the closed phase, so the latch is kicked on
+   every code change. The held-high node dips to about half the supply:
+   0.864 of 1.62 V at ss_cold, 0.951 V at tt, 1.055 of 1.98 V at ff_hot
+   and 0.992 of 1.98 V at ff, -20 C, res high (runs of the review of the
+   line window, W1 to W5, not repeated here). bench/latch_hold.sp checks
+   the state only 0.8 ns after the close and the switch gates to 10 mV, at
+   three corners and without mismatch. Holding the latch's tail node
+   would cut the kick and the sensitivity to late data. This is not
+   mended here.
 
 Unknown test in the logic bench
    In Icarus, $isunknown on a concatenation inside an automatic task
