@@ -146,13 +146,15 @@ corners tt (27 C, nominal supplies), ss_cold (-20 C, supplies -10 %) and
 ff_hot (85 C, supplies +10 %), and typ is the tt figure. The source column
 names the run.
 
-* [C] ``make check`` (``signoff run`` on every configuration) at commit
-  0629ba9.
+* [C] ``bash .ci/run`` (``make check``, that is ``signoff run`` on every
+  configuration) on a clean clone of commit 6a6f1c3, with the decoder
+  routed under the line window of doc/decoder.rst.
 * [D] ``make datasheet`` at commit 09f870b, tt only.
-* [T] ``signoff sim signoff/dac.toml timing`` at commit 57df52f (schematic),
-  with the decoder routed under the line window of doc/decoder.rst.
-* [M] ``make mismatch`` at commits 3b8ee47 and 05fb8c8, the first-cut
-  circuits with the schematic cs_array (doc/mismatch.rst).
+* [M] the mismatch record of doc/mismatch.rst: 100 linearity samples at tt
+  and 20 at each extreme corner (commit a6cdec0), 3 sfdr samples at tt
+  (commit 22b8d87).
+* [R] the real-number model (doc/model.rst), with the parameters of its
+  bench in [C].
 
 .. list-table::
    :header-rows: 1
@@ -208,24 +210,38 @@ names the run.
      - LSB
      - [C]
    * - INL, before trim
-     - 200 samples at tt, 50 at each extreme corner
+     - 100 samples at tt, 20 at each extreme corner
      -
-     -
-     - 0.251
+     - 0.108
+     - 0.208
      - LSB
      - [M]
+   * - DNL, before trim
+     - 100 samples at tt, 20 at each extreme corner
+     -
+     - 0.083
+     - 0.162
+     - LSB
+     - [M]
+   * - INL, before trim
+     - 1000 draws of the model, unit sigma 0.774 %
+     -
+     - 0.107
+     - 0.293
+     - LSB
+     - [R]
    * - SFDR
      - 21.48 MHz, full-scale 128-point tone
      - 58.69
      - 58.81
-     - 58.91
+     - 58.92
      - dBc
      - [C]
    * - Circuit-only spur (output less its fitted ideal zero-order hold)
      - 21.48 MHz
      -
-     - -77.94
-     - -76.73
+     - -78.11
+     - -76.75
      - dBc
      - [C]
    * - SFDR
@@ -297,9 +313,8 @@ for a reference of 50 uA. The quantization limits of the two tones are 58.9 dBc 
 56.7 dBc (95.70 MHz), so at both tones the SFDR is set by the code
 sequence rather than by the circuit. The circuit-only spur of every corner
 at 21.48 MHz is the third harmonic (bin 33), and at 95.70 MHz (tt) it lies
-in bin 47. The [M] record comes from the first-cut
-circuits and has not been repeated on the present circuits and the
-extracted array.
+in bin 47. Typ in the [M] rows is the mean of the tt samples, and the
+model's draws take the unit current sigma that the [M] samples show.
 
 Typical performance curves
 --------------------------
@@ -437,13 +452,13 @@ outputs 0.45 to 0.85 ns after the falling edge at the clk pin.
      - 1.29
      - 2.15
      - ps
-     - [T]
+     - [C]
    * - Decoder line at 50 % to latch opening (ss_cold)
      - 680
      -
      -
      - ps
-     - [T]
+     - [C]
 
 The latency is half the 4 ns period plus the two delays above it, taken
 at the same corner, for a clock high time of 2.0 ns. After rst_n is asserted the decoder holds
@@ -538,84 +553,74 @@ Power
 The macro takes 26.52 mW from both supplies at 250 MS/s with the 21.48 MHz
 full-scale tone at tt, the terminations included [C].
 
-Results summary
----------------
+Real-number model
+-----------------
 
-The results of a sign-off run are kept in this layout, one row for each
-locked row and a second table for the figures that hold no row. The source
-line above each table names the run. The From column says what was
-simulated, where circuit means the blocks' schematics with the extracted
-cs_array.
+model/dac_model.sv is the macro's behavioural view for system simulation in
+SystemVerilog (Icarus Verilog with ``-g2012``). It has the decoder's side of
+the macro as ports (clk, therm[14:0], bin[3:0]) and drives outp and outn as
+real voltages into the output network above. Each of the nineteen cells
+adds its own current after its own delay from the falling clock edge, with
+its settling and the output admittance of the cells, and the parameters
+come from block simulations at one corner (doc/model.rst). Without a
+parameter file it models ideal cells. Its agreement with the transistors
+is part of every sign-off run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 14 10 10 10 16
+   :widths: 46 10 10 10 8 10
 
-   * - Row
-     - Limit
+   * - Figure at 21.48 MHz
      - tt
      - ss_cold
      - ff_hot
-     - From
-   * - function_tt and function, wrongly converted codes
-     - 0
-     - 0
-     - 0
-     - 0
-     - circuit
-   * - fs_trim, full scale after trim, iref 45 to 55 uA (mA)
-     - 3.96 to 4.04
-     - 3.9919 to 4.0176
-     - 3.9854 to 4.0108
-     - 3.9830 to 4.0138
-     - circuit
-   * - fs_drift, code held (%)
-     - -2 to +2
-     - -0.55 to +0.60
-     - -0.59 to +0.60
-     - -0.52 to +0.64
-     - circuit
-   * - inl, 10 mismatch samples (LSB)
-     - <= 0.5
-     - 0.180
-     - 0.208
-     - 0.160
-     - circuit
-   * - dnl, 10 mismatch samples (LSB)
-     - <= 0.5
-     - 0.110
-     - 0.157
-     - 0.129
-     - circuit
-   * - sfdr at 21.48 MHz (dBc)
-     - >= 46
-     - 58.81
-     - 58.69
-     - 58.91
-     - circuit
-   * - power, typical corner only (mW)
-     - <= 40
-     - 26.52
-     -
-     -
-     - circuit
-   * - settling, both edges (ns)
-     - <= 2
-     - 0.546
-     - 0.547
-     - 0.552
-     - circuit
-   * - rout, each output (kohm)
-     - >= 100
-     - 16 272
-     - 24 742
-     - 5 026
-     - circuit
+     - Unit
+     - Source
+   * - SFDR, model less transistors (limit 3 dB)
+     - 0.03
+     - 0.02
+     - 0.04
+     - dB
+     - [C]
+   * - Circuit-only spur, transistors
+     - -78.11
+     - -76.92
+     - -76.75
+     - dBc
+     - [C]
+   * - Circuit-only spur, model
+     - -76.96
+     - -77.19
+     - -77.16
+     - dBc
+     - [C]
+   * - Circuit-only spur, model with ideal cells
+     - -116.08
+     - -116.08
+     - -116.08
+     - dBc
+     - [C]
+   * - SFDR at 95.70 MHz, model (stretch row, 55 dBc)
+     - 56.67
+     - 56.59
+     - 56.74
+     - dBc
+     - [C]
 
-The project rows (headroom, bias_headroom, mirror_headroom, thin_oxide,
-dead_vdd_current, line_margin, skew, rail_peak, rail_edge) follow in the
-same table, and the printed figures (circuit-only spur, clock insertion,
-clock to crossing, glitch impulses) in a second table with the columns
-Figure, tt, ss_cold and ff_hot. Rows judged on the model, the logic bench
-or the flow take the same columns, with model, logic or flow under From.
-The figures shown are those of [C].
+Both circuit-only spurs lie in bin 33 at every corner. They come from the
+binary cells reaching the output ahead of the thermometer cells, which the
+model takes from the area of each cell's current step.
+
+Decoder implementation
+----------------------
+
+The decoder (rtl/dac_decoder.sv) is placed and routed by the stock
+OpenROAD flow on sky130_fd_sc_hd (flow/run.sh), with 19 reset flops, one
+clock buffer level and buf_2 output cells. Its SDC bounds every line
+between 0.370 ns after the rising clock edge and 0.300 ns before the
+falling edge at a clock high time of 2.0 ns (doc/decoder.rst). In [C] the
+routed decoder shows 0.012 ns of setup slack at ss_n40C_1v60 and 0.048 ns
+of hold slack at ff_n40C_1v95, both with a 5 % derate, and no routing
+violation. Its Icarus bench around the model passes every code, both
+carries in both directions and a reset in the middle of a sequence with no
+failure, and no output is unknown after reset.

@@ -337,8 +337,15 @@ worst static crossings in CI.
      - moderate
      - The SFDR equals the quantization limit, so an ideal model would also
        agree within 3 dB.
-     - The sfdr bench prints the circuit-only spur; the model's comparison
-       comes with the model.
-     - sfdr bench, circuit_spur_dbc: -77.94 (tt), -76.96 (ss_cold) and
-       -76.73 dBc (ff_hot), each at bin 33, the third harmonic (commit
-       2750af7).
+     - The sfdr bench prints the circuit-only spur, and the model bench
+       compares the circuit-only spur of the model with that of the
+       transistors it simulates itself (project row model_spur_gap,
+       <= 3 dB) and prints the spur of the model with ideal cells. The
+       model places each cell's step by the area of the transistors' step,
+       because the binary cells reach the output ahead of the thermometer
+       cells, which sets the spur (doc/design_notes.rst, Model).
+     - model bench in the clean-clone CI run of commit 6a6f1c3: spur gap
+       1.15, 0.27 and 0.41 dB at tt, ss_cold and ff_hot, both spurs in
+       bin 33; ideal cells -116.08 dBc. With the skew fault applied the
+       model's spur moves from -76.96 to -66.33 dBc and the transistors'
+       from -77.94 to -66.40 dBc (make model-fault).

@@ -125,23 +125,22 @@ transistor_sfdr_dbc    transistor SFDR, 21.48 MHz
 Results
 -------
 
-The model bench was run once at each corner with ``signoff sim
-signoff/dac.toml model --corner NAME``: tt at commit 087b9f5, ss_cold at
-commit 1222f64 and ff_hot at commit ee13a57 (the bench's extraction is the
-same in all three). The blocks are simulated from their schematics with
-junction areas and cs_array from its extracted layout. The model figures
-come from the model with the parameters of the same run.
+The figures below come from the model bench in the sign-off run of the
+clean-clone CI at commit 6a6f1c3, whose decoder bridges take each corner's
+clock-to-output from the routed decoder. The blocks are simulated from their
+schematics with junction areas and cs_array from its extracted layout. The
+model figures come from the model with the parameters of the same run.
 
 =====================  ==========  =======  =======  =======
 Figure                 Limit       tt       ss_cold  ff_hot
 =====================  ==========  =======  =======  =======
-sfdr_gap_db            <= 3 dB     0.03     0.02     0.05
-spur_gap_db (project)  <= 3 dB     0.98     0.23     0.43
+sfdr_gap_db            <= 3 dB     0.03     0.02     0.04
+spur_gap_db (project)  <= 3 dB     1.15     0.27     0.41
 sfdr_hf_dbc (stretch)  >= 55 dBc   56.67    56.59    56.74
 model_sfdr_dbc                     58.83    58.67    58.96
-transistor_sfdr_dbc                58.81    58.69    58.91
+transistor_sfdr_dbc                58.81    58.69    58.92
 model_spur_dbc                     -76.96   -77.19   -77.16
-transistor_spur_dbc                -77.94   -76.96   -76.73
+transistor_spur_dbc                -78.11   -76.92   -76.75
 ideal_spur_dbc                     -116.08  -116.08  -116.08
 =====================  ==========  =======  =======  =======
 
@@ -149,7 +148,9 @@ Both circuit-only spurs fall in bin 33 (the third harmonic) at every
 corner. The model with ideal cells meets the SFDR agreement as well (58.86
 dBc is the quantization limit of the tone), which is why the spur
 comparison is made, and its circuit-only spur lies 38 dB below the
-transistors'. At 95.70 MHz the model reads the quantization limit of that
+transistors'. The first runs of the bench, with the decoder's clock-to-output
+from a formula (tt at commit 087b9f5, ss_cold at 1222f64, ff_hot at ee13a57),
+read spur gaps of 0.98, 0.23 and 0.43 dB. At 95.70 MHz the model reads the quantization limit of that
 tone (56.7 dBc) within 0.1 dB at every corner. The spur of the transistors comes from the skew of the binary
 cells against the thermometer cells at the output, measured by the area of
 each cell's step (doc/design_notes.rst, Model).
@@ -159,10 +160,8 @@ the spread of the switch-gate delays grows from 1.3 to 12.5 ps at tt, and
 the circuit-only spurs of model and transistors rise together to -66.33 and
 -66.40 dBc (bin 24), 0.07 dB apart (section Circuit fault).
 
-The runs took 14.4, 12.5 and 15.0 minutes of wall time with three ngspice
-runs at once, and 1 235 s (ss_cold) and 1 446 s (ff_hot) of CPU time; the
-tt run was not timed, and the same decks at tt took 868 s (tone), 337 s
-(steps) and 22 s (admittance) of CPU when run by hand.
+In the CI run the bench took 1 538, 1 432 and 1 447 s of CPU time at tt,
+ss_cold and ff_hot, with three ngspice runs at once.
 
 Sweep against output frequency
 ------------------------------

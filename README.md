@@ -48,54 +48,82 @@ iref, trim[4:0] -> bias_mirror -vbn-> cs_array (15 x 16 LSB as 4 quarters, 8, 4,
 
 ## Results
 
-Every figure below comes from one run of `make check` at commit 0629ba9
-(`signoff run` on every configuration in signoff/). The blocks are
+Every figure below comes from one run of `bash .ci/run` (`make check`, that
+is `signoff run` on every configuration in signoff/) on a clean clone of
+commit 6a6f1c3. All three configurations end SIGNOFF PASS. The blocks are
 simulated from their schematics with junction areas, and cs_array from its
-extracted layout (capacitance only). The linearity rows are ten fixed-seed
-mismatch samples at each corner, and fs_trim and fs_drift cover the
-reference at 45, 50 and 55 uA and the eight supply and temperature points.
+extracted layout (capacitance only). The model rows compare the real-number
+model with the transistors that its bench simulates at the same corner, and
+the decoder rows come from its Icarus bench and its routed layout. The
+linearity rows are ten fixed-seed mismatch samples at each corner, and
+fs_trim and fs_drift cover the reference at 45, 50 and 55 uA and the eight
+supply and temperature points.
+
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| function_tt and function, wrongly converted codes (code 128 after reset included) | 0 | 0 | 0 | 0 | circuit |
+| fs_trim, full scale after trim, iref 45 to 55 uA | 3.96 to 4.04 mA | 3.9919 to 4.0176 | 3.9854 to 4.0108 | 3.9830 to 4.0138 | circuit |
+| fs_drift, code held | -2 to +2 % | -0.55 to +0.60 | -0.59 to +0.60 | -0.52 to +0.64 | circuit |
+| inl, 10 mismatch samples | <= 0.5 LSB | 0.180 | 0.208 | 0.160 | circuit |
+| dnl, 10 mismatch samples | <= 0.5 LSB | 0.110 | 0.157 | 0.129 | circuit |
+| sfdr at 21.48 MHz | >= 46 dBc | 58.81 | 58.69 | 58.92 | circuit |
+| power, typical corner only | <= 40 mW | 26.52 | | | circuit |
+| settling, both edges | <= 2 ns | 0.546 | 0.546 | 0.552 | circuit |
+| rout, each output | >= 100 kohm | 16 272 | 24 741 | 5 026 | circuit |
+| model_agreement, model SFDR against the transistors at 21.48 MHz | <= 3 dB | 0.03 | 0.02 | 0.04 | model and circuit |
+| sfdr_95mhz, stretch row, printed only | >= 55 dBc | 56.67 | 56.59 | 56.74 | model |
+| logic_bench, failures of the decoder bench | 0 | 0 | | | logic |
+| logic_reset, unknown decoder outputs after reset | 0 bits | 0 | | | logic |
+| flow_setup, worst of the slow and fast Liberty, 5 % derate | >= 0 ns | 0.012 | | | flow |
+| flow_hold, same | >= 0 ns | 0.048 | | | flow |
+| flow_route, routing violations | 0 | 0 | | | flow |
+
+The project's own rows, in the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt and function, wrongly converted codes (code 128 after reset included) | 0 | 0 | 0 | 0 |
-| fs_trim, full scale after trim, iref 45 to 55 uA | 3.96 to 4.04 mA | 3.9919 to 4.0176 | 3.9854 to 4.0108 | 3.9830 to 4.0138 |
-| fs_drift, code held | -2 to +2 % | -0.55 to +0.60 | -0.59 to +0.60 | -0.52 to +0.64 |
-| inl, 10 mismatch samples | <= 0.5 LSB | 0.180 | 0.208 | 0.160 |
-| dnl, 10 mismatch samples | <= 0.5 LSB | 0.110 | 0.157 | 0.129 |
-| sfdr at 21.48 MHz | >= 46 dBc | 58.81 | 58.69 | 58.91 |
-| power, typical corner only | <= 40 mW | 26.52 | | |
-| settling, both edges | <= 2 ns | 0.546 | 0.547 | 0.552 |
-| rout, each output | >= 100 kohm | 16 272 | 24 742 | 5 026 |
-| headroom, array and cell stacks (project row) | >= 100 mV | 122.9 | 103.2 | 134.5 |
-| bias_headroom, bias mirror (project row) | >= 100 mV | 126.1 | 108.4 | 147.0 |
-| mirror_headroom, vddio-side mirror (project row) | >= 300 mV | 819 | 451 | 1 183 |
-| thin_oxide, any supply state (project row) | <= 1.98 V | 1.797 | 1.618 | 1.977 |
-| dead_vdd_current (project row) | <= 0.05 mA | 0.0018 | 0.0011 | 0.0025 |
-| line_margin, line at 50 % to latch opening (project row) | >= 200 ps, ss_cold | | 1 453 | |
-| skew, switch-gate crossings at one edge (project row) | <= 3 ps | 1.26 | 1.97 | 0.92 |
-| rail_peak, vhi and vclamp_lo at a full-scale step (project row) | <= 10 mV | 6.75 | 5.93 | 7.48 |
-| rail_edge, left at the next latch opening (project row) | <= 1 mV | 0.48 | 0.35 | 0.70 |
+| headroom, array and cell stacks | >= 100 mV | 122.9 | 103.2 | 134.5 |
+| bias_headroom, bias mirror | >= 100 mV | 126.1 | 108.4 | 147.0 |
+| mirror_headroom, vddio-side mirror | >= 300 mV | 819 | 451 | 1 183 |
+| thin_oxide, any supply state | <= 1.98 V | 1.797 | 1.618 | 1.977 |
+| dead_vdd_current | <= 0.05 mA | 0.0018 | 0.0011 | 0.0025 |
+| skew, switch-gate crossings at one edge | <= 3 ps | 1.29 | 2.15 | 0.91 |
+| rail_peak, vhi and vclamp_lo at a full-scale step | <= 10 mV | 6.75 | 5.93 | 7.48 |
+| rail_edge, left at the next latch opening | <= 1 mV | 0.48 | 0.35 | 0.70 |
+| model_spur_gap, circuit-only spur of the model against the transistors | <= 3 dB | 1.15 | 0.27 | 0.41 |
+| line_margin, line at 50 % to latch opening | >= 550 ps, ss_cold | | 680 | |
+| line_shift, crossing moved by a line 550 ps before the opening | <= 1 ps, ss_cold | | 0.92 | |
+| clock_insertion_fall, clk pin to the latch opening | >= 260 ps, ss_cold | | 286 | |
+| line_hold, latch close to the first line change | >= 150 ps, ff_hot | | | 274 |
+| clock_insertion_rise, clk pin to the latch close | <= 210 ps, ff_hot | | | 164 |
 
 The same run prints these figures, which hold no row:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| circuit-only spur at 21.48 MHz (output less its fitted ideal zero-order hold), dBc | -77.94 | -76.96 | -76.73 |
-| clock insertion, clk pin to the latches, ps | 207 | 287 | 177 |
+| circuit-only spur at 21.48 MHz (output less its fitted ideal zero-order hold), transistors, dBc | -78.11 | -76.92 | -76.75 |
+| the same, model, dBc | -76.96 | -77.19 | -77.16 |
+| the same, model with ideal cells, dBc | -116.08 | -116.08 | -116.08 |
 | clock to switch-gate crossing, ps | 362 | 559 | 273 |
 | left on the rails at the clock rise after a full-scale step, mV | 2.22 | 2.02 | 2.68 |
-| wrong-way pre-shoot before a full-scale step, LSB | 0.28 | 1.43 | 0.00 |
+| wrong-way pre-shoot before a full-scale step, LSB | 0.31 | 1.46 | 0.00 |
 | glitch impulse of the full-scale step, pV s | 34.1 | 35.0 | 35.2 |
 | glitch impulse of the 127/128 carry, pV s | 0.58 | 0.72 | 0.56 |
 
-The circuit-only spur of all three corners is the third harmonic (bin 33).
-The quantization limit of the SFDR tone is 58.9 dBc, so the SFDR itself is
-set by the 128-point code sequence rather than by the circuit. The
-thin-oxide figure at ff_hot is the 1.98 V core supply itself. The
-crossings of the operating ranges, their worst figures and the runs behind
-them are in doc/design_notes.rst (Crossings), the drawn array's own
-figures in doc/layout.rst. Rows not built yet are listed in
-signoff/pending.
+Every circuit-only spur lies in bin 33, the third harmonic. The quantization
+limits of the two tones are 58.9 dBc (21.48 MHz) and 56.7 dBc (95.70 MHz),
+so the SFDR itself is set by the 128-point code sequence rather than by the
+circuit, and the model with ideal cells meets model_agreement too. The spur
+comparison is the one that shows that the model follows the circuit. The
+thin-oxide figure at ff_hot is the 1.98 V core supply itself.
+signoff/crossed.toml holds the static and timing rows at the six worst
+crossings of the operating ranges (SIGNOFF PASS, 9 of 9 rows in the same
+run), signoff/cs_array.toml the drawn array (DRC, LVS, tail time constant;
+SIGNOFF PASS). The crossings and their runs are in doc/design_notes.rst
+(Crossings), the drawn array's own figures in doc/layout.rst, the model and
+its long records in doc/model.rst, the decoder in doc/decoder.rst, and the
+datasheet in doc/datasheet.rst. The three planted faults in signoff/dac.toml
+are caught (3 of 3). signoff/pending is empty.
 
 The first cut (commit 6865de4, schematic throughout) read 0.178 LSB of INL
 and 0.193 LSB of DNL at worst, 58.71 dBc of SFDR at worst, 22.52 mW, and a
@@ -104,32 +132,36 @@ skew of 5.2 to 7.4 ps with 32 to 43 mV on the rails at a full-scale step.
 ## Mismatch record
 
 `make mismatch` simulates fixed-seed mismatch samples of the linearity bench
-(200 at tt and 50 at each extreme corner) and five sfdr samples at tt, four
-runs at a time, and tools/mismatch.py writes their worst figures and spread
-to doc/mismatch.rst. The record there comes from the linearity deck of
-commit 3b8ee47 and the sfdr deck of commit 05fb8c8 (schematic), whose
-circuits are those of the first cut with the schematic cs_array. It has not
-been repeated on the mended circuits and the extracted array.
+at tt, ss_cold and ff_hot and of the sfdr bench at tt, and tools/mismatch.py
+writes their worst figures, their spread and the spread of each cell weight's
+current to doc/mismatch.rst. The record there was made with 100 samples at
+tt, 20 at each extreme corner and 3 sfdr samples (the linearity bench of
+commit a6cdec0 and the sfdr bench of commit 22b8d87), with the blocks from
+their schematics and cs_array extracted.
 
-| Corner | Samples | Worst INL | INL sigma | Worst DNL | DNL sigma |
-|---|---|---|---|---|---|
-| tt | 200 | 0.251 | 0.035 | 0.176 | 0.025 |
-| ss_cold | 50 | 0.211 | 0.034 | 0.200 | 0.035 |
-| ff_hot | 50 | 0.189 | 0.032 | 0.144 | 0.022 |
+| Corner | Samples | Worst INL | INL sigma | Worst DNL | DNL sigma | Unit current sigma |
+|---|---|---|---|---|---|---|
+| tt | 100 | 0.202 | 0.034 | 0.162 | 0.024 | 0.774 % |
+| ss_cold | 20 | 0.208 | 0.039 | 0.157 | 0.031 | 0.828 % |
+| ff_hot | 20 | 0.160 | 0.028 | 0.141 | 0.028 | 0.656 % |
 
-INL and DNL are in LSB. Five tt samples read 58.51 to 58.95 dBc of SFDR at
+INL and DNL are in LSB. The unit current sigma is that of one LSB, from the
+16 LSB cells. Three tt samples read 57.32 to 58.76 dBc of SFDR at
 21.48 MHz, and their circuit-only spur (the output less its fitted ideal
-zero-order hold) lies between -72.93 and -68.25 dBc.
+zero-order hold) lies between -69.52 and -67.71 dBc. 1000 draws of the
+real-number model with the tt unit sigma read 0.293 LSB of INL and
+0.175 LSB of DNL at worst, 57.09 dBc of SFDR at worst and a circuit-only
+spur up to -62.12 dBc (`make model-mismatch`, doc/model.rst).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, together with ngspice, Icarus Verilog, Magic and the sky130A PDK under
-$PDK_ROOT. `signoff run signoff/dac.toml` simulates every bench at the
+machines, together with ngspice, Icarus Verilog, Magic, OpenROAD and Yosys,
+OpenROAD-flow-scripts under $FLOW_HOME and the sky130A PDK under $PDK_ROOT. `signoff run signoff/dac.toml` simulates every bench at the
 typical, slow-cold and fast-hot corners and holds each figure to the locked
 limits in signoff/dac.limits.toml. signoff/cs_array.toml signs off the drawn
 array (DRC, LVS and its tail time constant), and signoff/crossed.toml holds
-the static rows at the four worst crossings of the operating ranges. The
+the static and timing rows at the six worst crossings of the operating ranges. The
 blocks and their schematics are listed once, in spice/cells.toml, where
 cs_array also has its layout key, so every bench simulates the extracted
 array. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
@@ -148,6 +180,7 @@ that every failure is on the pending list.
 | `make mismatch` | The mismatch record: 200 fixed-seed linearity samples at tt, 50 at ss_cold and at ff_hot and five sfdr samples at tt, written to doc/mismatch.rst, about two hours with four runs at a time; not part of `make check` |
 | `python3 bench/logic.py` | The decoder's Icarus bench around the real-number model, with its reset test (doc/decoder.rst) |
 | `flow/run.sh` | The decoder through the stock sky130hd OpenROAD flow in build/flow, its slacks and routing violations; `--write` rewrites bench/decoder_timing.sp |
+| `make datasheet` | The datasheet's runs at tt (sfdr, the 95.70 MHz tone, linearity, settle, the trim sweep and the noise estimate, from bench/datasheet.toml and signoff/dac.toml) into build/datasheet, then its curves in doc/datasheet_*.png (tools/datasheet_plots.py) |
 | `make model-sweep` | The model's SFDR and circuit-only spur for coherent tones of M = 1 to 61 cycles, parameters from a model bench run at tt, written to doc/model.rst and doc/model_sweep.csv |
 | `make model-mismatch` | 1000 fixed-seed draws of the model's cell currents with the unit current's sigma from doc/mismatch.rst: INL, DNL and SFDR at 21.48 MHz, written to doc/model.rst |
 | `make model-fault` | The model bench at tt on a copy of the project with tests/faults/dummy_load_on_one_gate.patch applied, against the unpatched run, written to doc/model.rst |
@@ -163,4 +196,4 @@ the last three sections of doc/model.rst (tools/model_sweep.py, tools/model_mism
 tools/model_compare.py), and bench/decoder_timing.sp (flow/run.sh --write), which the
 flow bench compares with its own run. `make test` fails
 when one of the first three differs from its generator. doc/cs_array.png is made by tools/layout_picture.py
-from the GDS (`make picture`).
+from the GDS (`make picture`), and doc/datasheet_*.png by tools/datasheet_plots.py (`make datasheet`).
