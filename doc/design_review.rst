@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits and the plan. A second review of the plan
 added four cases (C1 to C4), the decoder's flow added C5, and a review of
-the line window of C5 added W1 to W5. Each row gives the failing case, its severity,
+the line window of C5, by a reviewer who had no part in it and worked from
+the specification, the plan, the change and short simulations of its own,
+added W1 to W5. Each row gives the failing case, its severity,
 the fix and the test or run that covers it. "Run" names the first run that
 exercised the fix; a row whose test does not exist yet says so.
 
@@ -209,8 +211,8 @@ crossings of the operating ranges are simulated by two configurations that
 tools/crossings.py writes: crossings/static.toml runs the headroom, rout and
 powerup benches at every crossing of process, temperature, both supplies
 and the reference, and crossings/dynamic.toml runs the timing and settle
-benches with both supplies at one end. signoff/crossed.toml keeps the four
-worst static crossings in CI.
+benches with both supplies at one end. signoff/crossed.toml keeps the six
+worst crossings in CI, with the static and timing rows.
 
 .. list-table::
    :header-rows: 1
