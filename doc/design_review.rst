@@ -238,13 +238,14 @@ worst crossings in CI, with the static and timing rows.
    * - D2
      - serious
      - The lines arrived 1.54 ns after the clock at tt, about 1 ns late.
-     - d_cosim's own default output delay of 1 ns. Its delay now carries the
-       routed decoder's clock-to-output from flow/run.sh
+     - d_cosim's own default output delay of 1 ns. d_cosim now switches
+       after 10 ps, and each line's buffer carries that line's rise and
+       fall clock-to-output of the routed decoder from flow/run.sh
        (bench/decoder_timing.sp), picked by the corner's vdd.
-     - timing bench, line_margin row (>= 200 ps at ss_cold): 507.6 ps at
-       ss_cold and 1284.9 ps at tt with the decoder routed under the
-       window of C5 (commit 799788a). The crossings were last run with
-       the earlier 0.35 ns formula (1427 ps at the worst, commit 2750af7).
+     - timing bench, line_margin row (>= 550 ps at ss_cold since W1):
+       680.4 ps at ss_cold in the clean-clone CI run of commit 6a6f1c3;
+       653.9 ps at the worst of the 17 dynamic crossings (commit
+       c8ce3bb).
    * - D3, D4
      - moderate
      - vhi dipped 11.7 to 14.0 mV at a full-scale step with 2 to 3 mV left
