@@ -53,8 +53,10 @@ optran 1 1 0 0 1u 0
 alter rtermp = 1e12
 alter rlinkp = 1e-3
 dc vstepp -0.05 0.05 0.1
-let rout_kohm = 0.1/abs(i(vholdp)[1] - i(vholdp)[0])/1e3
-print rout_kohm
+let rout_outp_kohm = 0.1/abs(i(vholdp)[1] - i(vholdp)[0])/1e3
+print rout_outp_kohm
+set outp_plot = $curplot
+set outp_kohm = $&rout_outp_kohm
 
 * outn held, code 0
 alterparam held=0
@@ -64,6 +66,16 @@ alter vlines = 0
 alter rtermn = 1e12
 alter rlinkn = 1e-3
 dc vstepn -0.05 0.05 0.1
-let rout_kohm = 0.1/abs(i(vholdn)[1] - i(vholdn)[0])/1e3
+let rout_outn_kohm = 0.1/abs(i(vholdn)[1] - i(vholdn)[0])/1e3
+print rout_outn_kohm
+
+* the row's figure is the lower output, printed once: the cells are mirrored between the two
+* halves, so the two figures can agree to the last digit, and two equal values under one name count as one
+if $outp_kohm < rout_outn_kohm
+  setplot $outp_plot
+  let rout_kohm = rout_outp_kohm
+else
+  let rout_kohm = rout_outn_kohm
+end
 print rout_kohm
 .endc
