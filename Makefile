@@ -15,7 +15,7 @@ build/rtl/dac_decoder.vvp: rtl/dac_decoder.sv
 
 layout: build/layout/cs_array.gds
 
-# the slot map comes from the plan, so the drawn array and its netlist cannot differ
+# the hand-written netlist must match the plan's slot map before the array is drawn from it
 build/layout/cs_array.gds: layout/cs_array.tcl tools/array_plan.py tools/drawn_array.py spice/cs_array.sp
 	mkdir -p $(dir $@)
 	$(PYTHON) tools/array_plan.py --check --slots build/layout/cs_array.slots

@@ -4,8 +4,20 @@ set pitch_x 5.2
 set pitch_y 20.6
 set ring_gap 2.4
 set cascode_x 1.64
-set size 8
+set columns 16
+set rows 4
 set outputs {t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0}
+
+# met3 tracks above a slot's centre
+set exit_track -4.1
+set split_exits {b1 9.0 b0 -3.1}
+set join_tracks {
+    1 -3.1 1 -1.6 1 -0.1 1 1.4 1 2.9 1 4.4 1 5.9 1 7.4 1 8.9
+    2 -1.6 2 -0.1 2 1.4 2 2.9 2 4.4 2 5.9 2 7.4
+}
+
+# met4 lanes across a column, the first over the cascode drains
+set lanes {2.22 1.32 0.42 -0.48}
 
 # shapes and devices are collected first and drawn once the plan is complete
 set shapes {}
@@ -25,9 +37,9 @@ proc nfet {x y w l top bottom} {
 }
 
 proc column_x {column} {
-    global pitch_x ring_gap size
+    global pitch_x ring_gap columns
     if {$column < 0} {return [expr {-$pitch_x - $ring_gap}]}
-    if {$column >= $size} {return [expr {$size * $pitch_x + $ring_gap}]}
+    if {$column >= $columns} {return [expr {$columns * $pitch_x + $ring_gap}]}
     return [expr {$column * $pitch_x}]
 }
 
@@ -53,7 +65,7 @@ proc source_side {x y half} {
     rect via1 [expr {$x - 2.06}] [expr {$y - 8.9}] [expr {$x - 1.23}] [expr {$y + 8.9}]
 }
 
-# drain strip up to met3 at one track
+# drain strip up to met3
 proc drain_exit {x y} {
     rect m1 [expr {$x + 1.92}] [expr {$y - 0.3}] [expr {$x + 2.52}] [expr {$y + 0.3}]
     rect m2 [expr {$x + 1.92}] [expr {$y - 0.3}] [expr {$x + 2.52}] [expr {$y + 0.3}]
@@ -61,8 +73,15 @@ proc drain_exit {x y} {
     rect via2 [expr {$x + 2.02}] [expr {$y - 0.2}] [expr {$x + 2.42}] [expr {$y + 0.2}]
 }
 
-proc track_y {track} {
-    return [expr {-5.0 + 1.75 * $track}]
+# one side of the substrate guard ring, from corner to corner of its centre line
+proc guard {x1 y1 x2 y2} {
+    foreach {layer half} {psd 0.25 psc 0.085 li 0.165 mcon 0.085 m1 0.5} {
+        if {$y1 == $y2} {
+            rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+        } else {
+            rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+        }
+    }
 }
 
 # slot map
@@ -74,23 +93,16 @@ foreach line [split [read $handle] "\n"] {
     }
 }
 close $handle
-if {[dict size $slot_cell] != $size * $size} {
+if {[dict size $slot_cell] != $columns * $rows} {
     error "cs_array.slots holds [dict size $slot_cell] slots"
 }
 
-set bus_index 0
-foreach name $outputs {
-    dict set bus_x $name [expr {-1.0 + 2.1 * $bus_index}]
-    incr bus_index
-}
 set exits {}
 set middles {}
-set bus_low [dict create]
-set bus_high [dict create]
 
 # slots
-for {set column -1} {$column <= $size} {incr column} {
-    for {set row -1} {$row <= $size} {incr row} {
+for {set column -1} {$column <= $columns} {incr column} {
+    for {set row -1} {$row <= $rows} {incr row} {
         set x [column_x $column]
         set y [row_y $row]
         set key "$column $row"
@@ -121,9 +133,10 @@ for {set column -1} {$column <= $size} {incr column} {
             source_side $x $y 9.445
             rect m1 [expr {$x - 1.08}] [expr {$y + 9.605}] [expr {$x + 1.08}] [expr {$y + 10.1}]
             rect m1 [expr {$x + 1.41}] [expr {$y - 10.1}] [expr {$x + 1.87}] [expr {$y - 9.605}]
-            lappend exits [list $x [expr {$y + [track_y 8]}] b1]
-            lappend exits [list $x [expr {$y + min([track_y $column], -0.45)}] b0]
-            # the dummy drain lands on the lower vss strap
+            foreach {bit track} $split_exits {
+                lappend exits [list $column $x [expr {$y + $track}] $bit]
+            }
+            # the dummy drain lands on the vss strap
             drain_exit $x [expr {$y - 7.5}]
             continue
         }
@@ -132,44 +145,72 @@ for {set column -1} {$column <= $size} {incr column} {
         source_side $x $y 9.0
         rect m1 [expr {$x - 1.08}] [expr {$y + 9.16}] [expr {$x + 1.08}] [expr {$y + 10.1}]
         rect m1 [expr {$x + 1.41}] [expr {$y - 10.1}] [expr {$x + 1.87}] [expr {$y - 9.16}]
-        lappend exits [list $x [expr {$y + [track_y $column]}] $cell]
+        lappend exits [list $column $x [expr {$y + $exit_track}] $cell]
     }
 }
 
-# array extent
+# array extent inside the guard ring, and the outline with the vss frame
 set left [expr {[column_x -1] - 4.0}]
-set right [expr {[column_x $size] + 4.1}]
+set right [expr {[column_x $columns] + 4.1}]
 set bottom [expr {[row_y -1] - 10.4}]
-set top [expr {[row_y $size] + 10.4}]
+set top [expr {[row_y $rows] + 10.4}]
+set frame 3.0
+set outer_left [expr {$left - $frame}]
+set outer_right [expr {$right + $frame}]
+set outer_bottom [expr {$bottom - $frame}]
+set outer_top [expr {$top + $frame}]
 
-# vss: met2 rail down every column, a met3 strap across every row, met3 spines at both sides
-for {set column -1} {$column <= $size} {incr column} {
+# guard ring under the frame
+set ring_left [expr {$left - 0.75}]
+set ring_right [expr {$right + 0.75}]
+set ring_bottom [expr {$bottom - 0.75}]
+set ring_top [expr {$top + 0.75}]
+guard $ring_left $ring_bottom $ring_left $ring_top
+guard $ring_right $ring_bottom $ring_right $ring_top
+guard $ring_left $ring_bottom $ring_right $ring_bottom
+guard $ring_left $ring_top $ring_right $ring_top
+
+# vss: a met3 frame, a met3 strap across every row, a met2 rail down every column
+rect m3 $outer_left $outer_bottom $left $outer_top
+rect m3 $right $outer_bottom $outer_right $outer_top
+rect m3 $left $outer_bottom $right $bottom
+rect m3 $left $top $right $outer_top
+for {set row -1} {$row <= $rows} {incr row} {
+    set y [row_y $row]
+    rect m3 $left [expr {$y - 9.9}] $right [expr {$y - 5.1}]
+}
+for {set column -1} {$column <= $columns} {incr column} {
     set x [column_x $column]
-    rect m2 [expr {$x - 2.2}] $bottom [expr {$x - 1.1}] $top
-    for {set row -1} {$row <= $size} {incr row} {
+    rect m2 [expr {$x - 2.2}] [expr {$outer_bottom + 0.3}] [expr {$x - 1.1}] [expr {$outer_top - 0.3}]
+    for {set row -1} {$row <= $rows} {incr row} {
         set y [row_y $row]
-        rect via2 [expr {$x - 2.06}] [expr {$y - 9.0}] [expr {$x - 1.23}] [expr {$y - 6.1}]
+        rect via2 [expr {$x - 2.06}] [expr {$y - 9.6}] [expr {$x - 1.23}] [expr {$y - 5.4}]
+    }
+    foreach {low high} [list [expr {$outer_bottom + 0.45}] [expr {$bottom - 1.4}] [expr {$top + 1.4}] [expr {$outer_top - 0.45}]] {
+        rect via2 [expr {$x - 2.06}] $low [expr {$x - 1.23}] $high
+    }
+    foreach y [list $ring_bottom $ring_top] {
+        rect via1 [expr {$x - 2.06}] [expr {$y - 0.3}] [expr {$x - 1.23}] [expr {$y + 0.3}]
     }
 }
-for {set row -1} {$row <= $size} {incr row} {
-    set y [row_y $row]
-    rect m3 $left [expr {$y - 9.2}] $right [expr {$y - 5.9}]
+foreach x [list $ring_left $ring_right] {
+    rect m2 [expr {$x - 0.5}] [expr {$bottom - 0.6}] [expr {$x + 0.5}] [expr {$top + 0.6}]
+    rect via1 [expr {$x - 0.35}] [expr {$bottom + 0.5}] [expr {$x + 0.35}] [expr {$top - 0.5}]
+    rect via2 [expr {$x - 0.35}] [expr {$bottom + 0.5}] [expr {$x + 0.35}] [expr {$top - 0.5}]
 }
-rect m3 $left $bottom [expr {$left + 1.5}] $top
-rect m3 [expr {$right - 1.5}] $bottom $right $top
 
-# vbn and vcasn: met1 straps along each row, met2 ties in the gaps beside the ring columns
+# vbn and vcasn: met1 straps along each core row, met2 ties in the gaps beside the ring columns
 set gap_left [expr {[column_x 0] - 2.2}]
-set gap_right [expr {[column_x [expr {$size - 1}]] + 2.52}]
+set gap_right [expr {[column_x [expr {$columns - 1}]] + 2.52}]
 set ties [dict create \
     vbn [list [expr {$gap_left - 2.75}] [expr {$gap_right + 1.73}]] \
     vcasn [list [expr {$gap_left - 1.4}] [expr {$gap_right + 0.48}]]]
 dict for {net pair} $ties {
     foreach tie $pair {
-        rect m2 $tie $bottom [expr {$tie + 0.6}] $top
+        rect m2 $tie $bottom [expr {$tie + 0.6}] $outer_top
     }
 }
-for {set row 0} {$row < $size} {incr row} {
+for {set row 0} {$row < $rows} {incr row} {
     set y [row_y $row]
     foreach {net low high} [list vbn 9.6 10.1 vcasn -10.1 -9.6] {
         set pair [dict get $ties $net]
@@ -181,18 +222,52 @@ for {set row 0} {$row < $size} {incr row} {
     }
 }
 
-# tails: met3 from each drain to the cell's met4 bus, which spans only its own quarters
-foreach exit $exits {
-    lassign $exit x y name
-    set bus [dict get $bus_x $name]
+# tails: each column gives its tails met4 lanes in the order of their lowest exit
+set lane_of [dict create]
+set low_of [dict create]
+set high_of [dict create]
+foreach exit [lsort -real -index 2 $exits] {
+    lassign $exit column x y name
+    set key "$column $name"
+    if {![dict exists $lane_of $key]} {
+        set used [llength [lsearch -all -glob [dict keys $lane_of] "$column *"]]
+        dict set lane_of $key [expr {$x + [lindex $lanes $used]}]
+        dict set low_of $key $y
+    }
+    dict set high_of $key $y
+    set lane [dict get $lane_of $key]
     drain_exit $x $y
-    rect m3 [expr {min($x + 1.92, $bus - 0.25)}] [expr {$y - 0.25}] [expr {max($x + 2.52, $bus + 0.25)}] [expr {$y + 0.25}]
-    rect via3 [expr {$bus - 0.16}] [expr {$y - 0.16}] [expr {$bus + 0.16}] [expr {$y + 0.16}]
-    if {![dict exists $bus_low $name] || $y < [dict get $bus_low $name]} {dict set bus_low $name $y}
-    if {![dict exists $bus_high $name] || $y > [dict get $bus_high $name]} {dict set bus_high $name $y}
+    rect m3 [expr {min($x + 1.92, $lane - 0.25)}] [expr {$y - 0.25}] [expr {$x + 2.52}] [expr {$y + 0.25}]
+    rect via3 [expr {$lane - 0.16}] [expr {$y - 0.16}] [expr {$lane + 0.16}] [expr {$y + 0.16}]
 }
-dict for {name x} $bus_x {
-    rect m4 [expr {$x - 0.25}] [expr {[dict get $bus_low $name] - 0.25}] [expr {$x + 0.25}] [expr {[dict get $bus_high $name] + 0.25}]
+
+# a met3 join across the array for every tail in two columns
+set joins $join_tracks
+foreach name $outputs {
+    set keys [lsort -dictionary [lsearch -all -inline -glob [dict keys $lane_of] "* $name"]]
+    if {[llength $keys] < 2} {continue}
+    set joins [lassign $joins join_row track]
+    set y [expr {[row_y $join_row] + $track}]
+    set first [dict get $lane_of [lindex $keys 0]]
+    set last [dict get $lane_of [lindex $keys end]]
+    rect m3 [expr {min($first, $last) - 0.25}] [expr {$y - 0.25}] [expr {max($first, $last) + 0.25}] [expr {$y + 0.25}]
+    foreach key $keys {
+        set lane [dict get $lane_of $key]
+        rect via3 [expr {$lane - 0.16}] [expr {$y - 0.16}] [expr {$lane + 0.16}] [expr {$y + 0.16}]
+        dict set low_of $key [expr {min([dict get $low_of $key], $y)}]
+        dict set high_of $key [expr {max([dict get $high_of $key], $y)}]
+    }
+}
+
+# met4 buses; the leftmost of each tail runs up to its pin at the top edge
+set pin_key [dict create]
+foreach key [lsort -dictionary [dict keys $lane_of]] {
+    if {![dict exists $pin_key [lindex $key 1]]} {dict set pin_key [lindex $key 1] $key}
+}
+dict for {key lane} $lane_of {
+    set high [expr {[dict get $high_of $key] + 0.25}]
+    if {[dict get $pin_key [lindex $key 1]] eq $key} {set high $outer_top}
+    rect m4 [expr {$lane - 0.25}] [expr {[dict get $low_of $key] - 0.25}] [expr {$lane + 0.25}] $high
 }
 
 # devices from the kit's generator, placed and then flattened into cs_array
@@ -229,28 +304,27 @@ foreach middle $middles {
     label $name c ndiff
 }
 
-# ports: supplies and bias at the array edge, tails at the top of their buses
-set index 1
+# ports: bias at the top of the ties, vss on all four sides of the frame, tails at the top edge
 proc pin {name layer x1 y1 x2 y2 index} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
-    if {$index > 0} {
-        port make $index
-    }
+    port make $index
 }
+set index 1
 foreach {net} {vbn vcasn} {
-    set pair [dict get $ties $net]
-    pin $net m2 [lindex $pair 0] [expr {$top - 1.0}] [expr {[lindex $pair 0] + 0.6}] $top $index
-    pin $net m2 [lindex $pair 1] [expr {$top - 1.0}] [expr {[lindex $pair 1] + 0.6}] $top 0
+    foreach tie [dict get $ties $net] {
+        pin $net m2 $tie [expr {$outer_top - 1.0}] [expr {$tie + 0.6}] $outer_top $index
+    }
     incr index
 }
-pin vss m3 $left [expr {$top - 1.0}] [expr {$left + 1.5}] $top $index
-pin vss m3 [expr {$right - 1.5}] [expr {$top - 1.0}] $right $top 0
+pin vss m3 $outer_left $outer_bottom $left $outer_top $index
+pin vss m3 $right $outer_bottom $outer_right $outer_top $index
+pin vss m3 $left $outer_bottom $right $bottom $index
+pin vss m3 $left $top $right $outer_top $index
 incr index
 foreach name $outputs {
-    set x [dict get $bus_x $name]
-    set high [expr {[dict get $bus_high $name] + 0.25}]
-    pin i_$name m4 [expr {$x - 0.25}] [expr {$high - 1.0}] [expr {$x + 0.25}] $high $index
+    set lane [dict get $lane_of [dict get $pin_key $name]]
+    pin i_$name m4 [expr {$lane - 0.25}] [expr {$outer_top - 1.0}] [expr {$lane + 0.25}] $outer_top $index
     incr index
 }
 

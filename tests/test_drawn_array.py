@@ -23,25 +23,51 @@ def centred(placed):
     return found
 
 
-def test_bowl_on_first_cell_known_answer():
+def test_round_bowl_on_first_cell_known_answer():
     found = centred({"i_t1": [(-10, -10), (10, -10), (-10, 10), (10, 10)]})
     # t1 carries 16.16 lsb, so code 16 is off by 0.16 * 239 / 255.16
-    assert drawn_array.quadratic_inl(found) == pytest.approx(0.16 * 239 / 255.16, abs=1e-6)
-    assert drawn_array.quadratic_inl(found, percent=2.0) == pytest.approx(0.32 * 239 / 255.32, abs=1e-6)
-    assert drawn_array.linear_inl(found) == pytest.approx(0.0, abs=1e-12)
+    assert drawn_array.round_bowl(found) == pytest.approx(0.16 * 239 / 255.16, abs=1e-6)
+    assert drawn_array.round_bowl(found, percent=2.0) == pytest.approx(0.32 * 239 / 255.32, abs=1e-6)
+    assert drawn_array.worst(drawn_array.plane_curve(found, 0.0)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_fixed_bowl_does_not_scale_with_the_array():
+    near = centred({"i_t1": [(-10, -10), (10, -10), (-10, 10), (10, 10)]})
+    far = centred({"i_t1": [(-60, -80), (60, -80), (-60, 80), (60, 80)]})
+    # 200 um2 of r squared is 0.02 % of a 1 % bowl at 100 um, 10 000 um2 the whole 1 %
+    assert drawn_array.fixed_bowl(near) == pytest.approx(0.0032 * 239 / 255.0032, abs=1e-6)
+    assert drawn_array.fixed_bowl(far) == pytest.approx(0.16 * 239 / 255.16, abs=1e-6)
+    assert drawn_array.round_bowl(near) == pytest.approx(drawn_array.round_bowl(far), abs=1e-9)
 
 
 def test_plane_known_answer_and_sign():
     found = centred({"i_t1": [(10, 10)] * 4, "i_t2": [(-10, -10)] * 4})
-    assert drawn_array.linear_inl(found) == pytest.approx(0.16, abs=1e-9)
-    assert drawn_array.linear_curve(found, math.pi / 4)[16] == pytest.approx(0.16, abs=1e-9)
-    assert drawn_array.linear_curve(found, 5 * math.pi / 4)[16] == pytest.approx(-0.16, abs=1e-9)
+    assert drawn_array.plane_curve(found, math.pi / 4)[16] == pytest.approx(0.16, abs=1e-9)
+    assert drawn_array.plane_curve(found, 5 * math.pi / 4)[16] == pytest.approx(-0.16, abs=1e-9)
+    figures = drawn_array.gradient_figures(found)
+    assert figures["plane_diagonal_inl_lsb"] == pytest.approx(0.16, abs=1e-9)
+    assert figures["plane_x_inl_lsb"] == pytest.approx(0.16, abs=1e-9)
+    assert figures["plane_y_inl_lsb"] == pytest.approx(0.16, abs=1e-9)
 
 
-def test_plane_worst_direction_in_either_order():
+def test_diagonal_worst_in_either_order():
     first = centred({"i_t1": [(10, 10)] * 4, "i_t2": [(-10, -10)] * 4})
     second = centred({"i_t1": [(-10, 10)] * 4, "i_t2": [(10, -10)] * 4})
-    assert drawn_array.linear_inl(first) == pytest.approx(drawn_array.linear_inl(second), abs=1e-9)
+    assert drawn_array.gradient_figures(first)["plane_diagonal_inl_lsb"] == pytest.approx(0.16, abs=1e-9)
+    assert drawn_array.gradient_figures(second)["plane_diagonal_inl_lsb"] == pytest.approx(0.16, abs=1e-9)
+
+
+def test_plane_along_x_misses_a_gradient_along_y():
+    found = centred({"i_t1": [(0, 10)] * 4, "i_t2": [(0, -10)] * 4, "i_t3": [(10, 0), (-10, 0)] * 2})
+    figures = drawn_array.gradient_figures(found)
+    assert figures["plane_x_inl_lsb"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["plane_y_inl_lsb"] == pytest.approx(0.16, abs=1e-9)
+
+
+def test_saddle_known_answer_in_either_order():
+    for high, low in (("i_t1", "i_t2"), ("i_t2", "i_t1")):
+        found = centred({high: [(10, 10), (-10, -10)] * 2, low: [(10, -10), (-10, 10)] * 2})
+        assert drawn_array.saddle(found) == pytest.approx(0.16, abs=1e-9)
 
 
 def device(x, y, gate, first, second):
@@ -83,20 +109,43 @@ def test_quarters_refuse_a_source_without_cascode():
 
 STRAP = (0.0, 0.0, 30.0, 2.0)
 RAIL = (14.5, -10.0, 15.5, 12.0)
+SPINES = [(-1.0, -10.0, 0.0, 12.0), (30.0, -10.0, 31.0, 12.0)]
+MESH = [STRAP] + SPINES
+ONE_RAIL = [(RAIL, [(0, 4)])]
+# four cuts of 4.5 ohm, then two 15 um halves of a 2 um met3 strap in parallel
+PINNED_SPINES = 4.0 * (4.5 / 4 + 0.047 * 15 / 2 / 2)
 
 
 def test_drop_known_answer():
-    # four cuts of 4.5 ohm, then two 15 um halves of a 2 um met3 strap in parallel
-    drop = drawn_array.source_drop([STRAP], [(RAIL, [(0, 4)])], [(15.0, 1.0, 255)])
-    assert drop == pytest.approx(4.0 * (4.5 / 4 + 0.047 * 15 / 2 / 2), rel=1e-6)
+    assert drawn_array.source_drop(MESH, SPINES, ONE_RAIL, [(15.0, 1.0, 255)]) == pytest.approx(PINNED_SPINES, rel=1e-6)
+
+
+def test_drop_through_spines_fed_at_their_tops():
+    # each side adds 10.5 um of its 1 um spine, from the strap at y = 1 to the pin's middle at 11.5
+    pins = [(-1.0, 11.0, 0.0, 12.0), (30.0, 11.0, 31.0, 12.0)]
+    side = 0.047 * 15 / 2 + 0.047 * 10.5
+    expected = 4.0 * (4.5 / 4 + side / 2)
+    assert drawn_array.source_drop(MESH, pins, ONE_RAIL, [(15.0, 1.0, 255)]) == pytest.approx(expected, rel=1e-6)
 
 
 def test_drop_worst_source_in_either_order():
     # the far source adds its own 10 um of 1 um met2
     near, far = (15.0, 1.0, 100), (15.0, -9.0, 155)
-    expected = 4.0 * (4.5 / 4 + 0.047 * 15 / 2 / 2) + 4.0 * 155 / 255 * 0.125 * 10
+    expected = PINNED_SPINES + 4.0 * 155 / 255 * 0.125 * 10
     for sources in ([near, far], [far, near]):
-        assert drawn_array.source_drop([STRAP], [(RAIL, [(0, 4)])], sources) == pytest.approx(expected, rel=1e-6)
+        assert drawn_array.source_drop(MESH, SPINES, ONE_RAIL, sources) == pytest.approx(expected, rel=1e-6)
+
+
+def test_drop_without_a_pin_on_the_mesh_fails():
+    with pytest.raises(drawn_array.LayoutError):
+        drawn_array.source_drop(MESH, [(50.0, 50.0, 51.0, 51.0)], ONE_RAIL, [(15.0, 1.0, 255)])
+
+
+def test_drop_with_a_piece_cut_off_from_the_pins_fails():
+    island = (40.0, 0.0, 60.0, 2.0)
+    rails = ONE_RAIL + [((49.5, -10.0, 50.5, 12.0), [(3, 4)])]
+    with pytest.raises(drawn_array.LayoutError):
+        drawn_array.source_drop(MESH + [island], SPINES, rails, [(15.0, 1.0, 200), (50.0, 1.0, 55)])
 
 
 def gds_real(value):
@@ -132,25 +181,51 @@ def write_gds(path, boxes, texts):
     Path(path).write_bytes(data)
 
 
-def small_mesh(path):
+def small_mesh(path, pins=SPINES):
     cuts = [((69, 44), (14.6 + 0.4 * i, 0.6, 14.8 + 0.4 * i, 0.8)) for i in range(2)]
     cuts += [((69, 44), (14.6 + 0.4 * i, 1.2, 14.8 + 0.4 * i, 1.4)) for i in range(2)]
-    spines = [((70, 20), (-1.0, -10.0, 0.0, 12.0)), ((70, 20), (30.0, -10.0, 31.0, 12.0))]
-    write_gds(path, [((70, 20), STRAP), ((69, 20), RAIL)] + cuts + spines, [("vss", (70, 5), -0.5, 5.0)])
+    shapes = [((70, 20), box) for box in MESH] + [((69, 20), RAIL)] + [((70, 16), pin) for pin in pins]
+    texts = [("vss", (70, 5), (pin[0] + pin[2]) / 2, (pin[1] + pin[3]) / 2) for pin in pins]
+    write_gds(path, shapes + cuts, texts)
 
 
 def test_gds_mesh_known_answer(tmp_path):
     small_mesh(tmp_path / "mesh.gds")
-    straps, rails = drawn_array.vss_mesh(*drawn_array.read_gds(tmp_path / "mesh.gds"))
-    assert straps == [STRAP]
-    assert rails[0][1] == [(0, 4)]
-    assert drawn_array.source_drop(straps, rails, [(15.0, 1.0, 255)]) == pytest.approx(5.205, rel=1e-6)
+    shapes, pins, rails = drawn_array.vss_mesh(*drawn_array.read_gds(tmp_path / "mesh.gds"))
+    assert sorted(shapes) == sorted(MESH)
+    assert sorted(pins) == sorted(SPINES)
+    assert rails[0][1] == [(shapes.index(STRAP), 4)]
+    assert drawn_array.source_drop(shapes, pins, rails, [(15.0, 1.0, 255)]) == pytest.approx(5.205, rel=1e-6)
 
 
 def test_gds_without_vss_label_fails(tmp_path):
     write_gds(tmp_path / "bare.gds", [((70, 20), STRAP), ((69, 20), RAIL)], [])
     with pytest.raises(drawn_array.LayoutError):
         drawn_array.vss_mesh(*drawn_array.read_gds(tmp_path / "bare.gds"))
+
+
+def test_gds_with_a_label_but_no_pin_fails(tmp_path):
+    write_gds(tmp_path / "label.gds", [((70, 20), box) for box in MESH] + [((69, 20), RAIL)], [("vss", (70, 5), -0.5, 0.0)])
+    with pytest.raises(drawn_array.LayoutError):
+        drawn_array.vss_mesh(*drawn_array.read_gds(tmp_path / "label.gds"))
+
+
+def ring_boxes(sides=(True, True, True, True)):
+    taps = [(-3.0, -3.0, -2.0, 13.0), (12.0, -3.0, 13.0, 13.0), (-3.0, -3.0, 13.0, -2.0), (-3.0, 12.0, 13.0, 13.0)]
+    return {(65, 20): [(0.0, 0.0, 10.0, 10.0)], (65, 44): [tap for tap, keep in zip(taps, sides) if keep]}
+
+
+def test_guard_ring_needs_all_four_sides():
+    assert drawn_array.guard_ring(ring_boxes())
+    for missing in range(4):
+        sides = [k != missing for k in range(4)]
+        assert not drawn_array.guard_ring(ring_boxes(sides))
+
+
+def test_outline_known_answer():
+    boxes = ring_boxes()
+    boxes[(70, 20)] = [(-5.0, -4.0, 15.0, 26.0)]
+    assert drawn_array.outline(boxes) == pytest.approx((20.0, 30.0))
 
 
 def test_truncated_gds_fails(tmp_path):

@@ -1,215 +1,216 @@
 #!/usr/bin/env python3
-"""Common-centroid plan of cs_array: writes spice/cs_array.sp and prints the gradient INL."""
+"""Slot map of cs_array: its gradient INL, the slot file for layout/cs_array.tcl, and a check of the
+hand-written spice/cs_array.sp against it."""
 
 import argparse
-import itertools
-import random
 import sys
 from pathlib import Path
 
-SIZE = 8
-QUARTER_W = 18.0
-SOURCE_L = 2.2
-CASCODE_L = 0.5
-# narrow devices carry 0.5 % (9 um) and 5.6 % (4.5 um) less current per width at tt
-B1_W = 9.05
-B0_W = 4.74
-SEED = 7
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import drawn_array  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+COLUMNS, ROWS = 16, 4
+PITCH_X, PITCH_Y = 5.2, 20.6
+
+# every thermometer cell holds two slots of one column and their mirror images about the centre,
+# and the order of the cells keeps the running sums of x*x and x*y near zero
+SLOT_MAP = """
+   t9   t14    t4    t6    t1   t10   t13    b3    t8    t3   t11    t7   t15    t5   t12    t2
+   t2   t12    t5   t15    t7   t11    t3    t8 b1b0d   t13   t10    t1    t6    t4   t14    t9
+   t9   t14    t4    t6    t1   t10   t13    b2    t8    t3   t11    t7   t15    t5   t12    t2
+   t2   t12    t5   t15    t7   t11    t3    t8    b3   t13   t10    t1    t6    t4   t14    t9
+"""
+
+THERMOMETER = [f"t{k}" for k in range(1, 16)]
+PORTS = ["vbn", "vcasn", "vss"] + [f"i_{name}" for name in THERMOMETER + ["b3", "b2", "b1", "b0"]]
+QUARTER_W, SOURCE_L, CASCODE_L = 18.0, 2.2, 0.5
+# the split slot's stacks: width and the centre of each stack above the slot centre, as drawn
+SPLIT = {"b1": (9.05, 4.92), "b0": (4.74, -2.275), "dummy_b0": (4.5, -7.195)}
+NFET = "sky130_fd_pr__nfet_01v8"
 
 
-def slot_xy(slot):
-    column, row = slot
-    return column - (SIZE - 1) / 2, row - (SIZE - 1) / 2
+class PlanError(Exception):
+    pass
 
 
-def point_pairs():
-    seen, pairs = set(), []
-    for slot in itertools.product(range(SIZE), range(SIZE)):
-        mirror = (SIZE - 1 - slot[0], SIZE - 1 - slot[1])
-        if slot not in seen:
-            seen.update({slot, mirror})
-            pairs.append((slot, mirror))
-    return pairs
+def read_map(text=SLOT_MAP):
+    """cell name of every slot, keyed by (column, row), row 0 at the bottom"""
+    lines = [line.split() for line in text.strip().splitlines()]
+    if len(lines) != ROWS or any(len(line) != COLUMNS for line in lines):
+        raise PlanError(f"the slot map must be {COLUMNS} columns by {ROWS} rows")
+    slots = {(column, ROWS - 1 - row): name for row, line in enumerate(lines) for column, name in enumerate(line)}
+    check_map(slots)
+    return slots
 
 
-MEAN_SQUARE = sum((k - (SIZE - 1) / 2) ** 2 for k in range(SIZE)) / SIZE
-
-
-def moments(slots):
-    """sum of x*x and y*y over the slots, each less the array mean"""
-    return (sum(slot_xy(s)[0] ** 2 - MEAN_SQUARE for s in slots), sum(slot_xy(s)[1] ** 2 - MEAN_SQUARE for s in slots))
+def mirror(slot):
+    return COLUMNS - 1 - slot[0], ROWS - 1 - slot[1]
 
 
 def quadrant(slot):
-    x, y = slot_xy(slot)
-    return (x > 0, y > 0)
+    return slot[0] >= COLUMNS // 2, slot[1] >= ROWS // 2
 
 
-def plan(seed=SEED, tries=3000):
-    """Fifteen thermometer cells of two point-symmetric pairs, one quarter in each quadrant."""
-    pairs = point_pairs()
-    rng = random.Random(seed)
+def check_map(slots):
+    cells = {}
+    for slot, name in slots.items():
+        cells.setdefault(name, []).append(slot)
+    expected = dict({name: 4 for name in THERMOMETER}, b3=2, b2=1, b1b0d=1)
+    counts = {name: len(places) for name, places in cells.items()}
+    if counts != expected:
+        raise PlanError(f"slots per cell {dict(sorted(counts.items()))} differ from {expected}")
+    for name in THERMOMETER + ["b3"]:
+        places = set(cells[name])
+        if any(mirror(slot) not in places for slot in places):
+            raise PlanError(f"{name} is not point-symmetric about the centre")
+    for name in THERMOMETER:
+        if len({quadrant(slot) for slot in cells[name]}) != 4:
+            raise PlanError(f"{name} does not have one quarter in each quadrant")
+    if mirror(cells["b2"][0]) != cells["b1b0d"][0]:
+        raise PlanError("b2 and the split slot are not point-symmetric")
 
-    # centre pairs to the binary cells
-    pairs.sort(key=lambda p: sum(v * v for v in slot_xy(p[0])))
-    binary = {"b3": pairs[0], "b2_b1_b0": pairs[1]}
-    rest = pairs[2:]
 
-    best = None
-    for _ in range(tries):
-        rng.shuffle(rest)
-        cells = []
-        pool = list(rest)
-        ok = True
-        while pool:
-            first = pool.pop()
-            partner = None
-            for index, other in enumerate(pool):
-                if {quadrant(first[0]), quadrant(first[1])} | {quadrant(other[0]), quadrant(other[1])} == {
-                        (False, False), (False, True), (True, False), (True, True)}:
-                    partner = pool.pop(index)
-                    break
-            if partner is None:
-                ok = False
-                break
-            cells.append(first + partner)
-        if not ok:
+def position(slot):
+    return (slot[0] - (COLUMNS - 1) / 2) * PITCH_X, (slot[1] - (ROWS - 1) / 2) * PITCH_Y
+
+
+def plan_quarters(slots):
+    """the live quarters of the map in the form drawn_array reads from the extraction"""
+    found = []
+    for slot, name in slots.items():
+        x, y = position(slot)
+        if name == "b1b0d":
+            for bit in ("b1", "b0"):
+                found.append({"x": x, "y": y + SPLIT[bit][1], "tail": f"i_{bit}", "lsb": drawn_array.LSB_PER_QUARTER[f"i_{bit}"]})
+        else:
+            found.append({"x": x, "y": y, "tail": f"i_{name}", "lsb": 4})
+    return found
+
+
+def expected_devices(slots):
+    """(drain, gate, source, width, length) of every device, keyed by the source's drain node"""
+    devices = {}
+
+    def stack(name, tail, slot, width, ring=False):
+        node = f"s_{name}_c{slot[0]}r{slot[1]}" if not ring else f"s_ring_{name}"
+        gate_source, gate_cascode = ("vss", "vss") if ring else ("vbn", "vcasn")
+        devices[node] = [(node, gate_source, "vss", width, SOURCE_L), (tail, gate_cascode, node, width, CASCODE_L)]
+
+    for slot, name in slots.items():
+        if name == "b1b0d":
+            for part, (width, _) in SPLIT.items():
+                stack(part, "vss" if part.startswith("dummy") else f"i_{part}", slot, width)
+        else:
+            stack(name, f"i_{name}", slot, QUARTER_W)
+    for column in range(-1, COLUMNS + 1):
+        for row in range(-1, ROWS + 1):
+            if (column, row) not in slots:
+                stack(ring_name(column, row), "vss", None, QUARTER_W, ring=True)
+    return devices
+
+
+def ring_name(column, row):
+    if row == -1:
+        return f"b{column + 1}"
+    if row == ROWS:
+        return f"t{column + 1}"
+    return f"{'l' if column < 0 else 'r'}{row}"
+
+
+def read_netlist(path):
+    """ports and devices of the cs_array subcircuit: (name, drain, gate, source, bulk, parameters)"""
+    ports, devices, inside = None, [], False
+    for number, raw in enumerate(Path(path).read_text().splitlines(), start=1):
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
             continue
-        order, worst = turn_on_order(cells)
-        spread = max(abs(v) for cell in cells for v in moments(cell))
-        score = (worst, spread)
-        if best is None or score < best[0]:
-            best = (score, [cells[k] for k in order])
-    return best[1], binary
+        fields = line.split()
+        word = fields[0].lower()
+        if word == ".subckt":
+            if fields[1] != "cs_array":
+                raise PlanError(f"{path}:{number}: subcircuit {fields[1]} is not cs_array")
+            ports, inside = fields[2:], True
+        elif word == ".ends":
+            inside = False
+        elif not inside:
+            raise PlanError(f"{path}:{number}: line outside the subcircuit")
+        elif word.startswith("x") and len(fields) >= 6 and fields[5] == NFET:
+            try:
+                parameters = dict(field.lower().split("=") for field in fields[6:])
+                values = {key: float(value) for key, value in parameters.items()}
+            except ValueError:
+                raise PlanError(f"{path}:{number}: unreadable parameters") from None
+            devices.append((fields[0], *fields[1:5], values))
+        else:
+            raise PlanError(f"{path}:{number}: not an {NFET} instance")
+    if ports is None or inside:
+        raise PlanError(f"{path}: no complete cs_array subcircuit")
+    return ports, devices
 
 
-def turn_on_order(cells):
-    """greedy order keeping the running x*x and y*y sums nearest zero"""
-    left = list(range(len(cells)))
-    cached = [moments(cell) for cell in cells]
-    running = [0.0, 0.0]
-    order, worst = [], 0.0
-    while left:
-        pick = min(left, key=lambda k: max(abs(running[0] + cached[k][0]), abs(running[1] + cached[k][1])))
-        left.remove(pick)
-        mx, my = cached[pick]
-        running = [running[0] + mx, running[1] + my]
-        worst = max(worst, abs(running[0]), abs(running[1]))
-        order.append(pick)
-    return order, worst
+def check_netlist(path, slots):
+    """every difference between the netlist and the devices that the slot map asks for"""
+    ports, devices = read_netlist(path)
+    problems = []
+    if ports != PORTS:
+        problems.append(f"ports {' '.join(ports)} differ from {' '.join(PORTS)}")
+    names = [device[0].lower() for device in devices]
+    if len(set(names)) != len(names):
+        problems.append("an instance name is used twice")
+    for name, drain, gate, source, bulk, values in devices:
+        missing = [key for key in ("w", "l", "nf", "ad", "as", "pd", "ps") if key not in values]
+        if missing:
+            problems.append(f"{name} lacks {', '.join(missing)}")
+        if "m" in values:
+            problems.append(f"{name} uses m, which shares one mismatch draw")
+        if values.get("nf") != 1:
+            problems.append(f"{name} is not a single finger")
+        if bulk != "vss":
+            problems.append(f"{name} has its bulk on {bulk}")
+
+    drawn = {}
+    for name, drain, gate, source, bulk, values in devices:
+        key = (drain, gate, source, values.get("w"), values.get("l"))
+        drawn.setdefault(key, []).append(name)
+    for node, stack in expected_devices(slots).items():
+        for drain, gate, source, width, length in stack:
+            found = drawn.pop((drain, gate, source, width, length), [])
+            if len(found) != 1:
+                problems.append(f"{len(found)} devices from {source} to {drain} with gate {gate}, "
+                                f"w = {width:g}, l = {length:g}, where the map has one")
+    for key, found in drawn.items():
+        problems.append(f"{', '.join(found)} ({key[0]} {key[1]} {key[2]}, w = {key[3]:g}, l = {key[4]:g}) is not in the map")
+    return problems
 
 
-def gradient_inl(cells, binary, linear_pct=0.0, quadratic_pct=1.0):
-    """worst INL in LSB over the 256 codes for a linear gradient and a quadratic bowl, each reaching
-    the stated error from the centre to a corner of the 8 x 8"""
-    corner = (SIZE - 1) / 2
-
-    def weight(slots, lsb_per_slot):
-        total = 0.0
-        for slot in slots:
-            x, y = slot_xy(slot)
-            error = linear_pct / 100 * (x + y) / (2 * corner) + quadratic_pct / 100 * (x * x + y * y) / (2 * corner * corner)
-            total += lsb_per_slot * (1 + error)
-        return total
-
-    split_slot, b2_slot = binary["b2_b1_b0"]
-    thermometer = [weight(cell, 4) for cell in cells]
-    bits = [weight(binary["b3"], 4), weight([b2_slot], 4), weight([split_slot], 2), weight([split_slot], 1)]
-    levels = []
-    for code in range(256):
-        level = sum(thermometer[:code >> 4])
-        level += sum(bits[3 - b] for b in range(4) if code >> b & 1)
-        levels.append(level)
-    lsb = (levels[255] - levels[0]) / 255
-    return max(abs((level - levels[0]) / lsb - code) for code, level in enumerate(levels))
-
-
-def device(name, drain, gate, source, width, length, why):
-    return (f"X{name} {drain} {gate} {source} vss sky130_fd_pr__nfet_01v8 w={width:g} l={length:g} nf=1 "
-            f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}  $ {why}")
-
-
-def quarter(name, output, slot, width, why_source, why_cascode):
-    column, row = slot
-    node = f"s_{name}_c{column}r{row}"
-    return [device(f"cs_{name}_c{column}r{row}", node, "vbn", "vss", width, SOURCE_L, why_source),
-            device(f"cas_{name}_c{column}r{row}", output, "vcasn", node, width, CASCODE_L, why_cascode)]
-
-
-def netlist(cells, binary):
-    outputs = [f"i_t{k}" for k in range(1, 16)] + ["i_b3", "i_b2", "i_b1", "i_b0"]
-    lines = ["* generated by tools/array_plan.py; edit the generator, not this file",
-             ".subckt cs_array vbn vcasn vss " + " ".join(outputs), ""]
-
-    lines.append("* thermometer cells in turn-on order, four quarters each, one per quadrant")
-    for k, cell in enumerate(cells, start=1):
-        for slot in cell:
-            lines += quarter(f"t{k}", f"i_t{k}", slot, QUARTER_W,
-                             "quarter unit, 0.83 % sigma per lsb of area at 0.2 v vdsat",
-                             "drain held at 0.35 v, vdsat 0.14 v")
-        lines.append("")
-
-    lines.append("* binary cells on the two centre pairs")
-    for slot in binary["b3"]:
-        lines += quarter("b3", "i_b3", slot, QUARTER_W, "quarter unit", "same density as the quarters")
-    split_slot, b2_slot = binary["b2_b1_b0"]
-    lines += quarter("b2", "i_b2", b2_slot, QUARTER_W, "quarter unit", "same density as the quarters")
-    lines += quarter("b1", "i_b1", split_slot, B1_W, "half slot, 0.5 % wider for narrow-width loss", "same density")
-    lines += quarter("b0", "i_b0", split_slot, B0_W, "quarter slot, 5 % wider for narrow-width loss", "same density")
-    lines += quarter("dummy_b0", "vss", split_slot, QUARTER_W / 4, "fills the split slot", "fills the split slot")
-    lines.append("")
-
-    lines.append("* dummy ring, gates off")
-    for column, row in itertools.product(range(-1, SIZE + 1), repeat=2):
-        if 0 <= column < SIZE and 0 <= row < SIZE:
-            continue
-        tag = f"c{column + 1}r{row + 1}"
-        lines.append(device(f"ring_cs_{tag}", f"s_ring_{tag}", "vss", "vss", QUARTER_W, SOURCE_L, "edge dummy, same geometry"))
-        lines.append(device(f"ring_cas_{tag}", "vss", "vss", f"s_ring_{tag}", QUARTER_W, CASCODE_L, "edge dummy, same geometry"))
-    lines.append("")
-
-    lines += [".ends", ""]
-
-    slots = slot_map(cells, binary)
-    lines.insert(2, "* slot map, column 0..7 left to right, row 7 at the top")
-    for row in reversed(range(SIZE)):
-        lines.insert(3 + SIZE - 1 - row, "* " + " ".join(f"{slots.get((c, row), '?'):>5}" for c in range(SIZE)))
-    return "\n".join(lines)
-
-
-def slot_map(cells, binary):
-    """cell name of every slot of the 8 x 8, keyed by (column, row)"""
-    slots = {}
-    for k, cell in enumerate(cells, start=1):
-        for slot in cell:
-            slots[slot] = f"t{k}"
-    for slot in binary["b3"]:
-        slots[slot] = "b3"
-    split_slot, b2_slot = binary["b2_b1_b0"]
-    slots[b2_slot] = "b2"
-    slots[split_slot] = "b1b0d"
-    return slots
+def figures(slots):
+    found = plan_quarters(slots)
+    return drawn_array.gradient_figures(found)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "spice" / "cs_array.sp"))
-    parser.add_argument("--check", action="store_true", help="compare with the committed netlist instead of writing")
-    parser.add_argument("--slots", help="also write the slot map for the layout script, one 'column row cell' a line")
+    parser.add_argument("--netlist", default=str(ROOT / "spice" / "cs_array.sp"))
+    parser.add_argument("--check", action="store_true", help="fail when the netlist differs from the slot map")
+    parser.add_argument("--slots", help="write the slot map for the layout script, one 'column row cell' a line")
     args = parser.parse_args()
 
-    cells, binary = plan()
-    text = netlist(cells, binary)
-    print(f"quadratic_inl_lsb = {gradient_inl(cells, binary):.4f}")
-    print(f"linear_inl_lsb = {gradient_inl(cells, binary, linear_pct=1.0, quadratic_pct=0.0):.4f}")
-    if args.check:
-        if Path(args.out).read_text() != text:
-            print(f"{args.out} differs from the generator's output", file=sys.stderr)
-            return 1
-    else:
-        Path(args.out).write_text(text)
+    try:
+        slots = read_map()
+        for name, value in figures(slots).items():
+            print(f"plan_{name} = {value:.4f}")
+        if args.check:
+            problems = check_netlist(args.netlist, slots)
+            if problems:
+                for problem in problems:
+                    print(f"array_plan: {args.netlist}: {problem}", file=sys.stderr)
+                return 1
+            print(f"{args.netlist} matches the slot map")
+    except (OSError, PlanError) as error:
+        print(f"array_plan: {error}", file=sys.stderr)
+        return 2
     if args.slots:
-        slots = slot_map(cells, binary)
         Path(args.slots).write_text("".join(f"{c} {r} {slots[c, r]}\n" for c, r in sorted(slots)))
     return 0
 

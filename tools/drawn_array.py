@@ -20,11 +20,13 @@ BITS = ["i_b3", "i_b2", "i_b1", "i_b0"]
 MET2_OHM_SQ = 0.125
 MET3_OHM_SQ = 0.047
 VIA2_OHM = 4.5
-MET2, VIA2, MET3 = (69, 20), (69, 44), (70, 20)
+MET2, VIA2, MET3, MET3_PIN = (69, 20), (69, 44), (70, 20), (70, 16)
+DIFF, TAP = (65, 20), (65, 44)
 LABEL_LAYERS = {(70, 5), (70, 16)}
 
-INL_LIMIT_LSB = 0.1
-DROP_LIMIT_MV = 0.5
+LIMITS = dict({name: 0.1 for name in ("plane_x_inl_lsb", "plane_y_inl_lsb", "plane_diagonal_inl_lsb",
+                                       "round_bowl_inl_lsb", "fixed_bowl_inl_lsb", "saddle_inl_lsb")},
+              source_drop_mv=0.5, aspect=1.5)
 
 
 class LayoutError(Exception):
@@ -109,22 +111,43 @@ def centre_offsets(found):
     return [(q["x"] - centre[0], q["y"] - centre[1]) for q in found]
 
 
-def quadratic_inl(found, percent=1.0):
-    """a bowl reaching percent at the quarter farthest from the centre"""
-    reach = max(dx * dx + dy * dy for dx, dy in centre_offsets(found))
-    curve = inl_curve(found, lambda dx, dy: percent / 100 * (dx * dx + dy * dy) / reach)
+def worst(curve):
     return max(abs(v) for v in curve)
 
 
-def linear_curve(found, angle, percent=1.0):
+def plane_curve(found, angle, percent=1.0):
+    """a plane reaching percent at the farthest quarter in its direction"""
     ux, uy = math.cos(angle), math.sin(angle)
-    reach = max(dx * ux + dy * uy for dx, dy in centre_offsets(found))
+    reach = max(dx * ux + dy * uy for dx, dy in centre_offsets(found)) or 1.0
     return inl_curve(found, lambda dx, dy: percent / 100 * (dx * ux + dy * uy) / reach)
 
 
-def linear_inl(found, percent=1.0, steps=24):
-    """a plane reaching percent at the farthest quarter, worst over directions 15 degrees apart"""
-    return max(max(abs(v) for v in linear_curve(found, 2 * math.pi * k / steps, percent)) for k in range(steps))
+def round_bowl(found, percent=1.0):
+    """a bowl reaching percent at the quarter farthest from the centre"""
+    reach = max(dx * dx + dy * dy for dx, dy in centre_offsets(found)) or 1.0
+    return worst(inl_curve(found, lambda dx, dy: percent / 100 * (dx * dx + dy * dy) / reach))
+
+
+def fixed_bowl(found, percent=1.0, radius_um=100.0):
+    """a bowl of fixed curvature, percent at radius_um from the centre whatever the array's size"""
+    return worst(inl_curve(found, lambda dx, dy: percent / 100 * (dx * dx + dy * dy) / radius_um ** 2))
+
+
+def saddle(found, percent=1.0):
+    """x times y, reaching percent at the quarter where it is largest"""
+    reach = max(abs(dx * dy) for dx, dy in centre_offsets(found)) or 1.0
+    return worst(inl_curve(found, lambda dx, dy: percent / 100 * dx * dy / reach))
+
+
+def gradient_figures(found):
+    return {
+        "plane_x_inl_lsb": worst(plane_curve(found, 0.0)),
+        "plane_y_inl_lsb": worst(plane_curve(found, math.pi / 2)),
+        "plane_diagonal_inl_lsb": max(worst(plane_curve(found, math.pi / 4)), worst(plane_curve(found, 3 * math.pi / 4))),
+        "round_bowl_inl_lsb": round_bowl(found),
+        "fixed_bowl_inl_lsb": fixed_bowl(found),
+        "saddle_inl_lsb": saddle(found),
+    }
 
 
 def read_gds(path):
@@ -133,7 +156,7 @@ def read_gds(path):
     boxes, texts = defaultdict(list), []
     unit = None
     element, layer, kind, points, string = None, None, None, None, None
-    position = 0
+    position, ended = 0, False
     while position + 4 <= len(data):
         size, record, datatype = struct.unpack(">HBB", data[position:position + 4])
         if size < 4 or position + size > len(data):
@@ -166,9 +189,10 @@ def read_gds(path):
                 texts.append((string, (layer, kind), points[0][0] * unit, points[0][1] * unit))
             element = None
         elif record == 0x04:
+            ended = True
             break
-    if unit is None:
-        raise LayoutError(f"{path}: no units record")
+    if unit is None or not ended:
+        raise LayoutError(f"{path}: no units record or no end of library")
     return boxes, texts
 
 
@@ -192,7 +216,7 @@ def inside(box, x, y):
 
 
 def vss_mesh(boxes, texts):
-    """met3 straps and met2 rails of vss, with the via2 cuts of each crossing"""
+    """met3 shapes of vss, the vss pins on met3, and the met2 rails with the via2 cuts of each crossing"""
     seeds = [(x, y) for string, layer, x, y in texts if string == "vss" and layer in LABEL_LAYERS]
     if not seeds:
         raise LayoutError("no vss label on met3")
@@ -205,83 +229,141 @@ def vss_mesh(boxes, texts):
             if i not in net and any(touches(box, metal3[j]) for j in net):
                 net.add(i)
                 grown = True
-    straps = [metal3[i] for i in net if (metal3[i][2] - metal3[i][0]) > 10 * (metal3[i][3] - metal3[i][1])]
-    if not straps:
-        raise LayoutError("no horizontal met3 strap on vss")
+    shapes = [metal3[i] for i in sorted(net)]
+    pins = [box for box in boxes.get(MET3_PIN, []) if any(inside(box, x, y) for x, y in seeds)]
+    if not pins:
+        raise LayoutError("no vss pin on met3")
     cuts = boxes.get(VIA2, [])
     rails = []
     for rail in boxes.get(MET2, []):
         if (rail[3] - rail[1]) < 10 * (rail[2] - rail[0]):
             continue
         crossings = []
-        for j, strap in enumerate(straps):
-            if touches(rail, strap):
-                area = overlap(rail, strap)
-                count = sum(1 for cut in cuts if touches(cut, area) and inside(area, (cut[0] + cut[2]) / 2, (cut[1] + cut[3]) / 2))
-                if count:
-                    crossings.append((j, count))
+        for j, shape in enumerate(shapes):
+            if is_vertical(shape) or not touches(rail, shape):
+                continue
+            area = overlap(rail, shape)
+            count = sum(1 for cut in cuts if inside(area, (cut[0] + cut[2]) / 2, (cut[1] + cut[3]) / 2))
+            if count:
+                crossings.append((j, count))
         if crossings:
             rails.append((rail, crossings))
     if not rails:
-        raise LayoutError("no met2 rail joins the vss straps")
-    return straps, rails
+        raise LayoutError("no met2 rail joins the vss met3")
+    return shapes, pins, rails
 
 
-def source_drop(straps, rails, sources, current=FULL_SCALE_A):
-    """highest source voltage in mV, each strap fed at both ends, sources as (x, y, lsb) on their nearest rail"""
-    nodes = {}
+def is_vertical(box):
+    return box[3] - box[1] > box[2] - box[0]
 
-    def node(key):
-        return nodes.setdefault(key, len(nodes))
 
+def source_drop(shapes, pins, rails, sources, current=FULL_SCALE_A):
+    """highest source voltage in mV above the vss pins, which alone are held at 0 V; sources as
+    (x, y, lsb) enter the nearest rail at their height"""
     resistors = []
     injections = defaultdict(float)
+    stations = defaultdict(list)
+
+    # a point inside a pin is fed by the ring that the level above lays on it
+    def station(j, x, y, key):
+        along = y if is_vertical(shapes[j]) else x
+        if any(inside(pin, x, y) for pin in pins):
+            fed.add(key)
+        stations[j].append((along, key))
+
+    fed = set()
+
+    # joints between met3 shapes and the pins' feed points
+    for j, shape in enumerate(shapes):
+        for k in range(j + 1, len(shapes)):
+            if touches(shape, shapes[k]):
+                area = overlap(shape, shapes[k])
+                point = ((area[0] + area[2]) / 2, (area[1] + area[3]) / 2)
+                station(j, *point, ("joint", j, k))
+                station(k, *point, ("joint", j, k))
+        for pin in pins:
+            if touches(shape, pin):
+                area = overlap(shape, pin)
+                station(j, (area[0] + area[2]) / 2, (area[1] + area[3]) / 2, "feed")
+
+    # rails: via2 crossings and the sources along each
     total_lsb = sum(lsb for _, _, lsb in sources)
     on_rail = defaultdict(list)
     for x, y, lsb in sources:
         index = min(range(len(rails)), key=lambda i: abs((rails[i][0][0] + rails[i][0][2]) / 2 - x))
         on_rail[index].append((y, lsb))
-
     for i, (rail, crossings) in enumerate(rails):
         width = rail[2] - rail[0]
+        middle = (rail[0] + rail[2]) / 2
         points = []
         for j, count in crossings:
-            strap = straps[j]
-            y = (strap[1] + strap[3]) / 2
+            y = (shapes[j][1] + shapes[j][3]) / 2
             points.append((y, ("cross", i, j)))
-            resistors.append((("cross", i, j), ("strap", j, (rail[0] + rail[2]) / 2), VIA2_OHM / count))
+            station(j, middle, y, ("on", i, j))
+            resistors.append((("cross", i, j), ("on", i, j), VIA2_OHM / count))
         for k, (y, lsb) in enumerate(on_rail[i]):
             points.append((y, ("source", i, k)))
             injections["source", i, k] += current * lsb / total_lsb
         points.sort()
         for (y1, a), (y2, b) in zip(points, points[1:]):
-            resistors.append((a, b, MET2_OHM_SQ * (y2 - y1) / width if y2 > y1 else 1e-9))
+            resistors.append((a, b, MET2_OHM_SQ * (y2 - y1) / width))
 
-    for j, strap in enumerate(straps):
-        height = strap[3] - strap[1]
-        xs = sorted({(rail[0] + rail[2]) / 2 for i, (rail, crossings) in enumerate(rails) if any(c[0] == j for c in crossings)})
-        points = [(strap[0], "feed")] + [(x, ("strap", j, x)) for x in xs] + [(strap[2], "feed")]
-        for (x1, a), (x2, b) in zip(points, points[1:]):
-            resistors.append((a, b, MET3_OHM_SQ * (x2 - x1) / height if x2 > x1 else 1e-9))
+    # met3 shapes as chains between their stations
+    for j, shape in enumerate(shapes):
+        across = (shape[2] - shape[0]) if is_vertical(shape) else (shape[3] - shape[1])
+        chain = sorted(stations[j], key=lambda item: item[0])
+        for (p1, a), (p2, b) in zip(chain, chain[1:]):
+            resistors.append((a, b, MET3_OHM_SQ * (p2 - p1) / across))
 
+    resistors = [("feed" if a in fed else a, "feed" if b in fed else b, ohm) for a, b, ohm in resistors]
+    nodes = {}
     for a, b, _ in resistors:
-        node(a), node(b)
-    size = len(nodes)
-    conductance = np.zeros((size, size))
+        nodes.setdefault(a, len(nodes))
+        nodes.setdefault(b, len(nodes))
+    if "feed" not in nodes:
+        raise LayoutError("no vss pin touches the vss met3")
+    conductance = np.zeros((len(nodes), len(nodes)))
     for a, b, ohm in resistors:
         i, j = nodes[a], nodes[b]
-        conductance[i, i] += 1 / ohm
-        conductance[j, j] += 1 / ohm
-        conductance[i, j] -= 1 / ohm
-        conductance[j, i] -= 1 / ohm
-    feed = nodes["feed"]
-    keep = [k for k in range(size) if k != feed]
-    injected = np.zeros(size)
+        siemens = 1 / max(ohm, 1e-9)
+        conductance[i, i] += siemens
+        conductance[j, j] += siemens
+        conductance[i, j] -= siemens
+        conductance[j, i] -= siemens
+    keep = [k for k in range(len(nodes)) if k != nodes["feed"]]
+    injected = np.zeros(len(nodes))
     for key, amps in injections.items():
         injected[nodes[key]] += amps
-    volts = np.linalg.solve(conductance[np.ix_(keep, keep)], injected[keep])
-    by_node = dict(zip(keep, volts))
-    return 1e3 * max(by_node[nodes[key]] for key in injections)
+    reduced = conductance[np.ix_(keep, keep)]
+    if np.linalg.matrix_rank(reduced) < len(keep):
+        raise LayoutError("part of the vss mesh reaches no vss pin")
+    volts = dict(zip(keep, np.linalg.solve(reduced, injected[keep])))
+    return 1e3 * max(volts[nodes[key]] for key in injections)
+
+
+def outline(boxes):
+    """width and height in um of the bounding box of every drawn shape"""
+    every = [box for layer, found in boxes.items() if layer[1] in (20, 44) for box in found]
+    if not every:
+        raise LayoutError("no drawn shape")
+    return (max(b[2] for b in every) - min(b[0] for b in every), max(b[3] for b in every) - min(b[1] for b in every))
+
+
+def guard_ring(boxes):
+    """True when tap shapes run along all four sides outside every diffusion"""
+    diffusion = boxes.get(DIFF, [])
+    taps = boxes.get(TAP, [])
+    if not diffusion:
+        raise LayoutError("no diffusion")
+    left, bottom = min(b[0] for b in diffusion), min(b[1] for b in diffusion)
+    right, top = max(b[2] for b in diffusion), max(b[3] for b in diffusion)
+    sides = [
+        any(b[2] < left and b[1] <= bottom and b[3] >= top for b in taps),
+        any(b[0] > right and b[1] <= bottom and b[3] >= top for b in taps),
+        any(b[3] < bottom and b[0] <= left and b[2] >= right for b in taps),
+        any(b[1] > top and b[0] <= left and b[2] >= right for b in taps),
+    ]
+    return all(sides)
 
 
 def main():
@@ -292,19 +374,22 @@ def main():
     args = parser.parse_args()
     try:
         found = quarters(read_ext(args.ext))
-        straps, rails = vss_mesh(*read_gds(args.gds))
-        figures = {
-            "quadratic_inl_lsb": quadratic_inl(found),
-            "linear_inl_lsb": linear_inl(found),
-            "source_drop_mv": source_drop(straps, rails, [(q["x"], q["y"], q["lsb"]) for q in found]),
-        }
+        boxes, texts = read_gds(args.gds)
+        shapes, pins, rails = vss_mesh(boxes, texts)
+        width, height = outline(boxes)
+        figures = dict(gradient_figures(found))
+        figures["source_drop_mv"] = source_drop(shapes, pins, rails, [(q["x"], q["y"], q["lsb"]) for q in found])
+        figures["width_um"], figures["height_um"], figures["area_um2"] = width, height, width * height
+        figures["aspect"] = max(width, height) / min(width, height)
+        figures["guard_ring"] = 1.0 if guard_ring(boxes) else 0.0
     except (OSError, LayoutError) as error:
         print(f"drawn_array: {error}", file=sys.stderr)
         return 2
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    limits = {"quadratic_inl_lsb": INL_LIMIT_LSB, "linear_inl_lsb": INL_LIMIT_LSB, "source_drop_mv": DROP_LIMIT_MV}
-    over = [name for name, value in figures.items() if not value <= limits[name]]
+    over = [name for name, limit in LIMITS.items() if not figures[name] <= limit]
+    if figures["guard_ring"] != 1.0:
+        over.append("guard_ring")
     if args.check and over:
         print(f"drawn_array: over the limit: {', '.join(over)}", file=sys.stderr)
         return 1
