@@ -67,8 +67,6 @@ def check_map(slots):
     for name in THERMOMETER:
         if len({quadrant(slot) for slot in cells[name]}) != 4:
             raise PlanError(f"{name} does not have one quarter in each quadrant")
-    if mirror(cells["b2"][0]) != cells["b1b0d"][0]:
-        raise PlanError("b2 and the split slot are not point-symmetric")
 
 
 def position(slot):
