@@ -1,11 +1,21 @@
 PYTHON ?= python3
-BENCHES := function linearity trim sfdr settle rout headroom timing latch_hold
+JOBS ?= 4
+BENCHES := function linearity trim sfdr settle rout headroom powerup timing latch_hold line_setup model
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
+PIP_PACKAGES := pytest numpy matplotlib
+SUDO := $(shell [ "$$(id -u)" -eq 0 ] || echo sudo)
 
-.PHONY: all build layout picture test check signoff typical crossings mismatch datasheet model-sweep model-mismatch model-fault clean
+.PHONY: all install build layout picture test check signoff typical crossings mismatch datasheet model-sweep model-mismatch model-fault clean FORCE
 
-all: typical
+all: install typical
+
+# the apt and pip packages that are missing; ngspice, Magic, the flow and signoff come with the machine
+install:
+	@command -v git >/dev/null || { $(SUDO) apt-get update -qq && $(SUDO) apt-get install -y -qq git; }
+	@$(PYTHON) -m pip --version >/dev/null 2>&1 || { $(SUDO) apt-get update -qq && $(SUDO) apt-get install -y -qq python3-pip; }
+	@missing="$$(for package in $(PIP_PACKAGES); do $(PYTHON) -c "import $$package" 2>/dev/null || echo $$package; done)"; \
+	if [ -n "$$missing" ]; then echo "installing $$missing"; $(PYTHON) -m pip install -q $$missing; fi
 
 build: build/rtl/dac_decoder.vvp
 
@@ -39,10 +49,20 @@ signoff: build layout
 
 check: test signoff
 
-# the whole dac at the typical corner, one bench after another
+# the whole dac at the typical corner, nominal, JOBS benches at a time, then one table of their rows
+TYPICAL := build/typical
+
 typical: build layout
-	@set -e; for bench in $(BENCHES); do signoff sim signoff/dac.toml $$bench --corner tt; done
-	@cat build/signoff/dac.sim.*/spec/table.md 2>/dev/null | sort -u
+	@$(MAKE) --no-print-directory -j $(JOBS) $(BENCHES:%=$(TYPICAL)/%.done)
+	@awk 'FNR <= 2 && NR > 2 {next} {print}' $(BENCHES:%=$(TYPICAL)/%/spec/table.md)
+
+FORCE:
+
+$(TYPICAL)/%.done: FORCE
+	@mkdir -p $(TYPICAL)
+	@echo "typical: $*"
+	@signoff sim signoff/dac.toml $* --corner tt --samples 0 -j 1 --out $(TYPICAL)/$* > $(TYPICAL)/$*.log 2>&1 || { cat $(TYPICAL)/$*.log; false; }
+	@touch $@
 
 # every bench of a block at the crossings of the operating ranges, outside CI
 crossings: build layout

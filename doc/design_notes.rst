@@ -212,6 +212,24 @@ Narrow-width loss
    The 1 LSB and 2 LSB sources are 4.74 and 9.05 um wide, which leaves
    0.02 LSB at ss_cold.
 
+Equal rout figures
+   At the fs corner (27 C, nominal supplies) the rout bench printed
+   18 697.587412 kohm for both outputs, and signoff counted one value for
+   the two. The two halves of the bench are mirror images: every cell
+   steers to outp at code 255 in the first and to outn at code 0 in the
+   second, with the other output on its termination. At fs both halves
+   converged to the same held currents to 15 digits (4.52146342104243 and
+   4.52146876932602 mA at the two output levels), and signoff keeps equal
+   values printed under one name as one. At tt and at the three fs
+   crossings of signoff/crossed.toml the halves differ by 2 to 4 kohm, the
+   solver's residual (16 272 and 16 276 kohm at tt, 17 253 to 20 290 kohm at
+   the crossings). These runs are `signoff sim` of the rout bench at commit
+   74ca7f3, the fs corner in a scratch configuration. The bench now prints
+   rout_outp_kohm and rout_outn_kohm, one for each output, and rout_kohm
+   once, the lower of the two, which the row holds. At fs the three read
+   18 698 kohm, at tt 16 276, 16 272 and 16 272 kohm (commit fd599b1, the
+   first layout extracted).
+
 Benches
 -------
 
@@ -391,6 +409,54 @@ Ports at the origin
    instead of the top, because the device loop reused the name of the
    array's top edge for a gate-contact flag. LVS still matched, since the
    labels sat on the right metal. The loop variables were renamed.
+
+Source rail fed at two pins
+   The first layout fed vss only at two 1.5 x 1 um met3 pins at the top of
+   its side spines, and its drop figure held every strap end at 0 V, so it
+   read 0.122 mV where an rc extraction put the sources 2.9 to 6.1 mV up.
+   The vss metal now ends in a met3 frame that is a pin on all four sides,
+   the row straps are 4.8 um wide instead of 3.3 um, and
+   tools/drawn_array.py holds only the points inside a vss pin at 0 V. It
+   reads 0.166 mV (`make layout`, commit 36a3cac).
+
+Tall array
+   8 x 8 slots at 5.2 x 20.6 um made the array 59.7 x 206.2 um, so a bowl
+   of fixed curvature acted almost along y alone. The core is 16 x 4 slots
+   now, 107.3 x 129.8 um with the ring, the guard ring and the frame. Each
+   thermometer cell sits in one pair of mirrored columns, so one met3 join
+   connects its quarters, and its round bowl INL is 0.048 LSB against
+   0.097 LSB before.
+
+Netlist written by the plan
+   tools/array_plan.py wrote spice/cs_array.sp from the same slot map that
+   placed the layout, so LVS compared the plan with itself. The netlist is
+   hand-written now, a source and a cascode line for each quarter, and the
+   plan only checks it against its map (`make test`, `make layout`).
+
+Guard ring corners
+   The first guard ring stopped its contact strips 0.3 um short of the
+   corners, and the li of two sides met in a notch: KLayout and Magic
+   found li.1 and li.c1 width errors at all four corners. The strips run
+   from corner to corner of the ring's centre line now, and then li.5
+   failed at the corner contacts, which the 0.17 um li did not enclose by
+   0.08 um. The ring's li is 0.33 um wide (`signoff run
+   signoff/cs_array.toml`, DRC clean at commit 45bbd4c).
+
+GDS cut at a record boundary
+   The test that cuts a GDS in half passed until its file grew, and then
+   failed: the reader stopped quietly at a record header shorter than
+   4 bytes and returned what it had read. It now requires the
+   end-of-library record.
+
+Split-slot terminals in the rc extraction (open)
+   In the rc extraction of commit 36a3cac the sources of b1 and b0 sit 2.82
+   and 1.51 mV above vss, against 0.47 mV for the quarters and 0.13 mV on
+   the met2 rail beside them. Each device's source terminal hangs from its
+   diffusion by one resistor, 0.97 ohm for a quarter and 70 ohm for b1,
+   which at 120 ohm per square is the quarter's whole width but 0.25 um of
+   b1's. Whether the split slot's sources really lie higher was not
+   settled, and it sets the INL (0.055 LSB) and DNL (0.062 LSB) of the
+   nominal cell currents in that extraction (doc/layout.rst).
 
 Crossings
 ---------

@@ -45,9 +45,13 @@ exercised the fix; a row whose test does not exist yet says so.
      - serious
      - nfet_g5v0d10v5 needs 2.4 to 2.55 V on vcasout, and a g5v0d10v5
        follower for vhi would need its gate beyond the vddio-side mirror.
-     - vhi from a native nfet_05v0_nvt follower on vddio with 43 pF of MOS
-       decoupling; vcasout from a g5v0d10v5 diode on a replica stack.
-     - headroom bench (mirror_margin_mv at ss_cold with vddio 2.97 V).
+     - vhi from a native nfet_05v0_nvt follower on vddio with 60 pF of MOS
+       decoupling (seven 8.6 pF nfet_01v8 devices, since D3 and D4);
+       vcasout from a g5v0d10v5 diode on a replica stack.
+     - headroom bench (mirror_margin_mv at ss_cold with vddio 2.97 V): the
+       mirror_headroom row read 451 mV at ss_cold and rail_peak 5.93 to
+       7.48 mV over tt, ss_cold and ff_hot in the clean-clone CI run of
+       commit 6a6f1c3.
    * - R4
      - serious
      - Trim legs without cascodes drift 1.4 to 4.3 % with vdd.
@@ -82,10 +86,13 @@ exercised the fix; a row whose test does not exist yet says so.
    * - R9
      - moderate
      - Faults aimed at long rows add 12 to 18 minutes to CI.
-     - Circuit faults will aim at rout, settling or function_tt.
-     - The circuit faults are not planted yet and are listed in
-       signoff/pending. The layout fault (signoff/cs_array.toml) is caught
-       by LVS in seconds.
+     - Circuit faults aim at short rows: switch_bias_ports_swapped at the
+       rout row, dummy_load_on_one_gate at the skew row.
+     - Both circuit faults and the logic fault in signoff/dac.toml were
+       caught (3 of 3) in the clean-clone CI run of commit 6a6f1c3. The
+       layout fault split_slot_tails_swapped (signoff/cs_array.toml) is
+       caught by LVS in 13 s (`signoff run signoff/cs_array.toml`, commit
+       36a3cac).
    * - C1
      - serious
      - The flow can pass a decoder whose lines change during the latches'
@@ -352,3 +359,78 @@ worst crossings in CI, with the static and timing rows.
        bin 33; ideal cells -116.08 dBc. With the skew fault applied the
        model's spur moves from -76.96 to -66.33 dBc and the transistors'
        from -77.94 to -66.40 dBc (make model-fault).
+
+Sign-off review
+---------------
+
+The signed-off design of commit 74ca7f3 was reviewed by reading its
+netlists, layout, model, decoder, flow and documents, and by runs of the
+review's own. The rows below are those mended in the array, the rout bench
+and the README. Figures of the extracted array are capacitance only unless
+the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E5
+     - serious
+     - The array's vss was fed only at two 1.5 x 1 um met3 pins, and the
+       0.122 mV drop held every strap end at 0 V. An rc extraction put the
+       sources 2.9 to 6.1 mV above the master's vss.
+     - vss ends in a met3 frame that is a pin on all four sides, over a
+       substrate guard ring, with 4.8 um row straps and a met2 rail in every
+       column. tools/drawn_array.py holds only the points inside a vss pin
+       at 0 V.
+     - `make layout` (commit 36a3cac): 0.166 mV at 4 mA, limit 0.5 mV. An
+       rc extraction of the same layout with the frame tied at its nodes:
+       0.134 mV on the met2 rails, 0.47 mV at the quarters' source
+       terminals, 2.82 and 1.51 mV at b1 and b0, whose extracted terminal
+       resistance is open (doc/layout.rst, Resistance extraction).
+   * - E6
+     - moderate
+     - The array was 59.7 x 206.2 um (3.5:1), and a bowl along y alone gave
+       0.1015 LSB.
+     - 16 x 4 slots, 107.3 x 129.8 um (1.21:1), with a guard ring. The slot
+       map is new, each thermometer cell in one pair of mirrored columns.
+       The gradient check covers planes along x, y and both diagonals, a
+       round bowl, a bowl of fixed curvature and a saddle, each at most
+       0.1 LSB, and the aspect at most 1.5.
+     - `make layout` (commit 36a3cac): planes 0.0027, 0.0133 and
+       0.0074 LSB, round bowl 0.0479, fixed bowl 0.0119, saddle 0.0409 LSB.
+   * - E7
+     - moderate
+     - spice/cs_array.sp was written by the plan that places the layout.
+     - The netlist is hand-written, and tools/array_plan.py checks it
+       against the slot map: ports, every quarter's nets and sizes, the
+       dummy ring, ad, as, pd and ps on every device, no m.
+     - `make test` (tests/test_array_plan.py, 18 cases); LVS match and the
+       layout fault caught in `signoff run signoff/cs_array.toml` (commit
+       36a3cac).
+   * - E12
+     - moderate
+     - The README had no set-up step (the datasheet's part of this row is
+       not mended here).
+     - The Use section opens with `make`, which installs the missing apt
+       and pip packages and simulates the DAC at tt with benches in
+       parallel, and `make check`, which .ci/run calls after the same
+       install.
+     - `make typical BENCHES="rout powerup" JOBS=1` printed its table at
+       commit 36a3cac; `make install` with an empty HOME.
+   * - E15
+     - minor
+     - rout at fs printed 18 697.587412 kohm for both outputs, and signoff
+       counted 19 values instead of 20.
+     - The bench's halves mirror each other, so at fs they converged to the
+       same currents to 15 digits, and signoff keeps equal values under one
+       name as one. The bench prints rout_outp_kohm and rout_outn_kohm,
+       and rout_kohm once as the lower (doc/design_notes.rst, Equal rout
+       figures).
+     - rout at fs in a scratch configuration and at tt (commit fd599b1):
+       one value for each output at both.
+

@@ -3,16 +3,16 @@ Current-source array layout
 
 cs_array is drawn by layout/cs_array.tcl, a Magic script that places the
 kit's nfet_01v8 generator output on the slot map of tools/array_plan.py.
-`make layout` checks the committed netlist against the plan, writes the map
-to build/layout/cs_array.slots, runs the script there and checks the drawn
-placement (below). The GDS, the .mag and the extraction stay in
-build/layout and are never committed.
+`make layout` checks the hand-written netlist (spice/cs_array.sp) against
+the slot map, writes the map to build/layout/cs_array.slots, runs the script
+there and checks the drawn array (below). The GDS, the .mag and the
+extraction stay in build/layout and are never committed.
 
 .. image:: cs_array.png
-   :width: 240
+   :width: 320
 
 The picture is made by tools/layout_picture.py (KLayout's Python module,
-$PYTHON_EXE) from the GDS of commit de998ec.
+$PYTHON_EXE) from the GDS of commit 36a3cac.
 
 Slots
 -----
@@ -28,10 +28,38 @@ The split slot stacks the 2 LSB (w = 9.05 um), the 1 LSB (w = 4.74 um) and
 the 1 LSB dummy (w = 4.5 um) in one slot height, on two poly strips shared
 by the three stacks. The dummy's drain lands on the vss strap of its row.
 
-The 8 x 8 core has a pitch of 5.2 um across and 20.6 um up. The dummy ring
-has the same slots with every gate and drain on vss. The ring columns sit
-2.4 um further out to leave room for the vbn and vcasn ties. The array
-measures 59.7 x 206.2 um (12 310 um2).
+The core is 16 slots across and 4 up, at a pitch of 5.2 um across and
+20.6 um up, so it is 83 x 82 um. A ring of dummy slots surrounds it, with
+every gate and drain on vss. The ring columns sit 2.4 um further out to
+leave room for the vbn and vcasn ties. A substrate guard ring (p+ tap,
+0.5 um, tied to vss through met1, met2 and the frame) runs around the
+dummies, under a met3 vss frame 3 um wide. The array measures
+107.3 x 129.8 um (13 928 um2), an aspect of 1.21.
+
+Slot map
+--------
+
+Column 0 is at the left and row 3 at the top. The map is held once, in
+tools/array_plan.py, and the netlist repeats it as a comment.
+
+.. code-block:: text
+
+      t9  t14   t4   t6   t1  t10  t13   b3   t8   t3  t11   t7  t15   t5  t12   t2
+      t2  t12   t5  t15   t7  t11   t3   t8 b1b0d t13  t10   t1   t6   t4  t14   t9
+      t9  t14   t4   t6   t1  t10  t13   b2   t8   t3  t11   t7  t15   t5  t12   t2
+      t2  t12   t5  t15   t7  t11   t3   t8   b3  t13  t10   t1   t6   t4  t14   t9
+
+Each thermometer cell holds two slots of one column, one in each half of
+the height, and their two mirror images about the centre, so its four
+quarters sit one in each quadrant as two point-symmetric pairs. Every cell
+takes either rows 0 and 2 or rows 1 and 3 of its left column, which gives
+every cell the same sum of y squared, so a bowl along y cancels in each
+cell and linear gradients cancel exactly. Only the sum of x squared and of
+x times y still differs from cell to cell, and the order in which the cells
+turn on keeps the running sums of both small. The binary cells keep their
+composition: b3 is a point-symmetric pair on the outer rows of the two
+centre columns, and b2 and the split slot face each other on the inner
+rows.
 
 Wiring
 ------
@@ -43,18 +71,22 @@ Wiring
      - Wiring
    * - vss
      - met1 plate over every source strip and tap, a met2 rail (1.1 um) down
-       every column, a met3 strap (3.3 um) across every row, met3 spines
-       (1.5 um) at both sides
+       every column from frame to frame, a met3 strap (4.8 um) across every
+       row from frame to frame, via2 at every crossing, and the met3 frame
+       around the array
    * - vbn, vcasn
      - met1 strap (0.5 um) along the top and the bottom of every core row,
        met2 ties (0.6 um) in the gaps beside the ring columns on both sides
    * - i_t1 to i_b0
-     - from each cascode drain a via stack to a met3 strap (0.5 um) on a
-       track of its own in the row, then a met4 bus (0.5 um) spanning the
-       cell's quarters
+     - from each cascode drain a via stack to a short met3 exit in its row,
+       then a met4 bus (0.5 um) on a lane of its own over the quarter's
+       column; one met3 join (0.5 um) per cell runs across the array between
+       its two columns, and the bus of the leftmost column runs up to the
+       pin
 
-No net is routed by a router. Every strap is a straight rectangle, and each
-tail strap sits on its slot's own track, so two tails never share a track.
+No net is routed by a router. Every strap is a straight rectangle. A column
+holds at most four lanes, and every join has a track of its own in row 1 or
+row 2, away from the exits.
 
 Ports
 -----
@@ -70,13 +102,13 @@ Ports
      - top end of both ties
    * - vss
      - met3
-     - top end of both spines
+     - the whole frame, all four sides
    * - i_t1 to i_t15, i_b3 to i_b0
      - met4
-     - top end of the cell's bus
+     - top edge, on the cell's leftmost bus
 
-The level above must reach vss at both spines, because the source-rail drop
-below assumes that the spines are fed along their length.
+The level above must lay its vss ring on the whole frame, because the
+source-rail drop below feeds the array only where the frame's pins are.
 
 Checks
 ------
@@ -88,20 +120,28 @@ and its position is the centre of its gate. Every tail must have the plan's
 number of quarters, or the check fails. `make layout` fails and removes the
 GDS when a figure exceeds its limit.
 
-The gradient INL uses the definition of tools/array_plan.py, with positions
-in um measured from the centre of the quarters' bounding box. The bowl
-reaches 1 % at the quarter farthest from the centre. The plane reaches 1 %
-at the farthest quarter in its direction, and the worst of 24 directions
-15 degrees apart is reported.
+Each gradient is a current error of each quarter set by its position,
+measured in um from the centre of the quarters' bounding box, and the
+figure is the largest INL over the 256 codes in LSB. A plane reaches 1 % at
+the farthest quarter in its direction (x, y and both diagonals, the worse
+diagonal printed). The round bowl reaches 1 % at the farthest quarter, the
+fixed-curvature bowl 1 % at 100 um whatever the array's size, and the
+saddle (x times y) 1 % where it is largest. Each must stay at or below
+0.1 LSB.
 
-The source-rail drop is a resistor network of the drawn vss mesh at 4 mA,
-each quarter carrying its share by weight. Every met2 rail and met3 strap of
-vss (found from the vss label) becomes a chain of resistors at 0.125 and
-0.047 ohm per square of its drawn width, each crossing adds 4.5 ohm divided
-by its via2 cuts, and both ends of every strap are held at 0 V. A source
-enters its column's rail at the height of its gate. The met1 plates and
-via1 are left out, because each plate carries one quarter over 18 um of
-via1.
+The source-rail drop is a resistor network of the drawn vss metal at 4 mA,
+each quarter carrying its share by weight. Every met3 shape of vss (found
+from the vss label) becomes a chain of resistors at 0.047 ohm per square of
+its width, joined where shapes touch. Every met2 rail becomes a chain at
+0.125 ohm per square, and each crossing with a met3 shape adds 4.5 ohm
+divided by its via2 cuts. A source enters its column's rail at the height of
+its gate. Only points that lie inside a vss pin are held at 0 V, as the
+ring of the level above will hold them, and a piece of the mesh that
+reaches no pin fails the check. The met1 plates, via1 and the contacts are
+left out, because each plate carries one quarter over 18 um of via1. The
+drop must stay at or below 0.5 mV. The outline's longer side must be at
+most 1.5 times the shorter, and tap shapes must run along all four sides
+outside every diffusion.
 
 Results
 -------
@@ -117,40 +157,90 @@ Results
      - 0
    * - LVS against spice/cs_array.sp
      - match
-     - 204 devices and 22 ports match
-   * - quadratic bowl, 1 %, accumulated INL
+     - 220 transistors and 22 ports match
+   * - plane along x, y and the worse diagonal, 1 %
      - <= 0.1 LSB
-     - 0.0969 LSB
-   * - linear plane, 1 %, accumulated INL
+     - 0.0027, 0.0133, 0.0074 LSB
+   * - round bowl, 1 % at the farthest quarter
      - <= 0.1 LSB
-     - 0.0057 LSB
-   * - source-rail drop at 4 mA
+     - 0.0479 LSB
+   * - fixed-curvature bowl, 1 % at 100 um
+     - <= 0.1 LSB
+     - 0.0119 LSB
+   * - saddle, 1 %
+     - <= 0.1 LSB
+     - 0.0409 LSB
+   * - source-rail drop at 4 mA, fed at the pins
      - <= 0.5 mV
-     - 0.122 mV
+     - 0.166 mV
+   * - outline
+     - aspect <= 1.5
+     - 107.3 x 129.8 um, 1.21
    * - tail time constant of a 16 LSB cell (tail_tau)
      - <= 150 ps
-     - 24.6 to 28.6 (tt), 23.2 to 26.8 (ss_cold), 27.0 to 31.4 (ff_hot)
+     - 26.7 to 29.7 (tt), 25.1 to 27.8 (ss_cold), 29.3 to 32.6 (ff_hot)
 
-The INL and drop figures come from `make layout`, and DRC, LVS and tail_tau
-from `signoff run signoff/cs_array.toml` (the extracted layout, capacitance
-only), both at commit 3e04ee7, whose layout script is that of de998ec.
+The gradient, drop and outline figures come from `make layout`, and DRC,
+LVS, tail_tau and the layout fault (caught by LVS) from `signoff run
+signoff/cs_array.toml` (the extracted layout, capacitance only, 50 CPU
+seconds), both at commit 36a3cac. The plan prints the same gradient figures
+from the slot map, because the drawn gates sit on the slot pitch.
 
-The plan prints 0.0775 LSB for the bowl on a square pitch. The drawn pitch is
-four times taller than wide, so the bowl across the array is almost a bowl
-along the columns alone, and the drawn figure is 0.0969 LSB.
+On the first layout (8 x 8 slots, 59.7 x 206.2 um) the round bowl read
+0.0969 LSB, and a bowl of fixed curvature acted 2.6 times more strongly
+than on a square pitch. The fixed-curvature bowl now reads 0.0119 LSB.
+
+Resistance extraction
+---------------------
+
+An rc extraction of the array at commit 36a3cac was made once outside the
+committed checks: `signoff extract` of a scratch copy of
+signoff/cs_array.toml with parasitics = "rc" (36 CPU seconds), then a
+scratch deck at tt that ties every vss node of the frame to the port
+through 0 V sources (81 nodes, by the coordinates in Magic's .res.ext),
+biases vbn from a quarter-unit master diode at 62.75 uA and vcasn at
+1.05 V, and holds every tail at 0.6 V. The same deck with the
+capacitance-only extraction gives the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt
+     - rc extraction
+   * - vss met2 rail at the strap crossings, highest
+     - 0.134 mV
+   * - source terminal of a quarter, highest
+     - 0.466 mV
+   * - source terminals of the split slot's b1 and b0
+     - 2.82 and 1.51 mV
+   * - full scale against the capacitance-only extraction
+     - -0.44 %
+   * - INL and DNL of the nominal cell currents
+     - 0.055 and 0.062 LSB (0.002 and 0.002 without resistance)
+
+The rail figure agrees with the 0.166 mV of `make layout`, which leaves out
+the contacts and via1. The quarters' terminals add about 0.3 mV through
+their contacts. The split slot's two live devices read ten times more than
+a quarter for less current, and they set the INL and DNL above. In the
+extraction each device's source terminal hangs from its diffusion by one
+resistor, 0.97 ohm for a quarter and 70 ohm for b1. At 120 ohm per square
+over the 0.145 um to the contact row, that is the quarter's whole 18 um
+width but only 0.25 um of b1's, so the split slot's figures are not taken as
+the drawn ones, and the question stays open (doc/design_notes.rst, Layout).
+An rc extraction of the first layout put its sources 2.9 to 6.1 mV above
+the master's vss.
 
 Tail time constant
 ------------------
 
 The plan's settling budget allows a recovery time constant of 150 ps at a
 cell's switch drain, and the same bound is applied to the tail. The tail,
-the switch common node, is driven by the source of the on switch. bench/array_tail.sp biases the extracted array
-from a quarter-unit master diode and a cascode bias of 1.05 V through
-10 kohm, holds every tail at 0.6 V through 50 ohm, and reads each 16 LSB
-tail's capacitance from its admittance at 100 MHz. It divides that by
-gm + gmbs + gds of a copy of the 20 x 0.15 um switch at the cell current
-(gate at 1.47 V, drain at 1.1 V), which is 3.43 mS at ff_hot, 3.79 mS at tt
-and 4.12 mS at ss_cold.
+the switch common node, is driven by the source of the on switch.
+bench/array_tail.sp biases the extracted array from a quarter-unit master
+diode and a cascode bias of 1.05 V through 10 kohm, holds every tail at
+0.6 V through 50 ohm, and reads each tail's capacitance from its admittance
+at 100 MHz. It divides that by gm + gmbs + gds of a copy of the switch at
+the cell current.
 
 .. list-table::
    :header-rows: 1
@@ -159,67 +249,43 @@ and 4.12 mS at ss_cold.
      - tt
      - ss_cold
      - ff_hot
-   * - schematic, junctions only
-     - 63.0 fF
-     -
-     -
    * - extracted layout
-     - 93.2 to 108.2 fF
-     - 95.4 to 110.5 fF
-     - 92.6 to 107.7 fF
+     - 101.0 to 112.4 fF
+     - 103.3 to 114.7 fF
+     - 100.5 to 111.9 fF
 
-The schematic figure comes from `signoff sim signoff/cs_array.toml
-array_tail --corner tt --schematic` at commit f561265. The schematic had 24 fF of estimated wire per tail, 87 fF in all,
-which the drawn array exceeds by up to 21 fF. A least-squares fit over the
-fifteen tails of the Magic extraction of commit 919d1a8, made outside the
-committed checks, gives 22 fF for the four drain strips, their contacts and
-via stacks, 0.12 fF per um of met4 bus and 0.16 fF per um of met3 strap.
+The figures come from the same `signoff run signoff/cs_array.toml` at
+commit 36a3cac. The first layout read 92.6 to 110.5 fF over the three
+corners, so the longer tail wiring of this layout adds 4 to 8 fF.
 
 The DAC with the extracted array
 --------------------------------
 
 signoff/dac.toml gives cs_array its layout key, so every DAC bench simulates
 the extracted array (capacitance only) with the other blocks as schematics.
-The runs below were made at commits de998ec (rout, settle at tt), e04330e
-(settle at ss_cold and ff_hot) and d421a09 (function, sfdr), which hold the
-same circuits and layout. The CPU time is the user time of the whole
-command, extraction and model loading included.
+The runs below were made at commit 36a3cac, nominal (no mismatch). The CPU
+time is the user time of the whole command, extraction and model loading
+included.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Schematic array, estimated wire
-     - Extracted array
+     - Result
      - CPU time
-   * - `signoff sim signoff/dac.toml rout --corner tt`
-     - 16 558 kohm
-     - 16 556 to 16 558 kohm
-     - 25 s
+   * - `signoff sim signoff/dac.toml linearity --corner tt --samples 0`
+     - INL 0.0022 LSB, DNL 0.0028 LSB
+     - 132 s
+   * - `signoff sim signoff/dac.toml linearity --corner ss_cold --samples 0`
+     - INL 0.0313 LSB, DNL 0.0320 LSB
+     - 116 s
    * - `signoff sim signoff/dac.toml settle --corner tt`
-     - 0.544 ns
-     - 0.5608 ns
-     - 83 s
-   * - `signoff sim signoff/dac.toml settle --corner ss_cold`
-     - 0.545 ns
-     - 0.5595 ns
-     - 72 s
-   * - `signoff sim signoff/dac.toml settle --corner ff_hot`
-     - 0.553 ns
-     - 0.5694 ns
-     - 75 s
-   * - `signoff sim signoff/dac.toml function --corner tt`
-     - 0 codes
-     - 0 codes (worst 0.033 LSB)
-     - 338 s
-   * - `signoff sim signoff/dac.toml sfdr --corner tt`, SFDR and power
-     - 58.88 dBc, 22.52 mW
-     - 58.89 dBc, 22.52 mW
-     - 928 s
+     - 0.5454 ns (edges 0.5454 and 0.5453 ns)
+     - 103 s
+   * - `signoff sim signoff/dac.toml rout --corner tt`
+     - 16 277 kohm at outp, 16 278 kohm at outn
+     - 45 s
 
-The function and sfdr runs shared eight cores with other work and took
-longer than the budgets of the benches (120 s and 6 min).
-
-The extracted netlist keeps every quarter as its own device: it holds 204
+The extracted netlist keeps every quarter as its own device: it holds 220
 transistors, none with m, and each of the 66 source devices on vbn has a
 drain node of its own, so each draws its own mismatch.

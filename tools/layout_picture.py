@@ -13,7 +13,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=480)
-    parser.add_argument("--height", type=int, default=900)
+    parser.add_argument("--height", type=int, default=560)
     args = parser.parse_args()
 
     view = lay.LayoutView()

@@ -27,7 +27,7 @@ iref, trim[4:0] -> bias_mirror -vbn-> cs_array (15 x 16 LSB as 4 quarters, 8, 4,
 |---|---|---|
 | bias_mirror | spice/bias_mirror.sp | Copies iref into the array master with gain (84 + trim)/100 through cascoded nfet legs and a long-channel pfet_01v8_lvt turn-around with cascoded outputs |
 | replica_bias | spice/replica_bias.sp | Diode stacks that set vcasn, vcasout, vclamp_lo and the gate of the native vhi follower, 60 pF of decoupling and a 2.4 mA follower on vhi, 14 pF on vclamp_lo |
-| cs_array | spice/cs_array.sp, layout/cs_array.tcl | 8 x 8 quarter units and a ring of 36 dummies; netlist written by tools/array_plan.py, layout drawn in Magic from the same slot map (doc/layout.rst) |
+| cs_array | spice/cs_array.sp, layout/cs_array.tcl | 16 x 4 quarter units, a ring of 44 dummies and a guard ring under a vss frame; hand-written netlist checked by tools/array_plan.py against its slot map, layout drawn in Magic from the map (doc/layout.rst) |
 | switch_cell | spice/switch_cell.sp | Switch pair sized per weight for one switch Vgs, output cascodes and keep-alive sinks of 1/8 of the cell current |
 | retime_latch | spice/retime_latch.sp | Clocked differential latch, transparent while clk is low, both write gates driven alike |
 | limit_driver | spice/limit_driver.sp | Cross-coupled pair on vdd, pull-up from vhi, clamped pull-down to vlo, neutralizing pfets against the wrong-way kick |
@@ -169,12 +169,21 @@ that every failure is on the pending list.
 
 ## Use
 
+Two commands do everything on a fresh clone:
+
+```
+make          # installs what is missing, then simulates the DAC at tt and prints the results table
+make check    # the tests and the whole sign-off, as .ci/run runs it
+```
+
 | Command | What it does |
 |---|---|
+| `make` | `make install`, then `make typical` |
 | `make check` | The test command: unit tests of the measurements and the trim script, the generators' checks, then `signoff run` on every configuration in signoff/ |
-| `make` | Simulates the whole DAC at the typical corner, bench by bench, and prints the results table |
+| `make install` | Installs the apt packages (git, python3-pip) and the pip packages (pytest, numpy, matplotlib) that are missing. ngspice, Icarus Verilog, Magic, OpenROAD, Yosys, KLayout's Python module and signoff come with the design machine |
+| `make typical` | Simulates the whole DAC at the typical corner, nominal, JOBS benches at a time (JOBS=4 unless given), each into build/typical/BENCH, and prints one table of their rows; the model bench runs three simulations of its own at once |
 | `make test` | Only the tests and the generators' checks |
-| `make layout` | Draws cs_array in Magic into build/layout and checks its gradient INL and source-rail drop; the sign-off targets run it first |
+| `make layout` | Checks spice/cs_array.sp against the slot map, draws cs_array in Magic into build/layout and checks its gradient INL, source-rail drop, aspect and guard ring; the sign-off targets run it first |
 | `make picture` | Redraws doc/cs_array.png from the GDS |
 | `make crossings` | Runs the static benches at the 64 crossings of process, temperature, supplies and reference, and the timing and settle benches at 16 crossings (doc/design_notes.rst, Crossings) |
 | `make mismatch` | The mismatch record: 200 fixed-seed linearity samples at tt, 50 at ss_cold and at ff_hot and five sfdr samples at tt, written to doc/mismatch.rst, about two hours with four runs at a time; not part of `make check` |
@@ -189,11 +198,11 @@ that every failure is on the pending list.
 The real-number model of the cells (model/dac_model.sv) and its bench are
 described in doc/model.rst.
 
-Generated files: spice/cs_array.sp (tools/array_plan.py),
-bench/stimulus/ (tools/stimulus.py), crossings/ (tools/crossings.py) and
+Generated files: bench/stimulus/ (tools/stimulus.py), crossings/ (tools/crossings.py) and
 doc/mismatch.rst (tools/mismatch.py, `make mismatch`), doc/model_sweep.csv and
 the last three sections of doc/model.rst (tools/model_sweep.py, tools/model_mismatch.py,
 tools/model_compare.py), and bench/decoder_timing.sp (flow/run.sh --write), which the
 flow bench compares with its own run. `make test` fails
-when one of the first three differs from its generator. doc/cs_array.png is made by tools/layout_picture.py
+when one of the first two differs from its generator, and when the hand-written
+spice/cs_array.sp differs from the slot map of tools/array_plan.py. doc/cs_array.png is made by tools/layout_picture.py
 from the GDS (`make picture`), and doc/datasheet_*.png by tools/datasheet_plots.py (`make datasheet`).
