@@ -420,8 +420,10 @@ the row says otherwise.
        and pip packages and simulates the DAC at tt with benches in
        parallel, and `make check`, which .ci/run calls after the same
        install.
-     - `make typical BENCHES="rout powerup" JOBS=1` printed its table at
-       commit 36a3cac; `make install` with an empty HOME.
+     - `make typical BENCHES="rout powerup" JOBS=1` printed its table with
+       the Makefile of commit f877e05; `make install` and `signoff run
+       signoff/cs_array.toml` passed with an empty HOME at that commit. The
+       whole `make check` was not run here.
    * - E15
      - minor
      - rout at fs printed 18 697.587412 kohm for both outputs, and signoff

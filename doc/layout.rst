@@ -263,7 +263,8 @@ The DAC with the extracted array
 
 signoff/dac.toml gives cs_array its layout key, so every DAC bench simulates
 the extracted array (capacitance only) with the other blocks as schematics.
-The runs below were made at commit 36a3cac, nominal (no mismatch). The CPU
+The runs below were made at commit 36a3cac, nominal unless samples are
+named. The CPU
 time is the user time of the whole command, extraction and model loading
 included.
 
@@ -279,6 +280,9 @@ included.
    * - `signoff sim signoff/dac.toml linearity --corner ss_cold --samples 0`
      - INL 0.0313 LSB, DNL 0.0320 LSB
      - 116 s
+   * - `signoff sim signoff/dac.toml linearity --corner tt --samples 10 -j 2`
+     - INL 0.104 to 0.186 LSB, DNL 0.074 to 0.179 LSB over the ten samples
+     - 929 s
    * - `signoff sim signoff/dac.toml settle --corner tt`
      - 0.5454 ns (edges 0.5454 and 0.5453 ns)
      - 103 s

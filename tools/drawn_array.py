@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Gradient INL and source-rail drop of the drawn cs_array, read from its Magic extraction and its GDS."""
+"""Gradient INL, source-rail drop, outline and guard ring of the drawn cs_array, read from its Magic
+extraction and its GDS."""
 
 import argparse
 import math
