@@ -177,7 +177,7 @@ Xcas_b0_c8r2 i_b0 vcasn s_b0_c8r2 vss sky130_fd_pr__nfet_01v8 w=4.74 l=0.5 nf=1 
 Xcs_dummy_b0_c8r2 s_dummy_b0_c8r2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2.2 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ fills the split slot
 Xcas_dummy_b0_c8r2 vss vcasn s_dummy_b0_c8r2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ drains to vss
 
-* dummy ring, every terminal on vss: bottom row b0 to b17 and top row t0 to t17 from the left,
+* dummy ring, gates and drains on vss: bottom row b0 to b17 and top row t0 to t17 from the left,
 * left column l0 to l3 and right column r0 to r3 from the bottom
 Xring_cs_b0 s_ring_b0 vss vss vss sky130_fd_pr__nfet_01v8 w=18 l=2.2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 Xring_cas_b0 vss vss s_ring_b0 vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
