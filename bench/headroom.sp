@@ -60,8 +60,8 @@ save @m.xdut.xbias.xrep1cas.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xrep
 save @m.xdut.xbias.xrep2cas.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xrep2cas.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xbias.xleg84.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xleg84.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xbias.xlegcas84a.msky130_fd_pr__nfet_05v0_nvt[vds] @m.xdut.xbias.xlegcas84a.msky130_fd_pr__nfet_05v0_nvt[vdsat] @m.xdut.xbias.xbias0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xbias0.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xbias.xmastersource.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmastersource.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xmastercas.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmastercas.msky130_fd_pr__nfet_01v8[vdsat]
-save v(xdut.xarray.s_t1_c1r7) v(xdut.xarray.s_t1_c6r0) v(xdut.xarray.s_t1_c2r3) v(xdut.xarray.s_t1_c5r4) v(xdut.xarray.s_b3_c3r3) v(xdut.xarray.s_b3_c4r4)
-save v(xdut.xarray.s_b2_c4r3) v(xdut.xarray.s_b1_c3r4) v(xdut.xarray.s_b0_c3r4) v(xdut.i_t1) v(xdut.i_b3) v(xdut.i_b2)
+save v(xdut.xarray.s_t1_c4r1) v(xdut.xarray.s_t1_c11r2) v(xdut.xarray.s_t1_c4r3) v(xdut.xarray.s_t1_c11r0) v(xdut.xarray.s_b3_c7r3) v(xdut.xarray.s_b3_c8r0)
+save v(xdut.xarray.s_b2_c7r1) v(xdut.xarray.s_b1_c8r2) v(xdut.xarray.s_b0_c8r2) v(xdut.i_t1) v(xdut.i_b3) v(xdut.i_b2)
 save v(xdut.i_b1) v(xdut.i_b0)
 tran 10p 20n 0 100p
 
@@ -127,76 +127,76 @@ let bias_mastercas_mv = 1e3*(@m.xdut.xbias.xmastercas.msky130_fd_pr__nfet_01v8[v
 * source and cascode have the quarter geometry, current and gate voltages, so their vdsat stands for each quarter.
 let quarter_vdsat = @m.xdut.xbias.xmastersource.msky130_fd_pr__nfet_01v8[vdsat][length(time) - 1]
 let cascode_vdsat = @m.xdut.xbias.xmastercas.msky130_fd_pr__nfet_01v8[vdsat][length(time) - 1]
-let source_t1_c1r7_mv = 1e3*(v(xdut.xarray.s_t1_c1r7)[length(time) - 1] - quarter_vdsat)
-let cascode_t1_c1r7_mv = 1e3*(v(xdut.i_t1)[length(time) - 1] - v(xdut.xarray.s_t1_c1r7)[length(time) - 1] - cascode_vdsat)
-let source_t1_c6r0_mv = 1e3*(v(xdut.xarray.s_t1_c6r0)[length(time) - 1] - quarter_vdsat)
-let cascode_t1_c6r0_mv = 1e3*(v(xdut.i_t1)[length(time) - 1] - v(xdut.xarray.s_t1_c6r0)[length(time) - 1] - cascode_vdsat)
-let source_t1_c2r3_mv = 1e3*(v(xdut.xarray.s_t1_c2r3)[length(time) - 1] - quarter_vdsat)
-let cascode_t1_c2r3_mv = 1e3*(v(xdut.i_t1)[length(time) - 1] - v(xdut.xarray.s_t1_c2r3)[length(time) - 1] - cascode_vdsat)
-let source_t1_c5r4_mv = 1e3*(v(xdut.xarray.s_t1_c5r4)[length(time) - 1] - quarter_vdsat)
-let cascode_t1_c5r4_mv = 1e3*(v(xdut.i_t1)[length(time) - 1] - v(xdut.xarray.s_t1_c5r4)[length(time) - 1] - cascode_vdsat)
-let source_b3_c3r3_mv = 1e3*(v(xdut.xarray.s_b3_c3r3)[length(time) - 1] - quarter_vdsat)
-let cascode_b3_c3r3_mv = 1e3*(v(xdut.i_b3)[length(time) - 1] - v(xdut.xarray.s_b3_c3r3)[length(time) - 1] - cascode_vdsat)
-let source_b3_c4r4_mv = 1e3*(v(xdut.xarray.s_b3_c4r4)[length(time) - 1] - quarter_vdsat)
-let cascode_b3_c4r4_mv = 1e3*(v(xdut.i_b3)[length(time) - 1] - v(xdut.xarray.s_b3_c4r4)[length(time) - 1] - cascode_vdsat)
-let source_b2_c4r3_mv = 1e3*(v(xdut.xarray.s_b2_c4r3)[length(time) - 1] - quarter_vdsat)
-let cascode_b2_c4r3_mv = 1e3*(v(xdut.i_b2)[length(time) - 1] - v(xdut.xarray.s_b2_c4r3)[length(time) - 1] - cascode_vdsat)
-let source_b1_c3r4_mv = 1e3*(v(xdut.xarray.s_b1_c3r4)[length(time) - 1] - quarter_vdsat)
-let cascode_b1_c3r4_mv = 1e3*(v(xdut.i_b1)[length(time) - 1] - v(xdut.xarray.s_b1_c3r4)[length(time) - 1] - cascode_vdsat)
-let source_b0_c3r4_mv = 1e3*(v(xdut.xarray.s_b0_c3r4)[length(time) - 1] - quarter_vdsat)
-let cascode_b0_c3r4_mv = 1e3*(v(xdut.i_b0)[length(time) - 1] - v(xdut.xarray.s_b0_c3r4)[length(time) - 1] - cascode_vdsat)
+let source_t1_c4r1_mv = 1e3*(v(xdut.xarray.s_t1_c4r1)[length(time) - 1] - quarter_vdsat)
+let cascode_t1_c4r1_mv = 1e3*(v(xdut.i_t1)[length(time) - 1] - v(xdut.xarray.s_t1_c4r1)[length(time) - 1] - cascode_vdsat)
+let source_t1_c11r2_mv = 1e3*(v(xdut.xarray.s_t1_c11r2)[length(time) - 1] - quarter_vdsat)
+let cascode_t1_c11r2_mv = 1e3*(v(xdut.i_t1)[length(time) - 1] - v(xdut.xarray.s_t1_c11r2)[length(time) - 1] - cascode_vdsat)
+let source_t1_c4r3_mv = 1e3*(v(xdut.xarray.s_t1_c4r3)[length(time) - 1] - quarter_vdsat)
+let cascode_t1_c4r3_mv = 1e3*(v(xdut.i_t1)[length(time) - 1] - v(xdut.xarray.s_t1_c4r3)[length(time) - 1] - cascode_vdsat)
+let source_t1_c11r0_mv = 1e3*(v(xdut.xarray.s_t1_c11r0)[length(time) - 1] - quarter_vdsat)
+let cascode_t1_c11r0_mv = 1e3*(v(xdut.i_t1)[length(time) - 1] - v(xdut.xarray.s_t1_c11r0)[length(time) - 1] - cascode_vdsat)
+let source_b3_c7r3_mv = 1e3*(v(xdut.xarray.s_b3_c7r3)[length(time) - 1] - quarter_vdsat)
+let cascode_b3_c7r3_mv = 1e3*(v(xdut.i_b3)[length(time) - 1] - v(xdut.xarray.s_b3_c7r3)[length(time) - 1] - cascode_vdsat)
+let source_b3_c8r0_mv = 1e3*(v(xdut.xarray.s_b3_c8r0)[length(time) - 1] - quarter_vdsat)
+let cascode_b3_c8r0_mv = 1e3*(v(xdut.i_b3)[length(time) - 1] - v(xdut.xarray.s_b3_c8r0)[length(time) - 1] - cascode_vdsat)
+let source_b2_c7r1_mv = 1e3*(v(xdut.xarray.s_b2_c7r1)[length(time) - 1] - quarter_vdsat)
+let cascode_b2_c7r1_mv = 1e3*(v(xdut.i_b2)[length(time) - 1] - v(xdut.xarray.s_b2_c7r1)[length(time) - 1] - cascode_vdsat)
+let source_b1_c8r2_mv = 1e3*(v(xdut.xarray.s_b1_c8r2)[length(time) - 1] - quarter_vdsat)
+let cascode_b1_c8r2_mv = 1e3*(v(xdut.i_b1)[length(time) - 1] - v(xdut.xarray.s_b1_c8r2)[length(time) - 1] - cascode_vdsat)
+let source_b0_c8r2_mv = 1e3*(v(xdut.xarray.s_b0_c8r2)[length(time) - 1] - quarter_vdsat)
+let cascode_b0_c8r2_mv = 1e3*(v(xdut.i_b0)[length(time) - 1] - v(xdut.xarray.s_b0_c8r2)[length(time) - 1] - cascode_vdsat)
 
-let margin_mv = source_t1_c1r7_mv
-if cascode_t1_c1r7_mv < margin_mv
-  let margin_mv = cascode_t1_c1r7_mv
+let margin_mv = source_t1_c4r1_mv
+if cascode_t1_c4r1_mv < margin_mv
+  let margin_mv = cascode_t1_c4r1_mv
 end
-if source_t1_c6r0_mv < margin_mv
-  let margin_mv = source_t1_c6r0_mv
+if source_t1_c11r2_mv < margin_mv
+  let margin_mv = source_t1_c11r2_mv
 end
-if cascode_t1_c6r0_mv < margin_mv
-  let margin_mv = cascode_t1_c6r0_mv
+if cascode_t1_c11r2_mv < margin_mv
+  let margin_mv = cascode_t1_c11r2_mv
 end
-if source_t1_c2r3_mv < margin_mv
-  let margin_mv = source_t1_c2r3_mv
+if source_t1_c4r3_mv < margin_mv
+  let margin_mv = source_t1_c4r3_mv
 end
-if cascode_t1_c2r3_mv < margin_mv
-  let margin_mv = cascode_t1_c2r3_mv
+if cascode_t1_c4r3_mv < margin_mv
+  let margin_mv = cascode_t1_c4r3_mv
 end
-if source_t1_c5r4_mv < margin_mv
-  let margin_mv = source_t1_c5r4_mv
+if source_t1_c11r0_mv < margin_mv
+  let margin_mv = source_t1_c11r0_mv
 end
-if cascode_t1_c5r4_mv < margin_mv
-  let margin_mv = cascode_t1_c5r4_mv
+if cascode_t1_c11r0_mv < margin_mv
+  let margin_mv = cascode_t1_c11r0_mv
 end
-if source_b3_c3r3_mv < margin_mv
-  let margin_mv = source_b3_c3r3_mv
+if source_b3_c7r3_mv < margin_mv
+  let margin_mv = source_b3_c7r3_mv
 end
-if cascode_b3_c3r3_mv < margin_mv
-  let margin_mv = cascode_b3_c3r3_mv
+if cascode_b3_c7r3_mv < margin_mv
+  let margin_mv = cascode_b3_c7r3_mv
 end
-if source_b3_c4r4_mv < margin_mv
-  let margin_mv = source_b3_c4r4_mv
+if source_b3_c8r0_mv < margin_mv
+  let margin_mv = source_b3_c8r0_mv
 end
-if cascode_b3_c4r4_mv < margin_mv
-  let margin_mv = cascode_b3_c4r4_mv
+if cascode_b3_c8r0_mv < margin_mv
+  let margin_mv = cascode_b3_c8r0_mv
 end
-if source_b2_c4r3_mv < margin_mv
-  let margin_mv = source_b2_c4r3_mv
+if source_b2_c7r1_mv < margin_mv
+  let margin_mv = source_b2_c7r1_mv
 end
-if cascode_b2_c4r3_mv < margin_mv
-  let margin_mv = cascode_b2_c4r3_mv
+if cascode_b2_c7r1_mv < margin_mv
+  let margin_mv = cascode_b2_c7r1_mv
 end
-if source_b1_c3r4_mv < margin_mv
-  let margin_mv = source_b1_c3r4_mv
+if source_b1_c8r2_mv < margin_mv
+  let margin_mv = source_b1_c8r2_mv
 end
-if cascode_b1_c3r4_mv < margin_mv
-  let margin_mv = cascode_b1_c3r4_mv
+if cascode_b1_c8r2_mv < margin_mv
+  let margin_mv = cascode_b1_c8r2_mv
 end
-if source_b0_c3r4_mv < margin_mv
-  let margin_mv = source_b0_c3r4_mv
+if source_b0_c8r2_mv < margin_mv
+  let margin_mv = source_b0_c8r2_mv
 end
-if cascode_b0_c3r4_mv < margin_mv
-  let margin_mv = cascode_b0_c3r4_mv
+if cascode_b0_c8r2_mv < margin_mv
+  let margin_mv = cascode_b0_c8r2_mv
 end
 if t1_switchp_mv < margin_mv
   let margin_mv = t1_switchp_mv
@@ -363,24 +363,24 @@ if bias_mastercas_mv < bias_margin_mv
   let bias_margin_mv = bias_mastercas_mv
 end
 
-print source_t1_c1r7_mv
-print cascode_t1_c1r7_mv
-print source_t1_c6r0_mv
-print cascode_t1_c6r0_mv
-print source_t1_c2r3_mv
-print cascode_t1_c2r3_mv
-print source_t1_c5r4_mv
-print cascode_t1_c5r4_mv
-print source_b3_c3r3_mv
-print cascode_b3_c3r3_mv
-print source_b3_c4r4_mv
-print cascode_b3_c4r4_mv
-print source_b2_c4r3_mv
-print cascode_b2_c4r3_mv
-print source_b1_c3r4_mv
-print cascode_b1_c3r4_mv
-print source_b0_c3r4_mv
-print cascode_b0_c3r4_mv
+print source_t1_c4r1_mv
+print cascode_t1_c4r1_mv
+print source_t1_c11r2_mv
+print cascode_t1_c11r2_mv
+print source_t1_c4r3_mv
+print cascode_t1_c4r3_mv
+print source_t1_c11r0_mv
+print cascode_t1_c11r0_mv
+print source_b3_c7r3_mv
+print cascode_b3_c7r3_mv
+print source_b3_c8r0_mv
+print cascode_b3_c8r0_mv
+print source_b2_c7r1_mv
+print cascode_b2_c7r1_mv
+print source_b1_c8r2_mv
+print cascode_b1_c8r2_mv
+print source_b0_c8r2_mv
+print cascode_b0_c8r2_mv
 print t1_switchp_mv
 print t1_cascodep_mv
 print t1_cascoden_mv
