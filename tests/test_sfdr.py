@@ -127,17 +127,27 @@ def delayed_ideal(codes, periods_late, gain=1.0, offset=0.0):
     return gain * shifted + offset
 
 
-def with_spurs(samples, *spurs):
+def with_spurs(samples, *spurs, tone=11):
     n = np.arange(samples.size)
-    carrier = 2 * np.abs(np.fft.rfft(samples)[11]) / samples.size
+    carrier = 2 * np.abs(np.fft.rfft(samples)[tone]) / samples.size
     return samples + sum(carrier * 10 ** (dbc / 20) * np.sin(2 * np.pi * k * n / samples.size + 0.4) for k, dbc in spurs)
 
 
-@pytest.mark.parametrize("periods_late", [0.37, 5.81, 97.02])
-def test_ideal_hold_leaves_no_spur(periods_late):
-    samples = delayed_ideal(tone_codes(11), periods_late, gain=-0.8e-3, offset=3.2)
-    spur, _ = circuit_spur_dbc(samples, tone_codes(11))
+@pytest.mark.parametrize("cycles", [11, 49])
+@pytest.mark.parametrize("periods_late", [0.37, 2.63, 5.81, 97.02])
+def test_ideal_hold_leaves_no_spur(cycles, periods_late):
+    # at 49 cycles a delay one tone period off the true one fits the tone almost as well and leaves the
+    # quantization pattern misaligned at about -52 dBc, which a grid of quarter samples used to settle on
+    samples = delayed_ideal(tone_codes(cycles), periods_late, gain=-0.8e-3, offset=3.2)
+    spur, _ = circuit_spur_dbc(samples, tone_codes(cycles), cycles)
     assert spur < -200
+
+
+@pytest.mark.parametrize("gain", [0.8e-3, -0.8e-3])
+def test_known_spur_at_the_high_tone(gain):
+    samples = with_spurs(delayed_ideal(tone_codes(49), 5.81, gain=gain, offset=3.2), (19, -70.0), tone=49)
+    spur, where = circuit_spur_dbc(samples, tone_codes(49), 49)
+    assert spur == pytest.approx(-70.0, abs=0.05) and where == 19
 
 
 def test_known_spur_through_gain_and_delay():

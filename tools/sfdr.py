@@ -67,18 +67,29 @@ def fitted_residual(samples, ideal, bins):
     def cost(delay):
         return float(np.sum(np.abs(residual(delay)) ** 2))
 
-    # the delay in samples, from a coarse grid over the whole record, then a golden search
-    grid = np.arange(0.0, samples.size, 0.25)
-    start = grid[int(np.argmin([cost(delay) for delay in grid]))]
-    low, high = start - 0.25, start + 0.25
+    # the delay in samples. the phase of the strongest ideal bin, the tone, fixes the delay to within one
+    # half-period of the tone (half, because the gain may take either sign), so the record holds twice the
+    # tone bin of candidates, each refined by a golden search over its own quarter-period. a grid over the
+    # whole record missed the true minimum at a high tone bin, which is a small fraction of a sample wide,
+    # and settled on a delay one tone period away, where the quantization pattern no longer lines up.
+    tone = int(np.argmax(np.abs(ideal)))
+    half_period = samples.size / bins[tone] / 2
+    phase = np.angle(samples_spectrum[tone] / ideal[tone])
+    first = (-phase / (2 * np.pi * cycles[tone])) % half_period
     ratio = (np.sqrt(5) - 1) / 2
-    for _ in range(60):
-        left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if cost(left) < cost(right):
-            high = right
-        else:
-            low = left
-    return residual((low + high) / 2)
+    best = None
+    for start in first + half_period * np.arange(2 * bins[tone]):
+        low, high = start - half_period / 4, start + half_period / 4
+        for _ in range(60):
+            left, right = high - ratio * (high - low), low + ratio * (high - low)
+            if cost(left) < cost(right):
+                high = right
+            else:
+                low = left
+        delay = (low + high) / 2
+        if best is None or cost(delay) < cost(best):
+            best = delay
+    return residual(best)
 
 
 def circuit_spur_dbc(samples, codes, tone_bin=11):
