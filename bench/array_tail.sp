@@ -1,13 +1,21 @@
-* array_tail: time constant of each 16 lsb cell's tail, the switch common node, at 100 mhz
+* array_tail: time constant of every cell's tail, the switch common node, at 100 mhz
 
-* the tail is driven by the on switch's source: a copy of the 20 x 0.15 um switch at the cell current,
-* gate at the typical vhi and drain at the typical switch drain level
+* each tail is driven by the on switch's source: a copy of the switch of its weight at the cell current, gate
+* at the typical vhi and drain at the typical switch drain level
 vswdrain swdrainsource 0 1.1
 rswdrain swdrainsource swdrain 50
 vswgate swgatesource 0 1.47
 rswgate swgatesource swgate 1k
-iswitch swsource 0 250.98u
-xswitch swdrain swgate swsource 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the 16 lsb switch of switch_cell
+iswitch16 swsource16 0 250.98u
+iswitch8 swsource8 0 125.49u
+iswitch4 swsource4 0 62.75u
+iswitch2 swsource2 0 31.37u
+iswitch1 swsource1 0 15.69u
+xswitch16 swdrain swgate swsource16 0 sky130_fd_pr__nfet_01v8 w=23 l=0.15 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ the 16 lsb switch of switch_cell
+xswitch8 swdrain swgate swsource8 0 sky130_fd_pr__nfet_01v8 w=11.6 l=0.15 nf=1 ad=3.364 as=3.364 pd=23.78 ps=23.78 $ the 8 lsb switch
+xswitch4 swdrain swgate swsource4 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the 4 lsb switch
+xswitch2 swdrain swgate swsource2 0 sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ the 2 lsb switch
+xswitch1 swdrain swgate swsource1 0 sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ the 1 lsb switch
 
 * quarter-unit master diode and a cascode bias through 10 kohm
 imaster 0 vbn 62.75u
@@ -50,10 +58,10 @@ rt12 s12 i_t12 50
 rt13 s13 i_t13 50
 rt14 s14 i_t14 50
 rt15 s15 i_t15 50
-vb3 sb3 0 0.6
-vb2 sb2 0 0.6
-vb1 sb1 0 0.6
-vb0 sb0 0 0.6
+vb3 sb3 0 0.6 ac 0
+vb2 sb2 0 0.6 ac 0
+vb1 sb1 0 0.6 ac 0
+vb0 sb0 0 0.6 ac 0
 rb3 sb3 i_b3 50
 rb2 sb2 i_b2 50
 rb1 sb1 i_b1 50
@@ -64,16 +72,54 @@ set num_threads=1
 op
 let tail_ua = -1e6*i(vt1)
 print tail_ua
-let switch_ms = 1e3*(@m.xswitch.msky130_fd_pr__nfet_01v8[gm] + @m.xswitch.msky130_fd_pr__nfet_01v8[gmbs] + @m.xswitch.msky130_fd_pr__nfet_01v8[gds])
-print switch_ms
-set switch = $&switch_ms
+foreach weight 16 8 4 2 1
+  let switch{$weight}_ms = 1e3*(@m.xswitch{$weight}.msky130_fd_pr__nfet_01v8[gm] + @m.xswitch{$weight}.msky130_fd_pr__nfet_01v8[gmbs] + @m.xswitch{$weight}.msky130_fd_pr__nfet_01v8[gds])
+  print switch{$weight}_ms
+end
+set switch16 = $&switch16_ms
+set switch8 = $&switch8_ms
+set switch4 = $&switch4_ms
+set switch2 = $&switch2_ms
+set switch1 = $&switch1_ms
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vt$k acmag = 1
   ac lin 1 100meg 100meg
   let admittance = -i(vt$k)/v(i_t$k)
   let c_tail_ff = 1e15*imag(admittance)/(2*pi*100e6)
-  let tail_tau_ps = c_tail_ff/$switch
+  let tail_tau_ps = c_tail_ff/$switch16
   print c_tail_ff tail_tau_ps
   alter vt$k acmag = 0
 end
+* the binary cells, each over the switch of its own weight
+alter vb3 acmag = 1
+ac lin 1 100meg 100meg
+let admittance = -i(vb3)/v(i_b3)
+let c_tail_ff = 1e15*imag(admittance)/(2*pi*100e6)
+let tail_tau_ps = c_tail_ff/$switch8
+print c_tail_ff tail_tau_ps
+alter vb3 acmag = 0
+
+alter vb2 acmag = 1
+ac lin 1 100meg 100meg
+let admittance = -i(vb2)/v(i_b2)
+let c_tail_ff = 1e15*imag(admittance)/(2*pi*100e6)
+let tail_tau_ps = c_tail_ff/$switch4
+print c_tail_ff tail_tau_ps
+alter vb2 acmag = 0
+
+alter vb1 acmag = 1
+ac lin 1 100meg 100meg
+let admittance = -i(vb1)/v(i_b1)
+let c_tail_ff = 1e15*imag(admittance)/(2*pi*100e6)
+let tail_tau_ps = c_tail_ff/$switch2
+print c_tail_ff tail_tau_ps
+alter vb1 acmag = 0
+
+alter vb0 acmag = 1
+ac lin 1 100meg 100meg
+let admittance = -i(vb0)/v(i_b0)
+let c_tail_ff = 1e15*imag(admittance)/(2*pi*100e6)
+let tail_tau_ps = c_tail_ff/$switch1
+print c_tail_ff tail_tau_ps
+alter vb0 acmag = 0
 .endc

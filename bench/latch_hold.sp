@@ -1,7 +1,7 @@
 * latch_hold: smallest line change after the latch clock rise that leaves every latch and switch gate undisturbed
 
 .param vdd=1.8 vddio=3.3 iref=50u
-.param tline=0.55n
+.param tline=1.0n
 
 .include spice/dac_cell.sp
 .include spice/dac_core.sp
@@ -35,27 +35,6 @@ xbuf_b2 up_source 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
 xbuf_b1 down_source 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 xbuf_b0 up_source 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
-* lines to the cells, about 200 um at 0.1 fF/um
-cwire_t1 t1 0 20f
-cwire_t2 t2 0 20f
-cwire_t3 t3 0 20f
-cwire_t4 t4 0 20f
-cwire_t5 t5 0 20f
-cwire_t6 t6 0 20f
-cwire_t7 t7 0 20f
-cwire_t8 t8 0 20f
-cwire_t9 t9 0 20f
-cwire_t10 t10 0 20f
-cwire_t11 t11 0 20f
-cwire_t12 t12 0 20f
-cwire_t13 t13 0 20f
-cwire_t14 t14 0 20f
-cwire_t15 t15 0 20f
-cwire_b3 b3 0 20f
-cwire_b2 b2 0 20f
-cwire_b1 b1 0 20f
-cwire_b0 b0 0 20f
-
 * the macro
 xdut t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 clk iref trim4 trim3 trim2 trim1 trim0
 + outp outn vdd vddio 0 dac_core
@@ -69,16 +48,18 @@ cloadn outn 0 2p
 .options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
-save v(vdd) v(xdut.clk_cells) v(t1) v(t2)
+save v(vdd)
 foreach cell t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0
-  save v(xdut.xcell_{$cell}.q) v(xdut.xcell_{$cell}.qb) v(xdut.xcell_{$cell}.gp) v(xdut.xcell_{$cell}.gn)
+  save v(xdut.clk_{$cell}) v(xdut.d_{$cell}) v(xdut.xcell_{$cell}.q) v(xdut.xcell_{$cell}.qb)
+  save v(xdut.xcell_{$cell}.gp) v(xdut.xcell_{$cell}.gn)
 end
 
-* A run passes when every switch gate stays within 10 mV of its level at the latch close and every
-* latch ends the closed phase holding its state by at least 90 % of vdd. The first run, with the lines
-* about 250 ps after the close, must pass and gives the lines' delay from their source. Five halvings of
-* -128 to 128 ps follow. Figures that outlive a run are kept as variables, because each run starts a
-* new plot.
+* A run passes when every switch gate stays within 10 mV of its level at its latch's close and every
+* latch ends the closed phase holding its state by at least 90 % of vdd. The offset of a run is the
+* smallest time from a latch's close to the line change at that latch's input, over all nineteen, since
+* the lines reach their latches at different times. The first run, with the lines well after the close
+* (tline = 1.0 ns), must pass and gives the lines' delay from their source. Five halvings of -128 to 128 ps follow.
+* Figures that outlive a run are kept as variables, because each run starts a new plot.
 set lower = -128e-12
 set upper = 128e-12
 set shift = 0
@@ -94,17 +75,19 @@ foreach run 0 1 2 3 4 5
     alter @vup[pwl] = [ 0 0 $&start 0 $&stop $&level ]
     alter @vdown[pwl] = [ 0 $&level $&start $&level $&stop 0 ]
   end
-  tran 1p 1.4n 0 5p
+  tran 1p 2.2n 0 5p
 
   let half = v(vdd)[0] / 2
-  meas tran close when v(xdut.clk_cells)=half rise=1
-  meas tran rise when v(t1)=half rise=1
-  meas tran fall when v(t2)=half fall=1
-  let change = min(rise, fall)
-  let finish = close + 0.8n
   let worst_gate = 0
   let held = 1
+  let offset = 1
   foreach cell t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0
+    meas tran close when v(xdut.clk_{$cell})=half rise=1
+    meas tran change when v(xdut.d_{$cell})=half cross=1
+    if change - close lt offset
+      let offset = change - close
+    end
+    let finish = close + 0.8n
     meas tran gp_close find v(xdut.xcell_{$cell}.gp) at=$&close
     meas tran gn_close find v(xdut.xcell_{$cell}.gn) at=$&close
     let gp_move = abs(v(xdut.xcell_{$cell}.gp) - gp_close)
@@ -125,15 +108,14 @@ foreach run 0 1 2 3 4 5
     end
   end
   let passed = held and (worst_gate lt 10m)
-  let offset = change - close
   echo latch_hold: run $run, line change $&offset s after the close, gates moved $&worst_gate V, held $&held
 
   if $run eq 0
     if passed eq 0
-      echo latch_hold: error: the line change 250 ps after the close disturbs the latches
+      echo latch_hold: error: the line change well after the close disturbs the latches
       break
     end
-    let source_start = 0.55n - offset
+    let source_start = 1.0n - offset
     set shift = "$&source_start"
   else
     if passed

@@ -7,13 +7,14 @@
 .include bench/supplies.sp
 .include bench/trim16.sp
 
-* clock, one period from 0.2 ns
-vclk clk_source 0 pulse(0 {vdd} 0.2n 100p 100p 1.9n 4n)
+* clock, one period from 0.2 ns, high 45 % of the period at the low supply, 55 % at the high supply
+.param clock_high={vdd < 1.7 ? 1.8n : vdd > 1.9 ? 2.2n : 2.0n}
+vclk clk_source 0 pulse(0 {vdd} 0.2n 100p 100p {clock_high - 100p} 4n)
 rclk clk_source clk 50
 
 * lines from the decoder's output cells, every other one rising
-vup up_source 0 pwl(0 0 0.8n 0 0.88n {vdd})
-vdown down_source 0 pwl(0 {vdd} 0.8n {vdd} 0.88n 0)
+vup up_source 0 pwl(0 0 0.9n 0 0.98n {vdd})
+vdown down_source 0 pwl(0 {vdd} 0.9n {vdd} 0.98n 0)
 xbuf_t1 up_source 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
 xbuf_t2 down_source 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
 xbuf_t3 up_source 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
@@ -34,27 +35,6 @@ xbuf_b2 up_source 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
 xbuf_b1 down_source 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 xbuf_b0 up_source 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
-* lines to the cells, about 200 um at 0.1 fF/um
-cwire_t1 t1 0 20f
-cwire_t2 t2 0 20f
-cwire_t3 t3 0 20f
-cwire_t4 t4 0 20f
-cwire_t5 t5 0 20f
-cwire_t6 t6 0 20f
-cwire_t7 t7 0 20f
-cwire_t8 t8 0 20f
-cwire_t9 t9 0 20f
-cwire_t10 t10 0 20f
-cwire_t11 t11 0 20f
-cwire_t12 t12 0 20f
-cwire_t13 t13 0 20f
-cwire_t14 t14 0 20f
-cwire_t15 t15 0 20f
-cwire_b3 b3 0 20f
-cwire_b2 b2 0 20f
-cwire_b1 b1 0 20f
-cwire_b0 b0 0 20f
-
 * the macro
 xdut t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 clk iref trim4 trim3 trim2 trim1 trim0
 + outp outn vdd vddio 0 dac_core
@@ -68,14 +48,15 @@ cloadn outn 0 2p
 .options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
-save v(vdd) v(xdut.clk_cells) v(t1) v(t2)
+save v(vdd) v(xdut.clk_t10) v(xdut.d_t11) v(xdut.d_t2)
 foreach cell t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0
   save v(xdut.xcell_{$cell}.gp) v(xdut.xcell_{$cell}.gn)
 end
 
-* The first run changes the lines about 350 ps after the latch close and is the reference. Each
-* later run moves the sources so that both lines reach 50 % at the latch inputs the given time
-* before the opening, and prints the largest move of a switch-gate crossing against the reference,
+* The first run changes the lines just after the latch close and is the reference. Each later run
+* moves the sources so that the two farthest lines, t11 rising and t2 falling, reach 50 % at their
+* latch inputs the given time before the opening of the middle latch (the latch clocks lie within
+* 1 ps of each other), and prints the largest move of a switch-gate crossing against the reference,
 * cells with a rising line and with a falling line apart. The figure is taken at 550 ps, the line
 * margin of flow/constraint.sdc.
 set first = 1
@@ -89,13 +70,13 @@ foreach arrival 0 1000e-12 800e-12 700e-12 600e-12 550e-12 500e-12 400e-12 300e-
     alter @vup[pwl] = [ 0 0 $&up_start 0 $&up_stop $&level ]
     alter @vdown[pwl] = [ 0 $&level $&down_start $&level $&down_stop 0 ]
   end
-  tran 1p 3.2n 0 5p
+  tran 1p 3.6n 0 5p
 
   let half = v(vdd)[0] / 2
-  meas tran close when v(xdut.clk_cells)=half rise=1
-  meas tran open when v(xdut.clk_cells)=half fall=1
-  meas tran up_line when v(t1)=half rise=1
-  meas tran down_line when v(t2)=half fall=1
+  meas tran close when v(xdut.clk_t10)=half rise=1
+  meas tran open when v(xdut.clk_t10)=half fall=1
+  meas tran up_line when v(xdut.d_t11)=half rise=1
+  meas tran down_line when v(xdut.d_t2)=half fall=1
   foreach cell t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0
     let gate_{$cell} = v(xdut.xcell_{$cell}.gp) - v(xdut.xcell_{$cell}.gn)
     meas tran x_{$cell} when gate_{$cell}=0 cross=1 from=$&open
@@ -104,8 +85,8 @@ foreach arrival 0 1000e-12 800e-12 700e-12 600e-12 550e-12 500e-12 400e-12 300e-
   if $first eq 1
     set first = 0
     set reference = $curplot
-    let up_source_delay = up_line - 0.8n
-    let down_source_delay = down_line - 0.8n
+    let up_source_delay = up_line - 0.9n
+    let down_source_delay = down_line - 0.9n
     set up_delay = "$&up_source_delay"
     set down_delay = "$&down_source_delay"
     set opening = "$&open"

@@ -6,6 +6,12 @@ Xinputn drive_n inb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0
 Xloadp drive_p drive_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ trailing rise, slower than the nfet fall
 Xloadn drive_n drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches loadp
 
+* input-side pull-ups
+* a drive node whose input device has just turned off floats until the cross-coupled pfet takes it, and the
+* other node's fall kicked it 0.12 V below vss at ff_hot. a minimum pfet on the same input holds it.
+Xkeepp drive_p in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the rise still trails the fall
+Xkeepn drive_n inb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches keepp
+
 * gp output stage
 * the pull-up's gate-drain capacitance kicks a released gate by the rest of the drive swing. a shorted pfet on each gate,
 * driven from the opposite drive node, couples the opposite edge and cancels the kick.

@@ -47,16 +47,18 @@ def waveform(time, points):
 # piecewise-linear bench signals whose answers are known; skews maps an opening index to
 # (cell, extra delay), late maps a line to (launch index, extra arrival)
 def scenario(codes=CODES, late=None, skews=None, rails=None, glitches=None, clock_swing=1.8, slow_falls=None,
-             slow_rises=None):
+             slow_rises=None, latch_delays=None):
     time = np.arange(0, 29e-9 + STEP / 2, STEP)
     late = late or {}
     skews = skews or {}
     slow_falls = slow_falls or {}
     slow_rises = slow_rises or {}
+    latch_delays = latch_delays or {}
     states = [RESET_CODE] + list(codes)
     columns = {}
 
-    # clock pin and clk_cells, 100 ps edges; slow_falls delays single falls of clk_cells further
+    # clock pin and each latch's clock, 100 ps edges; slow_falls and slow_rises delay single edges of every
+    # latch clock further, latch_delays every edge of one latch
     clock, cells = [(0, 0.0)], [(0, 0.0)]
     for k in range(7):
         rise = [(launch(k) - 50e-12, 0.0), (launch(k) + 50e-12, clock_swing)]
@@ -67,7 +69,8 @@ def scenario(codes=CODES, late=None, skews=None, rails=None, glitches=None, cloc
     clock.append((time[-1], 0.0))
     cells.append((time[-1], 0.0))
     columns["v(clk)"] = waveform(time, clock)
-    columns["v(xdut.clk_cells)"] = waveform(time, cells)
+    for cell, _ in CELLS:
+        columns[f"v(xdut.clk_{cell})"] = waveform(time, [(t + latch_delays.get(cell, 0), v) for t, v in cells])
 
     # rails: a dip or spike after each full-scale opening, with twice what is left at the next
     # opening still there at the clock rise between
@@ -100,10 +103,10 @@ def scenario(codes=CODES, late=None, skews=None, rails=None, glitches=None, cloc
         arrivals = [launch(k) + ARRIVAL + (extra if k == k_late else 0) for k in range(7)]
         line = [(0, 1.8 * bit(RESET_CODE, cell)), (time[-1], 1.8 * bit(states[-1], cell))]
         edges(line, arrivals, [1.8 * bit(code, cell) for code in states], 100e-12)
-        columns[f"v({cell})"] = waveform(time, line)
+        columns[f"v(xdut.d_{cell})"] = waveform(time, line)
 
-        crossings = [opening(k) + DELAY + (skews[k][1] if k in skews and skews[k][0] == cell else 0)
-                     for k in range(7)]
+        crossings = [opening(k) + DELAY + latch_delays.get(cell, 0) + (skews[k][1] if k in skews and skews[k][0] == cell
+                                                                        else 0) for k in range(7)]
         high = [bit(code, cell) for code in states]
         gate_p = [(0, 0.9 + 0.57 * high[0]), (time[-1], 0.9 + 0.57 * high[-1])]
         gate_n = [(0, 1.47 - 0.57 * high[0]), (time[-1], 1.47 - 0.57 * high[-1])]
@@ -168,7 +171,7 @@ def test_worst_of_unequal_values(tmp_path, swap):
     assert figures["glitch_carry_pvs"] == pytest.approx(0.5 * 160 * 25e-3 + 0.4 / 255 * 3, abs=1e-3)
 
 
-# the latest rise and the earliest fall of clk_cells, apart from each other
+# the latest rise and the earliest fall of the latch clocks, apart from each other
 @pytest.mark.parametrize("swap", [False, True])
 def test_insertion_of_each_edge(tmp_path, swap):
     slow_rises = {2: 15e-12, 3: 25e-12} if not swap else {2: 25e-12, 3: 15e-12}
@@ -223,7 +226,7 @@ def test_command_prints_figures(tmp_path):
 
 
 # refusals
-@pytest.mark.parametrize("column", ["v(xdut.vhi)", "v(xdut.xcell_b0.gn)", "v(t8)", "v(xdut.clk_cells)"])
+@pytest.mark.parametrize("column", ["v(xdut.vhi)", "v(xdut.xcell_b0.gn)", "v(xdut.d_t8)", "v(xdut.clk_b2)"])
 def test_missing_column(tmp_path, column):
     path = write(tmp_path / "timing.dat", *scenario(), drop=[column])
     result = run_script("tools/timing.py", path)
@@ -264,3 +267,35 @@ def test_output_never_steps(tmp_path):
     columns["v(outn)"] = np.full(time.size, 3.2)
     with pytest.raises(DataError, match="never crosses 50 %"):
         measure(write(tmp_path / "timing.dat", time, columns))
+
+
+# a late latch clock: the spread of the openings, its own insertion, and its crossing counted from its own opening
+@pytest.mark.parametrize("swap", [False, True])
+def test_latch_clocks_apart(tmp_path, swap):
+    delays = {"t4": 7e-12, "b1": 3e-12} if not swap else {"t4": 3e-12, "b1": 7e-12}
+    figures = measure(write(tmp_path / "timing.dat", *scenario(latch_delays=delays)))
+    assert figures["clock_spread_ps"] == pytest.approx(7, abs=0.01)
+    assert figures["clock_insertion_ps"] == pytest.approx(307, abs=0.01)
+    assert figures["clock_insertion_fall_ps"] == pytest.approx(300, abs=0.01)
+    assert figures["clock_insertion_rise_ps"] == pytest.approx(307, abs=0.01)
+    assert figures["clk_to_crossing_ps"] == pytest.approx(400, abs=0.01)
+    assert figures["skew_ps"] == pytest.approx(7, abs=0.01)
+
+
+# a line is held against its own latch: a late latch gives its late line no less margin
+def test_line_margin_against_its_own_latch(tmp_path):
+    figures = measure(write(tmp_path / "timing.dat", *scenario(late={"t9": (2, 300e-12)}, latch_delays={"t9": 200e-12})))
+    assert figures["line_margin_ps"] == pytest.approx(1000, abs=0.01)
+    figures = measure(write(tmp_path / "timing.dat", *scenario(late={"t9": (2, 300e-12)})))
+    assert figures["line_margin_ps"] == pytest.approx(800, abs=0.01)
+
+
+# lines that settle from the reset before their latch first closes are launched by no clock edge
+def test_reset_changes_before_the_first_close_ignored(tmp_path):
+    time, columns = scenario()
+    # t12 is low at the reset code and settles there 50 ps before the first close, after the first launch
+    reset_edge = waveform(time, [(0, 1.8), (launch(0) + INSERTION - 60e-12, 1.8), (launch(0) + INSERTION - 40e-12, 0.0),
+                                 (time[-1], 0.0)])
+    columns["v(xdut.d_t12)"] = np.where(time < launch(0) + INSERTION + 10e-12, reset_edge, columns["v(xdut.d_t12)"])
+    figures = measure(write(tmp_path / "timing.dat", time, columns))
+    assert figures["line_hold_ps"] == pytest.approx(900, abs=0.01)

@@ -47,8 +47,8 @@ def measure(path):
     if np.any(np.diff(time) <= 0):
         raise DataError(f"{path}: time column does not increase")
     clock = column(columns, "v(clk)")
-    clock_cells = column(columns, "v(xdut.clk_cells)")
-    lines = [column(columns, f"v({cell})") for cell, _ in CELLS]
+    latch_clocks = [column(columns, f"v(xdut.clk_{cell})") for cell, _ in CELLS]
+    lines = [column(columns, f"v(xdut.d_{cell})") for cell, _ in CELLS]
     gate_p = [column(columns, f"v(xdut.xcell_{cell}.gp)") for cell, _ in CELLS]
     gate_n = [column(columns, f"v(xdut.xcell_{cell}.gn)") for cell, _ in CELLS]
     rails = {name: column(columns, f"v(xdut.{name})") for name in ("vhi", "vclamp_lo")}
@@ -60,65 +60,72 @@ def measure(path):
     middle = (clock.max() + clock.min()) / 2
     launches = crossings(time, clock, middle, rising=True)
     pin_falls = crossings(time, clock, middle, rising=False)
-    openings = crossings(time, clock_cells, middle, rising=False)
-    closings = crossings(time, clock_cells, middle, rising=True)
-    if launches.size == 0 or openings.size < 2 or closings.size == 0 or closings[-1] < openings[-2]:
-        raise DataError(f"{path}: fewer than two latch openings after a clock rise")
+    openings = [crossings(time, latch, middle, rising=False) for latch in latch_clocks]
+    closings = [crossings(time, latch, middle, rising=True) for latch in latch_clocks]
+    for (cell, _), opened, closed in zip(CELLS, openings, closings):
+        if launches.size == 0 or opened.size < 2 or closed.size == 0 or closed[-1] < opened[-2]:
+            raise DataError(f"{path}: latch {cell} has fewer than two openings after a clock rise")
 
-    # line arrival against the latch opening of its own launch, and its change against the latch
-    # close of that launch, which is negative for a line that changes before the close
+    # each line's arrival at its latch against that latch's opening after the line's own launch, and
+    # its change against the latch close of that launch, which is negative before the close. changes
+    # before a latch first closes come from the reset, which no clock edge launches.
     margins, holds = [], []
-    for line in lines:
+    for (cell, _), line, opened, closed in zip(CELLS, lines, openings, closings):
         for t in crossings(time, line, middle):
             launch = last_before(launches, t)
-            if launch is None:
+            if launch is None or t < closed[0]:
                 continue
-            opening = first_after(openings, launch)
+            opening = first_after(opened, launch)
             if opening is None:
-                raise DataError(f"{path}: line change at {t:.4g} s has no latch opening after it")
-            close = first_after(closings, launch)
+                raise DataError(f"{path}: line {cell} changes at {t:.4g} s with no latch opening after it")
+            close = first_after(closed, launch)
             if close is None or close > opening:
-                raise DataError(f"{path}: line change at {t:.4g} s has no latch close before its opening")
+                raise DataError(f"{path}: line {cell} changes at {t:.4g} s with no latch close before its opening")
             margins.append(opening - t)
             holds.append(t - close)
     if not margins:
         raise DataError(f"{path}: no line changes after the first clock rise")
 
-    # clock insertion of each edge: the rise closes the latches, the fall opens them
-    insertions = []
+    # clock insertion of each edge and latch: the rise closes the latches, the fall opens them
+    insertions, rise_insertions, spreads, edge_openings = [], [], [], []
     for fall in pin_falls:
-        opening = first_after(openings, fall)
-        if opening is not None and opening - fall < 2e-9:
-            insertions.append(opening - fall)
+        reached = [first_after(opened, fall) for opened in openings]
+        if any(t is None or t - fall >= 2e-9 for t in reached):
+            continue
+        insertions += [t - fall for t in reached]
+        spreads.append(max(reached) - min(reached))
+        edge_openings.append(reached)
     if not insertions:
-        raise DataError(f"{path}: no clock pin fall reaches clk_cells")
-    rise_insertions = []
+        raise DataError(f"{path}: no clock pin fall reaches every latch")
     for rise in launches:
-        close = first_after(closings, rise)
-        if close is not None and close - rise < 2e-9:
-            rise_insertions.append(close - rise)
+        reached = [first_after(closed, rise) for closed in closings]
+        if any(t is None or t - rise >= 2e-9 for t in reached):
+            continue
+        rise_insertions += [t - rise for t in reached]
     if not rise_insertions:
-        raise DataError(f"{path}: no clock pin rise reaches clk_cells")
+        raise DataError(f"{path}: no clock pin rise reaches every latch")
 
-    # switch-gate crossings, grouped by the opening that caused them
-    groups = {}
-    for gp, gn in zip(gate_p, gate_n):
+    # switch-gate crossings, grouped by the clock edge that caused them, each against its own latch opening
+    groups, delays = {}, []
+    for k, (gp, gn) in enumerate(zip(gate_p, gate_n)):
         for t in crossings(time, gp - gn, 0.0):
-            opening = last_before(openings, t)
-            if opening is not None:
-                groups.setdefault(opening, []).append(t)
+            edge = max((index for index, reached in enumerate(edge_openings) if reached[k] < t), default=None)
+            if edge is None or t - edge_openings[edge][k] >= 2e-9:
+                continue
+            groups.setdefault(edge, []).append(t)
+            delays.append(t - edge_openings[edge][k])
     if not groups:
         raise DataError(f"{path}: no switch gate crosses after a latch opening")
-    delays = [t - opening for opening, group in groups.items() for t in group]
     skews = [max(group) - min(group) for group in groups.values() if len(group) > 1]
     if not skews:
         raise DataError(f"{path}: no edge switches two cells")
 
-    # transitions from one opening to the next
+    # transitions from one clock edge to the next, each taken from the first latch opening
     gates = [(lambda t, v=gp: np.interp(t, time, v), lambda t, v=gn: np.interp(t, time, v))
              for gp, gn in zip(gate_p, gate_n)]
+    starts = [min(reached) for reached in edge_openings]
     steps, carries = [], []
-    for start, end in zip(openings[:-1], openings[1:]):
+    for start, end in zip(starts[:-1], starts[1:]):
         before, after = code_at(gates, start), code_at(gates, end)
         if abs(after - before) == FULL_SCALE:
             steps.append((start, end))
@@ -135,6 +142,7 @@ def measure(path):
         "clock_insertion_ps": max(insertions) * 1e12,
         "clock_insertion_rise_ps": max(rise_insertions) * 1e12,
         "clock_insertion_fall_ps": min(insertions) * 1e12,
+        "clock_spread_ps": max(spreads) * 1e12,
         "clk_to_crossing_ps": max(delays) * 1e12,
         "skew_ps": max(skews) * 1e12,
     }
@@ -147,7 +155,8 @@ def measure(path):
             inside = (time >= start) & (time <= end)
             peaks.append(np.max(np.abs(rail[inside] - reference)))
             residuals.append(abs(np.interp(end, time, rail) - reference))
-            halfway.append(abs(np.interp(first_after(closings, start), time, rail) - reference))
+            halfway.append(abs(np.interp(min(first_after(closed, start) for closed in closings), time, rail)
+                               - reference))
         figures[f"{name}_peak_mv"] = max(peaks) * 1e3
         figures[f"{name}_edge_mv"] = max(residuals) * 1e3
         figures[f"{name}_rise_mv"] = max(halfway) * 1e3
