@@ -49,7 +49,7 @@ Xcommondecap vdd vcommon vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=5 nf=2 ad=5.8 as
 * clock
 * the feed inverter drives 250 um of met3 to the middle of the row, where the spine inverter drives the
 * spine both ways, so every latch is at most half a row from the driver.
-* four inverters ahead of the feed set the insertion that centres the latch window on the decoder's lines.
+* six inverters ahead of the feed set the insertion that centres the latch window on the decoder's lines.
 * each small stage carries as much gate again as load, so its edges stay slow enough not to overshoot.
 Xclockinputp clk_input clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the clk pin
 Xclockinputn clk_input clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
@@ -63,8 +63,16 @@ Xclockdelay2p clk_delay2 clk_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 n
 Xclockdelay2n clk_delay2 clk_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
 Xclockdelay2loadp vdd clk_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, slows the edge so the stage overshoots little
 Xclockdelay2loadn vss clk_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate load
-Xclockdelayp clk_delay clk_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the feed inverter
-Xclockdelayn clk_delay clk_delay2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet
+Xclockdelay3p clk_delay3 clk_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay
+Xclockdelay3n clk_delay3 clk_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
+Xclockdelay3loadp vdd clk_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, slows the edge so the stage overshoots little
+Xclockdelay3loadn vss clk_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate load
+Xclockdelay4p clk_delay4 clk_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay
+Xclockdelay4n clk_delay4 clk_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
+Xclockdelay4loadp vdd clk_delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, slows the edge so the stage overshoots little
+Xclockdelay4loadn vss clk_delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate load
+Xclockdelayp clk_delay clk_delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the feed inverter
+Xclockdelayn clk_delay clk_delay4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet
 Xclockfeedp clk_feed clk_delay vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the feed and the spine inverter's gate
 Xclockfeedn clk_feed clk_delay vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the pfet for equal edges
 xfeed1 clk_feed clk_feed1 vss spine_pitch
