@@ -113,6 +113,225 @@ Narrow switches
    0.554 to 0.557 V at ss_cold with vhi at 1.468 V (a static deck of the
    whole DAC at code 255).
 
+The notes below come from the second round of cell work, on the review of
+the signed-off design (doc/design_review.rst, E1 to E14). Unless a note
+says otherwise, a figure comes from the schematic with the extracted
+cs_array, from the bench and corner named, on the circuits of commit
+f593549.
+
+Thin-oxide transients
+   The kit gives the range in which the models of its 1.8 V devices hold as
+   VDS and VGS of 0 to 1.95 V, magnitudes for the pfet (SKY130 PDK
+   documentation, Device Details, sections 1.8V NMOS FET and 1.8V PMOS FET,
+   Operating Voltages where SPICE models are valid), and gives no transient
+   allowance beyond it. At ff_hot the core supply is 1.98 V, already 30 mV
+   beyond that range, and the thin_oxide row holds the supply states there.
+   A switching node must stay within 5 % of the documented 1.95 V, that is
+   no node may put more than 2.05 V across a device whose other terminal
+   sits on the opposite rail (70 mV over vdd or below vss at ff_hot), and
+   no single excursion may stay more than 20 mV beyond a rail for longer
+   than 100 ps, 2.5 % of the clock period. The timing bench writes every
+   clock-buffer, spine, line-buffer, line, latch and driver node to
+   oxide.dat and tools/oxide.py prints the peak (oxide_peak_v) and the
+   longest excursion (oxide_time_ps). The project rows oxide_peak and
+   oxide_time hold them at ff_hot, where the bench reads 2.049 V (on q and
+   qb) and 93 ps (on a pass-gate node) on commit d3fcc5c.
+
+   On the circuits of commit 74ca7f3 the bench reads 2.142 V: the latch's
+   common node fell 162 mV below vss for about 115 ps at every latch close, q
+   122 mV and the drive nodes 121 mV, while dd rose 75 mV and clk_drive
+   56 mV over vdd. An overshoot grows with the slope of the edge at the
+   input of the stage that makes it and shrinks with the load that the
+   stage carries, so a lightly loaded node behind a fast edge is the worst
+   case. The kit's own buf_2 puts 79 mV over vdd into 5 fF at ff_hot with
+   an 80 ps input edge (probe deck, not committed).
+
+Clock
+   The clk pin drives six inverters, whose small stages carry as much
+   dummy gate again as load so that they overshoot little, then a feed
+   inverter and 250 um of 1.2 um met3 to the middle of the row, where a
+   24/12 um inverter drives the spine both ways. Every latch is at most
+   half a row from the spine driver and has its own clock inverter for
+   clkb. No series resistor is left in the path. The spine carries an
+   estimated 1.0 ohm and 5 fF for each 26 um cell pitch, and the latch
+   clocks open within 0.89 ps (ss_cold) and 1.02 ps (ff_hot) of each other
+   (timing bench, commit d3fcc5c). The inverters ahead of the feed set the
+   insertion, which centres the latch window on the decoder's present lines
+   at 45 and 55 % duty cycle (Duty cycle and the line window, below).
+
+   Attempts that did not keep the overshoot within the rule: a 32/16 um
+   spine inverter (39 mV over vdd on the spine and 52 mV at ss_cold), a
+   complementary pair of spines with a pass-gate splitter at the middle
+   (clk and clkb 25 to 70 ps apart at ss_cold, worse with cross-coupled
+   alignment inverters), and delay stages with 0.3 um channels (167 mV
+   over vdd on their own outputs).
+
+Row order
+   The cells sit along the row, left to right from the decoder's side, in
+   the order t5 t14 t9 b1 b3 t1 t12 t3 t6 t10 t8 t13 t4 t15 b2 b0 t7 t2
+   t11. The thermometer cells turn on alternately on both sides of the
+   middle, so the running sum of their positions stays within 5 pitches and
+   that of the squared positions, less its mean, within 27 pitches squared
+   over the whole code, and a linear or bowl-shaped gradient of clock or
+   supply does not follow the code. The binary cells sit at 5 and 6
+   pitches from the middle, where the squared position is near the row's
+   mean. The order was chosen by a search over the thermometer positions
+   that minimised both running sums. The lines, the spine and the output
+   buses carry their wire by this order: a line is 43 um plus 26 um for
+   each position to the right (4.3 to 51 fF and 18 to 213 ohm of 0.3 um
+   met2), and each output bus is 4 um met3 tapped at the middle.
+
+Latch while closed
+   The first cut's latch wrote through two nfets on one clocked tail, so a
+   line change while it was closed opened a path from the held-high node
+   through both write devices to the held-low node, and the held-high
+   node fell to 0.886 V at ss_cold. The latch is now a static pass-gate
+   latch in two equal halves: each half samples db or dd through an input
+   pass gate that is open while clk is low and holds through a pass gate
+   from the other half's output while clk is high, so every node is driven
+   in both phases and a line change meets only an open gate. bench/
+   latch_margin.sp closes the latches, changes every line twice and prints
+   the smallest difference between the held-high and held-low node of
+   either node pair of any latch (latch_margin_mv), held by the
+   latch_margin row at ss_cold over ten samples: 1607.7 to 1608.9 mV of
+   the 1.62 V supply (commit f593549). The latch kickback left open under
+   Decoder is gone with it, and the setup the latch needs is that of its
+   data inverters (Duty cycle and the line window).
+
+Far lines at ss_cold
+   A far line reaches its latch with an edge of about 600 ps at ss_cold,
+   because the decoder's buf_2 drives 51 fF of line. Driven straight from
+   the line, db and dd settled only 170 ps after the line's 50 % point, and
+   the far cells crossed 12 to 20 ps late with the lines 267 to 352 ps
+   ahead of the opening (timing bench, ss_cold). Two small inverters now
+   square the line up ahead of the db and dd inverters.
+
+Drive nodes below vss
+   In the driver's cross-coupled pair, a drive node whose input nfet has
+   just turned off floats until its cross-coupled pfet takes it, and the
+   other node's fall kicked it 0.12 V below vss at ff_hot. A small pfet on
+   the same input as each input nfet now holds it, and the drive nodes stay
+   within the rule.
+
+Dummy gate loads
+   The dummy gate loads sat on each cell's own tail, whose current in the
+   1 LSB cell is 1/16 of a thermometer cell's, so their charge moved the
+   tail and the cell current after every step. They now sit on vcommon, a
+   node held at the switch common node's level by a copy of the 16 LSB
+   switch at its current density (2.9 um at 31 uA from a keep-alive sink)
+   with 0.8 pF of MOS capacitance. With the whole missing width plus
+   0.42 um the binary cells cross within 1 ps of the thermometer cells at
+   ss_cold and ff_hot (timing bench, nominal). The array_tail bench now prints the tail time
+   constant of every cell, each over the conductance of the on switch of
+   its weight: 22.6 to 34.4 ps at ff_hot (b0 the largest, extracted
+   cs_array), against the 150 ps of the tail_tau row.
+
+Crossing spread over mismatch
+   On the first pass-gate latch (commit f809053) the switch-gate crossings
+   spread 13.4 to 21.7 ps over ten fixed-seed samples at ss_cold, against a
+   latch clock spread of 0.53 ps. Node by node, the pass-gate node's own
+   edge (a sigma of 2 to 5 ps from the clock) and the driver's trailing rise
+   were the largest parts. Attempts, each three samples at ss_cold and the
+   thin-oxide peak at ff_hot (timing bench, probe configurations with the
+   changed leaf files):
+
+   =======================================================  ===============  ============
+   Change, cumulative                                       Spread (ps)      Peak (V)
+   =======================================================  ===============  ============
+   pass gates 1.5 um, hold gates 0.84 um, output and data   8.8 to 17.5      2.059
+   inverters 3/1.5 um, clock inverter 4/2 um; driver input
+   pair 3 um, loads 2.25 um, pull-downs 1.2/0.3 um
+   pass gates 2 um, output inverters 4/2 um; input pair     7.9 to 15.1      2.050
+   4 um, loads 3 um, keepers 0.84 um, pull-downs 1.7/0.42
+   hold gates 0.42 um, clock inverter 6/3 um                7.3 to 12.1      2.079
+   hold gates 0.84 um                                       6.8 to 10.3      2.053
+   output inverters 5/2.5 um (kept, commit f593549)         6.8 to 10.0      2.049
+   =======================================================  ===============  ============
+
+   On the final circuits (commit d3fcc5c) ten samples spread 6.54 to
+   9.20 ps at ss_cold, within the 9.5 ps of the skew_mismatch row (Timing
+   budget), and the nominal spread is 1.38 ps. The 6 ps aim was not
+   reached: it asks for a sigma near 1.15 ps, and every step above that
+   buys its spread with larger, faster devices whose edges kick the
+   pass-gate node and q closer to the thin-oxide rule.
+
+Timing budget
+   The circuit-only spur at 95.70 MHz must stay at -65 dBc or better at
+   every corner. tools/timing_budget.py runs the real-number model
+   (model/dac_model.sv through tools/model_tone.py) with ideal cells whose
+   delays up and down are drawn from a normal distribution with a fixed
+   seed, 100 draws for each sigma, and prints the spur that 99 of the draws
+   stay below (model, commit d3fcc5c):
+
+   ========  =========  ============================  ============================
+   Sigma     No skew    3 ps skew, binary cells late  3 ps skew, every turn-on late
+   ========  =========  ============================  ============================
+   1.0 ps    -76.11     -76.08
+   1.6 ps    -72.10     -72.07                        -66.62
+   2.0 ps    -70.21     -70.19                        -65.43
+   2.5 ps    -68.33
+   ========  =========  ============================  ============================
+
+   A turn-on that lags the turn-off is the costly pattern. With the nominal
+   skew at the 3 ps of its row in that pattern, a sigma of 1.6 ps keeps the
+   spur 1.6 dB under the goal, and that is the budget for latch, driver and
+   switch together. At 1.6 ps the worst edge of one sample spreads 6.5 ps
+   in the median over the cells switching at it; the skew_mismatch row
+   takes the worst edge of each of ten samples, which at the same sigma
+   spreads 8.2 ps in the median and 9.4 ps at the 90th percentile (2000
+   trials of the timing bench's six edges with independent cell delays,
+   probe script not committed), so the row holds 9.5 ps. The nominal
+   design's own turn-on to turn-off difference is under 0.5 ps at tt,
+   ss_cold and ff_hot.
+
+95.70 MHz tone on transistors
+   bench/sfdr49.sp takes each line's own decoder delay, as the timing bench
+   does. On the circuits of commit f593549, with internal nodes saved
+   (probe deck), it reads a circuit-only spur of -73.70 dBc at tt,
+   -71.23 dBc at ss_cold and -74.19 dBc at ff_hot, all in bin 19, with an
+   SFDR of 56.70, 56.56 and 56.69 dBc; on commit d3fcc5c the bench itself
+   reads -71.96 dBc (bin 19) and 56.57 dBc at ss_cold. The cause of the
+   review's -52.31 dBc is under Benches (Circuit-only spur at 95.70 MHz).
+
+Duty cycle and the line window
+   The macro accepts a clock high 45 to 55 % of the period. The timing and
+   line_setup benches run it high 45 % below 1.7 V, 55 % above 1.9 V and
+   50 % between. With the row's line loads and the decoder's present line
+   delays, the far lines at ss_cold reach their latches with a slow edge,
+   and the latch needs them about 450 ps ahead of the opening there: with
+   the two farthest lines 400 ps ahead the crossings move 2.0 ps, at
+   500 ps 0.05 ps and at 550 ps 0.025 ps (line_setup, ss_cold). The clock
+   insertion is set to give them that. The latch itself takes a line change
+   up to 120 ps before its close at ff_hot (latch_hold, ff_hot, the edge of
+   the bench's search). The window that the decoder's constraints must be
+   derived from, on commit d3fcc5c:
+
+   ==========================================  =======  =======  ==========================
+   Figure                                      ss_cold  ff_hot   Crossings, the binding one
+   ==========================================  =======  =======  ==========================
+   clk pin rise to latch close (insertion)     679 ps   392 ps   449 ps, largest at vdd
+                                                                 1.98 V (fs, 85 C)
+   clk pin fall to latch opening (insertion)   675 ps   393 ps   562 ps, smallest at vdd
+                                                                 1.62 V (fs, -20 C)
+   latch openings, spread over the row         0.89 ps  1.02 ps
+   line at its latch to the opening            580 ps   1911 ps  517 ps, smallest at vdd
+                                                                 1.62 V (sf, -20 C, vddio
+                                                                 3.63 V)
+   latch close to the first line change        685 ps   64 ps    4.3 ps, smallest at vdd
+                                                                 1.98 V (fs, 85 C)
+   ==========================================  =======  =======  ==========================
+
+   The rows clock_insertion_rise (210 ps) and line_hold (150 ps) fail at
+   ff_hot with these figures, and clock_insertion_fall and line_margin are
+   met, all four with the limits the decoder's present constraints assume.
+
+Thin-oxide rule at the crossings
+   At the fast-pfet, hot, high-supply crossing (fs, 85 C, vdd 1.98 V) the
+   timing bench reads 2.057 V and 102 ps on the thin-oxide rule, against
+   2.049 V and 93 ps at ff_hot; the oxide rows hold ff_hot only, so the
+   crossing is not held by a row (crossed configuration, timing bench,
+   commit d3fcc5c).
+
 Bias
 ----
 
@@ -244,16 +463,14 @@ Reset from time zero
    repeated, so its ff_hot case is not confirmed to be this one.
 
 Clock overshoot and insertion
-   The two-stage clock tree took 384 to 433 ps from the clk pin to the
-   latches at ss_cold, and the clkbuf_16's gate-drain feedthrough lifted
-   the latch clock 45 mV above vdd at ff_hot. One clkbuf_16 and a 1 kohm
-   poly resistor in series take 262 and 288 ps (rising, falling) at
-   ss_cold and leave 15 mV of overshoot at ff_hot (probe deck of the tree
-   into nineteen latch clock inputs and 50 fF). The overshoot of a
-   switching CMOS node is not removed this way: in the whole DAC at ff_hot
-   the latch clock reaches 1.995 V, the latch output q 2.018 V and the
-   kit's buf_2 lines of the decoder 2.013 V, each for tens of ps (probe of
-   the settle deck, commit 7a1ff53). This is still open.
+   The two-stage clock tree of the first cut took 384 to 433 ps from the
+   clk pin to the latches at ss_cold, and the clkbuf_16's gate-drain
+   feedthrough lifted the latch clock 45 mV above vdd at ff_hot. One
+   clkbuf_16 and a 1 kohm poly resistor in series then took 262 and 288 ps
+   (rising, falling) at ss_cold, but slowed the latch clock to a 432 ps
+   10-90 % edge, which spread the latch clocks 13.5 to 15 ps over mismatch.
+   The resistor is gone; the clock tree and the thin-oxide rule are under
+   Cell (Clock, Thin-oxide transients).
 
 Transient run time
    ngspice cuts trtol to 1 for XSPICE devices, so the function bench took
@@ -445,6 +662,44 @@ mirror's vcasout output (298 mV, mended by a 10 % wider vcasout triode), and
 the skew of the binary cells (4.5 ps at the fs, hot, low-supply crossing
 with dummy loads on vss). signoff/crossed.toml keeps the four worst static
 crossings as corners of its own, so CI holds them.
+
+Circuit-only spur at 95.70 MHz
+   The circuit-only spur of the 95.70 MHz tone read -52.31 dBc in bin 19 at
+   ss_cold in the review, 21 dB above tt. The cause is the fit in
+   tools/sfdr.py, not the circuit. The fit searched the delay on a grid of
+   quarter samples over the whole record and then refined the best grid
+   point. At 49 cycles the cost around the true delay is a small fraction
+   of a sample wide, since a tenth of a sample leaves the tone itself at
+   -42 dBc in the residual, while a delay one period of the tone away
+   (about 84 samples) fits the tone nearly as well and leaves only the
+   quantization pattern misaligned, at about -52 dBc. The grid could land
+   nearer to that false minimum. The ideal real-number model read
+   -51.91 dBc in bin 19 with the same fit, and an exactly delayed ideal
+   hold did too at most delays. The fit now takes the delay's candidates
+   from the tone's phase, one for each half-period of the tone (the gain
+   may take either sign), and refines each (tests/test_sfdr.py, both gain
+   signs and four delays at 49 cycles).
+
+   With the mended fit, sfdr49 with the per-line decoder timing reads
+   -71.78 dBc (bin 47) at ss_cold on the circuits of commit 74ca7f3, and
+   -82.14 dBc (bin 19) when only the dummy gate loads are moved onto an
+   ideal 0.6 V node, so the dummies' charge on the binary tails was the
+   largest circuit part of that spur. Before the fit was found, that probe
+   read the same -52.19 dBc as the unchanged circuit (probe decks, not
+   committed). The candidates named in the review (slow edges,
+   the 1.46 LSB pre-shoot at ss_cold and the latch kickback) are each
+   mended by the cell work above, but none of them set the -52 dBc.
+
+Latch timing in the timing bench
+   With a clock spine there is no single latch clock node. tools/timing.py
+   takes each latch's own clock (clk_<cell>) and the line at that latch's
+   input (d_<cell>), holds each line against its own latch, and prints the
+   spread of the latch openings at one edge (clock_spread_ps). At ss_cold
+   the decoder's reset reaches the far lines after the first clock rise, so
+   a line change before its latch first closes is taken as the reset's and
+   is launched by no clock edge. latch_hold.sp and line_setup.sp measure
+   each line at its own latch, and their lumped 20 fF line capacitors are
+   gone, because dac_core now carries the lines' wire.
 
 Decoder
 -------

@@ -352,3 +352,108 @@ worst crossings in CI, with the static and timing rows.
        bin 33; ideal cells -116.08 dBc. With the skew fault applied the
        model's spur moves from -76.96 to -66.33 dBc and the transistors'
        from -77.94 to -66.40 dBc (make model-fault).
+
+Signed-off design review: cells and clock
+-----------------------------------------
+
+The signed-off design (commit 74ca7f3, schematic) was reviewed by reading
+its netlists and by runs made for the review with mismatch samples, the
+clock net as a distributed line and the 95.70 MHz tone on transistors. The
+rows below are those of the cells and the clock; figures come from the
+schematic with the extracted cs_array unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - serious
+     - Switch-gate crossings spread 27.2 to 36.5 ps over three mismatch
+       samples at ss_cold: the latch clocks alone spread 13.5 to 15 ps
+       behind a 1 kohm resistor and a 432 ps edge, and latch and driver
+       added 3.8 to 7.4 ps of sigma.
+     - No series resistor in the clock; a spine driven from the middle of
+       the row and a clock inverter in every latch. A budget of 1.6 ps of
+       sigma from the model (doc/design_notes.rst, Timing budget), and the
+       latch and driver sized towards it (Crossing spread over mismatch).
+     - skew_mismatch row (<= 9.5 ps, ten samples, ss_cold): 6.54 to
+       9.20 ps; latch openings within 0.89 ps; skew row 1.38 ps nominal
+       (timing bench, commit d3fcc5c). The 6 ps aim of the plan was not
+       reached.
+   * - E2
+     - serious
+     - clk_cells was one lumped node; fed at one end of the row the clock
+       skew followed the code.
+     - The spine is fed at the middle and carries 1.0 ohm and 5 fF for
+       each cell pitch; the lines and the output buses carry their wire by
+       position; the cells sit in an interleaved order written in
+       spice/dac_core.sp.
+     - timing bench: latch openings within 0.89 ps at ss_cold and 1.02 ps
+       at ff_hot (commit d3fcc5c).
+   * - E3
+     - serious
+     - The clock was taken high exactly 50 % of the period.
+     - The timing and line_setup benches run it high 45 % below 1.7 V and
+       55 % above 1.9 V. The insertion centres the latch window on the
+       decoder's present lines; the figures for the decoder's constraints
+       are in doc/design_notes.rst (Duty cycle and the line window). The
+       flow's side is not part of this work.
+     - line_shift 0.025 ps at ss_cold (line_setup); skew 1.0 to 1.23 ps at
+       the six crossings of signoff/crossed.toml (commit d3fcc5c). The rows
+       clock_insertion_rise (392 ps) and line_hold (64 ps) fail at ff_hot
+       until the decoder's constraints are derived again.
+   * - E8
+     - moderate
+     - The dummy gate loads sat on each cell's own tail; the b0 tail jumped
+       76 mV at a step and its current stayed 13 to 16 % high for 0.5 ns.
+     - The dummies sit on vcommon, held at the common node's level by a
+       copy of the switch with 0.8 pF; array_tail prints the tail time
+       constant of every weight.
+     - tail_tau row, 19 values, 22.6 to 34.4 ps at ff_hot (array_tail,
+       extracted cs_array); skew row at ss_cold and ff_hot, binary cells
+       within 1 ps.
+   * - E9, P1
+     - moderate, serious
+     - Thin-oxide nodes went past 1.98 V on every edge at ff_hot (dd
+       2.051 V, clk_drive 2.036 V), and nodes fell 0.12 to 0.16 V below vss
+       at the latch close; no rule covered transients.
+     - A transient rule from the kit's documented 1.95 V (doc/
+       design_notes.rst, Thin-oxide transients): 2.05 V at most across a
+       device to the opposite rail, and at most 100 ps more than 20 mV
+       beyond a rail. tools/oxide.py on every clock, line, latch and driver
+       node of the timing bench.
+     - oxide_peak and oxide_time rows at ff_hot: 2.049 V and 93 ps (commit
+       d3fcc5c). At the fs, 85 C, 1.98 V crossing the same bench reads
+       2.057 V and 102 ps, which no row holds.
+   * - E10
+     - moderate
+     - A line change while the latch was closed pulled its held-high node to
+       0.886 V at ss_cold, 0.833 V at worst over mismatch.
+     - A static pass-gate latch: a line change while it is closed meets only
+       an open gate.
+     - latch_margin row (>= 1200 mV, ten samples, ss_cold): 1607.7 to
+       1608.9 mV (commit f593549).
+   * - E14
+     - serious
+     - The 95.70 MHz tone read a circuit-only spur of -52.31 dBc in bin 19
+       at ss_cold.
+     - The cause was the delay fit of tools/sfdr.py, which settled on a
+       delay one tone period off the true one; the fit now refines every
+       delay the tone's phase allows. bench/sfdr49.sp takes each line's own
+       decoder delay.
+     - tests/test_sfdr.py at 49 cycles. sfdr49: -73.70, -71.23 and
+       -74.19 dBc at tt, ss_cold and ff_hot (commit f593549, with internal
+       nodes saved), -71.96 dBc at ss_cold (commit d3fcc5c).
+   * - P3
+     - serious
+     - The line window's bounds rest on the old clock and on 25 fF lines.
+     - dac_core carries each line's wire (4.3 to 51 fF); the new insertion
+       and line figures are in doc/design_notes.rst for the decoder's
+       constraints, which are derived elsewhere.
+     - timing bench at tt, ss_cold, ff_hot and the six crossings (commit
+       d3fcc5c).
