@@ -193,8 +193,8 @@ Latch while closed
    latch_margin.sp closes the latches, changes every line twice and prints
    the smallest difference between the held-high and held-low node of
    either node pair of any latch (latch_margin_mv), held by the
-   latch_margin row at ss_cold over ten samples: 1607.7 to 1608.9 mV of
-   the 1.62 V supply (commit f593549). The latch kickback left open under
+   latch_margin row at ss_cold over ten samples: 1608.0 to 1608.8 mV of
+   the 1.62 V supply (commit d3fcc5c). The latch kickback left open under
    Decoder is gone with it, and the setup the latch needs is that of its
    data inverters (Duty cycle and the line window).
 

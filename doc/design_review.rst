@@ -436,8 +436,8 @@ schematic with the extracted cs_array unless a row says otherwise.
        0.886 V at ss_cold, 0.833 V at worst over mismatch.
      - A static pass-gate latch: a line change while it is closed meets only
        an open gate.
-     - latch_margin row (>= 1200 mV, ten samples, ss_cold): 1607.7 to
-       1608.9 mV (commit f593549).
+     - latch_margin row (>= 1200 mV, ten samples, ss_cold): 1608.0 to
+       1608.8 mV (commit d3fcc5c).
    * - E14
      - serious
      - The 95.70 MHz tone read a circuit-only spur of -52.31 dBc in bin 19
