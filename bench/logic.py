@@ -24,7 +24,10 @@ def main():
         sys.stderr.write(compiled.stdout + compiled.stderr)
         sys.exit("logic: compile failed")
 
-    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder, timeout=600)
+    # the model is exact at each of its own steps, and a check needs only the settled level 2 ns after
+    # the cells switch, so a step of 500 ps loses nothing and runs five times faster than its default
+    ran = subprocess.run(["vvp", "-n", str(image), "+model_step_ps=500"], capture_output=True, text=True, cwd=folder,
+                         timeout=600)
     (folder / "logic.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         sys.stderr.write(ran.stdout[-4000:] + ran.stderr)

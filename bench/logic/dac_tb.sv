@@ -24,6 +24,7 @@ module dac_tb;
   int failures = 0;
   int reset_unknowns = 0;
   int checks = 0;
+  int line_checks = 0;
 
   // expected pipeline: decoder register at the rising edge, cells at the falling edge
   int registered = -1;
@@ -35,6 +36,36 @@ module dac_tb;
   end
 
   always @(negedge clk) steered <= registered;
+
+  // lines t1..t15 then b3..b0, as the cells take them
+  function automatic logic [18:0] expected_lines(input int value);
+    logic [18:0] lines;
+    for (int k = 1; k <= 15; k++) lines[19 - k] = (value >> 4) >= k;
+    for (int bit_index = 0; bit_index < 4; bit_index++) lines[bit_index] = value[bit_index];
+    return lines;
+  endfunction
+
+  function automatic string line_name(input int position);
+    if (position >= 4) return $sformatf("t%0d", 19 - position);
+    return $sformatf("b%0d", position);
+  endfunction
+
+  // every line against the code registered at the last rising edge, one failure per wrong line
+  task automatic check_lines;
+    logic [18:0] actual, expected;
+    if (registered < 0) return;
+    actual = {therm[0], therm[1], therm[2], therm[3], therm[4], therm[5], therm[6], therm[7], therm[8],
+              therm[9], therm[10], therm[11], therm[12], therm[13], therm[14], bin};
+    expected = expected_lines(registered);
+    line_checks++;
+    for (int position = 18; position >= 0; position--) begin
+      if (actual[position] !== expected[position]) begin
+        failures++;
+        $display("fail: %0.3f ns, code %0d registered, line %s is %b, expected %b",
+                 $realtime, registered, line_name(position), actual[position], expected[position]);
+      end
+    end
+  endtask
 
   // settled output, checked 20 ps before the falling edge that moves it
   task automatic check_output;
@@ -57,6 +88,7 @@ module dac_tb;
   initial begin
     #(PERIOD / 2 - 0.02);
     forever begin
+      check_lines();
       check_output();
       #(PERIOD);
     end
@@ -137,11 +169,12 @@ module dac_tb;
     repeat (3) @(posedge clk);
     #(PERIOD / 2);
 
-    if (checks < 700) begin
+    if (checks < 700 || line_checks < 700) begin
       failures++;
-      $display("fail: only %0d output checks made", checks);
+      $display("fail: only %0d output checks and %0d line checks made", checks, line_checks);
     end
     $display("checks = %0d", checks);
+    $display("line_checks = %0d", line_checks);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
     $finish;
