@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Real-number model of the cells against the transistors, at one corner."""
 
+import argparse
 import os
 import re
 import resource
@@ -14,19 +15,23 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from model_params import (CELLS, FULL_SCALE_LSB, NAMES, RAIL_GRID, RAIL_POINTS, RAIL_SPACING,  # noqa: E402
-                          WEIGHTS, area_start, cell_admittance, cell_currents, code_lines, fit_delays,
+                          SETTLING, WEIGHTS, area_start, cell_admittance, cell_currents, code_lines, fit_delays,
                           fit_rail_shape, fit_settling, normalized_step, switching_events, write_parameters)
 from model_tone import ModelError, compile_model, model_tone, tone_figures  # noqa: E402
 from wrdata import DataError, read_table  # noqa: E402
 
 PERIOD = 4e-9
 CLOCK_TO_LINE = 0.35e-9
+OUTPUT_CELL = "sky130_fd_sc_hd__buf_6"
 SLOT = 20e-9
 R_TERM = 50.0
 C_LOAD = 2e-12
 LOW_FREQUENCY = 1e3
 HIGH_FREQUENCY = 100e6
 PARALLEL = 3
+
+# lumped wire of each line, until dac_core carries the row's own line wires; the steps deck's only line load
+LINE_WIRE = "20f"
 
 DEFAULTS = [".param vdd=1.8 vddio=3.3 iref=50u"]
 BLOCKS = ["spice/dac_cell.sp", "spice/dac_core.sp", "bench/supplies.sp", "bench/trim16.sp"]
@@ -149,14 +154,21 @@ def read_admittance(log):
             "g_cell_off": values["n"][0], "c_cell_off": values["n"][1]}
 
 
-# switching: each cell alone up and down, then steps of 255, 128 and 64 LSB, clocked as in the sfdr bench
+# switching: a few cells alone up and down, then steps of 255, 128 and 64 LSB, clocked as in the sfdr bench
+
+# t1, t8, t15 and every binary cell; each other thermometer cell's delay comes from the steps, which
+# separate it from the rail delay because t1 to t8 switch there in groups of 4, 8 and 19
+ALONE = [0, 7, 14, 15, 16, 17, 18]
+STEP_HOLD = 2
+
 
 def step_patterns():
-    patterns = [[0] * len(CELLS)] * 2
-    for index in range(len(CELLS)):
-        patterns += [[int(j == index) for j in range(len(CELLS))], [0] * len(CELLS)]
+    zero = [0] * len(CELLS)
+    patterns = [zero] * 2
+    for index in ALONE:
+        patterns += [[int(j == index) for j in range(len(CELLS))], zero]
     for code in (255, 128, 64):
-        patterns += [code_lines(code)] * 4 + [[0] * len(CELLS)] * 4
+        patterns += [code_lines(code)] * STEP_HOLD + [zero] * STEP_HOLD
     return patterns
 
 
@@ -168,8 +180,9 @@ def steps_deck(patterns):
     for index, name in enumerate(NAMES):
         lines.append(f"vline_{name} line_{name} 0 {pwl([p[index] for p in patterns], times, 80e-12)}")
         lines.append(f"rline_{name} line_{name} drive_{name} 50")
-        lines.append(f"xbuf_{name} drive_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
-        lines.append(f"cwire_{name} {name} 0 20f")
+        lines.append(f"xbuf_{name} drive_{name} 0 0 vdd vdd {name} {OUTPUT_CELL}")
+        if LINE_WIRE:
+            lines.append(f"cwire_{name} {name} 0 {LINE_WIRE}")
     gates = " ".join(f"v(xdut.xcell_{name}.gp,xdut.xcell_{name}.gn)" for name in NAMES)
     lines += ["", "* the macro", *MACRO, "", "* terminations and pad load", "rtermp vddio outp 50",
               "rtermn vddio outn 50", "cloadp outp 0 2p", "cloadn outn 0 2p", "",
@@ -267,10 +280,15 @@ def read_steps(path, patterns, tau_output):
     return delays, settling, gate_to_current, rail
 
 
-# the transistors' own tone: the sfdr bench's deck
+# the transistors' own tones: the sfdr benches' decks, each run once here
 
-def tone_deck():
-    text = (ROOT / "bench/sfdr.sp").read_text()
+TONES = {11: "bench/sfdr.sp", 49: "bench/sfdr49.sp"}
+
+
+def tone_deck(source):
+    """the deck at source with the header ahead of its decoder delay and every include made absolute,
+    and the name of the data file it writes"""
+    text = (ROOT / source).read_text()
     front = (ROOT / "bench/decoder_front.sp").read_text().replace("$ROOT", str(ROOT))
     (folder() / "decoder_front.sp").write_text(front)
     out = []
@@ -284,8 +302,11 @@ def tone_deck():
         else:
             out.append(line)
     if not any(line.startswith(".include " + os.environ["SIGNOFF_HEADER"]) for line in out):
-        raise SimulationError("bench/sfdr.sp has no .param tclkq line to place the header before")
-    return "\n".join(out) + "\n"
+        raise SimulationError(f"{source} has no .param tclkq line to place the header before")
+    written = re.findall(r"(?m)^wrdata\s+(\S+)", text)
+    if len(written) != 1:
+        raise SimulationError(f"{source} writes {len(written)} wrdata files, not one")
+    return "\n".join(out) + "\n", written[0]
 
 
 def ngspice(name, text):
@@ -300,26 +321,38 @@ def ngspice(name, text):
     return log
 
 
-def main():
+def run_decks(decks):
+    """the named decks, PARALLEL at a time, longest first; their logs by name"""
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        runs = {name: pool.submit(ngspice, name, text) for name, text in decks.items()}
+        return {name: run.result() for name, run in runs.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--transistors", action="store_true",
+                        help="also run the 21.48 and 95.70 MHz tones on transistors and compare the model with them")
+    args = parser.parse_args(argv)
     if not (ROOT / "build/rtl/dac_decoder.vvp").exists():
         sys.exit("model: build/rtl/dac_decoder.vvp is missing, run make build")
+    if "SIGNOFF_VDDIO" not in os.environ:
+        sys.exit("model: SIGNOFF_VDDIO is not set, so the termination voltage of this corner is unknown")
     patterns = step_patterns()
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        tone = pool.submit(ngspice, "tone", tone_deck())
-        steps = pool.submit(ngspice, "steps", steps_deck(patterns))
-        currents = pool.submit(ngspice, "currents", currents_deck())
-        admittance = pool.submit(ngspice, "admittance", admittance_deck())
-        try:
-            currents.result()
-            admittance_log = admittance.result()
-            steps.result()
-            tone.result()
-        except SimulationError as error:
-            sys.exit(f"model: {error}")
+
+    # the tones take longest, so they start first
+    decks, tone_data = {}, {}
+    try:
+        if args.transistors:
+            for cycles, source in TONES.items():
+                decks[f"tone{cycles}"], tone_data[cycles] = tone_deck(source)
+        decks.update(steps=steps_deck(patterns), currents=currents_deck(), admittance=admittance_deck())
+        logs = run_decks(decks)
+    except SimulationError as error:
+        sys.exit(f"model: {error}")
 
     try:
         cell_current = read_currents(folder() / "currents.dat")
-        admittance_values = read_admittance(admittance_log)
+        admittance_values = read_admittance(logs["admittance"])
     except DataError as error:
         sys.exit(f"model: {error}")
     c_cells = FULL_SCALE_LSB * (admittance_values["c_cell_on"] + admittance_values["c_cell_off"]) / 2
@@ -330,13 +363,11 @@ def main():
         sys.exit(f"model: {error}")
 
     # a cell's current starts a fixed time after its gates cross, taken per weight from the steps
-    if "SIGNOFF_VDDIO" not in os.environ:
-        sys.exit("model: SIGNOFF_VDDIO is not set, so the termination voltage of this corner is unknown")
     values = {"vddio": float(os.environ["SIGNOFF_VDDIO"]), "r_term": R_TERM, "c_load": C_LOAD,
               "rail_delay_up": delays["rail_up"], "rail_delay_down": delays["rail_down"], **rail}
     values.update({k: admittance_values[k] for k in ("g_cell_on", "g_cell_off", "c_cell_on", "c_cell_off")})
     for weight, fitted in settling.items():
-        values.update({f"{kind}_{weight}": fitted[kind] for kind in ("tau_fast", "tau_slow", "tail_fraction")})
+        values.update({f"{kind}_{weight}": fitted[kind] for kind in SETTLING})
     for index, name in enumerate(NAMES):
         values[f"current_{name}"] = float(cell_current[index])
         values[f"delay_up_{name}"] = float(delays["up"][index]) + gate_to_current[int(WEIGHTS[index])][0]
@@ -347,13 +378,11 @@ def main():
     try:
         binary = compile_model(folder())
         with ThreadPoolExecutor(PARALLEL) as pool:
-            low = pool.submit(model_tone, binary, folder(), "model_tone11", 11, parameters)
-            high = pool.submit(model_tone, binary, folder(), "model_tone49", 49, parameters)
-            ideal = pool.submit(model_tone, binary, folder(), "ideal_tone11", 11)
-            model_sfdr, model_spur, model_bin = low.result()
-            hf_sfdr, _, _ = high.result()
-            ideal_sfdr, ideal_spur, _ = ideal.result()
-        transistor_sfdr, transistor_spur, transistor_bin = tone_figures(folder() / "sfdr.dat", 11)
+            runs = {"model11": pool.submit(model_tone, binary, folder(), "model_tone11", 11, parameters),
+                    "model49": pool.submit(model_tone, binary, folder(), "model_tone49", 49, parameters),
+                    "ideal11": pool.submit(model_tone, binary, folder(), "ideal_tone11", 11)}
+            model = {name: run.result() for name, run in runs.items()}
+        transistor = {cycles: tone_figures(folder() / data, cycles) for cycles, data in tone_data.items()}
     except (ModelError, DataError) as error:
         sys.exit(f"model: {error}")
 
@@ -362,24 +391,36 @@ def main():
     print(f"rail_delay_down_fs = {1e15 * delays['rail_down']:.3f}")
     print(f"delay_spread_ps = {1e12 * float(np.ptp(np.concatenate([delays['up'], delays['down']]))):.3f}")
     for weight, fitted in settling.items():
-        print(f"tau_fast_{weight}_ps = {1e12 * fitted['tau_fast']:.3f}")
-        print(f"tau_slow_{weight}_ps = {1e12 * fitted['tau_slow']:.3f}")
-        print(f"tail_fraction_{weight} = {fitted['tail_fraction']:.5f}")
+        print(f"tau_cell_{weight}_ps = {1e12 * fitted['tau_cell']:.3f}")
     shape = np.array([rail[f"rail_{i:03d}"] for i in range(RAIL_POINTS)])
     print(f"rail_peak_ppm = {1e6 * float(shape[np.argmax(np.abs(shape))]):.3f}")
     print(f"rail_area_fs = {1e15 * float(np.sum(shape)) * RAIL_SPACING:.4f}")
     print(f"cell_capacitance_ff = {1e15 * c_cells:.3f}")
+
+    model_sfdr, model_spur, model_bin = model["model11"]
+    hf_sfdr, hf_spur, hf_bin = model["model49"]
+    ideal_sfdr, ideal_spur, _ = model["ideal11"]
     print(f"model_sfdr_dbc = {model_sfdr:.2f}")
-    print(f"transistor_sfdr_dbc = {transistor_sfdr:.2f}")
-    print(f"sfdr_gap_db = {abs(model_sfdr - transistor_sfdr):.2f}")
-    print(f"sfdr_hf_dbc = {hf_sfdr:.2f}")
     print(f"model_spur_dbc = {model_spur:.2f}")
     print(f"model_spur_bin = {model_bin}")
-    print(f"transistor_spur_dbc = {transistor_spur:.2f}")
-    print(f"transistor_spur_bin = {transistor_bin}")
-    print(f"spur_gap_db = {abs(model_spur - transistor_spur):.2f}")
-    print(f"ideal_spur_dbc = {ideal_spur:.2f}")
+    print(f"sfdr_hf_dbc = {hf_sfdr:.2f}")
+    print(f"model_spur49_dbc = {hf_spur:.2f}")
+    print(f"model_spur49_bin = {hf_bin}")
     print(f"ideal_sfdr_dbc = {ideal_sfdr:.2f}")
+    print(f"ideal_spur_dbc = {ideal_spur:.2f}")
+    if args.transistors:
+        transistor_sfdr, transistor_spur, transistor_bin = transistor[11]
+        transistor_sfdr49, transistor_spur49, transistor_bin49 = transistor[49]
+        print(f"transistor_sfdr_dbc = {transistor_sfdr:.2f}")
+        print(f"transistor_spur_dbc = {transistor_spur:.2f}")
+        print(f"transistor_spur_bin = {transistor_bin}")
+        print(f"sfdr_gap_db = {abs(model_sfdr - transistor_sfdr):.2f}")
+        print(f"spur_gap_db = {abs(model_spur - transistor_spur):.2f}")
+        print(f"transistor_sfdr49_dbc = {transistor_sfdr49:.2f}")
+        print(f"transistor_spur49_dbc = {transistor_spur49:.2f}")
+        print(f"transistor_spur49_bin = {transistor_bin49}")
+        print(f"sfdr49_gap_db = {abs(hf_sfdr - transistor_sfdr49):.2f}")
+        print(f"spur49_gap_db = {abs(hf_spur - transistor_spur49):.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
     return 0

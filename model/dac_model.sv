@@ -51,9 +51,7 @@ module dac_model (
     real rail_delay_down = 0.0;
     real rail_origin = 0.0;
     real rail_shape [RAIL_POINTS];
-    real tau_fast [CLASSES];
-    real tau_slow [CLASSES];
-    real tail_fraction [CLASSES];
+    real tau_cell [CLASSES];
     real current [CELLS];
     real delay_up [CELLS];
     real delay_down [CELLS];
@@ -66,14 +64,13 @@ module dac_model (
     // derived
     real tau_output;
     real c_mean;
-    real coefficient_fast [CLASSES];
-    real coefficient_slow [CLASSES];
+    real coefficient_cell [CLASSES];
 
     // the outputs are exact at every step, so the step need only divide the 125 ps grid of the tone benches
     real step_ps = 25.0;
 
     localparam int GLOBALS = 10;
-    localparam int PER_CLASS = GLOBALS + 3 * CLASSES;
+    localparam int PER_CLASS = GLOBALS + CLASSES;
     localparam int PER_RAIL = PER_CLASS + RAIL_POINTS;
     localparam int PARAMETERS = PER_RAIL + 3 * CELLS;
 
@@ -82,14 +79,8 @@ module dac_model (
                                      "g_cell_off", "rail_delay_up", "rail_delay_down", "rail_origin"};
         if (i < GLOBALS)
             return globals[i];
-        if (i < PER_CLASS) begin
-            i -= GLOBALS;
-            case (i / CLASSES)
-                0: return $sformatf("tau_fast_%0d", class_weight(i % CLASSES));
-                1: return $sformatf("tau_slow_%0d", class_weight(i % CLASSES));
-                default: return $sformatf("tail_fraction_%0d", class_weight(i % CLASSES));
-            endcase
-        end
+        if (i < PER_CLASS)
+            return $sformatf("tau_cell_%0d", class_weight(i - GLOBALS));
         if (i < PER_RAIL)
             return $sformatf("rail_%03d", i - PER_CLASS);
         i -= PER_RAIL;
@@ -113,12 +104,7 @@ module dac_model (
             8: rail_delay_down = value;
             9: rail_origin = value;
             default: if (i < PER_CLASS) begin
-                i -= GLOBALS;
-                case (i / CLASSES)
-                    0: tau_fast[i % CLASSES] = value;
-                    1: tau_slow[i % CLASSES] = value;
-                    default: tail_fraction[i % CLASSES] = value;
-                endcase
+                tau_cell[i - GLOBALS] = value;
             end else if (i < PER_RAIL) begin
                 rail_shape[i - PER_CLASS] = value;
             end else begin
@@ -172,7 +158,7 @@ module dac_model (
         if (r_term <= 0.0 || c_load <= 0.0)
             $fatal(1, "dac_model: %s: termination or load out of range", path);
         for (int c = 0; c < CLASSES; c++)
-            if (tau_fast[c] < 0.0 || tau_slow[c] < 0.0 || tail_fraction[c] < 0.0 || tail_fraction[c] > 1.0)
+            if (tau_cell[c] < 0.0)
                 $fatal(1, "dac_model: %s: settling of the %0d LSB cells out of range", path, class_weight(c));
     endtask
 
@@ -199,11 +185,8 @@ module dac_model (
             delay_up[k] = 0.5e-9;
             delay_down[k] = 0.5e-9;
         end
-        for (int c = 0; c < CLASSES; c++) begin
-            tau_fast[c] = 0.0;
-            tau_slow[c] = 0.0;
-            tail_fraction[c] = 0.0;
-        end
+        for (int c = 0; c < CLASSES; c++)
+            tau_cell[c] = 0.0;
         foreach (rail_shape[i])
             rail_shape[i] = 0.0;
         foreach (edge_time[e]) begin
@@ -216,17 +199,14 @@ module dac_model (
         c_mean = c_load + LSB_TOTAL * (c_cell_on + c_cell_off) / 2.0;
         tau_output = r_term * c_mean;
         for (int c = 0; c < CLASSES; c++) begin
-            tau_fast[c] = (tau_fast[c] > 0.0) ? apart(tau_fast[c]) : 0.0;
-            tau_slow[c] = (tau_slow[c] > 0.0) ? apart(tau_slow[c]) : 0.0;
-            coefficient_fast[c] = through_pole(1.0 - tail_fraction[c], tau_fast[c]);
-            coefficient_slow[c] = through_pole(tail_fraction[c], tau_slow[c]);
+            tau_cell[c] = (tau_cell[c] > 0.0) ? apart(tau_cell[c]) : 0.0;
+            coefficient_cell[c] = through_pole(1.0, tau_cell[c]);
         end
     end
 
     // cell state: target fraction of the cell current in outp, and the modes of its filtered value
     real target [CELLS];
-    real mode_fast [CELLS];
-    real mode_slow [CELLS];
+    real mode_cell [CELLS];
     real mode_output [CELLS];
     real updated [CELLS];
     real pending_time [CELLS];
@@ -245,8 +225,7 @@ module dac_model (
     task automatic advance(input int k, input real time_s);
         real elapsed;
         elapsed = time_s - updated[k];
-        mode_fast[k] *= decay(elapsed, tau_fast[cell_class(k)]);
-        mode_slow[k] *= decay(elapsed, tau_slow[cell_class(k)]);
+        mode_cell[k] *= decay(elapsed, tau_cell[cell_class(k)]);
         mode_output[k] *= decay(elapsed, tau_output);
         updated[k] = time_s;
     endtask
@@ -254,11 +233,10 @@ module dac_model (
     function automatic real filtered(input int k, input real time_s);
         real elapsed;
         elapsed = time_s - updated[k];
-        return target[k] + mode_fast[k] * decay(elapsed, tau_fast[cell_class(k)])
-               + mode_slow[k] * decay(elapsed, tau_slow[cell_class(k)]) + mode_output[k] * decay(elapsed, tau_output);
+        return target[k] + mode_cell[k] * decay(elapsed, tau_cell[cell_class(k)]) + mode_output[k] * decay(elapsed, tau_output);
     endfunction
 
-    // the current moves by step and settles with the fast and slow constants of its class; the pole mode
+    // the current moves by step and settles with the time constant of its class; the pole mode
     // keeps the output continuous
     task automatic switch_cell(input int k);
         real step;
@@ -266,9 +244,8 @@ module dac_model (
         c = cell_class(k);
         advance(k, pending_time[k]);
         step = pending_target[k] - target[k];
-        mode_fast[k] -= coefficient_fast[c] * step;
-        mode_slow[k] -= coefficient_slow[c] * step;
-        mode_output[k] -= step - (coefficient_fast[c] + coefficient_slow[c]) * step;
+        mode_cell[k] -= coefficient_cell[c] * step;
+        mode_output[k] -= step - coefficient_cell[c] * step;
         target[k] = pending_target[k];
         pending[k] = 1'b0;
     endtask
@@ -295,8 +272,7 @@ module dac_model (
     initial begin
         for (int k = 0; k < CELLS; k++) begin
             target[k] = (k < 8) ? 1.0 : 0.0;
-            mode_fast[k] = 0.0;
-            mode_slow[k] = 0.0;
+            mode_cell[k] = 0.0;
             mode_output[k] = 0.0;
             updated[k] = 0.0;
             pending[k] = 1'b0;

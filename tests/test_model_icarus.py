@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from model_params import RAIL_GRID, ideal_parameters, write_parameters
+from model_params import RAIL_GRID, ideal_parameters, step_response, write_parameters
 from model_tone import ModelError, compile_model, model_tone, run_codes
 from wrdata import read_table
 
@@ -63,6 +63,24 @@ def test_delay_up_and_down_not_swapped(binary, tmp_path):
     assert up == pytest.approx(0.3e-9, abs=0.03e-9)
     falling = crossing(time, differential, 8.0e-9) - 8.0e-9 - np.log(2) * tau
     assert falling == pytest.approx(1.1e-9, abs=0.03e-9)
+
+
+# the model's step of one weight class follows the fit's own equation, and the other classes stay steps
+@pytest.mark.parametrize("weight, code", [(16, 144), (1, 129)])
+def test_cell_time_constant_follows_the_fitted_equation(binary, tmp_path, weight, code):
+    values = ideal_parameters()
+    values[f"tau_cell_{weight}"] = 80e-12
+    write_parameters(tmp_path / "p.txt", values)
+    path = run_codes(binary, tmp_path, "settle", [code, code], tmp_path / "p.txt", periods=3)
+    _, columns = read_table(path)
+    time, differential = columns["time"], columns["v(outp)"] - columns["v(outn)"]
+    start = 4.0e-9 + 0.5e-9
+    after = (time > start) & (time < start + 1e-9)
+    expected = step_response(time[after], start, 50 * 2e-12, 80e-12)
+    before, final = differential[np.searchsorted(time, start) - 1], differential[-1]
+    assert (differential[after] - before) / (final - before) == pytest.approx(expected, abs=1e-6)
+    pole_only = step_response(time[after], start, 50 * 2e-12, 0.0)
+    assert np.max(np.abs(expected - pole_only)) > 0.2
 
 
 def test_ideal_tone_at_quantization_limit(binary, tmp_path):

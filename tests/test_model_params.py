@@ -41,8 +41,8 @@ def test_parameters_round_trip(tmp_path):
 
 def test_writer_refuses_missing_and_nan(tmp_path):
     values = ideal_parameters()
-    del values["tau_fast_8"]
-    with pytest.raises(ValueError, match="tau_fast_8"):
+    del values["tau_cell_8"]
+    with pytest.raises(ValueError, match="tau_cell_8"):
         write_parameters(tmp_path / "p.txt", values)
     values = ideal_parameters()
     values["current_b2"] = math.nan
@@ -52,8 +52,8 @@ def test_writer_refuses_missing_and_nan(tmp_path):
 
 
 @pytest.mark.parametrize("edit", [
-    lambda text: text.replace("tau_slow", "tau_slower"),
-    lambda text: text.replace("\ntail_fraction_4 0", "\ntail_fraction_4 zero"),
+    lambda text: text.replace("tau_cell_1 ", "tau_cells_1 "),
+    lambda text: text.replace("\ntau_cell_4 0", "\ntau_cell_4 zero"),
     lambda text: text.replace("\nr_term 5", "\nr_term 5 ohm 5"),
     lambda text: text.replace("\nc_load 2", "\nc_load nan\nx 2"),
     lambda text: text + "r_term 5.0e+01\n",
@@ -198,37 +198,48 @@ def test_flat_clock_refused():
 
 def test_step_response_pole_only():
     t = np.array([0.0, 100e-12, 200e-12, 1e-9])
-    y = step_response(t + 50e-12, 50e-12, TAU_OUTPUT, 0.0, 0.0, 0.0)
+    y = step_response(t + 50e-12, 50e-12, TAU_OUTPUT, 0.0)
     assert y == pytest.approx(1 - np.exp(-t / TAU_OUTPUT), abs=1e-12)
 
 
 def test_step_response_continuous_and_settled():
     t = np.linspace(0, 8e-9, 8001)
-    y = step_response(t, 0.0, TAU_OUTPUT, 30e-12, 600e-12, 0.04)
+    y = step_response(t, 0.0, TAU_OUTPUT, 30e-12)
     assert y[0] == pytest.approx(0.0, abs=1e-12)
     assert y[-1] == pytest.approx(1.0, abs=1e-5)
     assert np.max(np.abs(np.diff(y))) < 0.02
 
 
-def step_records(tau_fast, tau_slow, tail, starts=(1.30e-9, 17.3e-9)):
+def step_records(tau_cell, starts=(1.30e-9, 17.3e-9), noise=0.0):
     time = np.arange(0, 32e-9, 5e-12)
     value = np.zeros_like(time)
     records = []
     for start, sign in zip(starts, (1, -1)):
         window = (time >= start - 0.3e-9) & (time <= start + 15e-9)
-        value[window] = sign * step_response(time[window], start, TAU_OUTPUT, tau_fast, tau_slow, tail)
+        value[window] = sign * step_response(time[window], start, TAU_OUTPUT, tau_cell)
+        value += noise * np.random.default_rng(7).standard_normal(value.size)
         records.append(normalized_step(time, value * 0.4 + 3.1, start - 0.3e-9, start + 15e-9))
         value[:] = 0
     return records
 
 
-@pytest.mark.parametrize("tau_fast, tau_slow, tail", [(30e-12, 600e-12, 0.05), (60e-12, 300e-12, 0.15)])
-def test_settling_fit_known(tau_fast, tau_slow, tail):
-    found = fit_settling(step_records(tau_fast, tau_slow, tail), TAU_OUTPUT)
-    assert found["tau_fast"] == pytest.approx(tau_fast, rel=0.05)
-    assert found["tau_slow"] == pytest.approx(tau_slow, rel=0.05)
-    assert found["tail_fraction"] == pytest.approx(tail, rel=0.05)
-    assert found["starts"] == pytest.approx([1.30e-9, 17.3e-9], abs=1e-12)
+@pytest.mark.parametrize("tau_cell", [8e-12, 40e-12, 85e-12, 300e-12])
+def test_settling_fit_known(tau_cell):
+    found = fit_settling(step_records(tau_cell), TAU_OUTPUT)
+    assert found["tau_cell"] == pytest.approx(tau_cell, rel=0.02)
+    assert found["starts"] == pytest.approx([1.30e-9, 17.3e-9], abs=0.5e-12)
+
+
+# a small cell's step carries the simulator's noise; the fit must not run off to a vanishing time constant
+@pytest.mark.parametrize("tau_cell", [40e-12, 85e-12])
+def test_settling_fit_of_a_noisy_step(tau_cell):
+    found = fit_settling(step_records(tau_cell, noise=0.03), TAU_OUTPUT)
+    assert found["tau_cell"] == pytest.approx(tau_cell, rel=0.15)
+
+
+def test_settling_fit_refuses_a_time_constant_beyond_its_range():
+    with pytest.raises(DataError, match="not resolved"):
+        fit_settling(step_records(3e-9), TAU_OUTPUT)
 
 
 def test_normalized_step_refuses_flat_and_short():
@@ -287,8 +298,8 @@ def test_rail_shape_needs_two_kinds_of_step():
 @pytest.mark.parametrize("shift", [30e-12, -30e-12])
 def test_area_start_moves_by_the_area(shift):
     time = np.arange(0, 4e-9, 2e-12)
-    fitted = {"tau_fast": 40e-12, "tau_slow": 0.0, "tail_fraction": 0.0}
-    transistor = step_response(time, 0.7e-9 + shift, TAU_OUTPUT, 40e-12, 0.0, 0.0)
+    fitted = {"tau_cell": 40e-12}
+    transistor = step_response(time, 0.7e-9 + shift, TAU_OUTPUT, 40e-12)
     start = area_start(time, transistor, np.zeros_like(time), 0.7e-9, TAU_OUTPUT, fitted)
     assert start == pytest.approx(0.7e-9 + shift, abs=0.2e-12)
 
@@ -296,8 +307,8 @@ def test_area_start_moves_by_the_area(shift):
 def test_area_start_leaves_the_rail_to_the_model():
     # a rail share of known area that the model adds itself moves the start the other way
     time = np.arange(0, 4e-9, 2e-12)
-    fitted = {"tau_fast": 40e-12, "tau_slow": 0.0, "tail_fraction": 0.0}
+    fitted = {"tau_cell": 40e-12}
     rail = np.where(time > 1e-9, 0.01, 0.0)
-    transistor = step_response(time, 0.7e-9, TAU_OUTPUT, 40e-12, 0.0, 0.0) + rail
+    transistor = step_response(time, 0.7e-9, TAU_OUTPUT, 40e-12) + rail
     start = area_start(time, transistor, rail, 0.7e-9, TAU_OUTPUT, fitted)
     assert start == pytest.approx(0.7e-9, abs=0.2e-12)

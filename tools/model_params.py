@@ -18,7 +18,9 @@ RAIL_SPACING = 25e-12
 RAIL_POINTS = 181
 RAIL_GRID = RAIL_FIRST + RAIL_SPACING * np.arange(RAIL_POINTS)
 SWITCHING = (-0.15e-9, 0.3e-9)
-CLASS_PARAMETERS = [f"{kind}_{weight}" for kind in ("tau_fast", "tau_slow", "tail_fraction") for weight in CLASSES]
+SETTLING = ("tau_cell",)
+TAU_RANGE = (2e-12, 1e-9)
+CLASS_PARAMETERS = [f"{kind}_{weight}" for kind in SETTLING for weight in CLASSES]
 RAIL_PARAMETERS = [f"rail_{i:03d}" for i in range(RAIL_POINTS)]
 PARAMETERS = (GLOBAL_PARAMETERS + CLASS_PARAMETERS + RAIL_PARAMETERS
               + [f"{kind}_{name}" for kind in ("current", "delay_up", "delay_down") for name in NAMES])
@@ -184,20 +186,15 @@ def fit_delays(events):
 
 # settling
 
-def step_response(t, start, tau_output, tau_fast, tau_slow, tail):
-    """normalized output step of a cell current that starts at start and settles with two time
-    constants, seen through the output pole; this is the model's own equation"""
+def step_response(t, start, tau_output, tau_cell):
+    """normalized output step of a cell current that starts at start and settles with tau_cell, seen
+    through the output pole; this is the model's own equation"""
     tp = np.maximum(np.asarray(t, dtype=float) - start, 0.0)
-    response = np.ones_like(tp)
-    coefficient_sum = 0.0
-    for amplitude, tau in ((1 - tail, tau_fast), (tail, tau_slow)):
-        if tau > 0:
-            tau = _apart(tau, tau_output)
-            coefficient = -amplitude * tau / (tau - tau_output)
-            response += coefficient * np.exp(-tp / tau)
-            coefficient_sum += coefficient
-    response += (-1 - coefficient_sum) * np.exp(-tp / tau_output)
-    return response
+    if tau_cell <= 0:
+        return 1 - np.exp(-tp / tau_output)
+    tau_cell = _apart(tau_cell, tau_output)
+    coefficient = -tau_cell / (tau_cell - tau_output)
+    return 1 + coefficient * np.exp(-tp / tau_cell) + (-1 - coefficient) * np.exp(-tp / tau_output)
 
 
 def _apart(tau, tau_output):
@@ -220,42 +217,55 @@ def normalized_step(time, value, start, end, settled=0.5e-9):
     return t, (v - initial) / (final - initial)
 
 
-def fit_settling(steps, tau_output):
-    """start of each step, tau_fast, tau_slow and tail fraction, by least squares over the given
-    normalized steps (list of (time, normalized value)); the tail fraction is solved exactly for
-    every trial of the time constants"""
+def golden(function, low, high, iterations=50):
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(iterations):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if function(left) < function(right):
+            high = right
+        else:
+            low = left
+    return (low + high) / 2
+
+
+def fit_settling(steps, tau_output, tau_range=TAU_RANGE):
+    """start of each step and the cell's time constant, by least squares over the given normalized
+    steps (list of (time, normalized value))
+
+    The time constant is searched on a log grid over tau_range and then refined, each step's start
+    fitted for every trial. A descent in the time constant alone stalls where it becomes much shorter
+    than the output pole, because the cost no longer changes there, so the whole range is searched.
+    """
     if not steps:
         raise DataError("no step to fit")
-
-    def solve(log_fast, log_slow, starts):
-        tau_fast, tau_slow = math.exp(log_fast), math.exp(log_slow)
-        fast = [step_response(t, s, tau_output, tau_fast, 0, 0) for (t, _), s in zip(steps, starts)]
-        slow = [step_response(t, s, tau_output, tau_slow, 0, 0) for (t, _), s in zip(steps, starts)]
-        a = np.concatenate([sl - fa for fa, sl in zip(fast, slow)])
-        b = np.concatenate([y - fa for (_, y), fa in zip(steps, fast)])
-        tail = float(np.clip(np.dot(a, b) / np.dot(a, a), 0, 1)) if np.dot(a, a) > 0 else 0.0
-        cost = float(np.sum((b - tail * a) ** 2))
-        return cost, tail
-
-    starts = []
+    centres = []
     for t, y in steps:
         crossed = np.flatnonzero(y >= 0.5)
         if crossed.size == 0:
             raise DataError("step never reaches half way")
-        starts.append(float(t[crossed[0]]) - 80e-12)
+        centres.append(float(t[crossed[0]]))
 
-    def cost(vector):
-        return solve(vector[0], vector[1], vector[2:] * 1e-12)[0]
+    def fit_starts(tau):
+        starts, cost = [], 0.0
+        for (t, y), centre in zip(steps, centres):
+            def error(start):
+                return float(np.sum((y - step_response(t, start, tau_output, tau)) ** 2))
+            grid = centre - 600e-12 + 5e-12 * np.arange(141)
+            best = grid[int(np.argmin([error(s) for s in grid]))]
+            start = golden(error, best - 5e-12, best + 5e-12, 30)
+            starts.append(start)
+            cost += error(start)
+        return cost, starts
 
-    initial = np.array([math.log(20e-12), math.log(600e-12)] + [s * 1e12 for s in starts])
-    steps_size = np.array([0.5, 0.5] + [10.0] * len(starts))
-    best = nelder_mead(cost, initial, steps_size)
-    best = nelder_mead(cost, best, steps_size / 5)
-    fast, slow = math.exp(best[0]), math.exp(best[1])
-    _, tail = solve(best[0], best[1], best[2:] * 1e-12)
-    if fast > slow:
-        fast, slow, tail = slow, fast, 1 - tail
-    return {"tau_fast": fast, "tau_slow": slow, "tail_fraction": tail, "starts": list(best[2:] * 1e-12)}
+    logs = np.linspace(math.log(tau_range[0]), math.log(tau_range[1]), 25)
+    costs = [fit_starts(math.exp(x))[0] for x in logs]
+    index = int(np.argmin(costs))
+    if index in (0, len(logs) - 1):
+        raise DataError(f"settling time constant not resolved: the fit ends at {math.exp(logs[index]) * 1e12:.3g} ps, "
+                        f"the end of {tau_range[0] * 1e12:.3g} to {tau_range[1] * 1e12:.3g} ps")
+    best = golden(lambda x: fit_starts(math.exp(x))[0], logs[index - 1], logs[index + 1], 25)
+    tau = math.exp(best)
+    return {"tau_cell": tau, "starts": fit_starts(tau)[1]}
 
 
 def area_start(time, normalized, rail_part, start, tau_output, fitted):
@@ -265,43 +275,9 @@ def area_start(time, normalized, rail_part, start, tau_output, fitted):
     and the circuit-only spur follows the area. rail_part is the rail's share of the normalized step,
     which the model adds by itself.
     """
-    model = step_response(time, start, tau_output, fitted["tau_fast"], fitted["tau_slow"], fitted["tail_fraction"])
+    model = step_response(time, start, tau_output, fitted["tau_cell"])
     transistor_area = np.trapezoid(1 - np.asarray(normalized) + np.asarray(rail_part), time)
     return start + float(transistor_area - np.trapezoid(1 - model, time))
-
-
-def nelder_mead(function, start, scale, iterations=2000, tolerance=1e-14):
-    points = [np.array(start, dtype=float)]
-    for i in range(len(start)):
-        point = np.array(start, dtype=float)
-        point[i] += scale[i]
-        points.append(point)
-    values = [function(p) for p in points]
-    for _ in range(iterations):
-        order = np.argsort(values)
-        points = [points[i] for i in order]
-        values = [values[i] for i in order]
-        if abs(values[-1] - values[0]) <= tolerance * (abs(values[0]) + 1e-30):
-            break
-        centroid = np.mean(points[:-1], axis=0)
-        reflected = centroid + (centroid - points[-1])
-        value = function(reflected)
-        if value < values[0]:
-            expanded = centroid + 2 * (centroid - points[-1])
-            expanded_value = function(expanded)
-            points[-1], values[-1] = (expanded, expanded_value) if expanded_value < value else (reflected, value)
-        elif value < values[-2]:
-            points[-1], values[-1] = reflected, value
-        else:
-            contracted = centroid + 0.5 * (points[-1] - centroid)
-            contracted_value = function(contracted)
-            if contracted_value < values[-1]:
-                points[-1], values[-1] = contracted, contracted_value
-            else:
-                for i in range(1, len(points)):
-                    points[i] = points[0] + 0.5 * (points[i] - points[0])
-                    values[i] = function(points[i])
-    return points[int(np.argmin(values))]
 
 
 def static_levels(values):
