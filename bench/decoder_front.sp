@@ -58,25 +58,25 @@ aoutputs [e_t15 e_t14 e_t13 e_t12 e_t11 e_t10 e_t9 e_t8 e_t7 e_t6 e_t5 e_t4 e_t3
 .model output_bridge dac_bridge(out_low=0 out_high={level} out_undef={level/2} t_rise=80p t_fall=80p)
 
 * output cells, as the placed decoder's own
-xbuf_t1 q_t1 vss vss vdd vdd t1 sky130_fd_sc_hd__buf_2
-xbuf_t2 q_t2 vss vss vdd vdd t2 sky130_fd_sc_hd__buf_2
-xbuf_t3 q_t3 vss vss vdd vdd t3 sky130_fd_sc_hd__buf_2
-xbuf_t4 q_t4 vss vss vdd vdd t4 sky130_fd_sc_hd__buf_2
-xbuf_t5 q_t5 vss vss vdd vdd t5 sky130_fd_sc_hd__buf_2
-xbuf_t6 q_t6 vss vss vdd vdd t6 sky130_fd_sc_hd__buf_2
-xbuf_t7 q_t7 vss vss vdd vdd t7 sky130_fd_sc_hd__buf_2
-xbuf_t8 q_t8 vss vss vdd vdd t8 sky130_fd_sc_hd__buf_2
-xbuf_t9 q_t9 vss vss vdd vdd t9 sky130_fd_sc_hd__buf_2
-xbuf_t10 q_t10 vss vss vdd vdd t10 sky130_fd_sc_hd__buf_2
-xbuf_t11 q_t11 vss vss vdd vdd t11 sky130_fd_sc_hd__buf_2
-xbuf_t12 q_t12 vss vss vdd vdd t12 sky130_fd_sc_hd__buf_2
-xbuf_t13 q_t13 vss vss vdd vdd t13 sky130_fd_sc_hd__buf_2
-xbuf_t14 q_t14 vss vss vdd vdd t14 sky130_fd_sc_hd__buf_2
-xbuf_t15 q_t15 vss vss vdd vdd t15 sky130_fd_sc_hd__buf_2
-xbuf_b3 q_b3 vss vss vdd vdd b3 sky130_fd_sc_hd__buf_2
-xbuf_b2 q_b2 vss vss vdd vdd b2 sky130_fd_sc_hd__buf_2
-xbuf_b1 q_b1 vss vss vdd vdd b1 sky130_fd_sc_hd__buf_2
-xbuf_b0 q_b0 vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
+xbuf_t1 q_t1 vss vss vdd vdd t1 sky130_fd_sc_hd__buf_6
+xbuf_t2 q_t2 vss vss vdd vdd t2 sky130_fd_sc_hd__buf_6
+xbuf_t3 q_t3 vss vss vdd vdd t3 sky130_fd_sc_hd__buf_6
+xbuf_t4 q_t4 vss vss vdd vdd t4 sky130_fd_sc_hd__buf_6
+xbuf_t5 q_t5 vss vss vdd vdd t5 sky130_fd_sc_hd__buf_6
+xbuf_t6 q_t6 vss vss vdd vdd t6 sky130_fd_sc_hd__buf_6
+xbuf_t7 q_t7 vss vss vdd vdd t7 sky130_fd_sc_hd__buf_6
+xbuf_t8 q_t8 vss vss vdd vdd t8 sky130_fd_sc_hd__buf_6
+xbuf_t9 q_t9 vss vss vdd vdd t9 sky130_fd_sc_hd__buf_6
+xbuf_t10 q_t10 vss vss vdd vdd t10 sky130_fd_sc_hd__buf_6
+xbuf_t11 q_t11 vss vss vdd vdd t11 sky130_fd_sc_hd__buf_6
+xbuf_t12 q_t12 vss vss vdd vdd t12 sky130_fd_sc_hd__buf_6
+xbuf_t13 q_t13 vss vss vdd vdd t13 sky130_fd_sc_hd__buf_6
+xbuf_t14 q_t14 vss vss vdd vdd t14 sky130_fd_sc_hd__buf_6
+xbuf_t15 q_t15 vss vss vdd vdd t15 sky130_fd_sc_hd__buf_6
+xbuf_b3 q_b3 vss vss vdd vdd b3 sky130_fd_sc_hd__buf_6
+xbuf_b2 q_b2 vss vss vdd vdd b2 sky130_fd_sc_hd__buf_6
+xbuf_b1 q_b1 vss vss vdd vdd b1 sky130_fd_sc_hd__buf_6
+xbuf_b0 q_b0 vss vss vdd vdd b0 sky130_fd_sc_hd__buf_6
 
 * lines to the cells, about 200 um at 0.1 fF/um
 cwire_t1 t1 vss 20f

@@ -29,6 +29,6 @@ export DIE_AREA = 0 0 80 80
 export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.4
 
-# output cells of the size the testbenches simulate at transistor level
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+# output cells sized for the 45 to 60 fF lines of the row, the size the testbenches simulate at transistor level
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_6
 export POST_GLOBAL_PLACE_TCL = $(PROJECT_ROOT)/flow/output_cells.tcl

@@ -1,14 +1,20 @@
 current_design dac_decoder
 
-# clk is high at least 2.0 ns in every 4.0 ns period
-create_clock -name clk -period 4.0 -waveform {0 2.0} [get_ports clk]
+# clk is high 1.8 to 2.2 ns (45 to 55 %) of its 4.0 ns period. The flow builds at 1.8 ns, where the
+# latest line binds, and flow/run.sh times both ends through CLOCK_HIGH_NS.
+set clock_high 1.8
+if {[info exists ::env(CLOCK_HIGH_NS)]} {
+  set clock_high $::env(CLOCK_HIGH_NS)
+}
+create_clock -name clk -period 4.0 -waveform [list 0 $clock_high] [get_ports clk]
 
 set inputs [get_ports {code[*] rst_n}]
 
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
-set_load 0.025 [all_outputs]
+# the far lines of a 500 um row carry 45 to 60 fF; every line takes 60 fF until the row is placed
+set_load 0.060 [all_outputs]
 
 # code and reset are launched on the same rising edge by registers behind their own clock tree
 set_input_delay -max 2.0 -clock clk $inputs
@@ -25,7 +31,7 @@ set_false_path -hold -from [get_ports rst_n]
 # must be valid 0.300 ns before the clk fall at the latest: 550 ps before the latch opens, where the
 # switching time no longer moves with the line's arrival (bench/line_setup.sp at ss_cold), less the
 # smallest falling-edge insertion at the slow low-supply crossings (260.7 ps at ss, 85 C, 1.62 V,
-# res low, taken as 260 ps) and 10 ps of spread. The 20 fF of wire to the latch is part of the output load.
+# res low, taken as 260 ps) and 10 ps of spread.
 set_output_delay -max 0.300 -clock clk -clock_fall [all_outputs]
 set_output_delay -min -0.370 -clock clk -add_delay [all_outputs]
 

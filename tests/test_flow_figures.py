@@ -1,7 +1,7 @@
 import pytest
 
-from flow_figures import (CORNERS, DESIGN, FlowError, clock_to_output, compare, line_delays, read_corner,
-                          read_timing_deck, route_violations, timing_deck)
+from flow_figures import (CORNERS, DESIGN, HIGH_TIMES, FlowError, clock_to_output, compare, line_delays, read_corner,
+                          read_reports, read_timing_deck, route_violations, timing_deck, worst_slack)
 from conftest import run_script
 
 PORTS = [f"therm[{k}]" for k in range(15)] + [f"bin[{k}]" for k in range(4)]
@@ -13,7 +13,7 @@ def arrivals(port, late, early):
     return f"line {port} {late - 0.018 + k:.4f} {late - 0.038 + k:.4f} {early + k:.4f} {early + k:.4f}"
 
 
-def corner_text(setup, hold, late, early, cell="sky130_fd_sc_hd__buf_2", ports=PORTS, line_ports=None):
+def corner_text(setup, hold, late, early, cell="sky130_fd_sc_hd__buf_6", ports=PORTS, line_ports=None):
     lines = [f"setup_slack_ns = {setup}", f"hold_slack_ns = {hold}",
              f"clock_to_output_late_ns = {late}", f"clock_to_output_early_ns = {early}"]
     lines += [f"output_cell {port} {cell}" for port in ports]
@@ -21,9 +21,12 @@ def corner_text(setup, hold, late, early, cell="sky130_fd_sc_hd__buf_2", ports=P
     return "\n".join(lines) + "\n"
 
 
+# a report per corner and clk high time; a corner given as one text has it at both high times
 def write_run(folder, corners, violations=0, listed=None, deck=None):
     for corner, text in corners.items():
-        (folder / f"{corner}.txt").write_text(text)
+        texts = text if isinstance(text, dict) else {high: text for high in HIGH_TIMES}
+        for high, report in texts.items():
+            (folder / f"{corner}_{high}.txt").write_text(report)
     (folder / "logs" / DESIGN).mkdir(parents=True)
     (folder / "reports" / DESIGN).mkdir(parents=True)
     (folder / "logs" / DESIGN / "5_2_route.log").write_text(
@@ -83,7 +86,7 @@ def test_testbench_values_take_latest_at_slow_and_earliest_at_fast(tmp_path):
     corner_text(-0.25, 0.31, 1.42, 1.10).replace("hold_slack_ns", "hold_slack"),
     corner_text(-0.25, "nan", 1.42, 1.10),
     corner_text(-0.25, "x", 1.42, 1.10),
-    corner_text(-0.25, 0.31, 1.42, 1.10, cell="sky130_fd_sc_hd__buf_6"),
+    corner_text(-0.25, 0.31, 1.42, 1.10, cell="sky130_fd_sc_hd__buf_2"),
     corner_text(-0.25, 0.31, 1.42, 1.10, ports=PORTS[:-1]),
     corner_text(-0.25, 0.31, 1.10, 1.42),
     corner_text(-0.25, 0.31, 1.42, 1.10) + "setup_slack_ns = 1.0\n",
@@ -176,10 +179,50 @@ def test_script_fails_on_a_stale_timing_deck(tmp_path):
     assert "setup_slack_ns" not in result.stdout
 
 
-def test_script_fails_without_a_corner(tmp_path):
+@pytest.mark.parametrize("report", ["typical_1.8.txt", "slow_2.2.txt"])
+def test_script_fails_without_a_report(tmp_path, report):
     run = write_run(tmp_path, GOOD)
-    (run / "typical.txt").unlink()
+    (run / report).unlink()
     deck = tmp_path / "committed.sp"
     deck.write_text(timing_deck(good_values(tmp_path)))
     result = run_script("tools/flow_figures.py", run, "--timing", deck)
     assert result.returncode != 0
+
+
+# the shorter high time moves the setup end at the slow corner, and hold binds at the fast corner
+def shifted(setup_short, setup_long, hold_short, hold_long, corner="slow"):
+    late, early = (1.42, 1.10) if corner == "slow" else (0.52, 0.38)
+    return {"1.8": corner_text(setup_short, hold_short, late, early),
+            "2.2": corner_text(setup_long, hold_long, late, early)}
+
+
+@pytest.mark.parametrize("slow, fast, setup, hold", [
+    (shifted(-0.19, 0.21, 0.31, 0.33), shifted(0.90, 1.30, 0.05, 0.04, "fast"), -0.19, 0.04),
+    (shifted(0.21, -0.19, 0.33, 0.31), shifted(1.30, 0.90, 0.04, 0.05, "fast"), -0.19, 0.04),
+    (shifted(0.30, 0.70, 0.02, 0.31), shifted(0.25, 0.65, 0.05, 0.06, "fast"), 0.25, 0.02),
+], ids=["short_high_worse", "long_high_worse", "fast_setup_and_slow_hold"])
+def test_worst_slack_over_corners_and_high_times(tmp_path, slow, fast, setup, hold):
+    run = write_run(tmp_path, {**GOOD, "slow": slow, "fast": fast})
+    reports = read_reports(run)
+    assert worst_slack(reports, "setup_slack_ns") == pytest.approx(setup)
+    assert worst_slack(reports, "hold_slack_ns") == pytest.approx(hold)
+    deck = tmp_path / "committed.sp"
+    deck.write_text(timing_deck(good_values(tmp_path)))
+    result = run_script("tools/flow_figures.py", run, "--timing", deck)
+    assert result.returncode == 0, result.stderr
+    assert f"setup_slack_ns = {setup:.3f}" in result.stdout
+    assert f"hold_slack_ns = {hold:.3f}" in result.stdout
+
+
+def test_typical_slack_is_not_taken(tmp_path):
+    run = write_run(tmp_path, {**GOOD, "typical": corner_text(-0.90, -0.80, 0.75, 0.61)})
+    reports = read_reports(run)
+    assert worst_slack(reports, "setup_slack_ns") == pytest.approx(-0.25)
+    assert worst_slack(reports, "hold_slack_ns") == pytest.approx(0.04)
+
+
+def test_line_arrivals_must_agree_between_high_times(tmp_path):
+    moved = corner_text(-0.25, 0.31, 1.43, 1.10)
+    run = write_run(tmp_path, {**GOOD, "slow": {"1.8": GOOD["slow"], "2.2": moved}})
+    with pytest.raises(FlowError, match="differ between clk high times"):
+        read_reports(run)

@@ -6,8 +6,10 @@ import sys
 from pathlib import Path
 
 CORNERS = ("slow", "fast", "typical")
+TIMED = ("slow", "fast")
+HIGH_TIMES = ("1.8", "2.2")
 CORNER_FIGURES = ("setup_slack_ns", "hold_slack_ns", "clock_to_output_late_ns", "clock_to_output_early_ns")
-OUTPUT_CELL = "sky130_fd_sc_hd__buf_2"
+OUTPUT_CELL = "sky130_fd_sc_hd__buf_6"
 OUTPUTS = 19
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 DESIGN = "sky130hd/dac_decoder/base"
@@ -89,6 +91,23 @@ def cells_to_lines(cells, where):
     return [line_name(port, where) for port in cells]
 
 
+# every corner at every clk high time; a line's arrival counts from the clk rise, so it must not move
+def read_reports(run):
+    reports = {(corner, high): read_corner(Path(run) / f"{corner}_{high}.txt") for corner in CORNERS for high in HIGH_TIMES}
+    for corner in CORNERS:
+        first = reports[corner, HIGH_TIMES[0]]["lines"]
+        for high in HIGH_TIMES[1:]:
+            if reports[corner, high]["lines"] != first:
+                raise FlowError(f"{run}: line arrivals at {corner} differ between clk high times of "
+                                f"{HIGH_TIMES[0]} and {high} ns")
+    return reports
+
+
+# the worst of the slow and fast corners over both clk high times
+def worst_slack(reports, figure):
+    return min(reports[corner, high][figure] for corner in TIMED for high in HIGH_TIMES)
+
+
 # the detailed router's last count, checked against the violations it lists
 def route_violations(log_path, drc_path):
     counts = VIOLATIONS.findall(read_text(log_path))
@@ -164,14 +183,15 @@ def compare(committed, measured):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="folder holding slow.txt, fast.txt, typical.txt and the flow's logs and reports")
+    parser.add_argument("run", help="folder holding slow_1.8.txt to typical_2.2.txt and the flow's logs and reports")
     parser.add_argument("--timing", default="bench/decoder_timing.sp")
     parser.add_argument("--write", action="store_true", help="write the timing deck instead of comparing")
     args = parser.parse_args()
     run = Path(args.run)
 
     try:
-        corners = {corner: read_corner(run / f"{corner}.txt") for corner in CORNERS}
+        reports = read_reports(run)
+        corners = {corner: reports[corner, HIGH_TIMES[0]] for corner in CORNERS}
         violations = route_violations(run / "logs" / DESIGN / "5_2_route.log", run / "reports" / DESIGN / "5_route_drc.rpt")
         measured = {key: round(value, 3) for key, value in {**clock_to_output(corners), **line_delays(corners)}.items()}
         deck = timing_deck(measured)
@@ -186,14 +206,15 @@ def main():
     except FlowError as error:
         sys.exit(f"flow: {error}")
 
-    for corner in ("slow", "fast"):
-        print(f"{corner}: setup slack {corners[corner]['setup_slack_ns']:.3f} ns, "
-              f"hold slack {corners[corner]['hold_slack_ns']:.3f} ns")
+    for corner in TIMED:
+        for high in HIGH_TIMES:
+            print(f"{corner}, clk high {high} ns: setup slack {reports[corner, high]['setup_slack_ns']:.3f} ns, "
+                  f"hold slack {reports[corner, high]['hold_slack_ns']:.3f} ns")
     for corner in CORNERS:
         delays = [value for key, value in measured.items() if key.startswith(f"{corner}_")]
         print(f"{corner}: clock to output cell {measured[corner]:.3f} ns, lines {min(delays):.3f} to {max(delays):.3f} ns")
-    print(f"setup_slack_ns = {min(corners[c]['setup_slack_ns'] for c in ('slow', 'fast')):.3f}")
-    print(f"hold_slack_ns = {min(corners[c]['hold_slack_ns'] for c in ('slow', 'fast')):.3f}")
+    print(f"setup_slack_ns = {worst_slack(reports, 'setup_slack_ns'):.3f}")
+    print(f"hold_slack_ns = {worst_slack(reports, 'hold_slack_ns'):.3f}")
     print(f"route_violations = {violations}")
 
 
