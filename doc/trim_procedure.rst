@@ -30,9 +30,12 @@ The script is called with the two readings, in either order::
 
     python3 trim/fstrim.py C1 I1 C2 I2
 
-C1 and C2 are trim codes and I1 and I2 the IFS readings in mA. The script
+C1 and C2 are trim codes, written as decimal digits, and I1 and I2 the IFS
+readings in mA, written as decimal numbers. The script
 fits the line through the two readings and prints the code whose predicted
-IFS is nearest 4.00 mA, alone on stdout. For example,
+IFS is nearest 4.00 mA, alone on stdout. The readings are put in the order
+of their codes first, so the order in which they are given changes neither
+the checks nor the code. For example,
 ``python3 trim/fstrim.py 0 3.2928 31 4.508`` prints 18. Programs can call
 ``choose_code(code1, ifs1, code2, ifs2)`` from the same module, which
 returns the code as an integer, or ``trim(code1, ifs1, code2, ifs2)``, which
@@ -61,17 +64,46 @@ raises the named error, a subclass of ``TrimError`` and of ``ValueError``
 ==================================================== ============== ==========================================================
 Condition                                            Error          Reason
 ==================================================== ============== ==========================================================
-a trim code that is not an integer from 0 to 31      CodeError      not a trim setting
+a trim code that is not an integer from 0 to 31      CodeError      not a trim setting (also 1_6 or 0x1f)
 both readings at the same code                       PairError      no line can be fitted
 a pair of codes other than 0 and 31                  PairError      a fit from closely spaced codes extrapolates the error of one step over many steps
-a current that is not finite or not positive         CurrentError   not a measurement
+a current that is not finite or not positive         CurrentError   not a measurement (also 3_36)
 both readings above 56 mA or both below 0.29 mA      UnitError      readings in uA or in A; a part gives 2.9 to 5.6 mA
-I2/I1 more than 0.4 step from (84 + C2)/(84 + C1)    RatioError     swapped readings or codes, or one reading in another unit
+I(31)/I(0) more than 1.3 steps from 115/84           RatioError     swapped readings or codes, or one reading in another unit
 an end code whose fitted IFS is more than 1 % off    TargetError    the part is out of the trim range
 ==================================================== ============== ==========================================================
 
-One step of the ratio is 1/(84 + C1). For readings given as code 0 then
-code 31, the ratio must lie within 0.0048 of 115/84 (1.3690).
+One step of the ratio is 1/84, so I(31)/I(0) must lie within 0.0155 of
+115/84 (1.3690).
+
+Ratio tolerance
+---------------
+
+The ratio I(31)/I(0) of a good part is not exactly 115/84. Its error in
+steps, 84 I(31)/I(0) - 115, was simulated with the readings deck of
+bench/trim.py at the run's own temperature and supplies (the blocks from
+their schematics and cs_array extracted, the circuits of commit 74ca7f3,
+18 s of CPU time a run):
+
+================================================= ============== ==========
+Runs                                              Error (steps)  Worst at
+================================================= ============== ==========
+tt, ss, ff, sf, fs at 27 C, 1.8 V, 3.3 V,         -0.75 to -0.03 fs, 45 uA
+iref 45, 50 and 55 uA (15 runs)
+tt, sf, fs at -20 and 85 C, vdd 1.62 and 1.98 V,  -0.77 to +0.07 fs, 85 C,
+vddio 2.97 and 3.63 V, 50 uA (24 runs)                           1.98 V
+12 mismatch samples each at tt, sf and fs,        sigma 0.106
+27 C, nominal supplies, 50 uA
+================================================= ============== ==========
+
+The typical part reads 0.37 step low, and the process spreads the error by
+about 0.36 step either side of that, fs lowest and sf highest. The mismatch
+sigma is about the same at the three corners (0.106 to 0.107 step). The
+tolerance of 1.3 steps covers the worst corner (-0.77 step) and five sigma
+of mismatch. Swapped readings lie 53.6 steps off and a reading in uA or A
+hundreds of steps off, so both are still refused. A reading taken at a
+neighbouring code (30 for 31) moves the ratio by one step, which this check
+cannot tell from a good part.
 
 Because the readings are taken at the ends of the range, every chosen code
 lies between them and the fit only interpolates. The trim nonlinearity

@@ -1,6 +1,7 @@
 import csv
 import math
 
+import numpy as np
 import pytest
 
 import fstrim
@@ -79,12 +80,14 @@ def test_ratio_refusal_names_cause(args, cause):
         choose_code(*args)
 
 
-# ratio limit: 0.4 step, one step being 1/84 or 1/115 of the ratio
-@pytest.mark.parametrize("offset_steps, accepted", [(0.39, True), (-0.39, True), (0.41, False), (-0.41, False)])
-def test_ratio_limit(offset_steps, accepted):
-    forward = (0, 3.5, 31, 3.5 * (115 + offset_steps) / 84)
-    reverse = (31, 4.6, 0, 4.6 * (84 + offset_steps) / 115)
-    for case in (forward, reverse):
+# ratio limit: one step is 1/84 of the ratio I(31)/I(0), in either order of the readings
+@pytest.mark.parametrize("margin, accepted", [(-0.01, True), (0.01, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ratio_limit(margin, accepted, sign):
+    offset = sign * (fstrim.RATIO_TOLERANCE_STEPS + margin)
+    code0 = 3.5
+    code31 = code0 * (115 + offset) / 84
+    for case in ((0, code0, 31, code31), (31, code31, 0, code0)):
         if accepted:
             assert 0 <= choose_code(*case) <= 31
         else:
@@ -149,3 +152,70 @@ def test_command_help(flag):
 def test_command_wrong_argument_count():
     result = run_script("trim/fstrim.py", 0, 3.36, 31)
     assert result.returncode == 2 and result.stdout == "" and "usage" in result.stderr
+
+
+# readings of an fs part (27 C, nominal supplies): its ratio lies 0.67 to 0.74 steps below 115/84
+FS_READINGS = [(45, 3.0490, 4.1472, 27), (50, 3.3904, 4.6131, 15), (55, 3.7320, 5.0794, 6)]
+
+
+@pytest.mark.parametrize("iref_ua, code0, code31, expected", FS_READINGS)
+def test_fs_part_is_trimmed(iref_ua, code0, code31, expected):
+    assert choose_code(0, code0, 31, code31) == expected
+    assert choose_code(31, code31, 0, code0) == expected
+
+
+@pytest.mark.parametrize("iref_ua, code0, code31, expected", FS_READINGS)
+def test_fs_readings_swapped_or_in_another_unit_are_refused(iref_ua, code0, code31, expected):
+    for args in ((0, code31, 31, code0), (31, code0, 0, code31), (0, 1000 * code0, 31, code31),
+                 (0, code0, 31, 1000 * code31), (31, code31 / 1000, 0, code0)):
+        with pytest.raises(RatioError):
+            choose_code(*args)
+
+
+# the code and the verdict are the same with the readings in either order, near every rounding boundary too
+def test_choice_does_not_depend_on_the_order():
+    seen = set()
+    for code0 in np.linspace(2.95, 4.05, 23):
+        for offset in np.linspace(-0.99, 0.99, 45) * fstrim.RATIO_TOLERANCE_STEPS:
+            code31 = code0 * (115 + offset) / 84
+            try:
+                forward = choose_code(0, code0, 31, code31)
+            except TrimError as error:
+                forward = type(error)
+            try:
+                reverse = choose_code(31, code31, 0, code0)
+            except TrimError as error:
+                reverse = type(error)
+            assert forward == reverse, (code0, code31)
+            seen.add(forward)
+    assert len(seen) > 20
+
+
+def test_rounding_boundary_in_either_order():
+    # 4.00 mA at code 15.5 on the fitted line of a part with the nominal ratio: both orders round alike
+    code0 = 4.0 / (1 + 15.5 / 84)
+    code31 = code0 * 115 / 84
+    assert choose_code(0, code0, 31, code31) in (15, 16)
+    assert choose_code(0, code0, 31, code31) == choose_code(31, code31, 0, code0)
+
+
+@pytest.mark.parametrize("text", ["1_6", "3_1", "0x1f", "1e1", "16.0", " ", ""])
+def test_code_text_other_than_decimal_digits_is_refused(text):
+    with pytest.raises(CodeError):
+        fstrim.parse_code(text)
+
+
+@pytest.mark.parametrize("text", ["3_36", "4.6_0", "0x3", "3,36", "", "four"])
+def test_current_text_other_than_a_decimal_number_is_refused(text):
+    with pytest.raises(CurrentError):
+        fstrim.parse_current(text)
+
+
+@pytest.mark.parametrize("text, value", [("16", 16), ("+7", 7), ("007", 7)])
+def test_code_text_read(text, value):
+    assert fstrim.parse_code(text) == value
+
+
+@pytest.mark.parametrize("text, value", [("3.36", 3.36), ("4.", 4.0), (".5", 0.5), ("3.4e0", 3.4), ("3360E-3", 3.36)])
+def test_current_text_read(text, value):
+    assert fstrim.parse_current(text) == pytest.approx(value)

@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 import math
 import numbers
+import re
 import sys
 
 TARGET_MA = 4.00
 FIRST_CODE = 0
 LAST_CODE = 31
 FIXED_LEG = 84
-RATIO_TOLERANCE_STEPS = 0.4
+# the worst process, temperature and supply corner reads 0.77 step below (84 + 31)/84, and mismatch adds
+# 0.11 step of sigma; swapped readings lie 53.6 steps off (doc/trim_procedure.rst)
+RATIO_TOLERANCE_STEPS = 1.3
 END_TOLERANCE_PCT = 1.0
 # a part reads 2.9 to 5.6 mA at the two codes; a tenth or ten times that is another unit
 PLAUSIBLE_MA = (0.29, 56.0)
@@ -86,14 +89,17 @@ def trim(code1, ifs1, code2, ifs2):
             f"expected codes {FIRST_CODE} and {LAST_CODE}"
         )
     ifs1, ifs2 = check_current(ifs1), check_current(ifs2)
+
+    # the reading at code 0 first, so the checks and the rounding are the same in either order
+    if code1 == LAST_CODE:
+        code1, ifs1, code2, ifs2 = code2, ifs2, code1, ifs1
     units = {likely_unit(ifs1), likely_unit(ifs2)}
     if len(units) == 1 and None not in units:
         raise UnitError(f"readings of {ifs1:g} and {ifs2:g} mA look like readings in {units.pop()}, not mA")
 
-    # swapped readings and a reading in another unit
+    # swapped readings and a reading in another unit, in steps of the code-0 reading
     expected = (FIXED_LEG + code2) / (FIXED_LEG + code1)
-    step = 1 / (FIXED_LEG + code1)
-    error_steps = (ifs2 / ifs1 - expected) / step
+    error_steps = (ifs2 / ifs1 - expected) * (FIXED_LEG + code1)
     if abs(error_steps) > RATIO_TOLERANCE_STEPS:
         odd = [f"{ifs:g} mA (in {likely_unit(ifs)}?)" for ifs in (ifs1, ifs2) if likely_unit(ifs)]
         cause = f"likely a reading in another unit: {', '.join(odd)}" if odd else "likely swapped readings or codes"
@@ -121,18 +127,21 @@ def trim(code1, ifs1, code2, ifs2):
                           f"({error_pct:+.2f} %), within {END_TOLERANCE_PCT:g} %")
 
 
+# python's own int() and float() also take 1_6 and 3_36, which no tester writes
+CODE_TEXT = re.compile(r"[+-]?[0-9]+")
+CURRENT_TEXT = re.compile(r"[+-]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?|[+-]?(inf|nan)", re.IGNORECASE)
+
+
 def parse_code(text):
-    try:
-        return int(text)
-    except ValueError:
-        raise CodeError(f"trim code '{text}' is not an integer") from None
+    if not CODE_TEXT.fullmatch(text):
+        raise CodeError(f"trim code '{text}' is not an integer")
+    return int(text)
 
 
 def parse_current(text):
-    try:
-        return float(text)
-    except ValueError:
-        raise CurrentError(f"current '{text}' is not a number") from None
+    if not CURRENT_TEXT.fullmatch(text):
+        raise CurrentError(f"current '{text}' is not a number")
+    return float(text)
 
 
 def main(argv=None):
