@@ -104,24 +104,36 @@ $(SHEET)/trim_sweep/done: bench/trim_sweep.py bench/trim.py $(SHEET_SOURCES)
 $(SHEET)/noise_tt/spec/noise/tt/noise.dat: bench/noise.sp $(SHEET_SOURCES)
 	signoff sim bench/datasheet.toml noise --corner tt -j 1 --out $(SHEET)/noise_tt
 
-# model bench at tt; its parameter file feeds the long model records
+# model benches at tt: the short one's parameter file feeds the long model records, the whole one the fault record
 MODEL_TT := build/model_tt
-MODEL_SOURCES := bench/model.py model/dac_model.sv model/tone_tb.sv $(wildcard tools/model_*.py) $(wildcard spice/*.sp)
+MODEL_BLOCKS_TT := build/model_blocks_tt
+MODEL_SOURCES := bench/model.py $(wildcard tools/model_*.py) tools/sfdr.py tools/wrdata.py model/dac_model.sv \
+  model/tone_tb.sv $(wildcard spice/*.sp) spice/cells.toml bench/decoder_cells.toml bench/supplies.sp bench/trim16.sp \
+  bench/static_lines.sp signoff/dac.toml signoff/dac.limits.toml bench/static.toml bench/timing.toml bench/model.toml \
+  build/layout/cs_array.gds
+TONE_SOURCES := bench/sfdr.sp bench/sfdr49.sp bench/decoder_front.sp bench/decoder_timing.sp \
+  bench/stimulus/tone11.sp bench/stimulus/tone49.sp build/rtl/dac_decoder.vvp
 FAULT := tests/faults/dummy_load_on_one_gate.patch
 
-$(MODEL_TT)/parameters.txt: $(MODEL_SOURCES) | build layout
+$(MODEL_BLOCKS_TT)/parameters.txt: $(MODEL_SOURCES)
+	rm -rf $(MODEL_BLOCKS_TT)
+	signoff sim signoff/dac.toml model_blocks --corner tt --out $(MODEL_BLOCKS_TT)
+	cp "$$(find $(MODEL_BLOCKS_TT) -name model_parameters.txt | head -n 1)" $@
+	git rev-parse --short HEAD > $(MODEL_BLOCKS_TT)/commit
+
+$(MODEL_TT)/parameters.txt: $(MODEL_SOURCES) $(TONE_SOURCES)
 	rm -rf $(MODEL_TT)
 	signoff sim signoff/dac.toml model --corner tt --out $(MODEL_TT)
 	cp "$$(find $(MODEL_TT) -name model_parameters.txt | head -n 1)" $@
 	git rev-parse --short HEAD > $(MODEL_TT)/commit
 
-model-sweep: $(MODEL_TT)/parameters.txt
+model-sweep: $(MODEL_BLOCKS_TT)/parameters.txt
 	$(PYTHON) tools/model_sweep.py --parameters $< --csv doc/model_sweep.csv --doc doc/model.rst \
-	  --work build/model_sweep --source "the model bench at tt, commit $$(cat $(MODEL_TT)/commit)"
+	  --work build/model_sweep --source "the model_blocks bench at tt, commit $$(cat $(MODEL_BLOCKS_TT)/commit)"
 
-model-mismatch: $(MODEL_TT)/parameters.txt
+model-mismatch: $(MODEL_BLOCKS_TT)/parameters.txt
 	$(PYTHON) tools/model_mismatch.py --parameters $< --mismatch doc/mismatch.rst --doc doc/model.rst \
-	  --work build/model_mismatch --source "the model bench at tt, commit $$(cat $(MODEL_TT)/commit)"
+	  --work build/model_mismatch --source "the model_blocks bench at tt, commit $$(cat $(MODEL_BLOCKS_TT)/commit)"
 
 # the fault is applied to a copy of the committed tree, so the working tree is never patched
 model-fault: $(MODEL_TT)/parameters.txt

@@ -333,7 +333,7 @@ def main(argv=None):
     parser.add_argument("--transistors", action="store_true",
                         help="also run the 21.48 and 95.70 MHz tones on transistors and compare the model with them")
     args = parser.parse_args(argv)
-    if not (ROOT / "build/rtl/dac_decoder.vvp").exists():
+    if args.transistors and not (ROOT / "build/rtl/dac_decoder.vvp").exists():
         sys.exit("model: build/rtl/dac_decoder.vvp is missing, run make build")
     if "SIGNOFF_VDDIO" not in os.environ:
         sys.exit("model: SIGNOFF_VDDIO is not set, so the termination voltage of this corner is unknown")
