@@ -541,6 +541,37 @@ Latch kickback on every code change (open)
    would cut the kick and the sensitivity to late data. This is not
    mended here.
 
+Duty cycle and the row's line load
+   The macro takes 45 to 55 % duty cycle, and the far lines of a 500 um row
+   carry 45 to 60 fF. With the clock high 1.8 ns and 60 fF on every line,
+   the decoder of commit c8ce3bb read -0.438 ns of setup slack at the slow
+   corner (-0.038 ns with the clock high 2.2 ns) and 0.103 ns of hold slack
+   at the fast corner (flow/run.sh with the SDC of commit 0a8ea80 and buf_2
+   output cells). Its buf_2 output cell took 0.62 ns into 63 fF. The window
+   bounds were left as they are, and three attempts were made to recover the
+   setup end within the decoder, each a whole flow run:
+
+   1. Output cells of buf_4, buf_6 and buf_8 gave -0.239, -0.195 and
+      -0.181 ns of setup slack and 0.079, 0.070 and 0.074 ns of hold slack.
+      buf_6 is kept (commit 0a8ea80), because buf_8 gains only 14 ps for a
+      third more input load and a harder edge on the line.
+   2. The stock tree builder in place of the single buf_12
+      (CTS_CLUSTER_SIZE 20 and CTS_CLUSTER_DIAMETER 100, with and without
+      clkbuf_16 as its only buffer, buf_8 output cells) gave -0.371 ns: its
+      clock took 0.19 ns longer.
+   3. An inv_6 as the output cell of the reset-to-one lines, which drops
+      their buffer stage. Removing the port buffers after global placement
+      stopped the flow (EST-0104). Removed before the clock tree, the flow's
+      repair put a buf_12 back on the port, and the slack was -0.202 ns.
+
+   Reset flops with more drive do not help. From an ideal clock at
+   ss_n40C_1v60 into a buf_4 and 60 fF, dfrtp_1 takes 1.090 ns, dfrtp_2
+   1.172 ns and dfrtp_4 1.386 ns, and even a flop without reset (dfxtp_2)
+   1.046 ns (OpenSTA on the kit's Liberty). flow_setup stays at -0.195 ns
+   until the window's bounds are derived again from the new clock tree of
+   the cells: the setup end needs 0.195 ns more, and the hold end keeps
+   0.070 ns.
+
 Unknown test in the logic bench
    In Icarus, $isunknown on a concatenation inside an automatic task
    returned 1 for the known vector 19'b0000000000000010000, so every check
@@ -598,3 +629,43 @@ against the thermometer cells at the output, measured by area, not from the
 switch gates (whose crossings agree within 1.2 ps) nor mainly from the rail
 disturbance. The odd harmonics follow because the binary code changes at
 almost every sample while the thermometer cells carry the tone.
+
+Settling fits that ran off
+   The two-time-constant fit of each weight's settling returned a tail
+   fraction of 0 at every weight, with time constants of 0.06 to 0.12 ps
+   for the 4, 2 and 1 LSB cells and of 8 ns to 3 us for the unused slow
+   terms (model_blocks bench at tt, commit 74ca7f3 circuits). The fit
+   descended from one start point in the logarithm of each time constant,
+   and once a time constant is much shorter than the 113 ps output pole the
+   cost no longer changes, so the descent stalled there. A scan of one time
+   constant per weight, with the starts fitted at each trial, showed clear
+   minima at 42, 40, 45, 59 and 84 ps for 16 to 1 LSB. The slow term and the
+   tail fraction left the model, the parameter file and the bench, and
+   each weight is fitted with one time constant searched over 2 ps to 1 ns
+   (doc/model.rst). The model's spur moved from -76.96 to -77.39 dBc at tt.
+
+Model bench run time
+   The block decks took 749 s of CPU time at tt, most of it in the steps
+   deck of 64 periods. Only t1, t8, t15 and the binary cells now switch
+   alone, and the steps are held two periods, 30 periods in all, which
+   separates the cell delays from the rail delay as before. The fitted time
+   constants agree within 0.01 ps and the model's spur within 0.02 dB at
+   tt, and the short bench takes 494 s of CPU time at tt (commit b5de2bc),
+   on a machine shared with other runs.
+
+Trim
+----
+
+Trim ratio at the fs corner
+   At the fs process corner, 27 C and nominal supplies, the ratio of the
+   readings at trim codes 31 and 0 lay 0.67 to 0.75 steps below 115/84, and
+   the trim script refused every fs part as swapped readings, because its
+   tolerance was 0.4 step. The ratio's error was simulated over process,
+   temperature, supplies and mismatch (doc/trim_procedure.rst, Ratio
+   tolerance): -0.77 to +0.07 steps over the corners, with a mismatch sigma
+   of 0.106 step. The tolerance is 1.3 steps now. The script also judged
+   the ratio in the order the readings were given, so the same part could
+   pass in one order and fail in the other (0.50 step low in code order is
+   0.37 step high read backwards), and Python's int() and float() read 1_6
+   as 16. The readings are put in code order first, and codes and currents
+   must be written as plain decimal numbers.
