@@ -78,24 +78,25 @@ xbuf_b2 q_b2 vss vss vdd vdd b2 sky130_fd_sc_hd__buf_6
 xbuf_b1 q_b1 vss vss vdd vdd b1 sky130_fd_sc_hd__buf_6
 xbuf_b0 q_b0 vss vss vdd vdd b0 sky130_fd_sc_hd__buf_6
 
-* lines to the cells, about 200 um at 0.1 fF/um
-cwire_t1 t1 vss 20f
-cwire_t2 t2 vss 20f
-cwire_t3 t3 vss 20f
-cwire_t4 t4 vss 20f
-cwire_t5 t5 vss 20f
-cwire_t6 t6 vss 20f
-cwire_t7 t7 vss 20f
-cwire_t8 t8 vss 20f
-cwire_t9 t9 vss 20f
-cwire_t10 t10 vss 20f
-cwire_t11 t11 vss 20f
-cwire_t12 t12 vss 20f
-cwire_t13 t13 vss 20f
-cwire_t14 t14 vss 20f
-cwire_t15 t15 vss 20f
-cwire_b3 b3 vss 20f
-cwire_b2 b2 vss 20f
-cwire_b1 b1 vss 20f
-cwire_b0 b0 vss 20f
+* lines to the cells, 60 fF each as flow/constraint.sdc loads them, until dac_core carries the row's own
+* line wires. With buf_6 into 20 fF the circuit-only spur at 95.70 MHz rose from -73 to -52 dBc at tt.
+cwire_t1 t1 vss 60f
+cwire_t2 t2 vss 60f
+cwire_t3 t3 vss 60f
+cwire_t4 t4 vss 60f
+cwire_t5 t5 vss 60f
+cwire_t6 t6 vss 60f
+cwire_t7 t7 vss 60f
+cwire_t8 t8 vss 60f
+cwire_t9 t9 vss 60f
+cwire_t10 t10 vss 60f
+cwire_t11 t11 vss 60f
+cwire_t12 t12 vss 60f
+cwire_t13 t13 vss 60f
+cwire_t14 t14 vss 60f
+cwire_t15 t15 vss 60f
+cwire_b3 b3 vss 60f
+cwire_b2 b2 vss 60f
+cwire_b1 b1 vss 60f
+cwire_b0 b0 vss 60f
 .ends

@@ -30,8 +30,9 @@ LOW_FREQUENCY = 1e3
 HIGH_FREQUENCY = 100e6
 PARALLEL = 3
 
-# lumped wire of each line, until dac_core carries the row's own line wires; the steps deck's only line load
-LINE_WIRE = "20f"
+# lumped load of each line as in bench/decoder_front.sp, until dac_core carries the row's own line wires;
+# the steps deck's only line load
+LINE_WIRE = "60f"
 
 DEFAULTS = [".param vdd=1.8 vddio=3.3 iref=50u"]
 BLOCKS = ["spice/dac_cell.sp", "spice/dac_core.sp", "bench/supplies.sp", "bench/trim16.sp"]
