@@ -38,12 +38,16 @@ its arrival. The latches close at the clk rise and open at the clk fall,
 each after the insertion of the analog clock tree (clk pin to clk_cells at
 50 %). Both bounds are written into flow/constraint.sdc as output delays,
 the earliest change against the rising edge and the latest arrival against
-the falling edge, and the clock is declared with a 2.0 ns high time:
+the falling edge. The macro takes a 250 MHz clock with a duty cycle of 45
+to 55 %, so the clock is declared with a high time of 1.8 ns, where the
+latest arrival binds, and flow/run.sh times the routed decoder at 2.2 ns as
+well (CLOCK_HIGH_NS):
 
 ========================== ========= ==============================================
 Bound                      Value     Basis
 ========================== ========= ==============================================
-minimum clk high time      2.0 ns    create_clock -waveform {0 2.0}
+clk high time              1.8 to    45 to 55 % of 4.0 ns; the flow builds at
+                           2.2 ns    1.8 ns and times both
 earliest change            0.370 ns  after the rise: largest rising-edge insertion
                                      at the high-supply crossings (209.6 ps, fs,
                                      85 C, 1.98 V, res high), latch hold (0 ps),
@@ -53,7 +57,9 @@ latest arrival             0.300 ns  before the fall: 550 ps line margin less th
                                      low-supply crossings (260.7 ps, ss, 85 C,
                                      1.62 V, res low, taken as 260 ps) and
                                      10 ps of spread
-output load                25 fF     200 um line (20 fF) and one latch input
+output load                60 fF     the far lines of a 500 um row carry 45 to
+                                     60 fF; every line takes 60 fF until the row
+                                     is placed
 code and rst_n input delay 0.5 to    launched on the same rising edge by registers
                            2.0 ns    behind their own clock tree
 ========================== ========= ==============================================
@@ -131,30 +137,40 @@ Flow
 
 flow/run.sh runs the kit's OpenROAD flow for sky130hd in build/flow with
 flow/config.mk, then times the routed result with flow/report.tcl in one
-OpenROAD session for each Liberty corner and reads the detailed router's
-count of violations. The slow corner is ss at -40 C and 1.60 V, the fast
-corner ff at -40 C and 1.95 V.
+OpenROAD session for each Liberty corner and clk high time (1.8 and 2.2 ns)
+and reads the detailed router's count of violations. The slow corner is ss
+at -40 C and 1.60 V, the fast corner ff at -40 C and 1.95 V. The printed
+setup_slack_ns and hold_slack_ns are the worst of the slow and fast corners
+at both high times.
 
 The clock is a single buf_12 at the centre of the flops
-(flow/clock_tree.tcl), and the inverters of the reset-to-one bits are set
-to inv_2 (flow/output_cells.tcl). flow/run.sh at commit c8ce3bb (routed
-layout with extracted parasitics, 70 s wall time) gave:
+(flow/clock_tree.tcl), the inverters of the reset-to-one bits are set to
+inv_2 and the output cells to buf_6 (flow/output_cells.tcl). Each line
+drives 60 fF. flow/run.sh at commit 0a8ea80 (routed layout with extracted
+parasitics, 83 s wall time) gave:
 
-======================== ========= ========= ==========
-Figure                   slow      fast      Limit
-======================== ========= ========= ==========
-setup slack              0.012 ns  1.151 ns  >= 0
-hold slack               0.367 ns  0.048 ns  >= 0
-route violations         0                   0
-======================== ========= ========= ==========
+======================== ========== ========== ========== ========== ======
+Figure                   slow,      slow,      fast,      fast,      Limit
+                         1.8 ns     2.2 ns     1.8 ns     2.2 ns
+======================== ========== ========== ========== ========== ======
+setup slack              -0.195 ns  0.205 ns   0.957 ns   1.357 ns   >= 0
+hold slack               0.360 ns   0.360 ns   0.070 ns   0.070 ns   >= 0
+route violations         0                                           0
+======================== ========== ========== ========== ========== ======
 
-The latest line is t2 at the slow corner: 0.36 ns of clock, 0.88 ns from
-clk to Q of the reset flop, 0.11 ns in the inverter of its reset-to-one
-bit and 0.34 ns in the output cell, 1.688 ns against 1.700 ns (2.0 ns less
-0.300 ns). The earliest is b2 at the fast corner: 0.12 ns of clock,
-0.19 ns from clk to Q and 0.11 ns in the output cell, 0.418 ns against
-0.370 ns. Before the change the clock tree had two levels of clkbuf_8
-(0.57 ns at the slow corner, 0.19 ns at the fast one).
+The flow_setup row is not met at a 45 % duty cycle with the present window
+bounds. The latest line is t7 at the slow corner: 0.38 ns of clock,
+0.85 ns from clk to Q of the reset flop, 0.12 ns in the inverter of its
+reset-to-one bit and 0.35 ns in the buf_6 output cell, 1.695 ns against
+1.500 ns (1.8 ns less 0.300 ns). The setup end would need 0.195 ns more,
+that is a latest arrival 0.105 ns before the clk fall in place of 0.300 ns.
+The earliest line is b1 at the fast corner: 0.12 ns of clock, 0.21 ns from
+clk to Q and 0.11 ns in the output cell, 0.440 ns against 0.370 ns, so the
+hold end keeps 0.070 ns. The clk high time moves only the setup end,
+because the earliest change counts from the rise, so 2.2 ns is never the
+worse of the two. The window's bounds are derived again from the new clock
+tree of the cells, and the line loads of the drawn row replace the 60 fF
+then (doc/design_notes.rst, Decoder).
 
 Clock-to-output in the testbenches
 ----------------------------------
@@ -163,25 +179,32 @@ flow/run.sh also writes bench/decoder_timing.sp, the time from the clk pin
 to the inputs of the output cells, and fails when the committed file
 differs from the run by more than its rounding (``flow/run.sh --write``
 rewrites it). The output cells themselves are left out, because
-bench/decoder_front.sp simulates them. The decks take the slow value below
+bench/decoder_front.sp simulates them (buf_6, listed as a cell in
+bench/decoder_cells.toml), each into a lumped 60 fF, the load of the SDC,
+until dac_core carries the row's own line wires. The decks take the slow value below
 a vdd of 1.7 V, the fast value above 1.9 V and the typical value between.
 The file gives each line's own rise and fall (latest at slow and typical,
 earliest at fast) and, for decks that take one value, the worst over all
 lines. The timing and function benches give each line its own: d_cosim
 switches after 10 ps and a d_buffer per line adds the rest of that line's
-delay for each edge. The other benches take the single value.
+delay for each edge. The other benches take the single value. The line
+arrivals count from the clk rise, so they are the same at both high times.
 
 ========= ========= =============== ==========================================
 Corner    tclkq     Lines           Taken as
 ========= ========= =============== ==========================================
-
-slow      1.346 ns  1.075-1.346 ns  latest over all lines, ss_n40C_1v60
-fast      0.307 ns  0.307-0.388 ns  earliest over all lines, ff_n40C_1v95
-typical   0.654 ns  0.519-0.654 ns  latest over all lines, tt_025C_1v80
+slow      1.343 ns  1.141-1.343 ns  latest over all lines, ss_n40C_1v60
+fast      0.328 ns  0.328-0.385 ns  earliest over all lines, ff_n40C_1v95
+typical   0.648 ns  0.553-0.648 ns  latest over all lines, tt_025C_1v80
 ========= ========= =============== ==========================================
 
-With these values the timing bench (schematic, commit 57df52f, the same
-decoder timing as c8ce3bb) gives:
+These are the values of commit 0a8ea80. The timing bench figures below
+were taken with the decoder of commit c8ce3bb (buf_2 output cells, 25 fF of
+load in the flow, slow 1.346 ns, fast 0.307 ns, typical 0.654 ns) and were
+not repeated with the buf_6 output cells.
+
+The timing bench (schematic, commit 57df52f, the decoder timing of c8ce3bb)
+gave:
 
 =============================== ======== ======== ======== =================
 Figure                          tt       ss_cold  ff_hot   Row
@@ -207,14 +230,33 @@ bench/logic.py compiles bench/logic/dac_tb.sv with the decoder and the
 real-number model (model/dac_model.sv) in Icarus and runs it. The bench
 steps through every code up and down, each 16 LSB boundary and the
 mid-scale carry in both directions, full-scale steps and 200 codes from a
-fixed seed. 20 ps before each falling edge it compares v(outp) - v(outn)
+fixed seed. 20 ps before each falling edge it makes two checks. Each of the
+nineteen lines (t1 to t15, b3 to b0) is compared bit by bit with the
+encoding of the code registered at the last rising edge, and a wrong line
+counts one failure for each line and check. v(outp) - v(outn) is compared
 with the ideal value of the code steered since the previous falling edge,
-within a quarter of one code step, and checks that no decoder output is
-unknown. Reset is asserted at power-up and once in the middle of the
-sequence, and the decoder's outputs are counted for unknown bits and
-checked for code 128 each time. It prints failures and reset_unknowns, and
+within a quarter of one code step. Both checks also fail on an unknown
+decoder output. Reset is asserted at power-up and once in the middle of the
+sequence, and the decoder's outputs are counted for unknown bits and checked
+for code 128 each time. The bench prints failures and reset_unknowns, and
 fails without both.
 
-At commit 3440632 the bench made 777 output checks with failures = 0 and
-reset_unknowns = 0. With tests/faults/thermometer_compare_off_by_one.patch
-applied it gives failures = 726.
+The output check alone cannot see lines in the wrong order, because the
+model's thermometer cells carry equal currents, so the line check is the one
+that catches a rearranged decoder. tests/test_logic.py runs the bench on
+copies of the decoder with the thermometer lines reversed and with t1 and t2
+swapped, and both fail. The model runs with a 500 ps step in this bench
+(``+model_step_ps=500``), since its outputs are exact at each of its own steps
+and a check needs only the level settled 2 ns after the cells switch.
+
+=================================================  ========  ==========
+Run (bench/logic.py, commit 27ad604)               failures  line checks
+=================================================  ========  ==========
+decoder as committed                               0         778
+tests/faults/thermometer_compare_off_by_one.patch  1451      778
+tests/faults/thermometer_lines_swapped.patch       98        778
+=================================================  ========  ==========
+
+Each run also makes 777 output checks and reads reset_unknowns = 0. With the
+off-by-one fault 726 of the failures are output checks and 725 are lines. The
+swapped lines (t7 and t8) fail only the line check.

@@ -572,6 +572,19 @@ Duty cycle and the row's line load
    the cells: the setup end needs 0.195 ns more, and the hold end keeps
    0.070 ns.
 
+Output cells into a light load
+   With buf_6 output cells and the 20 fF lines that the testbenches carried
+   for a 200 um row, the transistors' circuit-only spur at 95.70 MHz rose
+   from -73.34 dBc (bin 47, buf_2 lines) to -51.86 dBc (bin 19) at tt, while
+   the spur at 21.48 MHz stayed at -77.87 dBc (model bench at tt, commit
+   561ef2a, and a rerun of its tone49 deck with buf_2 cells). buf_6 into
+   60 fF, the load that flow/constraint.sdc gives every line, read
+   -73.16 dBc (bin 47), so bench/decoder_front.sp and the model's steps
+   deck now carry 60 fF on each line (commit 4a0767f). Whether the line's
+   edge or its earlier arrival after the latch close moves the spur was not
+   separated. A line drive sized for the drawn row must be checked at
+   95.70 MHz with the row's own wires.
+
 Unknown test in the logic bench
    In Icarus, $isunknown on a concatenation inside an automatic task
    returned 1 for the known vector 19'b0000000000000010000, so every check
@@ -650,7 +663,7 @@ Model bench run time
    alone, and the steps are held two periods, 30 periods in all, which
    separates the cell delays from the rail delay as before. The fitted time
    constants agree within 0.01 ps and the model's spur within 0.02 dB at
-   tt, and the short bench takes 494 s of CPU time at tt (commit b5de2bc),
+   tt, and the short bench takes 336 s of CPU time at tt (commit 4a0767f),
    on a machine shared with other runs.
 
 Trim

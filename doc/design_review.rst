@@ -352,3 +352,105 @@ worst crossings in CI, with the static and timing rows.
        bin 33; ideal cells -116.08 dBc. With the skew fault applied the
        model's spur moves from -76.96 to -66.33 dBc and the transistors'
        from -77.94 to -66.40 dBc (make model-fault).
+
+Signed-off design review
+------------------------
+
+The design as signed off at commit 74ca7f3 was reviewed by reading its
+netlists, layout, model, decoder, flow and documents and by simulations
+made for the review, and the plan's changes were reviewed in turn (P
+rows). The rows below are those mended in the decoder, the model, the trim
+script and their benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E3
+     - serious
+     - The decoder was timed with the clock high exactly 2.0 ns. Its setup
+       slack fell to -0.188 ns at 1.8 ns high (45 %).
+     - flow/constraint.sdc declares the clock high 1.8 ns, flow/run.sh
+       times the routed decoder at 1.8 and 2.2 ns, and the flow bench
+       prints the worst of both under flow.setup_slack_ns and
+       flow.hold_slack_ns. The window's bounds are left for the new clock
+       tree of the cells.
+     - flow bench (commit 0a8ea80): setup slack -0.195 ns at the slow
+       corner with the clock high 1.8 ns, 0.205 ns at 2.2 ns; hold slack
+       0.070 ns at the fast corner. flow_setup is not met; the setup end
+       needs 0.195 ns (doc/decoder.rst, Flow). The analog timing benches at
+       45 and 55 % were not run here.
+   * - E4
+     - serious
+     - The logic bench compared only the model's output, so a decoder with
+       the thermometer lines reversed or with t1 and t2 swapped passed.
+     - Each of the nineteen lines is compared bit by bit with the
+       expected encoding every cycle. A second logic fault swaps t7 and t8
+       at the decoder's output (tests/faults/thermometer_lines_swapped.patch).
+     - logic bench (commit 27ad604): 0 failures; 1 451 with the off-by-one
+       fault, 98 with the swapped lines. tests/test_logic.py: the reversed
+       and t1-t2 decoders fail.
+   * - E11
+     - moderate
+     - The circuit fault that moves the model's spur was caught by the skew
+       row only, and the settling fits were degenerate (tail fraction 0,
+       time constants of 0.06 ps and 3 us).
+     - The model_blocks bench runs the block decks and the model without
+       a transistor tone; the project row model_spur holds its spur at
+       21.48 MHz at -70 dBc or better, and the fault
+       dummy_load_on_one_gate_model fails on it. Each weight settles with
+       one time constant, searched over 2 ps to 1 ns; the slow term and the
+       tail fraction left the model.
+     - model_blocks at tt (commit 4a0767f): -77.43 dBc, time constants 42.1,
+       40.3, 45.0, 59.3 and 83.6 ps for 16 to 1 LSB, 336 s of CPU time;
+       with the fault -66.32 dBc (bin 24).
+   * - E13
+     - serious
+     - The code-31 to code-0 ratio of an fs part lies 0.67 to 0.75 steps
+       below 115/84, so the trim script refused every fs part, and the trim
+       bench never ran at sf or fs.
+     - The tolerance is 1.3 steps, from the ratio's spread over process,
+       temperature, supplies and mismatch (doc/trim_procedure.rst). The
+       readings are put in code order, and codes and currents must be
+       plain decimal numbers. signoff/trim_corners.toml runs the trim bench
+       at sf and fs.
+     - tests/test_fstrim.py and tests/cases/fstrim_cases.csv (the fs
+       readings give codes 27, 15 and 6). trim bench on
+       signoff/trim_corners.toml (commit ed857b0): fs_trim 3.9813 to
+       4.0068 mA, fs_drift -0.61 to +0.75 %; on signoff/dac.toml
+       (commit c8f62ed): 3.9830 to 4.0176 mA, -0.59 to +0.64 %.
+   * - E14
+     - serious
+     - The 95.70 MHz tone on transistors read a circuit-only spur of
+       -52.31 dBc at ss_cold, and no bench ran that tone in CI.
+     - The model bench runs bench/sfdr49.sp on transistors once at each
+       corner and prints its SFDR and circuit-only spur beside the model's;
+       the project row transistor_spur49 holds the spur at -65 dBc or
+       better. The cause in the cells is mended elsewhere.
+     - model bench: MODEL_E14
+   * - P3
+     - serious
+     - The SDC's 25 fF assumed a 200 um line; the far lines of a 500 um
+       row carry 45 to 60 fF.
+     - Every line takes 60 fF in the SDC, in bench/decoder_front.sp and in
+       the model's steps deck until the row is placed, and the output cells
+       are buf_6. The bounds are derived again with the new clock tree.
+     - flow bench (commit 0a8ea80): with buf_2 the setup slack was
+       -0.438 ns, with buf_6 -0.195 ns. Model bench at tt: buf_6 into
+       20 fF raised the 95.70 MHz spur to -51.86 dBc, into 60 fF it read
+       -73.16 dBc (doc/design_notes.rst, Decoder).
+   * - P4
+     - serious
+     - The fault that moves a model figure reran the whole model bench at
+       three corners, and the 95.70 MHz tone on transistors would add
+       another run per corner.
+     - The fault aims at the short model_blocks bench. The 95.70 MHz tone
+       runs once per corner, in the model bench; the 21.48 MHz tone runs in
+       the sfdr and model benches, because the locked rows name both and
+       benches share no results (doc/model.rst, Transistor runs).
+     - MODEL_P4

@@ -26,9 +26,9 @@ cell whose line differs from its state switches after its own delay,
 ``rail_delay`` times the number of other cells switching at that edge.
 
 The fraction x_k of a cell's current in outp then moves to its new value
-with two time constants of its weight class, tau_fast and tau_slow, the
-slow part being ``tail_fraction`` of the step. Each output is terminated by
-r_term to vddio and loaded by c_load plus the capacitance of the cells, so
+with the time constant ``tau_cell`` of its weight class (zero makes it a
+step). Each output is terminated by r_term to vddio and loaded by c_load
+plus the capacitance of the cells, so
 the cell currents pass through one pole of time constant
 r_term (c_load + 255 (c_cell_on + c_cell_off) / 2). The model evaluates the
 exponential modes of every cell in closed form, so its outputs are exact at
@@ -65,62 +65,105 @@ g_cell_on/off         S       conductance per LSB of the same
 current_<cell>        A       current of each cell
 delay_up/down_<cell>  s       clock fall to the start of the cell's current step
 rail_delay_up/down    s       extra delay per other cell switching at the edge
-tau_fast_<w>          s       fast settling of the cells of weight w
-tau_slow_<w>          s       slow settling of the same
-tail_fraction_<w>             slow part of the step
+tau_cell_<w>          s       settling of the current of the cells of weight w
 rail_origin           s       clock fall to the time origin of the rail shape
 rail_000 to rail_180          rail shape per switching cell, -0.5 ns to 4.0 ns in 25 ps steps
 ====================  ======  =====================================================
 
-Model bench
------------
+Model benches
+-------------
 
-The model bench (bench/model.py, ``signoff sim signoff/dac.toml model``)
-takes every parameter from simulations of the blocks at the corner of its
-own run. Four decks run, three at a time:
+Two command benches of signoff/dac.toml run bench/model.py and take every
+parameter from simulations of the blocks at the corner of their own run.
+model_blocks runs the three block decks and the model. model runs the same
+and, with ``--transistors``, the two transistor tones as well, which it
+compares with the model. The decks run three at a time:
 
-========== ==================================================================
-Deck       Measures
-========== ==================================================================
-currents   latches held open, code 0 and each cell alone for 20 ns each; the
-           termination currents give each cell current
-admittance code 255 from set latch states; an ac test current at each
-           output gives the conductance (1 kHz) and capacitance (100 MHz) of
-           the cells on and off
-steps      each cell alone up and down, then steps of 255, 128 and 64 LSB,
-           clocked as in the sfdr bench, lines through the decoder's buf_2
-           output cells; gives the switch-gate crossings, the settling of
-           each weight, the gate-to-current time and the rail shape
-tone       the sfdr bench's own deck, 21.48 MHz
-========== ==================================================================
+========== ============ ==============================================================
+Deck       Benches      Measures
+========== ============ ==============================================================
+currents   both         latches held open, code 0 and each cell alone for 20 ns each;
+                        the termination currents give each cell current
+admittance both         code 255 from set latch states; an ac test current at each
+                        output gives the conductance (1 kHz) and capacitance
+                        (100 MHz) of the cells on and off
+steps      both         t1, t8, t15 and each binary cell alone up and down, then steps
+                        of 255, 128 and 64 LSB held two periods, clocked as in the
+                        sfdr bench, lines through the decoder's output cells; gives
+                        the switch-gate crossings, the settling of each weight, the
+                        gate-to-current time and the rail shape
+tone11     model        bench/sfdr.sp as it stands, 21.48 MHz
+tone49     model        bench/sfdr49.sp as it stands, 95.70 MHz
+========== ============ ==============================================================
 
 The delays are fitted to every switch-gate crossing of the steps run as a
-delay per cell and direction plus the rail delay. The 16 LSB settling is
+delay per cell and direction plus the rail delay. Only t1, t8, t15 and the
+binary cells switch alone, and t1 to t8 also switch in groups of 4, 8 and
+19, which separates every cell's own delay from the rail delay. The steps
+deck of 64 periods with every cell alone and steps held four periods gave
+the same time constants to 0.01 ps and a model spur 0.02 dB away at tt
+(model_blocks bench with both decks, circuits of commit 74ca7f3). The
+lines carry a lumped 60 fF each (LINE_WIRE in bench/model.py), as in
+bench/decoder_front.sp, which goes once dac_core carries the row's own line
+wires.
+
+Each weight's current settles with one time constant. The 16 LSB cells are
 fitted to the step to code 128, whose settled output is near zero, so the
-rail does not enter it. Each binary cell is fitted alone in both
-directions, because the small cells reach the output tens of ps after
-their gates cross. The rail shape is solved at every point of its grid
-from all steps of thermometer cells alone, as the common step shape plus
-the output times the number of cells switching times h. Between 0.15 ns
-before and 0.3 ns after the crossing the cells' own skew swamps the rail,
-so h is bridged linearly there.
+rail does not enter it, and each binary cell alone in both directions. The
+time constant is searched over 2 ps to 1 ns on a log grid, with each step's
+start fitted at every trial, and then refined. A descent from a single
+start point stalls once the time constant is much shorter than the 113 ps
+output pole, because the cost no longer changes there, which is how the
+first fits returned 0.06 ps for the small cells with a second time constant
+of microseconds and no share in the step. A fit that ends at either end of
+the range stops the bench. The rail shape is solved at every point of its
+grid from all steps of thermometer cells alone, as the common step shape
+plus the output times the number of cells switching times h. Between 0.15
+ns before and 0.3 ns after the crossing the cells' own skew swamps the
+rail, so h is bridged linearly there.
 
-The bench then runs the model at 21.48 MHz (M = 11) and 95.70 MHz (M = 49)
+Each bench then runs the model at 21.48 MHz (M = 11) and 95.70 MHz (M = 49)
 with these parameters and at 21.48 MHz with ideal cells, and measures every
-tone as tools/sfdr.py does.
+tone as tools/sfdr.py does, the circuit-only spur being the largest of bins
+1 to 64 of the output less its fitted ideal zero-order hold.
 
-====================== ===========================================================
-Figure                 Meaning
-====================== ===========================================================
-sfdr_gap_db            abs(model SFDR - transistor SFDR), 21.48 MHz (locked, <= 3 dB)
-sfdr_hf_dbc            model SFDR at 95.70 MHz (stretch, >= 55 dBc)
-spur_gap_db            abs difference of the circuit-only spurs (project, <= 3 dB)
-model_spur_dbc         circuit-only spur of the model, 21.48 MHz
-transistor_spur_dbc    circuit-only spur of the transistors, 21.48 MHz
-ideal_spur_dbc         circuit-only spur of the model with ideal cells
-model_sfdr_dbc         model SFDR, 21.48 MHz
-transistor_sfdr_dbc    transistor SFDR, 21.48 MHz
-====================== ===========================================================
+====================== ============ =============================================================
+Figure                 Bench        Meaning
+====================== ============ =============================================================
+model_spur_dbc         both         circuit-only spur of the model, 21.48 MHz (project row
+                                    model_spur on model_blocks, <= -70 dBc)
+sfdr_gap_db            model        abs(model SFDR - transistor SFDR), 21.48 MHz (locked, <= 3 dB)
+spur_gap_db            model        abs difference of the circuit-only spurs, 21.48 MHz
+                                    (project, <= 3 dB)
+sfdr_hf_dbc            both         model SFDR at 95.70 MHz (stretch, >= 55 dBc)
+transistor_spur49_dbc  model        circuit-only spur of the transistors, 95.70 MHz (project row
+                                    transistor_spur49, <= -65 dBc)
+transistor_sfdr49_dbc  model        transistor SFDR, 95.70 MHz
+model_spur49_dbc       both         circuit-only spur of the model, 95.70 MHz
+sfdr49_gap_db,         model        the same differences at 95.70 MHz, printed
+spur49_gap_db
+transistor_sfdr_dbc,   model        transistor SFDR and circuit-only spur, 21.48 MHz
+transistor_spur_dbc
+model_sfdr_dbc         both         model SFDR, 21.48 MHz
+ideal_spur_dbc         both         circuit-only spur of the model with ideal cells
+tau_cell_<w>_ps        both         fitted time constant of the cells of weight w
+cpu_s                  both         CPU time of the bench's simulations
+====================== ============ =============================================================
+
+Transistor runs
+---------------
+
+Each transistor tone is simulated once at each corner where signoff allows
+it. The 95.70 MHz tone runs only in the model bench, and that one run gives
+both the transistors' own figures at that tone (the transistor_spur49 row)
+and the comparison with the model. The 21.48 MHz tone runs twice at each
+corner, in the sfdr bench and in the model bench, because the locked rows
+name figures of both benches (sfdr.sfdr_dbc and sfdr.power_mw,
+model.sfdr_gap_db) and signoff's benches share no results. The model_blocks
+bench runs no transistor tone, so the circuit fault that moves the model's
+spur (dummy_load_on_one_gate_model) reruns only the block decks at each
+corner. bench/datasheet.toml keeps its own sfdr49 bench for ``make
+datasheet``, outside CI.
 
 Results
 -------
