@@ -323,7 +323,7 @@ def ngspice(name, text):
 
 
 def run_decks(decks):
-    """the named decks, PARALLEL at a time, longest first; their logs by name"""
+    """the named decks, PARALLEL at a time in the order given; their logs by name"""
     with ThreadPoolExecutor(PARALLEL) as pool:
         runs = {name: pool.submit(ngspice, name, text) for name, text in decks.items()}
         return {name: run.result() for name, run in runs.items()}
