@@ -127,9 +127,9 @@ def delayed_ideal(codes, periods_late, gain=1.0, offset=0.0):
     return gain * shifted + offset
 
 
-def with_spurs(samples, *spurs):
+def with_spurs(samples, *spurs, tone_bin=11):
     n = np.arange(samples.size)
-    carrier = 2 * np.abs(np.fft.rfft(samples)[11]) / samples.size
+    carrier = 2 * np.abs(np.fft.rfft(samples)[tone_bin]) / samples.size
     return samples + sum(carrier * 10 ** (dbc / 20) * np.sin(2 * np.pi * k * n / samples.size + 0.4) for k, dbc in spurs)
 
 
@@ -144,6 +144,16 @@ def test_known_spur_through_gain_and_delay():
     samples = with_spurs(delayed_ideal(tone_codes(11), 1.43, gain=-0.8e-3, offset=3.2), (22, -80.0))
     spur, where = circuit_spur_dbc(samples, tone_codes(11))
     assert spur == pytest.approx(-80.0, abs=0.05) and where == 22
+
+
+# at 95.70 MHz the grid point next to the true delay can lose to one a whole tone period away, which
+# left the quantization pattern as a false spur of -52 dBc in bin 19 at about half of these delays
+@pytest.mark.parametrize("periods_late", [0.02, 0.05, 0.09, 0.12, 0.16, 0.31, 0.47, 0.66, 0.83, 3.55])
+def test_known_spur_at_95_mhz_at_any_delay(periods_late):
+    samples = with_spurs(delayed_ideal(tone_codes(49), periods_late, gain=-0.8e-3, offset=3.2), (33, -75.0),
+                         tone_bin=49)
+    spur, where = circuit_spur_dbc(samples, tone_codes(49), 49)
+    assert spur == pytest.approx(-75.0, abs=0.05) and where == 33
 
 
 def test_spur_twice_as_large():

@@ -67,18 +67,25 @@ def fitted_residual(samples, ideal, bins):
     def cost(delay):
         return float(np.sum(np.abs(residual(delay)) ** 2))
 
-    # the delay in samples, from a coarse grid over the whole record, then a golden search
+    def refine(start):
+        low, high = start - 0.25, start + 0.25
+        ratio = (np.sqrt(5) - 1) / 2
+        for _ in range(60):
+            left, right = high - ratio * (high - low), low + ratio * (high - low)
+            if cost(left) < cost(right):
+                high = right
+            else:
+                low = left
+        return (low + high) / 2
+
+    # the delay in samples: every local minimum of a coarse grid over the whole record, each refined by a
+    # golden search. At a high tone bin a grid point a whole tone period away can match the tone's phase
+    # better than the grid point next to the true delay, and that shift leaves the quantization pattern as a
+    # false spur near -52 dBc, so the lowest grid point alone is not enough.
     grid = np.arange(0.0, samples.size, 0.25)
-    start = grid[int(np.argmin([cost(delay) for delay in grid]))]
-    low, high = start - 0.25, start + 0.25
-    ratio = (np.sqrt(5) - 1) / 2
-    for _ in range(60):
-        left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if cost(left) < cost(right):
-            high = right
-        else:
-            low = left
-    return residual((low + high) / 2)
+    costs = np.array([cost(delay) for delay in grid])
+    minima = np.flatnonzero((costs <= np.roll(costs, 1)) & (costs <= np.roll(costs, -1)))
+    return residual(min((refine(grid[i]) for i in minima), key=cost))
 
 
 def circuit_spur_dbc(samples, codes, tone_bin=11):
