@@ -78,8 +78,7 @@ xbuf_b2 q_b2 vss vss vdd vdd b2 sky130_fd_sc_hd__buf_6
 xbuf_b1 q_b1 vss vss vdd vdd b1 sky130_fd_sc_hd__buf_6
 xbuf_b0 q_b0 vss vss vdd vdd b0 sky130_fd_sc_hd__buf_6
 
-* lines to the cells, 60 fF each as flow/constraint.sdc loads them, until dac_core carries the row's own
-* line wires. With buf_6 into 20 fF the circuit-only spur at 95.70 MHz rose from -73 to -52 dBc at tt.
+* lines to the cells, 60 fF each as flow/constraint.sdc loads them, until dac_core carries the row's own line wires
 cwire_t1 t1 vss 60f
 cwire_t2 t2 vss 60f
 cwire_t3 t3 vss 60f

@@ -572,18 +572,28 @@ Duty cycle and the row's line load
    the cells: the setup end needs 0.195 ns more, and the hold end keeps
    0.070 ns.
 
-Output cells into a light load
-   With buf_6 output cells and the 20 fF lines that the testbenches carried
-   for a 200 um row, the transistors' circuit-only spur at 95.70 MHz rose
-   from -73.34 dBc (bin 47, buf_2 lines) to -51.86 dBc (bin 19) at tt, while
-   the spur at 21.48 MHz stayed at -77.87 dBc (model bench at tt, commit
-   561ef2a, and a rerun of its tone49 deck with buf_2 cells). buf_6 into
-   60 fF, the load that flow/constraint.sdc gives every line, read
-   -73.16 dBc (bin 47), so bench/decoder_front.sp and the model's steps
-   deck now carry 60 fF on each line (commit 4a0767f). Whether the line's
-   edge or its earlier arrival after the latch close moves the spur was not
-   separated. A line drive sized for the drawn row must be checked at
-   95.70 MHz with the row's own wires.
+False spur at 95.70 MHz
+   With buf_6 output cells into the 20 fF lines that the testbenches then
+   carried, the transistors' circuit-only spur at 95.70 MHz read
+   -51.86 dBc in bin 19 at tt, against -73.34 dBc in bin 47 with buf_2
+   cells (model bench at tt, commit 561ef2a, and a rerun of its tone49 deck
+   with buf_2 cells), and the model read -51.79 dBc in bin 19 at ff_hot.
+   The model moved from -51.7 to -80.9 dBc when every cell's delay moved by
+   6 ps, which no circuit does. tools/sfdr.py fitted the ideal hold's delay
+   by the lowest point of a 0.25-sample grid and refined only that point.
+   At bin 49 a quarter sample is 0.0094 rad of the tone's phase, so a grid
+   point a whole tone period (83.6 samples) from the true delay could fit
+   the tone better, and that shift leaves the quantization pattern of the
+   codes, about -52 dBc in bin 19, as the residual. A test tone with a
+   -75 dBc spur in bin 33 read -52 dBc at 48 of 100 delays from 0 to 1
+   period. Every local minimum of the grid is now refined (commit 20fb8d0).
+   On the same data the spur reads -74.03 dBc with buf_6 into 20 fF and
+   -73.34 dBc with buf_2 at tt, -71.92 dBc at ss_cold, and the model
+   -74.01 dBc at ff_hot. The review's -52.31 dBc at ss_cold (bin 19) is
+   likely the same false spur; its data was not at hand to recompute. The
+   lines carry 60 fF in bench/decoder_front.sp and in the model's steps
+   deck (commit 4a0767f), the load the SDC gives them, so the line's delay
+   and edge in the testbenches match the flow's.
 
 Unknown test in the logic bench
    In Icarus, $isunknown on a concatenation inside an automatic task

@@ -441,9 +441,7 @@ script and their benches.
        the model's steps deck until the row is placed, and the output cells
        are buf_6. The bounds are derived again with the new clock tree.
      - flow bench (commit 0a8ea80): with buf_2 the setup slack was
-       -0.438 ns, with buf_6 -0.195 ns. Model bench at tt: buf_6 into
-       20 fF raised the 95.70 MHz spur to -51.86 dBc, into 60 fF it read
-       -73.16 dBc (doc/design_notes.rst, Decoder).
+       -0.438 ns, with buf_6 -0.195 ns.
    * - P4
      - serious
      - The fault that moves a model figure reran the whole model bench at
