@@ -581,15 +581,15 @@ False spur at 95.70 MHz
    The model moved from -51.7 to -80.9 dBc when every cell's delay moved by
    6 ps, which no circuit does. tools/sfdr.py fitted the ideal hold's delay
    by the lowest point of a 0.25-sample grid and refined only that point.
-   At bin 49 a quarter sample is 0.0094 rad of the tone's phase, so a grid
-   point a whole tone period (83.6 samples) from the true delay could fit
-   the tone better, and that shift leaves the quantization pattern of the
-   codes, about -52 dBc in bin 19, as the residual. A test tone with a
-   -75 dBc spur in bin 33 read -52 dBc at 48 of 100 delays from 0 to 1
-   period. Every local minimum of the grid is now refined (commit 20fb8d0).
+   The grid point nearest the true delay can lie 0.125 sample off, which
+   is 0.0094 rad of the tone's phase at bin 49, so a grid point a whole
+   tone period (83.6 samples) away could fit the tone better, and that shift
+   leaves the quantization pattern of the codes, about -52 dBc in bin 19,
+   as the residual. A test tone with a -75 dBc spur in bin 33 read -51.9 to
+   -54.7 dBc at 48 of 100 delays from 0 to 1 period. Every local minimum of the grid is now refined (commit 20fb8d0).
    On the same data the spur reads -74.03 dBc with buf_6 into 20 fF and
-   -73.34 dBc with buf_2 at tt, -71.92 dBc at ss_cold, and the model
-   -74.01 dBc at ff_hot. The review's -52.31 dBc at ss_cold (bin 19) is
+   -73.34 dBc with buf_2 at tt, -71.92 dBc at ss_cold (model bench,
+   commit 4a0767f), and the model -74.01 dBc at ff_hot. The review's -52.31 dBc at ss_cold (bin 19) is
    likely the same false spur; its data was not at hand to recompute. The
    lines carry 60 fF in bench/decoder_front.sp and in the model's steps
    deck (commit 4a0767f), the load the SDC gives them, so the line's delay
@@ -665,7 +665,8 @@ Settling fits that ran off
    minima at 42, 40, 45, 59 and 84 ps for 16 to 1 LSB. The slow term and the
    tail fraction left the model, the parameter file and the bench, and
    each weight is fitted with one time constant searched over 2 ps to 1 ns
-   (doc/model.rst). The model's spur moved from -76.96 to -77.39 dBc at tt.
+   (doc/model.rst). The model's spur moved from -76.96 to -77.39 dBc at tt
+   (model_blocks bench, decoder lines of buf_2 into 20 fF).
 
 Model bench run time
    The block decks took 749 s of CPU time at tt, most of it in the steps

@@ -431,8 +431,15 @@ script and their benches.
      - The model bench runs bench/sfdr49.sp on transistors once at each
        corner and prints its SFDR and circuit-only spur beside the model's;
        the project row transistor_spur49 holds the spur at -65 dBc or
-       better. The cause in the cells is mended elsewhere.
-     - model bench: MODEL_E14
+       better. The -52 dBc in bin 19 was a false spur of tools/sfdr.py,
+       whose delay fit could lock a whole tone period off the true delay
+       and leave the quantization pattern as the residual; every local
+       minimum of its delay grid is refined now (commit 20fb8d0,
+       tests/test_sfdr.py).
+     - model bench (commits 20fb8d0 and abef70b): transistors -73.16,
+       -71.92 and -74.00 dBc at tt, ss_cold and ff_hot, model -73.41,
+       -70.94 and -74.01 dBc, all in bin 47. Before the fix the run of
+       commit 4a0767f read -52.28 dBc in bin 19 at ss_cold.
    * - P3
      - serious
      - The SDC's 25 fF assumed a 200 um line; the far lines of a 500 um
@@ -451,4 +458,6 @@ script and their benches.
        runs once per corner, in the model bench; the 21.48 MHz tone runs in
        the sfdr and model benches, because the locked rows name both and
        benches share no results (doc/model.rst, Transistor runs).
-     - MODEL_P4
+     - model bench: 2 774, 2 765 and 2 704 s of CPU time at tt, ss_cold
+       and ff_hot, with both transistor tones; model_blocks: 336, 388 and
+       363 s; the fault reruns model_blocks (368 s at tt).

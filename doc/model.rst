@@ -168,43 +168,52 @@ datasheet``, outside CI.
 Results
 -------
 
-The figures below come from the model bench in the sign-off run of the
-clean-clone CI at commit 6a6f1c3, whose decoder bridges take each corner's
-clock-to-output from the routed decoder. The blocks are simulated from their
-schematics with junction areas and cs_array from its extracted layout. The
-model figures come from the model with the parameters of the same run.
+The figures below come from the model bench at commit 20fb8d0 (tt) and
+commit abef70b (ss_cold, ff_hot, which changes comments and documents
+only), and from the model_blocks bench at commit 4a0767f (tt) and 606a63d
+(ss_cold, ff_hot), before the delay fit of the circuit-only spur was
+mended. The mend leaves the spurs at 21.48 MHz of the model bench where
+they were. The blocks are simulated from their schematics with
+junction areas and cs_array from its extracted layout, the decoder's lines
+through buf_6 cells into 60 fF. The model figures come from the model with
+the parameters of the same run.
 
-=====================  ==========  =======  =======  =======
-Figure                 Limit       tt       ss_cold  ff_hot
-=====================  ==========  =======  =======  =======
-sfdr_gap_db            <= 3 dB     0.03     0.02     0.04
-spur_gap_db (project)  <= 3 dB     1.15     0.27     0.41
-sfdr_hf_dbc (stretch)  >= 55 dBc   56.67    56.59    56.74
-model_sfdr_dbc                     58.83    58.67    58.96
-transistor_sfdr_dbc                58.81    58.69    58.92
-model_spur_dbc                     -76.96   -77.19   -77.16
-transistor_spur_dbc                -78.11   -76.92   -76.75
-ideal_spur_dbc                     -116.08  -116.08  -116.08
-=====================  ==========  =======  =======  =======
+=======================  ===========  =======  =======  =======
+Figure                   Limit        tt       ss_cold  ff_hot
+=======================  ===========  =======  =======  =======
+sfdr_gap_db              <= 3 dB      0.04     0.00     0.06
+spur_gap_db (project)    <= 3 dB      0.61     1.64     0.60
+sfdr_hf_dbc (stretch)    >= 55 dBc    56.67    56.59    56.75
+transistor_spur49_dbc    <= -65 dBc   -73.16   -71.92   -74.00
+model_spur49_dbc                      -73.41   -70.94   -74.01
+transistor_sfdr49_dbc                 56.67    56.60    56.75
+model_sfdr_dbc                        58.84    58.69    58.97
+transistor_sfdr_dbc                   58.81    58.69    58.91
+model_spur_dbc                        -77.43   -75.29   -77.32
+transistor_spur_dbc                   -78.04   -76.93   -76.72
+ideal_spur_dbc                        -116.08  -116.08  -116.08
+cpu_s, model                          2 774    2 765    2 704
+model_spur_dbc,          <= -70 dBc   -77.43   -75.29   -77.32
+model_blocks
+cpu_s, model_blocks                   336      388      363
+=======================  ===========  =======  =======  =======
 
-Both circuit-only spurs fall in bin 33 (the third harmonic) at every
-corner. The model with ideal cells meets the SFDR agreement as well (58.86
-dBc is the quantization limit of the tone), which is why the spur
-comparison is made, and its circuit-only spur lies 38 dB below the
-transistors'. The first runs of the bench, with the decoder's clock-to-output
-from a formula (tt at commit 087b9f5, ss_cold at 1222f64, ff_hot at ee13a57),
-read spur gaps of 0.98, 0.23 and 0.43 dB. At 95.70 MHz the model reads the quantization limit of that
-tone (56.7 dBc) within 0.1 dB at every corner. The spur of the transistors comes from the skew of the binary
-cells against the thermometer cells at the output, measured by the area of
-each cell's step (doc/design_notes.rst, Model).
+The spurs at 21.48 MHz fall in bin 33 (the third harmonic) and those at
+95.70 MHz in bin 47 at every corner, for model and transistors alike. The
+model with ideal cells meets the SFDR agreement as well (58.86 dBc is the
+quantization limit of the tone), which is why the spur comparison is made.
+The model bench ran with three ngspice runs at once on a machine shared
+with other runs, in 15 to 20 minutes of wall time at each corner. The
+time constants of the cells' settling were 42.1, 40.3, 45.0, 59.3 and
+83.6 ps for 16 to 1 LSB at tt, 47.9 to 81.5 ps at ss_cold and 45.7 to
+91.0 ps at ff_hot.
 
 With the planted circuit fault of tests/faults/dummy_load_on_one_gate.patch
-the spread of the switch-gate delays grows from 1.3 to 12.5 ps at tt, and
-the circuit-only spurs of model and transistors rise together to -66.33 and
--66.40 dBc (bin 24), 0.07 dB apart (section Circuit fault).
-
-In the CI run the bench took 1 538, 1 432 and 1 447 s of CPU time at tt,
-ss_cold and ff_hot, with three ngspice runs at once.
+the model_blocks bench at tt (commit 4a0767f) reads a model spur of
+-66.32 dBc (bin 24), against -77.43 dBc without it, so the fault
+dummy_load_on_one_gate_model fails the model_spur row. The sections Mismatch
+draws and Circuit fault below come from earlier runs of the model with its
+two-time-constant settling, as each names.
 
 Sweep against output frequency
 ------------------------------
