@@ -674,8 +674,8 @@ Model bench run time
    alone, and the steps are held two periods, 30 periods in all, which
    separates the cell delays from the rail delay as before. The fitted time
    constants agree within 0.01 ps and the model's spur within 0.02 dB at
-   tt, and the short bench takes 336 s of CPU time at tt (commit 4a0767f),
-   on a machine shared with other runs.
+   tt, and the short bench takes 416, 420 and 393 s of CPU time at tt,
+   ss_cold and ff_hot (commit abef70b), on a machine shared with other runs.
 
 Trim
 ----

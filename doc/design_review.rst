@@ -406,9 +406,10 @@ script and their benches.
        dummy_load_on_one_gate_model fails on it. Each weight settles with
        one time constant, searched over 2 ps to 1 ns; the slow term and the
        tail fraction left the model.
-     - model_blocks at tt (commit 4a0767f): -77.43 dBc, time constants 42.1,
-       40.3, 45.0, 59.3 and 83.6 ps for 16 to 1 LSB, 336 s of CPU time;
-       with the fault -66.32 dBc (bin 24).
+     - model_blocks (commit abef70b): -77.43, -75.29 and -77.32 dBc at tt,
+       ss_cold and ff_hot; time constants 42.1, 40.3, 45.0, 59.3 and
+       83.6 ps for 16 to 1 LSB at tt. With the fault (a patched copy of
+       commit 70a3ccf) -66.32 dBc at tt, bin 24.
    * - E13
      - serious
      - The code-31 to code-0 ratio of an fs part lies 0.67 to 0.75 steps
@@ -459,5 +460,5 @@ script and their benches.
        the sfdr and model benches, because the locked rows name both and
        benches share no results (doc/model.rst, Transistor runs).
      - model bench: 2 774, 2 765 and 2 704 s of CPU time at tt, ss_cold
-       and ff_hot, with both transistor tones; model_blocks: 336, 388 and
-       363 s; the fault reruns model_blocks (368 s at tt).
+       and ff_hot, with both transistor tones; model_blocks: 416, 420 and
+       393 s; the fault reruns model_blocks (366 s at tt).

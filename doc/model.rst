@@ -170,10 +170,7 @@ Results
 
 The figures below come from the model bench at commit 20fb8d0 (tt) and
 commit abef70b (ss_cold, ff_hot, which changes comments and documents
-only), and from the model_blocks bench at commit 4a0767f (tt) and 606a63d
-(ss_cold, ff_hot), before the delay fit of the circuit-only spur was
-mended. The mend leaves the spurs at 21.48 MHz of the model bench where
-they were. The blocks are simulated from their schematics with
+only), and from the model_blocks bench at commit abef70b. The blocks are simulated from their schematics with
 junction areas and cs_array from its extracted layout, the decoder's lines
 through buf_6 cells into 60 fF. The model figures come from the model with
 the parameters of the same run.
@@ -195,7 +192,7 @@ ideal_spur_dbc                        -116.08  -116.08  -116.08
 cpu_s, model                          2 774    2 765    2 704
 model_spur_dbc,          <= -70 dBc   -77.43   -75.29   -77.32
 model_blocks
-cpu_s, model_blocks                   336      388      363
+cpu_s, model_blocks                   416      420      393
 =======================  ===========  =======  =======  =======
 
 The spurs at 21.48 MHz fall in bin 33 (the third harmonic) and those at
@@ -209,8 +206,9 @@ time constants of the cells' settling were 42.1, 40.3, 45.0, 59.3 and
 91.0 ps at ff_hot.
 
 With the planted circuit fault of tests/faults/dummy_load_on_one_gate.patch
-the model_blocks bench at tt (commit 4a0767f) reads a model spur of
--66.32 dBc (bin 24), against -77.43 dBc without it, so the fault
+the model_blocks bench at tt (a copy of commit 70a3ccf with the patch
+applied, 366 s of CPU time) reads a model spur of -66.32 dBc (bin 24),
+against -77.43 dBc without it, so the fault
 dummy_load_on_one_gate_model fails the model_spur row. The sections Mismatch
 draws and Circuit fault below come from earlier runs of the model with its
 two-time-constant settling, as each names.
