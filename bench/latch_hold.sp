@@ -15,25 +15,25 @@ rclk clk_source clk 50
 * lines from the decoder's output cells, every other one rising
 vup up_source 0 pwl(0 0 {tline} 0 {tline+80p} {vdd})
 vdown down_source 0 pwl(0 {vdd} {tline} {vdd} {tline+80p} 0)
-xbuf_t1 up_source 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
-xbuf_t2 down_source 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
-xbuf_t3 up_source 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_2
-xbuf_t4 down_source 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
-xbuf_t5 up_source 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_2
-xbuf_t6 down_source 0 0 vdd vdd t6 sky130_fd_sc_hd__buf_2
-xbuf_t7 up_source 0 0 vdd vdd t7 sky130_fd_sc_hd__buf_2
-xbuf_t8 down_source 0 0 vdd vdd t8 sky130_fd_sc_hd__buf_2
-xbuf_t9 up_source 0 0 vdd vdd t9 sky130_fd_sc_hd__buf_2
-xbuf_t10 down_source 0 0 vdd vdd t10 sky130_fd_sc_hd__buf_2
-xbuf_t11 up_source 0 0 vdd vdd t11 sky130_fd_sc_hd__buf_2
-xbuf_t12 down_source 0 0 vdd vdd t12 sky130_fd_sc_hd__buf_2
-xbuf_t13 up_source 0 0 vdd vdd t13 sky130_fd_sc_hd__buf_2
-xbuf_t14 down_source 0 0 vdd vdd t14 sky130_fd_sc_hd__buf_2
-xbuf_t15 up_source 0 0 vdd vdd t15 sky130_fd_sc_hd__buf_2
-xbuf_b3 down_source 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
-xbuf_b2 up_source 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
-xbuf_b1 down_source 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
-xbuf_b0 up_source 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+xbuf_t1 up_source 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_6
+xbuf_t2 down_source 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_6
+xbuf_t3 up_source 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_6
+xbuf_t4 down_source 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_6
+xbuf_t5 up_source 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_6
+xbuf_t6 down_source 0 0 vdd vdd t6 sky130_fd_sc_hd__buf_6
+xbuf_t7 up_source 0 0 vdd vdd t7 sky130_fd_sc_hd__buf_6
+xbuf_t8 down_source 0 0 vdd vdd t8 sky130_fd_sc_hd__buf_6
+xbuf_t9 up_source 0 0 vdd vdd t9 sky130_fd_sc_hd__buf_6
+xbuf_t10 down_source 0 0 vdd vdd t10 sky130_fd_sc_hd__buf_6
+xbuf_t11 up_source 0 0 vdd vdd t11 sky130_fd_sc_hd__buf_6
+xbuf_t12 down_source 0 0 vdd vdd t12 sky130_fd_sc_hd__buf_6
+xbuf_t13 up_source 0 0 vdd vdd t13 sky130_fd_sc_hd__buf_6
+xbuf_t14 down_source 0 0 vdd vdd t14 sky130_fd_sc_hd__buf_6
+xbuf_t15 up_source 0 0 vdd vdd t15 sky130_fd_sc_hd__buf_6
+xbuf_b3 down_source 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_6
+xbuf_b2 up_source 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_6
+xbuf_b1 down_source 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_6
+xbuf_b0 up_source 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_6
 
 * the macro
 xdut t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 clk iref trim4 trim3 trim2 trim1 trim0

@@ -178,3 +178,13 @@ def test_quantization_is_not_a_circuit_spur():
 def test_spur_record_of_wrong_length():
     with pytest.raises(ValueError, match="does not hold"):
         circuit_spur_dbc(np.zeros(100 * 32), tone_codes(11))
+
+
+# at 95.70 MHz the grid point next to the true delay could lose to one a whole tone period away, which
+# left the quantization pattern as a false spur of -52 dBc in bin 19 at about half of these delays
+@pytest.mark.parametrize("periods_late", [0.02, 0.05, 0.09, 0.12, 0.16, 0.31, 0.47, 0.66, 0.83, 3.55])
+def test_known_spur_at_95_mhz_at_any_delay(periods_late):
+    samples = with_spurs(delayed_ideal(tone_codes(49), periods_late, gain=-0.8e-3, offset=3.2), (33, -75.0),
+                         tone=49)
+    spur, where = circuit_spur_dbc(samples, tone_codes(49), 49)
+    assert spur == pytest.approx(-75.0, abs=0.05) and where == 33
