@@ -543,8 +543,8 @@ schematic with the extracted cs_array unless a row says otherwise.
 Sign-off review: decoder, model and trim
 ----------------------------------------
 
-The plan's changes were reviewed in turn (P rows). The rows below are those mended in the decoder, the model, the trim
-script and their benches.
+The plan's changes were reviewed in turn (P rows). The rows below are
+those mended in the decoder, the model, the trim script and their benches.
 
 .. list-table::
    :header-rows: 1
@@ -646,3 +646,37 @@ script and their benches.
      - model bench: 2 774, 2 765 and 2 704 s of CPU time at tt, ss_cold
        and ff_hot, with both transistor tones; model_blocks: 416, 420 and
        393 s; the fault reruns model_blocks (366 s at tt).
+
+Sign-off review: sleep mode
+---------------------------
+
+Two rows of the review of the plan's changes concern the sleep mode, which
+is not built yet. Their fixes are in the plan, and no run covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P2
+     - serious
+     - With the clock running in sleep, the decoder's flops, buffers and
+       clock net draw about 160 uA from vdd, and the native vhi follower
+       passes 90 uA at tt and 1.06 mA at ff, 85 C with its gate grounded,
+       about 16 times the 10 uA aim.
+     - The clock is gated at the pin ahead of every buffer, the decoder's
+       included, with sleep taken while clk is low; the follower's drain is
+       cut by a switch; the decoder's sleep current comes from its routed
+       netlist or the flow's power report.
+     - Not built: the sleep mode, its benches and its rows are the next
+       part of the macro.
+   * - P5
+     - minor
+     - Wake-up is limited by vbn (about 20 pF from about 63 uA), 0.5 to
+       0.7 us, so a 200 ns aim cannot be met without a fast-charge path.
+     - The wake-up row is set at 1 us, with an aim of 500 ns.
+     - Not built, as P2.
