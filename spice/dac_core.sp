@@ -9,6 +9,14 @@ rsection3 section2 far {0.417*length/3}
 csection3 far vss {1e-16*length/3}
 .ends row_line
 
+* load at the decoder end of a line, a mim capacitor that brings the line to 50 fF with its wire
+* the decoder's buf_6 output cell overshoots a rail by more than the thin-oxide rule allows into a lighter line
+.subckt line_load near vss length=100
+* a square plate of 2 fF/um2 and 0.19 fF/um of edge at the typical corner
+.param side={(sqrt(0.5776 + 8*(50 - 0.1*length)) - 0.76)/4}
+xmim near vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+.ends line_load
+
 * one 26 um cell pitch of the clock spine, met3 1.2 um wide with vss on both sides: 1.0 ohm and 5 fF with the tap
 .subckt spine_pitch left right vss
 rpitch left right 1.0
@@ -49,32 +57,16 @@ Xcommondecap vdd vcommon vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=5 nf=2 ad=5.8 as
 * clock
 * the feed inverter drives 250 um of met3 to the middle of the row, where the spine inverter drives the
 * spine both ways, so every latch is at most half a row from the driver.
-* six inverters ahead of the feed set the insertion that centres the latch window on the decoder's lines.
-* each small stage carries as much gate again as load, so its edges stay slow enough not to overshoot.
-Xclockinputp clk_input clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the clk pin
-Xclockinputn clk_input clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
-Xclockinputloadp vdd clk_input vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, slows the edge so the stage overshoots little
-Xclockinputloadn vss clk_input vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate load
-Xclockdelay1p clk_delay1 clk_input vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay
-Xclockdelay1n clk_delay1 clk_input vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
-Xclockdelay1loadp vdd clk_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, slows the edge so the stage overshoots little
-Xclockdelay1loadn vss clk_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate load
-Xclockdelay2p clk_delay2 clk_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay
-Xclockdelay2n clk_delay2 clk_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
-Xclockdelay2loadp vdd clk_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, slows the edge so the stage overshoots little
-Xclockdelay2loadn vss clk_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate load
-Xclockdelay3p clk_delay3 clk_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay
-Xclockdelay3n clk_delay3 clk_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
-Xclockdelay3loadp vdd clk_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, slows the edge so the stage overshoots little
-Xclockdelay3loadn vss clk_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate load
-Xclockdelay4p clk_delay4 clk_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay
-Xclockdelay4n clk_delay4 clk_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
-Xclockdelay4loadp vdd clk_delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, slows the edge so the stage overshoots little
-Xclockdelay4loadn vss clk_delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate load
-Xclockdelayp clk_delay clk_delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the feed inverter
-Xclockdelayn clk_delay clk_delay4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pfet
-Xclockfeedp clk_feed clk_delay vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the feed and the spine inverter's gate
-Xclockfeedn clk_feed clk_delay vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the pfet for equal edges
+* two inverters ahead of the feed keep the clk pin's load small and leave the insertion that places the latch
+* close 160 ps ahead of the earliest line at the fast crossings and the opening 400 ps behind the latest line
+* at the slow ones (doc/decoder.rst, Line window). a slower clock edge at the latches lets the pass gates
+* kick their nodes beyond the rails for longer than the thin-oxide rule allows.
+Xclockinputp clk_input clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small load on the clk pin
+Xclockinputn clk_input clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
+Xclockdelayp clk_delay clk_input vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ drives the feed inverter
+Xclockdelayn clk_delay clk_input vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the pfet
+Xclockfeedp clk_feed clk_delay vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ drives the feed and the spine inverter's gate with a sharp edge
+Xclockfeedn clk_feed clk_delay vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ half the pfet for equal edges
 xfeed1 clk_feed clk_feed1 vss spine_pitch
 xfeed2 clk_feed1 clk_feed2 vss spine_pitch
 xfeed3 clk_feed2 clk_feed3 vss spine_pitch
@@ -84,8 +76,8 @@ xfeed6 clk_feed5 clk_feed6 vss spine_pitch
 xfeed7 clk_feed6 clk_feed7 vss spine_pitch
 xfeed8 clk_feed7 clk_feed8 vss spine_pitch
 xfeed9 clk_feed8 clk_middle vss spine_pitch
-Xclockspinep clk_t10 clk_middle vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 75 ps 10-90 at the latches at ff_hot
-Xclockspinen clk_t10 clk_middle vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half the pfet for equal edges
+Xclockspinep clk_t10 clk_middle vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ about 75 ps 10-90 at the latches at ff_hot, wider kicks the pass-gate nodes beyond 2.05 v
+Xclockspinen clk_t10 clk_middle vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ half the pfet for equal edges
 xspine1 clk_t5 clk_t14 vss spine_pitch
 xspine2 clk_t14 clk_t9 vss spine_pitch
 xspine3 clk_t9 clk_b1 vss spine_pitch
@@ -106,23 +98,41 @@ xspine17 clk_t7 clk_t2 vss spine_pitch
 xspine18 clk_t2 clk_t11 vss spine_pitch
 
 * lines, from the decoder at the left end, 43 um to the first position and 26 um more to each next one
+* every line shorter than 480 um carries a load that brings it to 50 fF
 xline_t5 t5 d_t5 vss row_line length=43
+xload_t5 t5 vss line_load length=43
 xline_t14 t14 d_t14 vss row_line length=69
+xload_t14 t14 vss line_load length=69
 xline_t9 t9 d_t9 vss row_line length=95
+xload_t9 t9 vss line_load length=95
 xline_b1 b1 d_b1 vss row_line length=121
+xload_b1 b1 vss line_load length=121
 xline_b3 b3 d_b3 vss row_line length=147
+xload_b3 b3 vss line_load length=147
 xline_t1 t1 d_t1 vss row_line length=173
+xload_t1 t1 vss line_load length=173
 xline_t12 t12 d_t12 vss row_line length=199
+xload_t12 t12 vss line_load length=199
 xline_t3 t3 d_t3 vss row_line length=225
+xload_t3 t3 vss line_load length=225
 xline_t6 t6 d_t6 vss row_line length=251
+xload_t6 t6 vss line_load length=251
 xline_t10 t10 d_t10 vss row_line length=277
+xload_t10 t10 vss line_load length=277
 xline_t8 t8 d_t8 vss row_line length=303
+xload_t8 t8 vss line_load length=303
 xline_t13 t13 d_t13 vss row_line length=329
+xload_t13 t13 vss line_load length=329
 xline_t4 t4 d_t4 vss row_line length=355
+xload_t4 t4 vss line_load length=355
 xline_t15 t15 d_t15 vss row_line length=381
+xload_t15 t15 vss line_load length=381
 xline_b2 b2 d_b2 vss row_line length=407
+xload_b2 b2 vss line_load length=407
 xline_b0 b0 d_b0 vss row_line length=433
+xload_b0 b0 vss line_load length=433
 xline_t7 t7 d_t7 vss row_line length=459
+xload_t7 t7 vss line_load length=459
 xline_t2 t2 d_t2 vss row_line length=485
 xline_t11 t11 d_t11 vss row_line length=511
 

@@ -30,14 +30,14 @@ Xloaddn vss dd vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0
 * cancel but for the clock inverter's delay.
 Xsamplep_t sample_t clk dd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input gate, on while clk is low, wide for a steep sample edge that mismatch moves little
 Xsamplen_t sample_t clkb dd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input gate
-Xholdp_t sample_t clkb q vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hold gate, on while clk is high, strong enough to hold the node against the clock kicks
-Xholdn_t sample_t clk q vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hold gate
+Xholdp_t sample_t clkb q vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ hold gate, on while clk is high, its load keeps the clock kick at the close within the thin-oxide rule
+Xholdn_t sample_t clk q vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ hold gate
 Xoutp_t qb sample_t vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ drives the driver input, its gate load holds the pass-gate node against the clock kicks
 Xoutn_t qb sample_t vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives the driver input, its gate load holds the pass-gate node against the clock kicks
 Xsamplep_c sample_c clk db vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches samplep_t
 Xsamplen_c sample_c clkb db vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches samplen_t
-Xholdp_c sample_c clkb qb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches holdp_t
-Xholdn_c sample_c clk qb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches holdn_t
+Xholdp_c sample_c clkb qb vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches holdp_t
+Xholdn_c sample_c clk qb vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches holdn_t
 Xoutp_c q sample_c vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches outp_t
 Xoutn_c q sample_c vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches outn_t
 
