@@ -13,8 +13,14 @@ set inputs [get_ports {code[*] rst_n}]
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
-# the far lines of a 500 um row carry 45 to 60 fF; every line takes 60 fF until the row is placed
-set_load 0.060 [all_outputs]
+# each line's load at the row's estimated wiring: 0.1 fF/um of met2 and a mim load that brings every line
+# shorter than 480 um to 50 fF (spice/dac_core.sp), and about 3 fF of latch input
+foreach {port length} {therm[4] 43 therm[13] 69 therm[8] 95 bin[1] 121 bin[3] 147 therm[0] 173 therm[11] 199
+    therm[2] 225 therm[5] 251 therm[9] 277 therm[7] 303 therm[12] 329 therm[3] 355 therm[14] 381 bin[2] 407
+    bin[0] 433 therm[6] 459 therm[1] 485 therm[10] 511} {
+  set wire [expr {0.1 * $length}]
+  set_load [expr {(($length < 480) ? 50.0 : $wire) * 1e-3 + 0.003}] [get_ports $port]
+}
 
 # code and reset are launched on the same rising edge by registers behind their own clock tree
 set_input_delay -max 2.0 -clock clk $inputs
@@ -24,16 +30,15 @@ set_input_delay -min 0.5 -clock clk $inputs
 set_false_path -hold -from [get_ports rst_n]
 
 # line window at the retiming latches
-# The latches close on the clk rise and open on the clk fall, each after the clock insertion of the
-# analog tree. A line may change 0.370 ns after the clk rise at the earliest: the largest rising-edge
-# insertion at the high-supply crossings (209.6 ps, fs at 85 C, 1.98 V, res high), the latch hold
-# taken as 0 (-7.9 ps by bench/latch_hold.sp at ff_hot), 150 ps and 10 ps of insertion spread. It
-# must be valid 0.300 ns before the clk fall at the latest: 550 ps before the latch opens, where the
-# switching time no longer moves with the line's arrival (bench/line_setup.sp at ss_cold), less the
-# smallest falling-edge insertion at the slow low-supply crossings (260.7 ps at ss, 85 C, 1.62 V,
-# res low, taken as 260 ps) and 10 ps of spread.
-set_output_delay -max 0.300 -clock clk -clock_fall [all_outputs]
-set_output_delay -min -0.370 -clock clk -add_delay [all_outputs]
+# The latches close on the clk rise and open on the clk fall, each after the insertion of the analog
+# clock tree. A line may change 0.410 ns after the clk rise at the earliest: the largest rising-edge
+# insertion at the high-supply crossings (the clock_insertion_rise row, 250 ps), the latch hold taken
+# as 0, 150 ps of margin and 10 ps of insertion spread. It must be valid 0.115 ns before the clk fall
+# at the latest: the 375 ps line margin before the latch opens, less the smallest falling-edge
+# insertion at the low-supply crossings (the clock_insertion_fall row, 270 ps), and 10 ps of spread.
+# doc/decoder.rst gives the run behind each figure.
+set_output_delay -max 0.115 -clock clk -clock_fall [all_outputs]
+set_output_delay -min -0.410 -clock clk -add_delay [all_outputs]
 
 # derates
 set_timing_derate -early 0.95
