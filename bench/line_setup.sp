@@ -57,10 +57,12 @@ end
 * moves the sources so that the two farthest lines, t11 rising and t2 falling, reach 50 % at their
 * latch inputs the given time before the opening of the middle latch (the latch clocks lie within
 * 1 ps of each other), and prints the largest move of a switch-gate crossing against the reference,
-* cells with a rising line and with a falling line apart. The figure is taken at 550 ps, the line
-* margin of flow/constraint.sdc.
+* cells with a rising line and with a falling line apart. line_setup_ps is the earliest arrival at
+* which the crossings, and those of every earlier arrival, moved less than 1 ps, and line_shift_ps
+* is the move at 375 ps, the line margin of flow/constraint.sdc.
 set first = 1
-foreach arrival 0 1000e-12 800e-12 700e-12 600e-12 550e-12 500e-12 400e-12 300e-12 200e-12
+set settled = 1
+foreach arrival 0 1000e-12 500e-12 400e-12 375e-12 350e-12 325e-12 300e-12 275e-12 250e-12
   if $first eq 0
     let up_start = $opening - $arrival - $up_delay
     let down_start = $opening - $arrival - $down_delay
@@ -113,13 +115,24 @@ foreach arrival 0 1000e-12 800e-12 700e-12 600e-12 550e-12 500e-12 400e-12 300e-
     let up_arrival = (open - up_line) * 1e12
     let down_arrival = (open - down_line) * 1e12
     echo line_setup: lines $&up_arrival / $&down_arrival ps before the opening, crossings moved $&up_shift / $&down_shift ps (rising / falling line)
-    if $arrival eq 550e-12
-      let line_shift_ps = up_shift
-      if down_shift gt up_shift
-        let line_shift_ps = down_shift
+    let shift = up_shift
+    if down_shift gt shift
+      let shift = down_shift
+    end
+    if $settled eq 1
+      if shift lt 1
+        let line_setup_ps = $arrival * 1e12
+      else
+        set settled = 0
       end
-      echo line_shift_ps = $&line_shift_ps
+    end
+    if $arrival eq 375e-12
+      echo line_shift_ps = $&shift
     end
   end
 end
+if $settled eq 1
+  echo line_setup: the crossings moved less than 1 ps at every arrival tested
+end
+echo line_setup_ps = $&line_setup_ps
 .endc

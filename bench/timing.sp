@@ -70,7 +70,7 @@ save v(xdut.xcell_t6.gn) v(xdut.xcell_t7.gn) v(xdut.xcell_t8.gn) v(xdut.xcell_t9
 save v(xdut.xcell_t11.gn) v(xdut.xcell_t12.gn) v(xdut.xcell_t13.gn) v(xdut.xcell_t14.gn) v(xdut.xcell_t15.gn)
 save v(xdut.xcell_b3.gn) v(xdut.xcell_b2.gn) v(xdut.xcell_b1.gn) v(xdut.xcell_b0.gn)
 * thin-oxide nodes: clock buffers and spine, the decoder's line buffers, every latch and driver node
-save v(vdd) v(xdut.clk_input) v(xdut.clk_delay1) v(xdut.clk_delay2) v(xdut.clk_delay3) v(xdut.clk_delay4) v(xdut.clk_delay) v(xdut.clk_feed)
+save v(vdd) v(xdut.clk_input) v(xdut.clk_delay) v(xdut.clk_feed)
 save v(xdut.clk_middle) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13)
 save v(t14) v(t15) v(b3) v(b2) v(b1) v(b0) v(xdut.xcell_t1.xlatch.clkb) v(xdut.xcell_t2.xlatch.clkb)
 save v(xdut.xcell_t3.xlatch.clkb) v(xdut.xcell_t4.xlatch.clkb) v(xdut.xcell_t5.xlatch.clkb)
@@ -154,7 +154,7 @@ wrdata timing.dat v(clk) v(xdut.vhi) v(xdut.vclamp_lo) v(outp) v(outn) v(xdut.cl
 + v(xdut.xcell_t7.gn) v(xdut.xcell_t8.gn) v(xdut.xcell_t9.gn) v(xdut.xcell_t10.gn) v(xdut.xcell_t11.gn)
 + v(xdut.xcell_t12.gn) v(xdut.xcell_t13.gn) v(xdut.xcell_t14.gn) v(xdut.xcell_t15.gn) v(xdut.xcell_b3.gn)
 + v(xdut.xcell_b2.gn) v(xdut.xcell_b1.gn) v(xdut.xcell_b0.gn)
-wrdata oxide.dat v(vdd) v(xdut.clk_input) v(xdut.clk_delay1) v(xdut.clk_delay2) v(xdut.clk_delay3) v(xdut.clk_delay4) v(xdut.clk_delay)
+wrdata oxide.dat v(vdd) v(xdut.clk_input) v(xdut.clk_delay)
 + v(xdut.clk_feed) v(xdut.clk_middle) v(xdut.clk_t1) v(xdut.clk_t2) v(xdut.clk_t3) v(xdut.clk_t4)
 + v(xdut.clk_t5) v(xdut.clk_t6) v(xdut.clk_t7) v(xdut.clk_t8) v(xdut.clk_t9) v(xdut.clk_t10) v(xdut.clk_t11)
 + v(xdut.clk_t12) v(xdut.clk_t13) v(xdut.clk_t14) v(xdut.clk_t15) v(xdut.clk_b3) v(xdut.clk_b2) v(xdut.clk_b1)

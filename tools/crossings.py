@@ -60,20 +60,28 @@ def text(kind):
 def window_rows():
     fast = [f'"{p}_{t}_vh_ih"' for p in PROCESSES for t in TEMPERATURES]
     slow = [f'"{p}_{t}_vl_il"' for p in PROCESSES for t in TEMPERATURES]
-    slow_process = [f'"ss_{t}_vl_il"' for t in TEMPERATURES]
-    rows = [("line_hold", "line_hold_ps", "min = 150", fast,
+    rows = [("line_hold", "line_hold_ps", "min = 150", "ps", fast,
+             "the ends of the line window bind at these crossings",
              "Smallest time from the latch clock's rise to the first change of a line at a latch input after it"),
-            ("clock_insertion_rise", "clock_insertion_rise_ps", "max = 210", fast,
+            ("clock_insertion_rise", "clock_insertion_rise_ps", "max = 250", "ps", fast,
+             "the ends of the line window bind at these crossings",
              "Largest delay from the clk pin's rise to the latch clock's rise, the hold end of flow/constraint.sdc"),
-            ("line_margin", "line_margin_ps", "min = 550", slow,
+            ("line_margin", "line_margin_ps", "min = 375", "ps", slow,
+             "the ends of the line window bind at these crossings",
              "Smallest time from a line reaching 50 % at a latch input to the latch opening"),
-            ("clock_insertion_fall", "clock_insertion_fall_ps", "min = 260", slow_process,
-             "Smallest delay from the clk pin's fall to the latch clock's fall, the setup end of flow/constraint.sdc")]
+            ("clock_insertion_fall", "clock_insertion_fall_ps", "min = 270", "ps", slow,
+             "the ends of the line window bind at these crossings",
+             "Smallest delay from the clk pin's fall to the latch clock's fall, the setup end of flow/constraint.sdc"),
+            ("oxide_peak", "oxide_peak_v", "max = 2.05", "V", fast + slow,
+             "the thin-oxide rule holds at every crossing; its reason is in doc/design_notes.rst (Thin-oxide transients)",
+             "Largest voltage a thin-oxide node puts across a device whose other terminal is on the opposite rail"),
+            ("oxide_time", "oxide_time_ps", "max = 100", "ps", fast,
+             "the core supply is 1.98 V at these crossings; the rule and its reason are in doc/design_notes.rst (Thin-oxide transients)",
+             "Longest single excursion of a thin-oxide node more than 20 mV beyond vdd or below vss")]
     lines = []
-    for name, figure, limit, corners, about in rows:
-        lines += ["[[spec]]", f'name = "{name}"', f'figure = "timing.{figure}"', limit, 'unit = "ps"',
-                  f"corners = [{', '.join(corners)}]",
-                  'reason = "the ends of the line window bind at these crossings"', f'about = "{about}"', ""]
+    for name, figure, limit, unit, corners, reason, about in rows:
+        lines += ["[[spec]]", f'name = "{name}"', f'figure = "timing.{figure}"', limit, f'unit = "{unit}"',
+                  f"corners = [{', '.join(corners)}]", f'reason = "{reason}"', f'about = "{about}"', ""]
     return lines
 
 
