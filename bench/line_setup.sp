@@ -59,7 +59,8 @@ end
 * 1 ps of each other), and prints the largest move of a switch-gate crossing against the reference,
 * cells with a rising line and with a falling line apart. line_setup_ps is the earliest arrival at
 * which the crossings, and those of every earlier arrival, moved less than 1 ps, and line_shift_ps
-* is the move at 375 ps, the line margin of flow/constraint.sdc.
+* is the move at 375 ps, the line margin of flow/constraint.sdc. Each run starts a plot of its own,
+* so the setup need is kept in a variable, not a vector.
 set first = 1
 set settled = 1
 foreach arrival 0 1000e-12 500e-12 400e-12 375e-12 350e-12 325e-12 300e-12 275e-12 250e-12
@@ -121,7 +122,8 @@ foreach arrival 0 1000e-12 500e-12 400e-12 375e-12 350e-12 325e-12 300e-12 275e-
     end
     if $settled eq 1
       if shift lt 1
-        let line_setup_ps = $arrival * 1e12
+        let need = $arrival * 1e12
+        set line_setup = "$&need"
       else
         set settled = 0
       end
@@ -134,5 +136,5 @@ end
 if $settled eq 1
   echo line_setup: the crossings moved less than 1 ps at every arrival tested
 end
-echo line_setup_ps = $&line_setup_ps
+echo line_setup_ps = $line_setup
 .endc
