@@ -59,7 +59,7 @@ end
 * 1 ps of each other), and prints the largest move of a switch-gate crossing against the reference,
 * cells with a rising line and with a falling line apart. line_setup_ps is the earliest arrival at
 * which the crossings, and those of every earlier arrival, moved less than 1 ps, and line_shift_ps
-* is the move at 375 ps, the line margin of flow/constraint.sdc. Each run starts a plot of its own,
+* is the move at 350 ps, the line margin of flow/constraint.sdc. Each run starts a plot of its own,
 * so the setup need is kept in a variable, not a vector.
 set first = 1
 set settled = 1
@@ -128,7 +128,7 @@ foreach arrival 0 1000e-12 500e-12 400e-12 375e-12 350e-12 325e-12 300e-12 275e-
         set settled = 0
       end
     end
-    if $arrival eq 375e-12
+    if $arrival eq 350e-12
       echo line_shift_ps = $&shift
     end
   end

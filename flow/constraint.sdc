@@ -31,14 +31,14 @@ set_false_path -hold -from [get_ports rst_n]
 
 # line window at the retiming latches
 # The latches close on the clk rise and open on the clk fall, each after the insertion of the analog
-# clock tree. A line may change 0.410 ns after the clk rise at the earliest: the largest rising-edge
-# insertion at the high-supply crossings (the clock_insertion_rise row, 250 ps), the latch hold taken
-# as 0, 150 ps of margin and 10 ps of insertion spread. It must be valid 0.115 ns before the clk fall
-# at the latest: the 375 ps line margin before the latch opens, less the smallest falling-edge
-# insertion at the low-supply crossings (the clock_insertion_fall row, 270 ps), and 10 ps of spread.
-# doc/decoder.rst gives the run behind each figure.
-set_output_delay -max 0.115 -clock clk -clock_fall [all_outputs]
-set_output_delay -min -0.410 -clock clk -add_delay [all_outputs]
+# clock tree. A line may change 0.421 ns after the clk rise at the earliest: the largest rising-edge
+# insertion at ff_hot and the high-supply crossings (the clock_insertion_rise row, 261 ps), the latch
+# hold taken as 0, 150 ps of margin and 10 ps of insertion spread. It must be valid 0.112 ns before the
+# clk fall at the latest: the 350 ps line margin before the latch opens, less the smallest
+# falling-edge insertion at ss_cold and the low-supply crossings (the clock_insertion_fall row,
+# 248 ps), and 10 ps of spread. doc/decoder.rst gives the run behind each figure.
+set_output_delay -max 0.112 -clock clk -clock_fall [all_outputs]
+set_output_delay -min -0.421 -clock clk -add_delay [all_outputs]
 
 # derates
 set_timing_derate -early 0.95
