@@ -35,102 +35,113 @@ Line window
 Each line must stay put until the latches have closed and must be valid
 early enough before they open that the switching time no longer depends on
 its arrival. The latches close at the clk rise and open at the clk fall,
-each after the insertion of the analog clock tree (clk pin to clk_cells at
-50 %). Both bounds are written into flow/constraint.sdc as output delays,
-the earliest change against the rising edge and the latest arrival against
-the falling edge. The macro takes a 250 MHz clock with a duty cycle of 45
-to 55 %, so the clock is declared with a high time of 1.8 ns, where the
-latest arrival binds, and flow/run.sh times the routed decoder at 2.2 ns as
-well (CLOCK_HIGH_NS):
+each after the insertion of the analog clock tree (clk pin to the latch
+clock at 50 %). Both bounds are written into flow/constraint.sdc as output
+delays, the earliest change against the rising edge and the latest arrival
+against the falling edge. The macro takes a 250 MHz clock with a duty cycle
+of 45 to 55 %, so the clock is declared with a high time of 1.8 ns, where
+the latest arrival binds, and flow/run.sh times the routed decoder at
+2.2 ns as well (CLOCK_HIGH_NS). The timing and line_setup benches run the
+clock high 45 % below a vdd of 1.7 V, 55 % above 1.9 V and 50 % between.
 
 ========================== ========= ==============================================
 Bound                      Value     Basis
 ========================== ========= ==============================================
 clk high time              1.8 to    45 to 55 % of 4.0 ns; the flow builds at
                            2.2 ns    1.8 ns and times both
-earliest change            0.370 ns  after the rise: largest rising-edge insertion
-                                     at the high-supply crossings (209.6 ps, fs,
-                                     85 C, 1.98 V, res high), latch hold (0 ps),
-                                     150 ps and 10 ps of insertion spread
-latest arrival             0.300 ns  before the fall: 550 ps line margin less the
-                                     smallest falling-edge insertion at the slow
-                                     low-supply crossings (260.7 ps, ss, 85 C,
-                                     1.62 V, res low, taken as 260 ps) and
-                                     10 ps of spread
-output load                60 fF     the far lines of a 500 um row carry 45 to
-                                     60 fF; every line takes 60 fF until the row
-                                     is placed
+earliest change            0.421 ns  after the rise: 261 ps of rising-edge
+                                     insertion, latch hold taken as 0, 150 ps of
+                                     margin and 10 ps of insertion spread
+latest arrival             0.112 ns  before the fall: 350 ps of line margin less
+                                     248 ps of falling-edge insertion, and 10 ps
+                                     of spread
+output load                48.5 to   each line's own: its wire (0.1 fF/um), the
+                           51.1 fF,  load that brings every line shorter than
+                           and 3 fF  480 um to 50 fF, and the latch input
 code and rst_n input delay 0.5 to    launched on the same rising edge by registers
                            2.0 ns    behind their own clock tree
 ========================== ========= ==============================================
 
-The line margin comes from bench/line_setup.sp, which moves both line
-directions to a set time before the latch opening and prints how far each
-switch-gate crossing moves against a run with the lines just after the
-close. A line that changes late in the closed phase leaves the latch still
-recovering from its kickback when it opens. At ss_cold (schematic, commit
-be3a576, 188 s of CPU time for the ten runs) the crossings moved:
+The figures behind the bounds come from the circuits of commit 7dfdb96
+(schematic with the extracted cs_array), each from one run:
+
+=================================== ========== ================================================
+Figure                              Value      Run
+=================================== ========== ================================================
+largest rising-edge insertion       260.7 ps   timing at ss, 85 C, 1.98 V (crossings/
+                                               dynamic.toml); 214.8 ps at ff_hot
+smallest falling-edge insertion     248.2 ps   timing at ff, -20 C, 1.62 V (crossings/
+                                               dynamic.toml); 331.4 ps at ss_cold
+latch hold                          -120.8 ps  latch_hold at ff_hot; the edge of its search,
+                                               taken as 0
+setup need (line_setup_ps)          325 ps     line_setup at ss_cold
+=================================== ========== ================================================
+
+The insertion is taken where the supply is the decoder's own: the rising
+edge at the high-supply crossings, where the decoder's fast Liberty corner
+(1.95 V) times the hold end, and the falling edge at the low-supply
+crossings, where its slow corner (1.60 V) times the setup end. Every
+process corner is taken at each supply. The rows tie the bounds to the
+circuits. clock_insertion_rise (<= 261 ps) holds the rising-edge insertion
+at ff_hot and at every high-supply crossing, clock_insertion_fall
+(>= 248 ps) the falling-edge insertion at ss_cold and at every low-supply
+crossing, line_margin (>= 350 ps) the latest line at its latch at ss_cold
+and the low-supply crossings, line_hold (>= 150 ps) the earliest line
+change after the close at ff_hot and the high-supply crossings, and
+line_shift (<= 1 ps at ss_cold) the setup need itself: the crossings must
+move less than 1 ps with the lines 350 ps before the opening. The
+crossings' rows are in crossings/dynamic.toml.
+
+bench/line_setup.sp moves both line directions to a set time before the
+latch opening and prints how far each switch-gate crossing moves against a
+run with the lines just after the close. line_setup_ps is the earliest
+arrival at which the move, and that of every earlier arrival, stays under
+1 ps. The latch needs its line that far ahead because the line passes four
+inverters (two that square the far lines' edges, then the data inverters)
+before it reaches the pass gates. At ss_cold (schematic, commit 7dfdb96,
+286 s of CPU time for the ten runs) the crossings moved:
 
 ============================ ================= ==================
 Line before the opening      Rising line (ps)  Falling line (ps)
 ============================ ================= ==================
-1000 ps                      0.30              0.29
-800 ps                       0.50              0.48
-700 ps                       0.64              0.60
-600 ps                       0.81              0.76
-550 ps                       0.92              0.85
-500 ps                       1.05              0.96
-400 ps                       1.40              1.25
-300 ps                       2.21              1.76
-200 ps                       8.71              3.39
+1000 ps                      0.000             0.000
+500 ps                       0.023             0.025
+400 ps                       0.075             0.016
+375 ps                       0.186             0.068
+350 ps                       0.404             0.099
+325 ps                       0.971             0.054
+300 ps                       1.963             0.138
+275 ps                       3.762             0.277
+250 ps                       11.292            0.226
 ============================ ================= ==================
 
-550 ps is the shortest tested margin that keeps the move under 1 ps, and
-the line_shift row holds it there (<= 1 ps at ss_cold). The rows
-clock_insertion_rise (<= 210 ps) and clock_insertion_fall (>= 260 ps) tie
-the SDC to the analog clock tree at ff_hot and ss_cold.
-crossings/dynamic.toml holds clock_insertion_rise and line_hold at every
-high-supply crossing, line_margin (>= 550 ps) at every low-supply crossing
-and clock_insertion_fall at the ss low-supply crossings. Only the maximum
-bound binds at the slow Liberty corner and only the minimum bound at the
-fast one, although both are applied at both.
+The setup need is 325 ps, and the line margin adds 25 ps to it. The cells
+whose line rises move more than those whose line falls.
 
-Every timing figure carries a 5 % derate, early and late. The outputs leave
-the decoder through sky130_fd_sc_hd__buf_2 cells, which the flow keeps at
-that size because the testbenches simulate the same cell at transistor
-level (bench/decoder_front.sp).
+The insertion comes from the clock tree of dac_core (doc/design_notes.rst,
+Clock), whose stages were sized so that the routed decoder meets both
+bounds (Flow). Every timing figure of the flow carries a 5 % derate, early
+and late.
 
 Latch hold
 ----------
 
-bench/latch_hold.sp drives the nineteen lines of dac_core from buf_2 cells
-through 20 fF, with the clock through the macro's own clock buffer. The
-lines are set while the latches are open, the clock rises once, and every
-other line then rises while the rest fall. A run passes when every switch
-gate stays within 10 mV of its level at the latch close (clk_cells at 50 %
-rising) until 0.8 ns after it, and every latch ends that time holding its
-state with at least 90 % of vdd between q and qb. The first run, with the
-lines about 250 ps after the close, must pass. Five halvings of -128 to
-128 ps follow, and the bench prints the time from the close to the earliest
-line at 50 % in the last run that passed (latch_hold_ps). The true hold
-lies up to 8 ps below the printed value.
+bench/latch_hold.sp drives the nineteen lines of dac_core from buf_6 cells,
+each into its own wire and load in dac_core, with the clock through the
+macro's own clock tree. The lines are set while the latches are open, the
+clock rises once, and every other line then rises while the rest fall. A
+run passes when every switch gate stays within 10 mV of its level at its
+latch's close (the latch clock at 50 % rising) until 0.8 ns after it, and
+every latch ends that time holding its state with at least 90 % of vdd
+between q and qb. The first run, with the lines well after the close, must
+pass. Five halvings of -128 to 128 ps follow, and the bench prints the time
+from the close to the earliest line at 50 % in the last run that passed
+(latch_hold_ps). The true hold lies up to 8 ps below the printed value.
 
-========= ============= ===========
-Corner    latch_hold_ps CPU time
-========= ============= ===========
-tt        -7.9          49 s
-ss_cold   -16.0         79 s
-ff_hot    -7.9          58 s
-========= ============= ===========
-
-The hold is negative because a line passes two inverters inside the latch
-before it reaches the write pair. A line that changes well after the close
-still pulls the held high side of the latch down by about 0.84 V at tt for
-about 250 ps, through its write device into the floating tail node, while
-the switch gates move 2 to 3 mV. The criterion is therefore placed on the
-switch gates and on the state at the end of the closed half period. The
-runs were made with the deck of commit 418a362 (schematic). The ss_cold run
-shared the machine with a function run and took 44 s of CPU time alone.
+At ff_hot the pass-gate latch of commit 7dfdb96 reads -120.8 ps (schematic,
+106 s of CPU time), the lower end of the search, so its hold lies at or
+below that. The window takes it as 0. A line reaches the pass gates only
+after four inverters, and the pass gates are closed by then.
 
 Flow
 ----
@@ -146,31 +157,26 @@ at both high times.
 The clock is a single buf_12 at the centre of the flops
 (flow/clock_tree.tcl), the inverters of the reset-to-one bits are set to
 inv_2 and the output cells to buf_6 (flow/output_cells.tcl). Each line
-drives 60 fF. flow/run.sh at commit 0a8ea80 (routed layout with extracted
-parasitics, 83 s wall time) gave:
+drives its own load (Line window). flow/run.sh at commit 591a137 (routed
+layout with extracted parasitics, about 2 minutes of wall time) gave:
 
 ======================== ========== ========== ========== ========== ======
 Figure                   slow,      slow,      fast,      fast,      Limit
                          1.8 ns     2.2 ns     1.8 ns     2.2 ns
 ======================== ========== ========== ========== ========== ======
-setup slack              -0.195 ns  0.205 ns   0.957 ns   1.357 ns   >= 0
-hold slack               0.360 ns   0.360 ns   0.070 ns   0.070 ns   >= 0
+setup slack              0.039 ns   0.439 ns   1.154 ns   1.554 ns   >= 0
+hold slack               0.380 ns   0.380 ns   0.006 ns   0.006 ns   >= 0
 route violations         0                                           0
 ======================== ========== ========== ========== ========== ======
 
-The flow_setup row is not met at a 45 % duty cycle with the present window
-bounds. The latest line is t7 at the slow corner: 0.38 ns of clock,
-0.85 ns from clk to Q of the reset flop, 0.12 ns in the inverter of its
-reset-to-one bit and 0.35 ns in the buf_6 output cell, 1.695 ns against
-1.500 ns (1.8 ns less 0.300 ns). The setup end would need 0.195 ns more,
-that is a latest arrival 0.105 ns before the clk fall in place of 0.300 ns.
-The earliest line is b1 at the fast corner: 0.12 ns of clock, 0.21 ns from
-clk to Q and 0.11 ns in the output cell, 0.440 ns against 0.370 ns, so the
-hold end keeps 0.070 ns. The clk high time moves only the setup end,
-because the earliest change counts from the rise, so 2.2 ns is never the
-worse of the two. The window's bounds are derived again from the new clock
-tree of the cells, and the line loads of the drawn row replace the 60 fF
-then (doc/design_notes.rst, Decoder).
+The latest line is t2 at the slow corner, 1.329 ns from the clk pin to its
+output cell and 1.649 ns at the port against 1.688 ns (1.8 ns less
+0.112 ns). The earliest line is t15 at the fast corner, 0.321 ns to its
+output cell and 0.427 ns at the port against 0.421 ns. The clk high time
+moves only the setup end, because the earliest change counts from the
+rise, so 2.2 ns is never the worse of the two. The stock flow's hold repair
+cannot lengthen a path ending in a fixed output cell, so the hold end is
+met by the clock insertion, not by the flow.
 
 Clock-to-output in the testbenches
 ----------------------------------
@@ -193,35 +199,30 @@ arrivals count from the clk rise, so they are the same at both high times.
 ========= ========= =============== ==========================================
 Corner    tclkq     Lines           Taken as
 ========= ========= =============== ==========================================
-slow      1.343 ns  1.141-1.343 ns  latest over all lines, ss_n40C_1v60
-fast      0.328 ns  0.328-0.385 ns  earliest over all lines, ff_n40C_1v95
-typical   0.648 ns  0.553-0.648 ns  latest over all lines, tt_025C_1v80
+slow      1.329 ns  1.117-1.329 ns  latest over all lines, ss_n40C_1v60
+fast      0.321 ns  0.321-0.383 ns  earliest over all lines, ff_n40C_1v95
+typical   0.644 ns  0.543-0.644 ns  latest over all lines, tt_025C_1v80
 ========= ========= =============== ==========================================
 
-These are the values of commit 0a8ea80. The timing bench figures below
-were taken with the decoder of commit c8ce3bb (buf_2 output cells, 25 fF of
-load in the flow, slow 1.346 ns, fast 0.307 ns, typical 0.654 ns) and were
-not repeated with the buf_6 output cells.
+These are the values of commit 591a137. The timing bench on commit
+7dfdb96 (schematic, the decoder timing of 49729be, 2 to 9 ps later) gave:
 
-The timing bench (schematic, commit 57df52f, the decoder timing of c8ce3bb)
-gave:
-
-=============================== ======== ======== ======== =================
+=============================== ======== ======== ======== ==================
 Figure                          tt       ss_cold  ff_hot   Row
-=============================== ======== ======== ======== =================
-line_margin_ps                  1384.8   680.4    1647.7   >= 550, ss_cold
-line_hold_ps                    490.4    1073.8   274.4    >= 150, ff_hot
-clock_insertion_rise_ps         196.1    262.5    164.3    <= 210, ff_hot
-clock_insertion_fall_ps         206.9    286.4    176.5    >= 260, ss_cold
-skew_ps                         1.29     2.15     0.91     <= 3
-CPU time of the run             68 s     86 s     74 s
-=============================== ======== ======== ======== =================
+=============================== ======== ======== ======== ==================
+line_margin_ps                  1471.3   591.2    1921.5   >= 350, ss_cold
+line_hold_ps                    414.4    975.8    210.1    >= 150, ff_hot
+clock_insertion_rise_ps         259.2    354.6    214.8    <= 261, ff_hot
+clock_insertion_fall_ps         248.7    331.4    212.4    >= 248, ss_cold
+skew_ps                         1.05     1.38     1.13     <= 3
+CPU time of the run             110 s    133 s    129 s
+=============================== ======== ======== ======== ==================
 
-line_hold_ps is the smallest time from the latch clock (clk_cells) at 50 %
-rising to the first line change at a latch input after it, each line
-taken against the close of its own clk rise. The function bench at ss_cold with the
-same decoder gave 0 wrong codes (worst code error 0.026 LSB, 251 s CPU
-time).
+line_hold_ps is the smallest time from the latch clock at 50 % rising to
+the first line change at a latch input after it, each line taken against
+the close of its own clk rise. The function bench on the same commit
+gave 0 wrong codes at ss_cold (worst code error 0.021 LSB, 600 s of CPU
+time) and at ff_hot (0.047 LSB, 627 s).
 
 Logic bench
 -----------

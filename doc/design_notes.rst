@@ -147,17 +147,17 @@ Thin-oxide transients
    an 80 ps input edge (probe deck, not committed).
 
 Clock
-   The clk pin drives six inverters, whose small stages carry as much
-   dummy gate again as load so that they overshoot little, then a feed
-   inverter and 250 um of 1.2 um met3 to the middle of the row, where a
-   24/12 um inverter drives the spine both ways. Every latch is at most
+   The clk pin drives two inverters (2/1 um, then 5/2.5 um), then a 14/7 um
+   feed inverter and 250 um of 1.2 um met3 to the middle of the row, where a
+   26/13 um inverter drives the spine both ways. Every latch is at most
    half a row from the spine driver and has its own clock inverter for
    clkb. No series resistor is left in the path. The spine carries an
-   estimated 1.0 ohm and 5 fF for each 26 um cell pitch, and the latch
-   clocks open within 0.89 ps (ss_cold) and 1.02 ps (ff_hot) of each other
-   (timing bench, commit d3fcc5c). The inverters ahead of the feed set the
-   insertion, which centres the latch window on the decoder's present lines
-   at 45 and 55 % duty cycle (Duty cycle and the line window, below).
+   estimated 1.0 ohm and 5 fF for each 26 um cell pitch. The insertion
+   places the latch window on the decoder's lines at 45 and 55 % duty cycle
+   (doc/decoder.rst, Line window). Four more delay stages, with gate loads
+   that slowed their edges, stood ahead of the feed until commit 0d39ff1;
+   they put the latch close within 6 ps of the earliest line at ff_hot
+   (Latch close at the earliest line, under Decoder).
 
    Attempts that did not keep the overshoot within the rule: a 32/16 um
    spine inverter (39 mV over vdd on the spine and 52 mV at ss_cold), a
@@ -296,41 +296,112 @@ Timing budget
 Duty cycle and the line window
    The macro accepts a clock high 45 to 55 % of the period. The timing and
    line_setup benches run it high 45 % below 1.7 V, 55 % above 1.9 V and
-   50 % between. With the row's line loads and the decoder's present line
-   delays, the far lines at ss_cold reach their latches with a slow edge,
-   and the latch needs them about 450 ps ahead of the opening there: with
-   the two farthest lines 400 ps ahead the crossings move 2.0 ps, at
-   500 ps 0.05 ps and at 550 ps 0.025 ps (line_setup, ss_cold). The clock
-   insertion is set to give them that. The latch itself takes a line change
-   up to 120 ps before its close at ff_hot (latch_hold, ff_hot, the edge of
-   the bench's search). The window that the decoder's constraints must be
-   derived from, on commit d3fcc5c:
+   50 % between. The window's bounds, the rows tied to them and the runs
+   behind each figure are in doc/decoder.rst (Line window). On the circuits
+   of commit d3fcc5c the latch closed 392 ps after the clk rise at ff_hot,
+   only 6 ps before the earliest line changed (line_hold 5.6 ps against
+   150 ps, and 4.3 ps at the fs, 85 C, 1.98 V crossing), while it opened 943 ps after the
+   latest line at ss_cold, where the latch needs about 325 ps. The clock
+   tree was cut to put that spare time on the hold side (Clock).
 
-   ==========================================  =======  =======  ==========================
-   Figure                                      ss_cold  ff_hot   Crossings, the binding one
-   ==========================================  =======  =======  ==========================
-   clk pin rise to latch close (insertion)     679 ps   392 ps   449 ps, largest at vdd
-                                                                 1.98 V (fs, 85 C)
-   clk pin fall to latch opening (insertion)   675 ps   393 ps   562 ps, smallest at vdd
-                                                                 1.62 V (fs, -20 C)
-   latch openings, spread over the row         0.89 ps  1.02 ps
-   line at its latch to the opening            580 ps   1911 ps  517 ps, smallest at vdd
-                                                                 1.62 V (sf, -20 C, vddio
-                                                                 3.63 V)
-   latch close to the first line change        685 ps   64 ps    4.3 ps, smallest at vdd
-                                                                 1.98 V (fs, 85 C)
-   ==========================================  =======  =======  ==========================
-
-   The rows clock_insertion_rise (210 ps) and line_hold (150 ps) fail at
-   ff_hot with these figures, and clock_insertion_fall and line_margin are
-   met, all four with the limits the decoder's present constraints assume.
+Line loads
+   Into the 4.3 fF of the nearest line (t5) the decoder's buf_6 output cell
+   put 2.059 V on the line at ff_hot and 2.089 V at the fs, 85 C, 1.98 V
+   crossing, and the latch's dd node behind it reached 2.057 V at ff_hot
+   (timing bench, commit dacd4ae). The cell's fast internal edge couples
+   through its output stage into a line too light to hold it. A probe deck
+   of one buf_6, line and latch at that crossing read 2.096 V on 4.3 fF of
+   line, 2.079 V on 12 fF, 2.057 V on 25 fF, 2.035 V on 51 fF and 2.026 V
+   on 4.3 fF with a further 54 fF of MIM capacitor at the cell. The kit's
+   smaller buffers were no better on a short line (buf_1 read 2.058 V on
+   4.3 fF). Every line shorter than 480 um now carries a MIM capacitor at
+   its decoder end that brings it to 50 fF, the load of the farthest line.
+   The latest line is a far one, so the setup end does not move, and the
+   near lines now change later at the fast corner, which helps the hold
+   end.
 
 Thin-oxide rule at the crossings
-   At the fast-pfet, hot, high-supply crossing (fs, 85 C, vdd 1.98 V) the
-   timing bench reads 2.057 V and 102 ps on the thin-oxide rule, against
-   2.049 V and 93 ps at ff_hot; the oxide rows hold ff_hot only, so the
-   crossing is not held by a row (crossed configuration, timing bench,
-   commit d3fcc5c).
+   At the fs, 85 C, 1.98 V crossing the timing bench read 2.057 V and 102 ps
+   on commit d3fcc5c. With the line loads the peak there moved to the
+   latch's pass-gate nodes, which the clock kicks at every close: the clk
+   rise couples into the held-high node through the input pfet's gate, and
+   the hold pfet pulls it back only once the latch's own clkb has fallen,
+   so the excursion lasts about as long as the clock edge at the latch
+   plus the clock inverter's delay. Attempts at that crossing (timing
+   bench, each on the shortened clock tree and the line loads):
+
+   ==========================================================  =========  =======  ===========
+   Change                                                      Peak (V)   Time     Rise
+                                                                          (ps)     insertion
+   ==========================================================  =========  =======  ===========
+   none (two inverters ahead of the 8/4 um feed, 24/12 spine)  2.052      101.8    288.9 ps
+   hold gates 0.84 to 1.2 um                                   2.045      103.7    291.3 ps
+   latch clock inverter 6/3 to 8/4 um                          2.054      105.8    302.6 ps
+   input stage's gate load removed                             2.052      101.9    276.1 ps
+   and clk_delay 4/2, feed 12/6 um                             2.051      99.0     269.4 ps
+   and hold gates 1.2 um                                       2.046      100.8    271.7 ps
+   and clk_input 2/1, clk_delay 5/2.5, feed 14/7 um            2.046      100.0    235.7 ps
+   and spine 28/14 um                                          2.050      92.9     228.1 ps
+   spine 26/13 um (kept)                                       2.047      96.1     231.6 ps
+   ==========================================================  =========  =======  ===========
+
+   A sharper clock edge shortens the excursion and raises its peak, and the
+   wider hold gates lower the peak. The kept circuit (commit 0d39ff1) meets
+   the rule at ff_hot (2.044 V, 88.8 ps) and at the fs, 85 C, 1.98 V
+   crossing of signoff/crossed.toml (2.047 V, 96.1 ps), and its peak at
+   every crossing there (timing bench, commit 7dfdb96). The oxide rows
+   hold these. With the new clock and hold gates, ten fixed-seed samples at
+   ss_cold spread 5.30 to 8.32 ps (skew_mismatch row 9.5 ps, timing bench,
+   commit 7dfdb96, 1 313 s of CPU time for the nominal run and the ten
+   samples), against 6.54 to 9.20 ps before.
+
+   The rule is not met everywhere (timing bench on commit 7dfdb96,
+   signoff/crossed.toml and crossings/dynamic.toml):
+
+   ==================================  ==========  =========  =================================
+   Crossing                            Peak (V)    Time (ps)  Node
+   ==================================  ==========  =========  =================================
+   ss, -20 C, 1.98 V                   2.062       111.0      drive_n, drive_p; sample nodes
+   ss, 85 C, 1.98 V                    2.059       109.2      drive_n, drive_p; sample nodes
+   sf, -20 C, 1.98 V                   2.072       99.9       drive_n, drive_p
+   sf, 85 C, 1.98 V                    2.064       98.5       drive_n, drive_p
+   fs, -20 C, 1.98 V                   2.057       93.8       dd
+   ff, -20 C, 1.98 V                   2.058       84.2       q, qb
+   ss_cold, every 1.62 V crossing      1.69-1.71   115-171    sample nodes
+   ==================================  ==========  =========  =================================
+
+   Where the nfets are slow at 1.98 V the driver's drive nodes overshoot
+   by 78 to 92 mV on each edge, even before the first clock edge of the
+   bench, so the driver's cross-coupled pair, and not the clock, sets the
+   peak there; the driver was not changed here and was not run at those
+   crossings before. At the cold, fast-pfet crossings the latch's own q,
+   qb (ff) and dd (fs) nodes go 77 mV over, on their sharpest edges. At 1.62 V the same pass-gate kick at the close stays
+   20 mV beyond the rail for 115 to 171 ps because the clock edge at the
+   latch is slower, although the node never comes within 0.3 V of 2.05 V.
+   The changes of the clock edge above moved it from 142 to 138 ps at
+   fs, -20 C, 1.62 V, so a sharper edge alone will not reach 100 ps there.
+   Cutting the kick itself needs clk and clkb to switch together at each
+   latch, or a pass gate whose two halves kick equally at the close, and
+   either change of the latch must be run against skew_mismatch again. No
+   row holds the rule where the table shows it unmet.
+
+Wrong-way pre-shoot
+   The output's wrong-way move before a full-scale step rose from 1.46 to
+   2.68 LSB at ss_cold and from 0.31 to 1.23 LSB at tt with the pass-gate
+   latch and its clock (timing bench, commit d3fcc5c). At ss_cold the
+   driver's drive_n falls from 1.41 to 0.08 V within 50 ps of the latch's
+   q, but drive_p, which only the cross-coupled pfet pulls up once
+   drive_n is low, takes another 100 ps to rise from 0.15 to 1.50 V. The
+   rising switch gate starts on drive_n while the falling one waits for drive_p, so for
+   about 100 ps both switches conduct, and the falling gate is kicked
+   28 mV above vhi through the pull-up that has just turned off. The
+   neutralizing pfets cancel that kick only when the two drive nodes move
+   together. The output first moves 6 mV the right way and then 3 mV the
+   wrong way before it crosses (the timing bench's saved q, drive_p,
+   drive_n and gates of t1 and b0 at ss_cold, commit dacd4ae). A mend would balance the driver's
+   two drive edges, which moves the skew and the crossing spread, so it
+   was not made here. The pre-shoot is 2.58 LSB at ss_cold, 1.32 LSB at tt
+   and 0.69 LSB at ff_hot on commit 7dfdb96 (timing bench).
 
 Bias
 ----
@@ -888,10 +959,52 @@ Duty cycle and the row's line load
    Reset flops with more drive do not help. From an ideal clock at
    ss_n40C_1v60 into a buf_4 and 60 fF, dfrtp_1 takes 1.090 ns, dfrtp_2
    1.172 ns and dfrtp_4 1.386 ns, and even a flop without reset (dfxtp_2)
-   1.046 ns (OpenSTA on the kit's Liberty). flow_setup stays at -0.195 ns
-   until the window's bounds are derived again from the new clock tree of
-   the cells: the setup end needs 0.195 ns more, and the hold end keeps
-   0.070 ns.
+   1.046 ns (OpenSTA on the kit's Liberty). flow_setup stayed at
+   -0.195 ns until the window's bounds were derived again from the new
+   clock tree of the cells (Window derived again for 45 % duty cycle).
+
+Latch close at the earliest line
+   With the clock tree of commit d3fcc5c (six inverters ahead of the feed,
+   each small stage loaded with as much gate again) the latch close came
+   392 ps after the clk rise at ff_hot and 449 ps at the fs, 85 C, 1.98 V
+   crossing, and the earliest line reached its latch only 5.6 ps after the
+   close at ff_hot (timing bench, commit dacd4ae). Those stages had been
+   added to give the far lines' slow edges 450 ps before the opening at
+   ss_cold, and the buf_6 output cells then took that need away. With four stages
+   removed and the feed and spine strengthened (Clock), the rising-edge
+   insertion is 214.8 ps at ff_hot and at most 260.7 ps at the high-supply
+   crossings (ss, 85 C, 1.98 V), and line_hold reads 210.1 ps at ff_hot and
+   at least 186.2 ps at those crossings (timing bench, commit 7dfdb96).
+
+Window derived again for 45 % duty cycle
+   The bounds of doc/decoder.rst (Line window) replace those of commit
+   0a8ea80, and flow_setup is met: 0.039 ns of setup slack at the slow
+   corner with the clock high 1.8 ns and 0.006 ns of hold slack at the
+   fast corner (flow/run.sh, commit 591a137). Three settings were tried on
+   the way, each a whole flow run:
+
+   ==========================================  ==============  =============
+   Bounds (close, opening, line margin)         Setup slack     Hold slack
+   ==========================================  ==============  =============
+   300 ps, 350 ps, 400 ps (first estimate)      0.091 ns        -0.034 ns
+   250 ps, 270 ps, 400 ps                       -0.004 ns       0.018 ns
+   250 ps, 270 ps, 375 ps (commit 49729be)      0.028 ns        0.018 ns
+   261 ps, 248 ps, 350 ps (commit 591a137)      0.039 ns        0.006 ns
+   ==========================================  ==============  =============
+
+   The stock flow's hold repair found 19 endpoints short in the first run
+   and could not mend them, because each path ends in a fixed buf_6
+   output cell, so the clock insertion was lowered instead (Clock). The
+   third setting took the falling-edge insertion from the slow and fs
+   crossings only. The full sweep of crossings/dynamic.toml then found the
+   opening earliest at ff, -20 C, 1.62 V (248.2 ps) and the close latest at
+   ss, 85 C, 1.98 V (260.7 ps), so the bounds were widened to those, and
+   the line margin was brought to the setup need (325 ps) and 25 ps.
+   Both ends now keep less than 40 ps. The routed decoder's latest line at
+   the slow corner and its earliest at the fast corner lie 1.22 ns apart,
+   and the clock tree gives none of that back: its smallest falling-edge
+   insertion at 1.62 V lies 12.5 ps below its largest rising-edge
+   insertion at 1.98 V.
 
 False spur at 95.70 MHz
    With buf_6 output cells into the 20 fF lines that the testbenches then

@@ -680,3 +680,70 @@ is not built yet. Their fixes are in the plan, and no run covers them.
        0.7 us, so a 200 ns aim cannot be met without a fast-charge path.
      - The wake-up row is set at 1 us, with an aim of 500 ns.
      - Not built, as P2.
+
+Line window and thin-oxide rule at the crossings
+------------------------------------------------
+
+The rows below close the decoder's line window on the new cells and hold
+the thin-oxide rule at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E3
+     - serious
+     - With the clock high 1.8 ns the routed decoder's latest line missed
+       the old setup end by 0.195 ns, while the six-inverter clock tree of
+       the cells closed the latches 392 ps after the clk rise at ff_hot,
+       only 6 ps before the earliest line changed.
+     - The window is derived again from the new clock tree, the latch's
+       hold and setup need and a stated margin (doc/decoder.rst, Line
+       window): earliest change 0.421 ns after the rise, latest arrival
+       0.112 ns before the fall. The clock tree keeps two inverters ahead
+       of a stronger feed and spine, so the spare time moves from the setup
+       end to the hold end. line_setup prints the setup need.
+     - flow bench (commit 591a137): setup slack 0.039 ns, hold slack
+       0.006 ns, 0 route violations. timing bench (commit 7dfdb96, decoder
+       timing of 49729be): line_hold 210.1 ps at ff_hot and 186.2 to
+       232.3 ps at the high-supply crossings, line_margin 591.2 ps at
+       ss_cold and 570.8 to 603.5 ps at the low-supply crossings, rising
+       insertion at most 260.7 ps, falling at least 248.2 ps. line_setup at
+       ss_cold: setup need 325 ps, 0.40 ps of move at 350 ps.
+   * - E9, P1
+     - moderate, serious
+     - At the fs, 85 C, 1.98 V crossing the timing bench read 2.057 V and
+       102 ps, and no row held a crossing. With buf_6 output cells the
+       nearest line reached 2.059 V at ff_hot.
+     - Every line shorter than 480 um carries a MIM load that brings it to
+       50 fF; the clock edge at the latches is sharper and the latch's hold
+       gates are 1.2 um, which shortens and lowers the pass-gate kick at
+       the close (doc/design_notes.rst, Line loads and Thin-oxide rule at
+       the crossings). oxide_peak holds every crossing of
+       signoff/crossed.toml, oxide_time its fs, 85 C, 1.98 V crossing, and
+       crossings/dynamic.toml holds both where they are met.
+     - timing bench (commit 7dfdb96): oxide_peak 2.044 V and oxide_time
+       88.8 ps at ff_hot; 2.047 V and 96.1 ps at fs, 85 C, 1.98 V. Not met
+       at six other 1.98 V crossings of crossings/dynamic.toml (peaks
+       2.057 to 2.072 V, mostly on the driver's drive nodes where the
+       nfets are slow), nor in duration at 1.62 V (115 to 171 ps) and at ss, 1.98 V
+       (109 and 111 ps); doc/design_notes.rst, Thin-oxide rule at the
+       crossings. skew_mismatch after the change: 5.30 to 8.32 ps over
+       ten samples at ss_cold.
+   * - P3
+     - serious
+     - The SDC gave every line 60 fF and its bounds rested on the old clock
+       tree.
+     - Each line's own load in the SDC (wire, MIM load and latch input,
+       48.5 to 51.1 fF and 3 fF); the bounds and the rows
+       clock_insertion_rise (<= 261 ps), clock_insertion_fall (>= 248 ps),
+       line_margin (>= 350 ps), line_hold (>= 150 ps) and line_shift
+       (<= 1 ps at 350 ps) derived together.
+     - flow bench and timing bench as E3; the sweep of
+       crossings/dynamic.toml timing (17 runs, 109 to 161 s of CPU time
+       each) gives the insertion at every crossing.
