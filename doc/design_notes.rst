@@ -998,6 +998,19 @@ Model bench run time
    tt, and the short bench takes 416, 420 and 393 s of CPU time at tt,
    ss_cold and ff_hot (commit abef70b), on a machine shared with other runs.
 
+Circuit fault through the model
+   The fault dummy_load_on_one_gate_model failed to fail the model_spur
+   row in CI at commit dacd4ae. With the dummies on vcommon, the thermometer
+   cells' dummies are 0.42 um wide, so moving one of them from gn to gp
+   barely moves those cells, and the binary cells it does move weigh 1 to
+   8 LSB of 255. The model's 21.48 MHz spur moved only from -92.24 to
+   -89.67 dBc, while the spread of its cell delays grew from 1.097 to
+   8.145 ps (model_blocks bench at tt, commit dacd4ae circuits, the fault
+   in a patched copy; 1.218 ps without the fault at ss_cold). The model's
+   delays now have their own project row, model_delay_spread, at the skew
+   row's 3 ps, and the fault is caught on it. The model_spur row stays at
+   -70 dBc.
+
 Trim
 ----
 
