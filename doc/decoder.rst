@@ -74,7 +74,7 @@ smallest falling-edge insertion     248.2 ps   timing at ff, -20 C, 1.62 V (cros
                                                dynamic.toml); 331.4 ps at ss_cold
 latch hold                          -120.8 ps  latch_hold at ff_hot; the edge of its search,
                                                taken as 0
-setup need (line_setup_ps)          325 ps     line_setup at ss_cold
+setup need (line_setup_ps)          325 ps     line_setup at ss_cold (commit 591a137)
 =================================== ========== ================================================
 
 The insertion is taken where the supply is the decoder's own: the rising
@@ -98,8 +98,8 @@ run with the lines just after the close. line_setup_ps is the earliest
 arrival at which the move, and that of every earlier arrival, stays under
 1 ps. The latch needs its line that far ahead because the line passes four
 inverters (two that square the far lines' edges, then the data inverters)
-before it reaches the pass gates. At ss_cold (schematic, commit 7dfdb96,
-286 s of CPU time for the ten runs) the crossings moved:
+before it reaches the pass gates. At ss_cold (schematic, commit 591a137,
+265 s of CPU time for the ten runs) the crossings moved:
 
 ============================ ================= ==================
 Line before the opening      Rising line (ps)  Falling line (ps)
@@ -204,23 +204,26 @@ fast      0.321 ns  0.321-0.383 ns  earliest over all lines, ff_n40C_1v95
 typical   0.644 ns  0.543-0.644 ns  latest over all lines, tt_025C_1v80
 ========= ========= =============== ==========================================
 
-These are the values of commit 591a137. The timing bench on commit
-7dfdb96 (schematic, the decoder timing of 49729be, 2 to 9 ps later) gave:
+These are the values of commit 591a137. The timing bench with them
+(schematic, commit 591a137 at ss_cold and ff_hot, and commit 7dfdb96 with
+the decoder timing of 49729be at tt) gave:
 
 =============================== ======== ======== ======== ==================
 Figure                          tt       ss_cold  ff_hot   Row
 =============================== ======== ======== ======== ==================
-line_margin_ps                  1471.3   591.2    1921.5   >= 350, ss_cold
-line_hold_ps                    414.4    975.8    210.1    >= 150, ff_hot
+line_margin_ps                  1471.3   600.2    1923.6   >= 350, ss_cold
+line_hold_ps                    414.4    969.9    209.1    >= 150, ff_hot
 clock_insertion_rise_ps         259.2    354.6    214.8    <= 261, ff_hot
 clock_insertion_fall_ps         248.7    331.4    212.4    >= 248, ss_cold
 skew_ps                         1.05     1.38     1.13     <= 3
-CPU time of the run             110 s    133 s    129 s
+oxide_peak_v                    1.872    1.713    2.044    <= 2.05, ff_hot
+oxide_time_ps                   112.4    170.7    88.8     <= 100, ff_hot
+CPU time of the run             135 s    110 s    118 s
 =============================== ======== ======== ======== ==================
 
 line_hold_ps is the smallest time from the latch clock at 50 % rising to
 the first line change at a latch input after it, each line taken against
-the close of its own clk rise. The function bench on the same commit
+the close of its own clk rise. The function bench on commit 7dfdb96
 gave 0 wrong codes at ss_cold (worst code error 0.021 LSB, 600 s of CPU
 time) and at ff_hot (0.047 LSB, 627 s).
 

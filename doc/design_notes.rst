@@ -980,8 +980,8 @@ Window derived again for 45 % duty cycle
    The bounds of doc/decoder.rst (Line window) replace those of commit
    0a8ea80, and flow_setup is met: 0.039 ns of setup slack at the slow
    corner with the clock high 1.8 ns and 0.006 ns of hold slack at the
-   fast corner (flow/run.sh, commit 591a137). Three settings were tried on
-   the way, each a whole flow run:
+   fast corner (flow/run.sh, commit 591a137). Four settings were run, each
+   a whole flow run:
 
    ==========================================  ==============  =============
    Bounds (close, opening, line margin)         Setup slack     Hold slack
@@ -995,8 +995,9 @@ Window derived again for 45 % duty cycle
    The stock flow's hold repair found 19 endpoints short in the first run
    and could not mend them, because each path ends in a fixed buf_6
    output cell, so the clock insertion was lowered instead (Clock). The
-   third setting took the falling-edge insertion from the slow and fs
-   crossings only. The full sweep of crossings/dynamic.toml then found the
+   second and third settings took the insertion from spot runs at fs,
+   -20 C, 1.62 V and fs, 85 C, 1.98 V, where the earlier sweep had found
+   the ends. The full sweep of crossings/dynamic.toml then found the
    opening earliest at ff, -20 C, 1.62 V (248.2 ps) and the close latest at
    ss, 85 C, 1.98 V (260.7 ps), so the bounds were widened to those, and
    the line margin was brought to the setup need (325 ps) and 25 ps.

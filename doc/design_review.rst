@@ -713,8 +713,12 @@ the thin-oxide rule at the crossings.
        timing of 49729be): line_hold 210.1 ps at ff_hot and 186.2 to
        232.3 ps at the high-supply crossings, line_margin 591.2 ps at
        ss_cold and 570.8 to 603.5 ps at the low-supply crossings, rising
-       insertion at most 260.7 ps, falling at least 248.2 ps. line_setup at
-       ss_cold: setup need 325 ps, 0.40 ps of move at 350 ps.
+       insertion at most 260.7 ps, falling at least 248.2 ps. With the
+       decoder timing of 591a137: line_hold 209.1 ps at ff_hot and 185.4 ps
+       at ss, 85 C, 1.98 V, line_margin 600.2 ps at ss_cold. line_setup at
+       ss_cold (commit 591a137): setup need 325 ps, 0.40 ps of move at
+       350 ps. function (commit 7dfdb96): 0 wrong codes at ss_cold and
+       ff_hot; settle (commit 591a137): 0.571 ns at ss_cold.
    * - E9, P1
      - moderate, serious
      - At the fs, 85 C, 1.98 V crossing the timing bench read 2.057 V and
