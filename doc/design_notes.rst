@@ -373,8 +373,10 @@ Thin-oxide rule at the crossings
    Where the nfets are slow at 1.98 V the driver's drive nodes overshoot
    by 78 to 92 mV on each edge, even before the first clock edge of the
    bench, so the driver's cross-coupled pair, and not the clock, sets the
-   peak there; the driver was not changed here and was not run at those
-   crossings before. At the cold, fast-pfet crossings the latch's own q,
+   peak there. The driver was not changed here: on commit dacd4ae the
+   same bench put its drive nodes at 2.070 V (sf, -20 C, 1.98 V) and
+   2.056 V (ss, 85 C, 1.98 V), under the nearest line's 2.086 and 2.088 V,
+   and the line_hold there read -27.8 and -94.2 ps. At the cold, fast-pfet crossings the latch's own q,
    qb (ff) and dd (fs) nodes go 77 mV over, on their sharpest edges. At 1.62 V the same pass-gate kick at the close stays
    20 mV beyond the rail for 115 to 171 ps because the clock edge at the
    latch is slower, although the node never comes within 0.3 V of 2.05 V.
