@@ -737,8 +737,11 @@ the thin-oxide rule at the crossings.
        2.057 to 2.072 V, mostly on the driver's drive nodes where the
        nfets are slow), nor in duration at 1.62 V (115 to 171 ps) and at ss, 1.98 V
        (109 and 111 ps); doc/design_notes.rst, Thin-oxide rule at the
-       crossings. skew_mismatch after the change: 5.30 to 8.32 ps over
-       ten samples at ss_cold.
+       crossings. After the change (commit 7dfdb96): skew_mismatch 5.30 to
+       8.32 ps over ten samples at ss_cold, latch_margin 1600.0 to
+       1601.5 mV over ten samples at ss_cold, and sfdr49 at ss_cold a
+       circuit-only spur of -73.87 dBc (bin 19) with an SFDR of
+       56.44 dBc.
    * - P3
      - serious
      - The SDC gave every line 60 fF and its bounds rested on the old clock
