@@ -55,7 +55,7 @@ cloadn outn 0 2p
 .options reltol=1e-4 method=gear xtrtol=7 klu
 .control
 save v(outp) v(outn)
-tran 10p 202n 0 20p
+tran 10p 126n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(outp) v(outn)

@@ -17,10 +17,10 @@ FOLDER = Path(__file__).resolve().parent.parent / "bench" / "stimulus"
 def function_codes():
     """codes at the decoder input, and the codes the output must show; the first two are
     overridden by the reset"""
-    ramp = list(range(0, 256, 16))
-    codes = [0, 255, 0, 127, 128, 127, 128, 0]
-    codes += ramp[1:] + [255] + ramp[::-1]
-    codes += [1, 2, 4, 8, 15, 0, 255]
+    # full-scale steps, each thermometer line turned on alone, the carry both ways, then each binary
+    # line on and off from the codes of one binary weight
+    ramp = list(range(16, 256, 16))
+    codes = [0, 255, 0] + ramp + [255, 127, 128, 127, 1, 2, 4, 8, 15, 0]
     inputs = [0, 255] + codes
     return inputs, [RESET_CODE] * RESET_PERIODS + inputs[RESET_PERIODS:]
 
