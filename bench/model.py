@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,6 +17,7 @@ from model_params import (CELLS, FULL_SCALE_LSB, NAMES, RAIL_GRID, RAIL_POINTS, 
                           SETTLING, WEIGHTS, area_start, cell_admittance, cell_currents, code_lines, fit_delays,
                           fit_rail_shape, fit_settling, normalized_step, switching_events, write_parameters)
 from model_tone import ModelError, compile_model, model_tone, tone_figures  # noqa: E402
+from shared_run import RunError, simulate, tone_deck  # noqa: E402
 from wrdata import DataError, read_table  # noqa: E402
 
 PERIOD = 4e-9
@@ -34,10 +34,6 @@ DEFAULTS = [".param vdd=1.8 vddio=3.3 iref=50u"]
 BLOCKS = ["spice/dac_cell.sp", "spice/dac_core.sp", "bench/supplies.sp", "bench/trim16.sp"]
 MACRO = ["xdut t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 clk iref",
          "+ trim4 trim3 trim2 trim1 trim0 outp outn vdd vddio 0 dac_core"]
-
-
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|"
-                     r"unable to open input file|^undefined parameter")
 
 
 class SimulationError(RuntimeError):
@@ -275,51 +271,22 @@ def read_steps(path, patterns, tau_output):
     return delays, settling, gate_to_current, rail
 
 
-# the transistors' own tones: the sfdr benches' decks, each run once here
+# the transistors' own tones: the sfdr benches' decks; the 21.48 MHz one is the sfdr bench's own run
 
 TONES = {11: "bench/sfdr.sp", 49: "bench/sfdr49.sp"}
 
 
-def tone_deck(source):
-    """the deck at source with the header ahead of its decoder delay and every include made absolute,
-    and the name of the data file it writes"""
-    text = (ROOT / source).read_text()
-    front = (ROOT / "bench/decoder_front.sp").read_text().replace("$ROOT", str(ROOT))
-    (folder() / "decoder_front.sp").write_text(front)
-    out = []
-    for line in text.splitlines():
-        if line.startswith(".param tclkq"):
-            out += [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", line]
-        elif line.startswith(".include bench/decoder_front.sp"):
-            out.append(f".include {folder() / 'decoder_front.sp'}")
-        elif line.startswith(".include "):
-            out.append(f".include {ROOT / line.split()[1]}")
-        else:
-            out.append(line)
-    if not any(line.startswith(".include " + os.environ["SIGNOFF_HEADER"]) for line in out):
-        raise SimulationError(f"{source} has no .param tclkq line to place the header before")
-    written = re.findall(r"(?m)^wrdata\s+(\S+)", text)
-    if len(written) != 1:
-        raise SimulationError(f"{source} writes {len(written)} wrdata files, not one")
-    return "\n".join(out) + "\n", written[0]
-
-
-def ngspice(name, text):
-    path = folder() / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=folder(),
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder() / f"{name}.log").write_text(log)
-    if done.returncode != 0 or FAILURE.search(log):
-        raise SimulationError(f"ngspice failed in {name}, see {folder() / name}.log")
-    return log
-
-
 def run_decks(decks):
-    """the named decks, PARALLEL at a time in the order given; their logs by name"""
+    """the named decks with the files each writes, PARALLEL at a time in the order given; their logs by name.
+    Each goes through tools/shared_run.py, which runs it once for every bench that asks at this corner."""
+    def run(name, text, outputs):
+        try:
+            return simulate(name, text, folder(), outputs)
+        except RunError as error:
+            raise SimulationError(str(error)) from None
+
     with ThreadPoolExecutor(PARALLEL) as pool:
-        runs = {name: pool.submit(ngspice, name, text) for name, text in decks.items()}
+        runs = {name: pool.submit(run, name, text, outputs) for name, (text, outputs) in decks.items()}
         return {name: run.result() for name, run in runs.items()}
 
 
@@ -339,10 +306,12 @@ def main(argv=None):
     try:
         if args.transistors:
             for cycles, source in TONES.items():
-                decks[f"tone{cycles}"], tone_data[cycles] = tone_deck(source)
-        decks.update(steps=steps_deck(patterns), currents=currents_deck(), admittance=admittance_deck())
+                text, tone_data[cycles] = tone_deck(source, folder())
+                decks[f"tone{cycles}"] = text, [tone_data[cycles]]
+        decks.update(steps=(steps_deck(patterns), ["steps.dat"]), currents=(currents_deck(), ["currents.dat"]),
+                     admittance=(admittance_deck(), []))
         logs = run_decks(decks)
-    except SimulationError as error:
+    except (SimulationError, RunError) as error:
         sys.exit(f"model: {error}")
 
     try:

@@ -19,43 +19,6 @@ def bench(tmp_path, monkeypatch):
     return module
 
 
-# the transistor tones: the header goes ahead of the decoder delay, every include is absolute
-@pytest.mark.parametrize("cycles, data", [(11, "sfdr.dat"), (49, "sfdr49.dat")])
-def test_tone_decks_of_both_tones(bench, tmp_path, cycles, data):
-    text, written = bench.tone_deck(bench.TONES[cycles])
-    assert written == data
-    lines = text.splitlines()
-    header = lines.index(".include /run/header.spice")
-    assert lines[header + 1] == ".include /run/cells.spice"
-    assert lines[header + 2].startswith(".param tclkq")
-    assert lines.index(".param vdd=1.8 vddio=3.3 iref=50u") < header
-    includes = [line.split()[1] for line in lines if line.startswith(".include ")]
-    assert all(path.startswith("/") for path in includes)
-    assert str(tmp_path / "decoder_front.sp") in includes
-    assert str(ROOT / f"bench/stimulus/tone{cycles}.sp") in includes
-    assert "$ROOT" not in (tmp_path / "decoder_front.sp").read_text()
-
-
-def test_tone_deck_without_decoder_delay_refused(bench, tmp_path, monkeypatch):
-    deck = tmp_path / "bench" / "tone.sp"
-    deck.parent.mkdir()
-    deck.write_text("* tone\n.include bench/supplies.sp\nwrdata tone.dat v(outp) v(outn)\n")
-    (tmp_path / "bench" / "decoder_front.sp").write_text("* front\n")
-    monkeypatch.setattr(bench, "ROOT", tmp_path)
-    with pytest.raises(bench.SimulationError, match="no .param tclkq"):
-        bench.tone_deck("bench/tone.sp")
-
-
-def test_tone_deck_writing_two_files_refused(bench, tmp_path, monkeypatch):
-    deck = tmp_path / "bench" / "tone.sp"
-    deck.parent.mkdir()
-    deck.write_text("* tone\n.param tclkq=1n\nwrdata a.dat v(outp)\nwrdata b.dat v(outn)\n")
-    (tmp_path / "bench" / "decoder_front.sp").write_text("* front\n")
-    monkeypatch.setattr(bench, "ROOT", tmp_path)
-    with pytest.raises(bench.SimulationError, match="2 wrdata files"):
-        bench.tone_deck("bench/tone.sp")
-
-
 # the shortened step sequence still separates every cell's delay from the rail delay
 def test_step_sequence_separates_cell_and_rail_delays(bench):
     patterns = bench.step_patterns()
