@@ -43,9 +43,26 @@ test:
 	$(PYTHON) tools/stimulus.py --check
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole
+# every configuration, whole. signoff/dac.toml is the long one and runs on DAC_CORES cores; the others
+# run beside it on SIDE_CORES, one after another. Each configuration's output is kept in build/ci and
+# printed whole once it is done, so every verdict reads as if the runs had been one after another.
+LONG_CONFIG := signoff/dac.toml
+SIDE_CONFIGS := $(filter-out $(LIMITS) $(LONG_CONFIG),$(CONFIGS))
+DAC_CORES ?= 8
+SIDE_CORES ?= 2
+
 signoff: build layout
-	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do signoff run $$config; done
+	@mkdir -p build/ci
+	@signoff run $(LONG_CONFIG) -j $(DAC_CORES) > build/ci/dac.log 2>&1 & long=$$!; \
+	failed=0; \
+	for config in $(SIDE_CONFIGS); do \
+	  log=build/ci/$$(basename $$config .toml).log; \
+	  signoff run $$config -j $(SIDE_CORES) > $$log 2>&1 || failed=1; \
+	  cat $$log; \
+	done; \
+	wait $$long || failed=1; \
+	cat build/ci/dac.log; \
+	exit $$failed
 
 check: test signoff
 
