@@ -43,13 +43,15 @@ test:
 	$(PYTHON) tools/stimulus.py --check
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole. signoff/dac.toml is the long one and runs on DAC_CORES cores; the others
-# run beside it on SIDE_CORES, one after another. Each configuration's output is kept in build/ci and
-# printed whole once it is done, so every verdict reads as if the runs had been one after another.
+# every configuration, whole: signoff/dac.toml on DAC_CORES cores, the others beside it on SIDE_CORES at a
+# lower priority, so they take the cores it leaves idle, one after another; each configuration's output
+# is kept in build/ci and printed whole when it ends, so every verdict reads on its own
 LONG_CONFIG := signoff/dac.toml
 SIDE_CONFIGS := $(filter-out $(LIMITS) $(LONG_CONFIG),$(CONFIGS))
 DAC_CORES ?= 8
 SIDE_CORES ?= 2
+# about a quarter of a core that a dac run also wants, so a timing run of 152 s stays within 10 of its 30 minutes
+SIDE_NICE ?= 5
 
 signoff: build layout
 	@mkdir -p build/ci
@@ -57,7 +59,7 @@ signoff: build layout
 	failed=0; \
 	for config in $(SIDE_CONFIGS); do \
 	  log=build/ci/$$(basename $$config .toml).log; \
-	  signoff run $$config -j $(SIDE_CORES) > $$log 2>&1 || failed=1; \
+	  nice -n $(SIDE_NICE) signoff run $$config -j $(SIDE_CORES) > $$log 2>&1 || failed=1; \
 	  cat $$log; \
 	done; \
 	wait $$long || failed=1; \
