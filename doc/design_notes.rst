@@ -590,6 +590,165 @@ Noise band
    the white band (9.63 against 10.18 uV from each termination). The
    sweep now runs from 1.25 kHz, five decades, and ends at 125 MHz.
 
+CI run time
+   CI (.ci/run, which calls ``make check``) runs the tests and then every
+   configuration in signoff/. signoff/dac.toml runs on 8 cores, and the
+   other configurations run beside it on 2 cores at niceness 5, one after
+   another, so they take the cores it leaves idle. Each configuration's
+   output is kept in build/ci and printed whole when it ends (the
+   Makefile's signoff target). Within signoff/dac.toml, signoff runs the
+   spec rows' runs first come first served in row order, locked rows
+   first, and the faults check after the spec check, so a long run late in
+   the order sets the wall time. CI must stay within 60 minutes on a clean
+   clone of 8 cores.
+
+   CI on a clean clone of the merged circuits (commit e00540c) failed after
+   4 963 s. The spec check of signoff/dac.toml took 3 594 s and its faults
+   check 1 078 s, and the sfdr run at tt gave no value, because its one
+   ngspice run had not finished in the bench's 40 minutes. The tone
+   takes 1 933 s of CPU time and 2 218 s of wall time on a machine loaded
+   with about nine runs (sfdr bench, tt, commit e00540c, schematic with
+   the extracted cs_array), and the same tone ran a second time in the
+   model bench, with the model_blocks bench's block decks a second time
+   as well. The trim bench took about 77 s of CPU time for each of its 11
+   at-points at a corner. Four cuts followed, each with the rows' figures
+   unchanged:
+
+   * Trim readings. Each reading is an operating point reached by dynamic
+     gmin stepping from the latch and driver states of code 255, or the
+     run fails. The direct Newton iteration that ngspice tried first
+     failed from those states in every run at tt and took 7 of an
+     operating point's 10 s, so optran skips it; source stepping and the
+     transient fallback stay off. The trim sources change in place
+     (alter), so the circuit is read once for codes 0 and 31. Each deck
+     writes its own temperature and supplies into its header, and every
+     deck goes through tools/shared_run.py, so the 11 at-points of a
+     corner read one set of nominal readings for each reference current
+     and the three at nominal conditions read the nominal run of the
+     chosen code: 14 ngspice runs a corner in place of 33.
+   * One transistor run per tone and corner. The sfdr bench is a command
+     bench (bench/sfdr.py) that runs bench/sfdr.sp through
+     tools/shared_run.py and prints the figures the deck and its post step
+     printed, under the same names. The model bench runs both tone decks
+     and its three block decks through the same runner, and model_blocks
+     its block decks, so at each corner the 21.48 MHz tone and the block
+     decks run once for the three benches.
+   * The function stimulus holds the full-scale steps, each thermometer
+     line turned on alone, the carry both ways (127 to 128 and back), each
+     binary line and the reset code, 30 codes in 126 ns in place of 50 in
+     202 ns.
+   * The configurations other than signoff/dac.toml run beside it, at a
+     lower priority, in place of after it.
+
+Shared runs
+   tools/shared_run.py keys a run by a hash of what ngspice reads: the
+   deck, every file it includes at any depth (the corner's header and the
+   netlist among them), the decoder binary that d_cosim loads, the
+   start-up file, the corner's SIGNOFF variables and the ngspice version.
+   Paths and comment lines are left out, so the same deck written into two
+   run folders is one key. The first bench to ask runs ngspice under an
+   exclusive lock on the key and keeps the outputs in build/runs/KEY, the
+   others wait on the lock and copy them. A run that fails or is killed
+   leaves nothing under its key, and the next bench to ask runs it again.
+   Under a fault the patched files differ, so the fault's runs simulate
+   their own. A bench that reads a kept run spends no CPU time on it, so
+   the model bench's cpu_s counts only the runs it made itself.
+
+CI budget
+   The CPU times below are of one run at one corner, measured with
+   ``/usr/bin/time`` around ``signoff sim`` with at most three runs of
+   this project at once, on a machine that other work kept at a load of
+   7 to 11. They are schematic runs with the extracted cs_array. A run is
+   1.4 to 2 times slower on a full machine than alone, and these figures
+   lie in that range (the tone took 1 470 s alone in an earlier run).
+
+   ============  ===============  ==================  =================  =========
+   Bench         Before (s)       After (s)           Corner             CI runs
+   ============  ===============  ==================  =================  =========
+   function      628              388                 tt                 3
+   trim          about 850        199, 175, 238,      tt, ss_cold,       3 + 2
+                                  173, 155            ff_hot, sf, fs
+   sfdr          1 933            1 831, shared       tt                 3
+   model         about 4 300      2 433               tt                 3
+   model_blocks  485              15                  tt                 3 + 3
+   linearity     60 to 88         unchanged           tt, one sample     30
+   settle        89               unchanged           tt                 3
+   rout          39               unchanged           tt                 3 + 6
+   headroom      15               unchanged           tt                 3 + 6
+   powerup       49               unchanged           tt                 3 + 6
+   timing        152              unchanged           tt                 3 + 10 + 6
+   line_setup    311              unchanged           ss_cold            1
+   ============  ===============  ==================  =================  =========
+
+   The two function runs ran side by side (commit e00540c's stimulus in a
+   scratch copy of the deck, and commit 30b788d), both with no wrongly
+   converted code. The trim figures are for all 11 at-points of a corner.
+   Before, each at-point took 77 s at tt and 64 s at ss_cold (four
+   at-points, code of commit e00540c); after, commit 76d3638. Every reading, chosen code and
+   current of the four at-points at tt and at ss_cold was the same before
+   and after to the printed digits (the readings at tt to 11 digits), and
+   the runs at sf and fs (signoff/trim_corners.toml) read fs_trim 3.9822
+   to 4.0061 and 3.9813 to 4.0068 mA and fs_drift -0.61 to +0.62 and
+   -0.55 to +0.75 %. The sfdr figures are the deck bench of commit e00540c
+   and the shared run of commit a5829df. The model bench at tt of commit
+   a5829df read the sfdr bench's tone
+   and ran the 95.70 MHz tone and the block decks; before, it ran the
+   21.48 MHz tone as well (about 1 850 s more). It read the sfdr bench's
+   figures (transistor_sfdr_dbc 58.87 dBc, transistor_spur_dbc -90.21 dBc)
+   and met its four rows at tt (sfdr_gap_db 0, spur_gap_db 2.04,
+   sfdr_hf_dbc 56.67 dBc, transistor_spur49_dbc -74.88 dBc). model_blocks
+   at tt of commit a5829df then read all three block decks from the model
+   bench's runs and printed every figure as at commit e00540c, with
+   cpu_s 4 in place of 476 (15 s of CPU time for the bench, the model's
+   Icarus runs included). The figures of settle, rout, headroom and
+   powerup are from commit e00540c, those of timing (with --samples 0) and
+   line_setup from commit fffc3e8, linearity from the mismatch record (Linearity sweep,
+   above). "CI runs" counts the runs in signoff/dac.toml, then in
+   signoff/trim_corners.toml, the samples of skew_mismatch at ss_cold and
+   signoff/crossed.toml. latch_margin (ten samples at ss_cold), logic and
+   flow were not measured here.
+
+   CI on 8 cores, estimated phase by phase:
+
+   ===========================  ===========  ======================================================
+   Phase                        Minutes      From
+   ===========================  ===========  ======================================================
+   tests (``make test``)        2.5          591 tests in 144 s (commit a5829df)
+   signoff/dac.toml, spec       about 47     21 500 s of CPU time, and a tone chain of 41 to 45 min
+   signoff/dac.toml, faults     18           1 078 s in the CI of commit e00540c
+   other configurations         0            beside signoff/dac.toml, on idle cores
+   total                        about 67
+   ===========================  ===========  ======================================================
+
+   The spec check holds about 21 500 s of CPU time: the table's runs, with
+   latch_margin, logic and flow taken as about 1 600 s, which is 45
+   minutes on 8 cores. Before these cuts it held about 31 000 s. Its
+   longest chain is a tone. The sfdr and model rows come after the
+   function, trim and linearity rows, whose runs take about 8 minutes on 8
+   cores, and a tone then takes 33 to 37 minutes (1 971 and 2 218 s of
+   wall time for the two sfdr runs above). The other configurations hold
+   about 2 200 s of CPU time (crossed about 1 530 from the table,
+   trim_corners 328, and crossed and cs_array took 291 s of wall time
+   together in the failed CI), which the idle cores of the tone's tail and of the faults
+   check can take. The estimate is therefore about 47 minutes for the spec
+   check and about 67 minutes for CI. That is over the 60 minutes asked
+   and inside the hard limit of 120, and the aim of 45 is not met. What
+   remains is the tone's chain and the faults check, which these cuts do
+   not shorten.
+
+   The tone itself cannot be shortened without changing its record. The
+   128 periods follow a 36 ns lead-in from the operating point in one
+   transient, and ngspice runs one thread. A second process could start
+   the second half only from the circuit's state at the seam, which exists
+   once the first half has been simulated, and a second half with a
+   lead-in of its own would join two records at a seam that the spectrum
+   would show. The tone runs can only start earlier, and signoff starts
+   runs in row order.
+
+   The sfdr and model benches keep 60 minutes and model_blocks 20. A tone
+   took 37 minutes of wall time beside about eight other runs, and a bench
+   that waits for another bench's run waits at most for that run.
+
 Layout
 ------
 

@@ -646,6 +646,24 @@ those mended in the decoder, the model, the trim script and their benches.
      - model bench: 2 774, 2 765 and 2 704 s of CPU time at tt, ss_cold
        and ff_hot, with both transistor tones; model_blocks: 416, 420 and
        393 s; the fault reruns model_blocks (366 s at tt).
+   * - P4
+     - serious
+     - CI of the merged circuits took 4 963 s and failed: the 21.48 MHz tone
+       ran in both the sfdr and the model bench at each corner, and the sfdr
+       run at tt did not finish in its 40 minutes.
+     - tools/shared_run.py runs a deck once for its key (a hash of all that
+       ngspice reads) and lets every other bench that asks at that corner
+       read the kept run. The sfdr bench is a command bench that runs
+       bench/sfdr.sp through it, and the model and model_blocks benches run
+       their tone and block decks through it. Every long bench has its
+       minutes, and CI's budget is in doc/design_notes.rst (CI run time).
+     - sfdr bench at tt: the deck bench (commit e00540c) and the shared run
+       (commit a5829df) wrote the same record and read 58.87 dBc,
+       -90.21 dBc in bin 33 and 27.195 mW. The model bench at tt (commit
+       a5829df) read that run and gave the same transistor figures, and
+       model_blocks at tt then read the model bench's block decks (15 s of
+       CPU time in place of 485). CI is estimated at about 67 minutes on
+       8 cores, over the 60 asked (doc/design_notes.rst, CI budget).
 
 Sign-off review: sleep mode
 ---------------------------
