@@ -617,8 +617,9 @@ CI run time
    * Trim readings. Each reading is an operating point reached by dynamic
      gmin stepping from the latch and driver states of code 255, or the
      run fails. The direct Newton iteration that ngspice tried first
-     failed from those states in every run at tt and took 7 of an
-     operating point's 10 s, so optran skips it; source stepping and the
+     failed from those states at every operating point of the runs at tt
+     and ss_cold and took 7 of an operating point's 10 s, so optran skips
+     it; source stepping and the
      transient fallback stay off. The trim sources change in place
      (alter), so the circuit is read once for codes 0 and 31. Each deck
      writes its own temperature and supplies into its header, and every
