@@ -22,8 +22,8 @@ SETTINGS = {"temp": r"(?m)^\.temp\s+\S+[ \t]*$", "vdd": r"(?m)^\.param\s+vdd\s*=
 SET_BY_DECK = ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDDIO")
 
 # every op is reached by gmin stepping from these states or fails. optran skips the direct Newton
-# iteration, which failed from them in every run at tt and ss_cold and took 7 of an op's 10 s, allows no source
-# stepping, and its zero step keeps ngspice from falling back to a transient op
+# iteration, which failed from them in every run at tt and ss_cold and took 7 of an op's 10 s, allows
+# no source stepping, and its zero step keeps ngspice from falling back to a transient op
 CELLS = [f"t{k}" for k in range(1, 16)] + ["b3", "b2", "b1", "b0"]
 NODESETS = [f".nodeset v(xdut.xcell_{cell}.q)={{vdd}} v(xdut.xcell_{cell}.qb)=0 v(xdut.xcell_{cell}.xlatch.db)=0"
             f" v(xdut.xcell_{cell}.xdriver.drive_p)=0 v(xdut.xcell_{cell}.xdriver.drive_n)={{vdd}}" for cell in CELLS]
