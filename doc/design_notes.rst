@@ -684,13 +684,13 @@ CI budget
    The two function runs ran side by side (commit e00540c's stimulus in a
    scratch copy of the deck, and commit 30b788d), both with no wrongly
    converted code. The trim figures are for all 11 at-points of a corner.
-   Before, each at-point took 77 s at tt and 64 s at ss_cold (four
-   at-points, code of commit e00540c); after, commit 76d3638. Every reading, chosen code and
-   current of the four at-points at tt and at ss_cold was the same before
-   and after to the printed digits (the readings at tt to 11 digits), and
-   the runs at sf and fs (signoff/trim_corners.toml) read fs_trim 3.9822
-   to 4.0061 and 3.9813 to 4.0068 mA and fs_drift -0.61 to +0.62 and
-   -0.55 to +0.75 %. The sfdr figures are the deck bench of commit e00540c
+   Before, each at-point took 77 s at tt, 64 s at ss_cold and 72 s at
+   ff_hot (four at-points, code of commit e00540c); after, commit 76d3638.
+   Every reading, chosen code and current of those four at-points at each
+   of the three corners was the same before and after to the printed
+   digits (the readings at tt to 11 digits), and the runs at sf and fs
+   (signoff/trim_corners.toml) read fs_trim 3.9822 to 4.0061 and 3.9813
+   to 4.0068 mA and fs_drift -0.61 to +0.62 and -0.55 to +0.75 %. The sfdr figures are the deck bench of commit e00540c
    and the shared run of commit a5829df. The model bench at tt of commit
    a5829df read the sfdr bench's tone
    and ran the 95.70 MHz tone and the block decks; before, it ran the
