@@ -43,9 +43,28 @@ test:
 	$(PYTHON) tools/stimulus.py --check
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole
+# every configuration, whole: signoff/dac.toml on DAC_CORES cores, the others beside it on SIDE_CORES at a
+# lower priority, so they take the cores it leaves idle, one after another; each configuration's output
+# is kept in build/ci and printed whole when it ends, so every verdict reads on its own
+LONG_CONFIG := signoff/dac.toml
+SIDE_CONFIGS := $(filter-out $(LIMITS) $(LONG_CONFIG),$(CONFIGS))
+DAC_CORES ?= 8
+SIDE_CORES ?= 2
+# about a quarter of a core that a dac run also wants, so a timing run of 152 s stays within 10 of its 30 minutes
+SIDE_NICE ?= 5
+
 signoff: build layout
-	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do signoff run $$config; done
+	@mkdir -p build/ci
+	@signoff run $(LONG_CONFIG) -j $(DAC_CORES) > build/ci/dac.log 2>&1 & long=$$!; \
+	failed=0; \
+	for config in $(SIDE_CONFIGS); do \
+	  log=build/ci/$$(basename $$config .toml).log; \
+	  nice -n $(SIDE_NICE) signoff run $$config -j $(SIDE_CORES) > $$log 2>&1 || failed=1; \
+	  cat $$log; \
+	done; \
+	wait $$long || failed=1; \
+	cat build/ci/dac.log; \
+	exit $$failed
 
 check: test signoff
 
