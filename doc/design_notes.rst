@@ -384,8 +384,13 @@ Thin-oxide rule at the crossings
    fs, -20 C, 1.62 V, so a sharper edge alone will not reach 100 ps there.
    Cutting the kick itself needs clk and clkb to switch together at each
    latch, or a pass gate whose two halves kick equally at the close, and
-   either change of the latch must be run against skew_mismatch again. No
-   row holds the rule where the table shows it unmet.
+   either change of the latch must be run against skew_mismatch again. The
+   rule has rows at every corner and crossing all the same: oxide_time_slow
+   at tt and ss_cold and at the five 1.62 V crossings of
+   signoff/crossed.toml, and both rows at every crossing of
+   crossings/dynamic.toml. Where the table shows it unmet, signoff/pending
+   lists the row with its best figure (112.4 ps at tt, timing bench on
+   commit 42e551e).
 
 Wrong-way pre-shoot
    The output's wrong-way move before a full-scale step rose from 1.46 to

@@ -60,9 +60,8 @@ def text(kind):
 def window_rows():
     fast = [f'"{p}_{t}_vh_ih"' for p in PROCESSES for t in TEMPERATURES]
     slow = [f'"{p}_{t}_vl_il"' for p in PROCESSES for t in TEMPERATURES]
-    # the thin-oxide rule is held where the circuits meet it; doc/design_notes.rst lists the others
-    peak_met = ['"fs_hot_vh_ih"', '"ff_hot_vh_ih"']
-    time_met = ['"sf_cold_vh_ih"', '"sf_hot_vh_ih"', '"fs_cold_vh_ih"', '"fs_hot_vh_ih"', '"ff_cold_vh_ih"', '"ff_hot_vh_ih"']
+    # the thin-oxide rule at every crossing; signoff/pending lists those where it is not met
+    every = ['"tt"'] + slow + fast
     rows = [("line_hold", "line_hold_ps", "min = 150", "ps", fast,
              "the ends of the line window bind at these crossings",
              "Smallest time from the latch clock's rise to the first change of a line at a latch input after it"),
@@ -75,11 +74,11 @@ def window_rows():
             ("clock_insertion_fall", "clock_insertion_fall_ps", "min = 248", "ps", slow,
              "the ends of the line window bind at these crossings",
              "Smallest delay from the clk pin's fall to the latch clock's fall, the setup end of flow/constraint.sdc"),
-            ("oxide_peak", "oxide_peak_v", "max = 2.05", "V", slow + peak_met,
-             "the thin-oxide rule; its reason is in doc/design_notes.rst (Thin-oxide transients), and the crossings where it is not met under Thin-oxide rule at the crossings",
+            ("oxide_peak", "oxide_peak_v", "max = 2.05", "V", every,
+             "the thin-oxide rule; its reason is in doc/design_notes.rst (Thin-oxide transients)",
              "Largest voltage a thin-oxide node puts across a device whose other terminal is on the opposite rail"),
-            ("oxide_time", "oxide_time_ps", "max = 100", "ps", time_met,
-             "the thin-oxide rule; its reason is in doc/design_notes.rst (Thin-oxide transients), and the crossings where it is not met under Thin-oxide rule at the crossings",
+            ("oxide_time", "oxide_time_ps", "max = 100", "ps", every,
+             "the thin-oxide rule; its reason is in doc/design_notes.rst (Thin-oxide transients)",
              "Longest single excursion of a thin-oxide node more than 20 mV beyond vdd or below vss")]
     lines = []
     for name, figure, limit, unit, corners, reason, about in rows:
