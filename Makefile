@@ -6,7 +6,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 PIP_PACKAGES := pytest numpy matplotlib
 SUDO := $(shell [ "$$(id -u)" -eq 0 ] || echo sudo)
 
-.PHONY: all install build layout picture test check signoff typical crossings mismatch datasheet model-sweep model-mismatch model-fault clean FORCE
+.PHONY: all install build layout picture test check signoff typical crossings mismatch datasheet datasheet-tables model-sweep model-mismatch model-fault clean FORCE
 
 all: install typical
 
@@ -86,19 +86,22 @@ mismatch: build layout
 	  --linearity tt=$(MISMATCH)/linearity_tt --linearity ss_cold=$(MISMATCH)/linearity_ss_cold \
 	  --linearity ff_hot=$(MISMATCH)/linearity_ff_hot --sfdr tt=$(MISMATCH)/sfdr_tt
 
-# the datasheet's runs at the typical corner and its curves in doc/, two runs at a time with make -j 2
+# the datasheet's curves at tt; tones, linearity samples and step come from the sign-off run in SIGNOFF_RUN
+# (a run folder of signoff/dac.toml, such as CI's) where it holds them, and are simulated here otherwise
 SHEET := build/datasheet
+SIGNOFF_RUN ?=
 SHEET_SOURCES := $(wildcard spice/*.sp) spice/cells.toml build/layout/cs_array.gds
-SHEET_RUNS := $(SHEET)/sfdr_tt/spec/sfdr/tt/sfdr.dat \
-  $(SHEET)/sfdr49_tt/spec/sfdr49/tt/sfdr49.dat \
-  $(SHEET)/linearity_tt/spec/linearity/tt/linearity.dat \
-  $(SHEET)/linearity_sample/spec/linearity/tt_sample_1/linearity.dat \
-  $(SHEET)/settle_tt/spec/settle/tt/settle.dat \
-  $(SHEET)/trim_sweep/done \
-  $(SHEET)/noise_tt/spec/noise/tt/noise.dat
+unless_held = $(if $(and $(SIGNOFF_RUN),$(wildcard $(SIGNOFF_RUN)/$(1))),,$(2))
+SHEET_RUNS := $(SHEET)/trim_sweep/done $(SHEET)/noise_tt/spec/noise/tt/noise.dat \
+  $(call unless_held,spec/sfdr/tt/sfdr.dat,$(SHEET)/sfdr_tt/spec/sfdr/tt/sfdr.dat) \
+  $(call unless_held,spec/model/tt/sfdr49.dat,$(SHEET)/sfdr49_tt/spec/sfdr49/tt/sfdr49.dat) \
+  $(call unless_held,spec/linearity/tt_sample_1/linearity.dat,$(SHEET)/linearity_tt/spec/linearity/tt_sample_1/linearity.dat) \
+  $(call unless_held,spec/settle/tt/settle.dat,$(SHEET)/settle_tt/spec/settle/tt/settle.dat)
 
 datasheet: $(SHEET_RUNS)
-	$(PYTHON) tools/datasheet_plots.py --runs $(SHEET) --out doc --source "commit $$(git rev-parse --short HEAD)"
+	$(if $(SIGNOFF_RUN),signoff_commit=$$(git -C $(SIGNOFF_RUN) rev-parse --short HEAD) &&) \
+	$(PYTHON) tools/datasheet_plots.py --runs $(SHEET) --out doc --source "make datasheet at commit $$(git rev-parse --short HEAD)" \
+	  $(if $(SIGNOFF_RUN),--signoff $(SIGNOFF_RUN) --signoff-source "signoff run of commit $$signoff_commit")
 
 $(SHEET)/sfdr_tt/spec/sfdr/tt/sfdr.dat: bench/sfdr.sp bench/stimulus/tone11.sp $(SHEET_SOURCES) | build
 	signoff sim signoff/dac.toml sfdr --corner tt -j 1 --out $(SHEET)/sfdr_tt
@@ -106,11 +109,9 @@ $(SHEET)/sfdr_tt/spec/sfdr/tt/sfdr.dat: bench/sfdr.sp bench/stimulus/tone11.sp $
 $(SHEET)/sfdr49_tt/spec/sfdr49/tt/sfdr49.dat: bench/sfdr49.sp bench/stimulus/tone49.sp $(SHEET_SOURCES) | build
 	signoff sim bench/datasheet.toml sfdr49 --corner tt -j 1 --out $(SHEET)/sfdr49_tt
 
-$(SHEET)/linearity_tt/spec/linearity/tt/linearity.dat: bench/linearity.sp $(SHEET_SOURCES)
-	signoff sim signoff/dac.toml linearity --corner tt --samples 0 -j 1 --out $(SHEET)/linearity_tt
-
-$(SHEET)/linearity_sample/spec/linearity/tt_sample_1/linearity.dat: bench/linearity.sp $(SHEET_SOURCES)
-	signoff sim signoff/dac.toml linearity --corner tt --samples 2 -j 1 --out $(SHEET)/linearity_sample
+# the nominal run and two fixed-seed samples
+$(SHEET)/linearity_tt/spec/linearity/tt_sample_1/linearity.dat: bench/linearity.sp $(SHEET_SOURCES)
+	signoff sim signoff/dac.toml linearity --corner tt --samples 2 -j 1 --out $(SHEET)/linearity_tt
 
 $(SHEET)/settle_tt/spec/settle/tt/settle.dat: bench/settle.sp bench/stimulus/step.sp $(SHEET_SOURCES) | build
 	signoff sim signoff/dac.toml settle --corner tt -j 1 --out $(SHEET)/settle_tt
@@ -123,6 +124,13 @@ $(SHEET)/trim_sweep/done: bench/trim_sweep.py bench/trim.py $(SHEET_SOURCES)
 
 $(SHEET)/noise_tt/spec/noise/tt/noise.dat: bench/noise.sp $(SHEET_SOURCES)
 	signoff sim bench/datasheet.toml noise --corner tt -j 1 --out $(SHEET)/noise_tt
+
+# the datasheet's tables from a whole sign-off run of every configuration, such as CI's on a clean clone
+RUNS ?= build/signoff
+
+datasheet-tables:
+	commit=$$(git -C $(RUNS) rev-parse --short HEAD) && \
+	$(PYTHON) tools/datasheet_tables.py --runs $(RUNS) --root $(RUNS)/../.. --commit $$commit --out doc/datasheet_tables.rst
 
 # model benches at tt: the short one's parameter file feeds the long model records, the whole one the fault record
 MODEL_TT := build/model_tt

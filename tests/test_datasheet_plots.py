@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from conftest import run_script, write_wrdata
-from datasheet_plots import read_model_sweep, spectrum_dbc, step_trace, trim_currents, trim_nonlinearity
+from datasheet_plots import (Sources, linearity_curves, read_model_sweep, spectrum_dbc, step_trace, trim_currents,
+                             trim_nonlinearity)
 from wrdata import DataError
 
 POINTS = 4096
@@ -162,7 +163,7 @@ def test_script_makes_what_it_can(tmp_path):
     assert done.returncode == 1
     assert (out / "datasheet_step.png").stat().st_size < 100_000
     assert "sfdr_frequency" in done.stderr and "make model-sweep" in done.stderr
-    assert "5 of 6 plots not made" in done.stderr
+    assert "6 of 7 plots not made" in done.stderr
     settles = [float(figure.split()[0]) for figure in done.stdout.split("step: ")[1].splitlines()[0].split(", ")]
     assert settles == [pytest.approx(0.1 * math.log(255), rel=2e-3)] * 2
 
@@ -183,3 +184,80 @@ def test_trim_log_by_reference(tmp_path):
     assert trim_log(tmp_path, 55)[0] == "5.5e-05"
     with pytest.raises(DataError):
         trim_log(tmp_path, 60)
+
+
+# sign-off run first
+def settle_record(folder, tau):
+    folder.mkdir(parents=True)
+    time = np.linspace(15.9e-9, 39.9e-9, 48001)
+    rising = np.where(time > 16e-9, 1 - np.exp(-(time - 16e-9) / tau), 0.0)
+    falling = np.where(time > 28e-9, 1 - np.exp(-(time - 28e-9) / tau), 0.0)
+    value = -0.2 + 0.4 * rising - 0.4 * falling
+    write_wrdata(folder / "settle.dat", ["time", "v(outp)", "v(outn)"], time, 3.3 + value / 2, 3.3 - value / 2)
+
+
+def test_record_from_signoff_run_where_it_exists(tmp_path):
+    (tmp_path / "signoff" / "spec" / "sfdr" / "tt").mkdir(parents=True)
+    (tmp_path / "signoff" / "spec" / "sfdr" / "tt" / "sfdr.dat").write_text("")
+    sources = Sources(tmp_path / "runs", "commit own", tmp_path / "signoff", "CI run at commit ci")
+    path, origin = sources.record("sfdr")
+    assert path == tmp_path / "signoff" / "spec" / "sfdr" / "tt" / "sfdr.dat"
+    assert origin == "sfdr bench in CI run at commit ci"
+    path, origin = sources.record("settle")
+    assert path == tmp_path / "runs" / "settle_tt" / "spec" / "settle" / "tt" / "settle.dat"
+    assert origin == "settle bench in commit own"
+
+
+def test_high_tone_from_model_bench(tmp_path):
+    (tmp_path / "signoff" / "spec" / "model" / "tt").mkdir(parents=True)
+    (tmp_path / "signoff" / "spec" / "model" / "tt" / "sfdr49.dat").write_text("")
+    path, origin = Sources(tmp_path / "runs", "own", tmp_path / "signoff", "CI").record("sfdr49")
+    assert path.parent == tmp_path / "signoff" / "spec" / "model" / "tt"
+    assert origin.startswith("model bench")
+
+
+def test_linearity_needs_a_sample_in_signoff_run(tmp_path):
+    (tmp_path / "signoff" / "spec" / "linearity" / "tt").mkdir(parents=True)
+    path, _ = Sources(tmp_path / "runs", "own", tmp_path / "signoff", "CI").record("linearity")
+    assert path == tmp_path / "runs" / "linearity_tt" / "spec" / "linearity"
+
+
+@pytest.mark.parametrize("signoff_tau, own_tau", [(0.1e-9, 0.2e-9), (0.2e-9, 0.1e-9)])
+def test_script_takes_step_from_signoff_run(tmp_path, signoff_tau, own_tau):
+    settle_record(tmp_path / "signoff" / "spec" / "settle" / "tt", signoff_tau)
+    settle_record(tmp_path / "runs" / "settle_tt" / "spec" / "settle" / "tt", own_tau)
+    (tmp_path / "out").mkdir()
+    done = run_script("tools/datasheet_plots.py", "--runs", tmp_path / "runs", "--out", tmp_path / "out",
+                      "--signoff", tmp_path / "signoff", "--signoff-source", "CI run", "--source", "own",
+                      "--model-sweep", tmp_path / "absent.csv")
+    settles = [float(figure.split()[0]) for figure in done.stdout.split("step: ")[1].splitlines()[0].split(", ")]
+    assert settles == [pytest.approx(signoff_tau * 1e9 * math.log(255), rel=2e-3)] * 2
+
+
+def test_signoff_run_needs_its_source(tmp_path):
+    done = run_script("tools/datasheet_plots.py", "--runs", tmp_path, "--signoff", tmp_path, "--source", "own")
+    assert done.returncode == 2
+
+
+# linearity samples
+def linearity_record(path, errors):
+    path.parent.mkdir(parents=True)
+    codes = np.arange(256)
+    level = -0.2 + 0.4 * (codes + errors) / 255
+    write_wrdata(path, ["code", "v(outp)", "v(outn)"], codes, 3.3 - level / 2, 3.3 + level / 2)
+
+
+def test_linearity_samples_in_number_order(tmp_path):
+    for number, bump in ((10, 0.3), (2, 0.1), (1, 0.2)):
+        errors = np.zeros(256)
+        errors[100] = bump
+        linearity_record(tmp_path / f"tt_sample_{number}" / "linearity.dat", errors)
+    curves = linearity_curves(tmp_path)
+    assert [curve[0] for curve in curves] == ["sample 1", "sample 2", "sample 10"]
+    assert [round(float(np.max(np.abs(curve[2]))), 3) for curve in curves] == [0.2, 0.1, 0.3]
+
+
+def test_linearity_without_samples(tmp_path):
+    linearity_record(tmp_path / "tt" / "linearity.dat", np.zeros(256))
+    with pytest.raises(DataError, match="no mismatch sample"):
+        linearity_curves(tmp_path)

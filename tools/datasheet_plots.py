@@ -30,6 +30,32 @@ FIGURE_SIZE = (6, 3.5)
 DPI = 100
 CIRCUIT = "schematic blocks, extracted cs_array"
 
+# where each record lies, in a signoff run of signoff/dac.toml and in the runs of make datasheet;
+# the linearity record is the folder of the bench's runs at tt
+RECORDS = {
+    "sfdr": ("spec/sfdr/tt/sfdr.dat", "sfdr_tt/spec/sfdr/tt/sfdr.dat", "sfdr bench"),
+    "sfdr49": ("spec/model/tt/sfdr49.dat", "sfdr49_tt/spec/sfdr49/tt/sfdr49.dat", "sfdr49 deck"),
+    "linearity": ("spec/linearity", "linearity_tt/spec/linearity", "linearity bench"),
+    "settle": ("spec/settle/tt/settle.dat", "settle_tt/spec/settle/tt/settle.dat", "settle bench"),
+}
+LINEARITY_PROBE = "tt_sample_1/linearity.dat"
+
+
+class Sources:
+    """each record from the sign-off run where it holds it, else from the runs of make datasheet"""
+
+    def __init__(self, runs, source, signoff=None, signoff_source=None):
+        self.runs, self.source = Path(runs), source
+        self.signoff, self.signoff_source = (Path(signoff) if signoff else None), signoff_source
+
+    def record(self, name):
+        in_signoff, in_runs, bench = RECORDS[name]
+        if self.signoff:
+            path = self.signoff / in_signoff
+            if (path / LINEARITY_PROBE if name == "linearity" else path).exists():
+                return path, f"{'model bench' if name == 'sfdr49' else bench} in {self.signoff_source}"
+        return self.runs / in_runs, f"{bench} in {self.source}"
+
 
 def bin_mhz(tone_bin):
     return tone_bin * CLOCK_HZ / PERIODS / 1e6
@@ -173,13 +199,14 @@ def save(figure, path, caption):
     plt.close(figure)
 
 
-def plot_spectrum(runs, out, source):
-    samples = tone_samples(runs / "sfdr_tt" / "spec" / "sfdr" / "tt" / "sfdr.dat")
-    bins, level, spur_bin, spur = spectrum_dbc(samples, 11)
+def plot_spectrum(sources, out, name="sfdr", tone_bin=11, file_name="datasheet_spectrum.png"):
+    path, origin = sources.record(name)
+    samples = tone_samples(path)
+    bins, level, spur_bin, spur = spectrum_dbc(samples, tone_bin)
     figure, (axis,) = new_figure()
     frequency = bin_mhz(bins)
     axis.vlines(frequency, -120, level, linewidth=1.2)
-    axis.plot(bin_mhz(11), 0, "o", color="tab:green", label=f"tone, {bin_mhz(11):.2f} MHz")
+    axis.plot(bin_mhz(tone_bin), 0, "o", color="tab:green", label=f"tone, {bin_mhz(tone_bin):.2f} MHz")
     axis.plot(bin_mhz(spur_bin), spur, "s", color="tab:red",
               label=f"largest spur, {bin_mhz(spur_bin):.2f} MHz, {spur:.1f} dBc")
     axis.set_xlim(0, CLOCK_HZ / 2e6)
@@ -187,25 +214,56 @@ def plot_spectrum(runs, out, source):
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
     axis.legend(loc="upper right")
-    save(figure, out / "datasheet_spectrum.png", f"sfdr bench, tt, {source}, {CIRCUIT}")
-    return f"spectrum: largest spur {spur:.2f} dBc in bin {spur_bin}"
+    save(figure, out / file_name, f"{origin}, tt, {CIRCUIT}")
+    return f"spectrum at bin {tone_bin}: largest spur {spur:.2f} dBc in bin {spur_bin}, from {path}"
 
 
-def plot_linearity(runs, out, source):
+def plot_spectrum49(sources, out):
+    return plot_spectrum(sources, out, "sfdr49", 49, "datasheet_spectrum49.png")
+
+
+def linearity_curves(folder):
+    """INL and DNL of the nominal run, where there is one, and of every mismatch sample at tt, in sample order"""
+    runs = [("nominal", folder / "tt" / "linearity.dat")] if (folder / "tt" / "linearity.dat").exists() else []
+    samples = []
+    for path in folder.glob("tt_sample_*/linearity.dat"):
+        number = path.parent.name.removeprefix("tt_sample_")
+        if not number.isdigit():
+            raise DataError(f"{path.parent}: not a numbered sample")
+        samples.append((int(number), path))
+    runs += [(f"sample {number}", path) for number, path in sorted(samples)]
+    if not samples:
+        raise DataError(f"no mismatch sample at tt under {folder}")
+
     curves = []
-    for label, folder in (("nominal", "linearity_tt/spec/linearity/tt"),
-                          ("mismatch sample 1", "linearity_sample/spec/linearity/tt_sample_1")):
-        path = runs / folder / "linearity.dat"
+    for label, path in runs:
         codes, values = read_differential(path)
         try:
             curves.append((label, *inl_dnl(order_by_code(codes, values))))
         except DataError as error:
             raise DataError(f"{path}: {error}") from None
+    return curves
 
+
+def plot_linearity(sources, out):
+    folder, origin = sources.record("linearity")
+    curves = linearity_curves(folder)
+    samples = [curve for curve in curves if curve[0] != "nominal"]
+    worst_inl = max(samples, key=lambda curve: np.max(np.abs(curve[1])))
+    worst_dnl = max(samples, key=lambda curve: np.max(np.abs(curve[2])))
+
+    # every sample in grey, the nominal circuit and the worst sample in colour
     figure, (inl_axis, dnl_axis) = new_figure(2)
-    for label, inl, dnl in curves:
-        inl_axis.plot(np.arange(inl.size), inl, linewidth=0.9, label=f"{label}, {np.max(np.abs(inl)):.3f} LSB")
-        dnl_axis.plot(np.arange(1, dnl.size + 1), dnl, linewidth=0.9, label=f"{label}, {np.max(np.abs(dnl)):.3f} LSB")
+    for axis, index, worst in ((inl_axis, 1, worst_inl), (dnl_axis, 2, worst_dnl)):
+        codes = np.arange(curves[0][index].size) + index - 1
+        for label, *values in curves:
+            largest = np.max(np.abs(values[index - 1]))
+            if label == "nominal":
+                axis.plot(codes, values[index - 1], color="tab:blue", linewidth=0.9, label=f"nominal, {largest:.3f} LSB")
+            elif label == worst[0]:
+                axis.plot(codes, values[index - 1], color="tab:red", linewidth=0.9, label=f"{label}, {largest:.3f} LSB")
+            else:
+                axis.plot(codes, values[index - 1], color="0.7", linewidth=0.6)
     for axis, name in ((inl_axis, "INL"), (dnl_axis, "DNL")):
         axis.axhspan(-0.5, 0.5, color="tab:green", alpha=0.08)
         axis.set_ylim(-0.6, 0.6)
@@ -213,13 +271,14 @@ def plot_linearity(runs, out, source):
         axis.set_xlabel("code")
         axis.set_ylabel(f"{name} (LSB)")
         axis.legend(loc="lower right", fontsize=6)
-    save(figure, out / "datasheet_linearity.png", f"linearity bench, tt, nominal and fixed-seed sample 1, {source}, {CIRCUIT}")
+    save(figure, out / "datasheet_linearity.png", f"{origin}, tt, {len(samples)} fixed-seed mismatch samples, {CIRCUIT}")
     return "linearity: " + ", ".join(f"{label} INL {np.max(np.abs(inl)):.4f} DNL {np.max(np.abs(dnl)):.4f}"
                                      for label, inl, dnl in curves)
 
 
-def plot_step(runs, out, source):
-    time, value = read_transient(runs / "settle_tt" / "spec" / "settle" / "tt" / "settle.dat")
+def plot_step(sources, out):
+    path, origin = sources.record("settle")
+    time, value = read_transient(path)
     traces = [step_trace(time, value, window) for window in STEP_WINDOWS]
     figure, (step_axis, error_axis) = new_figure(2)
     for (t, level, error, settle), label in zip(traces, ("code 0 to 255", "code 255 to 0")):
@@ -236,14 +295,14 @@ def plot_step(runs, out, source):
     error_axis.set_xlabel("time from the 50 % crossing (ns)")
     error_axis.set_ylabel("error (LSB)")
     error_axis.legend(loc="upper right", fontsize=6)
-    save(figure, out / "datasheet_step.png", f"settle bench, tt, {source}, {CIRCUIT}")
+    save(figure, out / "datasheet_step.png", f"{origin}, tt, {CIRCUIT}")
     return "step: " + ", ".join(f"{settle * 1e9:.4f} ns" for *_, settle in traces)
 
 
-def plot_trim(runs, out, source):
+def plot_trim(sources, out):
     sweeps = []
     for iref in IREF_UA:
-        text, path = trim_log(runs, iref)
+        text, path = trim_log(sources.runs, iref)
         sweeps.append((iref, trim_currents(text, path)))
     figure, (axis,) = new_figure()
     codes = np.arange(TRIM_CODES)
@@ -254,13 +313,13 @@ def plot_trim(runs, out, source):
     axis.set_xlabel("trim code")
     axis.set_ylabel("full-scale current (mA)")
     axis.legend(loc="upper left")
-    save(figure, out / "datasheet_trim.png", f"trim_sweep bench, tt, 27 C, nominal supplies, {source}, {CIRCUIT}")
+    save(figure, out / "datasheet_trim.png", f"trim_sweep bench in {sources.source}, tt, 27 C, nominal supplies, {CIRCUIT}")
     return "trim: " + ", ".join(f"{iref} uA {current[0]:.4f} to {current[-1]:.4f} mA, "
                                 f"{trim_nonlinearity(current):.3f} step from the end-point line" for iref, current in sweeps)
 
 
-def plot_noise(runs, out, source):
-    folder = runs / "noise_tt" / "spec" / "noise" / "tt"
+def plot_noise(sources, out):
+    folder = sources.runs / "noise_tt" / "spec" / "noise" / "tt"
     curves = [(code, *read_spectrum(folder / name)) for code, name in (("255", "noise.dat"), ("128", "noise_mid.dat"))]
     figure, (axis,) = new_figure()
     for code, frequency, density in curves:
@@ -268,23 +327,24 @@ def plot_noise(runs, out, source):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("differential output noise (nV/sqrt(Hz))")
     axis.legend(loc="upper right")
-    save(figure, out / "datasheet_noise.png", f"noise bench (.noise estimate), tt, {source}, {CIRCUIT}")
+    save(figure, out / "datasheet_noise.png", f"noise bench (.noise estimate) in {sources.source}, tt, {CIRCUIT}")
     return "noise: " + ", ".join(f"code {code} {density[-1] * 1e9:.3f} nV/sqrt(Hz) at {frequency[-1] / 1e6:.1f} MHz"
                                  for code, frequency, density in curves)
 
 
-def transistor_points(runs):
-    points = []
-    for folder, name, tone_bin in (("sfdr_tt", "sfdr", 11), ("sfdr49_tt", "sfdr49", 49)):
-        path = runs / folder / "spec" / name / "tt" / f"{name}.dat"
+def transistor_points(sources):
+    points, origins = [], []
+    for name, tone_bin in (("sfdr", 11), ("sfdr49", 49)):
+        path, origin = sources.record(name)
         sfdr, _ = measure_tone(path, TONE_START, PERIOD, tone_bin)
         points.append((bin_mhz(tone_bin), sfdr))
-    return points
+        origins.append(origin)
+    return points, origins
 
 
-def plot_sfdr_frequency(runs, out, source, model_path):
+def plot_sfdr_frequency(sources, out, model_path):
     comment, model = read_model_sweep(model_path)
-    points = transistor_points(runs)
+    points, origins = transistor_points(sources)
     figure, (axis,) = new_figure()
     axis.plot(model["frequency_mhz"], model["sfdr_dbc"], "o-", markersize=3, linewidth=0.9, label="SFDR, model")
     axis.plot(model["frequency_mhz"], -model["circuit_spur_dbc"], "^--", markersize=3, linewidth=0.8,
@@ -297,12 +357,13 @@ def plot_sfdr_frequency(runs, out, source, model_path):
     axis.set_ylabel("dBc")
     axis.legend(loc="lower left", fontsize=6)
     save(figure, out / "datasheet_sfdr_frequency.png",
-         f"model: {model_path} ({comment}); transistors: sfdr and sfdr49 benches, tt, {source}, {CIRCUIT}")
+         f"model: {model_path} ({comment}); transistors, tt: {'; '.join(origins)}, {CIRCUIT}")
     return "sfdr against frequency: transistors " + ", ".join(f"{mhz:.2f} MHz {sfdr:.2f} dBc" for mhz, sfdr in points)
 
 
 PLOTS = {
     "spectrum": plot_spectrum,
+    "spectrum49": plot_spectrum49,
     "linearity": plot_linearity,
     "step": plot_step,
     "trim": plot_trim,
@@ -311,20 +372,25 @@ PLOTS = {
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="The datasheet's curves from the runs of make datasheet.")
+    parser = argparse.ArgumentParser(description="The datasheet's curves from a sign-off run and the runs of make datasheet.")
     parser.add_argument("--runs", type=Path, default=Path("build/datasheet"), help="folder of the signoff sim runs")
+    parser.add_argument("--signoff", type=Path, help="run folder of signoff/dac.toml whose tones, linearity and step are used")
+    parser.add_argument("--signoff-source", help="the sign-off run named under each plot, such as a commit")
     parser.add_argument("--out", type=Path, default=Path("doc"), help="folder for the PNG files")
     parser.add_argument("--model-sweep", type=Path, default=Path("doc/model_sweep.csv"))
     parser.add_argument("--source", required=True, help="the run named under each plot, such as a commit")
     args = parser.parse_args(argv)
+    if args.signoff and not args.signoff_source:
+        parser.error("--signoff needs --signoff-source")
+    sources = Sources(args.runs, args.source, args.signoff, args.signoff_source)
 
     failed = []
     for name, plot in [*PLOTS.items(), ("sfdr_frequency", None)]:
         try:
             if plot is None:
-                print(plot_sfdr_frequency(args.runs, args.out, args.source, args.model_sweep))
+                print(plot_sfdr_frequency(sources, args.out, args.model_sweep))
             else:
-                print(plot(args.runs, args.out, args.source))
+                print(plot(sources, args.out))
         except (DataError, ValueError) as error:
             print(f"datasheet_plots: error: {name}: {error}", file=sys.stderr)
             failed.append(name)
