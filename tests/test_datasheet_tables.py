@@ -2,10 +2,11 @@ import shutil
 
 import pytest
 
-from conftest import CASES, run_script
-from datasheet_tables import Record, Run, TableError, build, load_config, parse_where, summarize
+from conftest import CASES, ROOT, run_script
+from datasheet_tables import Record, Run, TableError, build, load_config, parse_where, read_values, summarize
 
 TABLES = CASES / "datasheet_tables"
+FIXTURES = ROOT / "tests" / "fixtures" / "datasheet_tables"
 COMMAND = "tools/datasheet_tables.py --runs runs --commit 0123abc"
 
 
@@ -108,8 +109,8 @@ def test_missing_configuration_run(copy):
 @pytest.mark.parametrize("config, lines, message", [
     ("dac", ["settling,tt,0.5787", "settling,ss_cold,0.546", "settling,ff_hot,0.552"], "no value of row settling"),
     ("dac", ["settling,ff_hot,0.552"], "settling has no value at ff_hot"),
-    ("dac", ["inl,tt_sample_2,0.121"], "1 of its 2 samples at tt"),
-    ("trim_corners", ["fs_trim,fs_iref_5.5e-05_temp_27_vdd_1.8_vddio_3.3,3.9922"], "2 of its 3 at-points at fs"),
+    ("dac", ["inl,tt sample 2,0.121"], "1 of its 2 samples at tt"),
+    ("trim_corners", ["fs_trim,fs iref=5.5e-05 temp=27 vdd=1.8 vddio=3.3,3.9922"], "2 of its 3 at-points at fs"),
     ("crossed", ["rout,sf_cold,2426.0"], "rout has no value at sf_cold"),
 ], ids=["row", "corner", "sample", "at_point", "crossing"])
 def test_missing_values(copy, config, lines, message):
@@ -131,11 +132,15 @@ def test_missing_values(copy, config, lines, message):
     ("settling,tt,0.5787,ns,schematic", "settling,tt,0.5787,ns,", "no netlist"),
     ("settling,tt,0.5787,ns,schematic", "speed,tt,0.5787,ns,schematic", "'speed' is not a row"),
     ("settling,tt,0.5787,ns,schematic", "settling,typical,0.5787,ns,schematic", "no corner"),
-    ("inl,tt_sample_2,", "inl,tt_sample_x,", "no sample number"),
-    ("fs_trim,tt_iref_5e-05_temp_27", "fs_trim,tt_iref_5e-05_temp", "unparsed at-point"),
-    ("fs_trim,tt_iref_5e-05_temp_27", "fs_trim,tt_iref_fifty_temp_27", "iref is 'fifty'"),
+    ("inl,tt sample 2,", "inl,tt sample x,", "no sample number"),
+    ("inl,tt sample 2,", "inl,tt sample 0,", "no sample number"),
+    ("inl,tt sample 2,", "inl,tt sampel 2,", "unparsed at 'sampel'"),
+    ("fs_trim,tt iref=5e-05 temp=27", "fs_trim,tt iref=5e-05 temp27", "unparsed at 'temp27'"),
+    ("fs_trim,tt iref=5e-05 temp=27", "fs_trim,tt iref=5e-05 temp=", "unparsed at 'temp='"),
+    ("fs_trim,tt iref=5e-05 temp=27", "fs_trim,tt iref=fifty temp=27", "iref is 'fifty'"),
     ("row,where,value,unit,netlist", "row,value,where,unit,netlist", "header"),
-], ids=["word", "nan", "inf", "short", "long", "unit", "netlist", "row", "corner", "sample", "at_point",
+], ids=["word", "nan", "inf", "short", "long", "unit", "netlist", "row", "corner", "sample", "sample_zero",
+        "sample_word", "at_point", "at_empty",
         "at_value", "header"])
 def test_garbled_line(copy, old, new, message):
     edit(copy, "dac", old, new)
@@ -170,19 +175,45 @@ def test_two_typical_values(copy):
 # places
 @pytest.mark.parametrize("where, expected", [
     ("sf_cold", ("sf_cold", 0, ())),
+    ("sf_cold sample 2 iref=4.5e-05", ("sf_cold", 2, (("iref", 4.5e-05),))),
     ("sf_cold_vl_il_r45", ("sf_cold_vl_il_r45", 0, ())),
-    ("sf_cold_vl_il_r45_sample_3", ("sf_cold_vl_il_r45", 3, ())),
+    ("sf_cold_vl_il_r45 sample 3", ("sf_cold_vl_il_r45", 3, ())),
+    ("sf_cold sample 12", ("sf_cold", 12, ())),
 ])
-def test_longest_corner_name_wins(where, expected):
+def test_place_names(where, expected):
     crossed = load_config(TABLES / "project", "crossed")
     assert parse_where(where, crossed) == expected
 
 
 def test_at_point_values():
     dac = load_config(TABLES / "project", "dac")
-    corner, sample, point = parse_where("ss_cold_iref_4.5e-05_temp_27_vdd_1.8_vddio_3.3", dac)
+    corner, sample, point = parse_where("ss_cold iref=4.5e-05 temp=27 vdd=1.8 vddio=3.3", dac)
     assert (corner, sample) == ("ss_cold", 0)
     assert dict(point) == {"iref": 4.5e-05, "temp": 27.0, "vdd": 1.8, "vddio": 3.3}
+
+
+# files written by signoff sim, read with the project's own configurations
+def test_signoff_samples():
+    records = read_values(FIXTURES / "latch_margin_ss_cold_samples.csv", load_config(ROOT, "dac"))
+    assert [(r.row, r.corner, r.sample, r.point) for r in records] == [("latch_margin", "ss_cold", 1, ()),
+                                                                      ("latch_margin", "ss_cold", 2, ())]
+    assert [r.value for r in records] == [1608.27, 1608.66]
+
+
+def test_signoff_at_points():
+    records = read_values(FIXTURES / "trim_sf.csv", load_config(ROOT, "trim_corners"))
+    assert [r.row for r in records] == ["fs_trim"] * 3 + ["fs_drift"] * 8
+    assert {r.corner for r in records} == {"sf"}
+    assert dict(records[1].point) == {"iref": 5e-05, "temp": 27.0, "vdd": 1.8, "vddio": 3.3}
+    assert dict(records[-1].point) == {"temp": 85.0, "vdd": 1.98, "vddio": 3.63}
+
+
+def test_signoff_crossing_and_logic():
+    crossed = read_values(FIXTURES / "rout_crossed.csv", load_config(ROOT, "crossed"))
+    assert [(r.corner, r.value) for r in crossed] == [("sf_cold_vl_il_r45", 17494.218421)]
+    logic = read_values(FIXTURES / "logic.csv", load_config(ROOT, "dac"))
+    assert [(r.row, r.corner, r.netlist) for r in logic] == [("logic_bench", "tt", "configured"),
+                                                            ("logic_reset", "tt", "configured")]
 
 
 # the script

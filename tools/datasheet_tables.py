@@ -139,24 +139,24 @@ def load_config(root, name):
 
 # records of a run
 def parse_where(where, config):
-    """corner, sample number and at-point of one values.csv place"""
-    names = sorted((name for name in config.corners if where == name or where.startswith(name + "_")), key=len)
-    if not names:
+    """corner, sample number and at-point of one values.csv place, such as 'ss_cold sample 3' or
+    'tt iref=4.5e-05 temp=27 vdd=1.8 vddio=3.3'"""
+    corner, *tokens = where.split(" ")
+    if corner not in config.corners:
         raise TableError(f"place '{where}' starts with no corner of {config.name}")
-    corner = names[-1]
-    rest = where[len(corner):]
-    sample = 0
-    match = re.match(r"_sample_(\d+)", rest)
-    if match:
-        sample = int(match.group(1))
-        rest = rest[match.end():]
-    if sample == 0 and rest.startswith("_sample"):
-        raise TableError(f"place '{where}' has no sample number")
-    point = []
-    tokens = rest.split("_")[1:] if rest else []
-    if rest and (rest[0] != "_" or len(tokens) % 2):
-        raise TableError(f"place '{where}' has an unparsed at-point '{rest}'")
-    for name, value in zip(tokens[::2], tokens[1::2]):
+
+    sample, point = 0, []
+    while tokens:
+        token = tokens.pop(0)
+        if token == "sample" and not sample:
+            number = tokens.pop(0) if tokens else ""
+            if not number.isdigit() or int(number) == 0:
+                raise TableError(f"place '{where}' has no sample number")
+            sample = int(number)
+            continue
+        name, equals, value = token.partition("=")
+        if not (name and equals and value):
+            raise TableError(f"place '{where}' is unparsed at '{token}'")
         try:
             point.append((name, float(value)))
         except ValueError:
