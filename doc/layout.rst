@@ -264,9 +264,10 @@ The DAC with the extracted array
 signoff/dac.toml gives cs_array its layout key, so every DAC bench simulates
 the extracted array (capacitance only) with the other blocks as schematics.
 The runs below were made at commit 36a3cac, nominal unless samples are
-named. The CPU
-time is the user time of the whole command, extraction and model loading
-included.
+named. That commit carries the present array with the clock, latch and
+drivers of commit 74ca7f3, before the centre-fed clock and the pass-gate
+latch, and the runs have not been repeated since. The CPU time is the user
+time of the whole command, extraction and model loading included.
 
 .. list-table::
    :header-rows: 1

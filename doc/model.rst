@@ -102,10 +102,10 @@ binary cells switch alone, and t1 to t8 also switch in groups of 4, 8 and
 19, which separates every cell's own delay from the rail delay. The steps
 deck of 64 periods with every cell alone and steps held four periods gave
 the same time constants to 0.01 ps and a model spur 0.02 dB away at tt
-(model_blocks bench with both decks, circuits of commit 74ca7f3). The
-lines carry a lumped 60 fF each (LINE_WIRE in bench/model.py), as in
-bench/decoder_front.sp, which goes once dac_core carries the row's own line
-wires.
+(model_blocks bench with both decks, circuits of commit 74ca7f3). Each
+line reaches its cell through a sky130_fd_sc_hd__buf_6 cell, the
+decoder's own output cell, and the estimated line wire of dac_core, as in
+bench/decoder_front.sp.
 
 Each weight's current settles with one time constant. The 16 LSB cells are
 fitted to the step to code 128, whose settled output is near zero, so the
@@ -162,18 +162,28 @@ name figures of both benches (sfdr.sfdr_dbc and sfdr.power_mw,
 model.sfdr_gap_db) and signoff's benches share no results. The model_blocks
 bench runs no transistor tone, so the circuit fault that moves the model's
 spur (dummy_load_on_one_gate_model) reruns only the block decks at each
-corner. bench/datasheet.toml keeps its own sfdr49 bench for ``make
-datasheet``, outside CI.
+corner. ``make datasheet`` takes its 95.70 MHz spectrum from this run's
+data (spec/model/tt/sfdr49.dat in a sign-off run of signoff/dac.toml), and
+runs the sfdr49 bench of bench/datasheet.toml only where it has no such
+run.
 
 Results
 -------
 
-The figures below come from the model bench at commit 20fb8d0 (tt) and
-commit abef70b (ss_cold, ff_hot, which changes comments and documents
-only), and from the model_blocks bench at commit abef70b. The blocks are simulated from their schematics with
-junction areas and cs_array from its extracted layout, the decoder's lines
-through buf_6 cells into 60 fF. The model figures come from the model with
-the parameters of the same run.
+The model rows of the present circuits (model_agreement, model_spur_gap,
+model_spur, sfdr_95mhz and transistor_spur49) are given in the datasheet's
+tables (doc/datasheet.rst), which are generated from the sign-off run and
+name it. Every run of this page was made on older circuits and none has
+been rerun on the present ones. The results below come from the model bench
+at commit 20fb8d0 (tt) and commit abef70b (ss_cold, ff_hot, which changes
+comments and documents only), and from the model_blocks bench at commit
+abef70b. Both commits carry the circuits of commit 74ca7f3: one clock
+buffer to every latch through a 1 kohm resistor, the first latch and the
+first array, before the centre-fed clock, the pass-gate latch and the
+16 x 4 array. The blocks were simulated from their schematics with junction
+areas and cs_array from its extracted layout, the decoder's lines through
+buf_6 cells into 60 fF. The model figures come from the model with the
+parameters of the same run.
 
 =======================  ===========  =======  =======  =======
 Figure                   Limit        tt       ss_cold  ff_hot
@@ -207,11 +217,19 @@ time constants of the cells' settling were 42.1, 40.3, 45.0, 59.3 and
 
 With the planted circuit fault of tests/faults/dummy_load_on_one_gate.patch
 the model_blocks bench at tt (a copy of commit 70a3ccf with the patch
-applied, 366 s of CPU time) reads a model spur of -66.32 dBc (bin 24),
-against -77.43 dBc without it, so the fault
-dummy_load_on_one_gate_model fails the model_spur row. The sections Mismatch
-draws and Circuit fault below come from earlier runs of the model with its
-two-time-constant settling, as each names.
+applied, the same older circuits, 366 s of CPU time) reads a model spur of
+-66.32 dBc (bin 24), against -77.43 dBc without it, so the fault
+dummy_load_on_one_gate_model fails the model_spur row.
+
+The three sections below are written by their generators, and each names
+the run it was made from, and all three are of the circuits of commit
+74ca7f3 as well. The sweep takes the model_blocks bench of commit 4a0767f.
+Mismatch draws (``make model-mismatch``) and Circuit fault (``make
+model-fault``) take the model bench of commit 087b9f5 and the patched run
+of commit 6428ff5, made before the model's settling took one time constant
+per weight. The unit sigma of Mismatch draws comes from the
+mismatch record of the first array (doc/mismatch.rst, linearity bench of
+commit a6cdec0).
 
 Sweep against output frequency
 ------------------------------
