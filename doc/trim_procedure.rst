@@ -120,10 +120,11 @@ step is 1.13 % of 4.00 mA, so the error stays within 0.91 %.
 The trim bench (bench/trim.py) runs this procedure on the transistors at
 tt, ss_cold and ff_hot in signoff/dac.toml and at the sf and fs process
 corners (27 C, 1.8 V, 3.3 V) in signoff/trim_corners.toml, where
-fs_drift moves temperature and supplies from the trimmed part. Its run of
-signoff/trim_corners.toml at commit ed857b0 (the blocks from their
-schematics and cs_array extracted, 1 101 s of CPU time for the 22 runs on
-a shared machine) gave:
+fs_drift moves temperature and supplies from the trimmed part. Its runs of
+signoff/trim_corners.toml at commit dacd4ae, ``signoff sim
+signoff/trim_corners.toml trim --corner sf`` and ``--corner fs`` (the
+blocks from their schematics and cs_array extracted, 886 and 818 s of CPU
+time for the 11 runs of each corner on a shared machine), gave:
 
 ======== ======== ============== ============== ===== ============ ==============
 Corner   iref     I(0) (mA)      I(31) (mA)     Code  IFS (mA)     Drift (%)
@@ -135,6 +136,10 @@ fs       45 uA    3.0490         4.1472         27    4.0068
 fs       50 uA    3.3904         4.6131         15    3.9813       -0.55 to +0.75
 fs       55 uA    3.7320         5.0794         6     3.9922
 ======== ======== ============== ============== ===== ============ ==============
+
+The same runs at commit ed857b0, with the first array, the first latch and
+the clock behind its resistor, read the same readings, codes and currents
+to the digits shown.
 
 The drift covers -20 and 85 C, vdd 1.62 and 1.98 V and vddio 2.97 and
 3.63 V at the code chosen with the reference at 50 uA. The fs readings are
