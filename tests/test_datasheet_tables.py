@@ -84,6 +84,15 @@ def test_extremes_in_any_order(values):
     assert line.typ.value == 0.5
 
 
+def test_equal_values_name_no_single_place(copy):
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        path = copy / "runs" / "dac" / "spec" / "values.csv"
+        path.write_text(path.read_text().replace(f"settling,{corner},", f"settling,{corner},0.5,ns,schematic\n#", 1))
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("#")) + "\n")
+    text = tables(copy)
+    assert "(settling)\n     - at most 2\n     - 0.5\n     - 0.5\n     - 0.5\n     - ns\n     - the same at all 3 places" in text
+
+
 @pytest.mark.parametrize("first, second", [("2426.0", "99999.0"), ("99999.0", "2426.0")])
 def test_crossing_extremes_in_either_order(copy, first, second):
     edit(copy, "crossed", "rout,sf_cold_vl_il_r45,17494.218421", f"rout,sf_cold_vl_il_r45,{first}")
