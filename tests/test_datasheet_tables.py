@@ -59,6 +59,7 @@ def test_only_some_rows(copy):
     text = tables(copy, only=["settling", "rout"])
     assert "(settling)" in text and "(rout)" in text
     assert "(inl)" not in text and "Decoder rows" not in text
+    assert text.rstrip().endswith("left out of this file: fs_trim, inl, logic_bench, headroom, line_margin.")
 
 
 def test_unknown_row_asked_for(copy):
