@@ -94,6 +94,21 @@ def test_equal_values_name_no_single_place(copy):
     assert "(settling)\n     - at most 2\n     - 0.5\n     - 0.5\n     - 0.5\n     - ns\n     - the same at all 3 places" in text
 
 
+@pytest.mark.parametrize("old, new, missed", [
+    ("settling,ss_cold,0.546", "settling,ss_cold,2.5", "(settling)"),
+    ("rout,sf_cold,2426.0", "rout,sf_cold,99.0", "(rout)"),
+    ("fs_trim,fs iref=5e-05 temp=27 vdd=1.8 vddio=3.3,3.9813", "fs_trim,fs iref=5e-05 temp=27 vdd=1.8 vddio=3.3,3.95",
+     "(fs_trim)"),
+], ids=["above_max", "below_min", "below_band"])
+def test_missed_limit_is_said(copy, old, new, missed):
+    config = {"sett": "dac", "rout": "crossed", "fs_t": "trim_corners"}[old[:4]]
+    assert "misses its limit" not in tables(copy)
+    edit(copy, config, old, new)
+    text = tables(copy)
+    assert text.count("misses its limit") == 1
+    assert text.index("misses its limit") > text.index(missed) > text.index("misses its limit") - 300
+
+
 @pytest.mark.parametrize("first, second", [("2426.0", "99999.0"), ("99999.0", "2426.0")])
 def test_crossing_extremes_in_either_order(copy, first, second):
     edit(copy, "crossed", "rout,sf_cold_vl_il_r45,17494.218421", f"rout,sf_cold_vl_il_r45,{first}")

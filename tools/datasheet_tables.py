@@ -309,6 +309,10 @@ def run_text(line):
         counts = sorted(set(line.samples.values()))
         parts.append(f"{'/'.join(map(str, counts))} samples at each of {', '.join(line.samples)}")
     parts.append(", ".join(line.netlists))
+    row = line.row
+    if (row.minimum is not None and line.lowest.value < row.minimum) or \
+            (row.maximum is not None and line.highest.value > row.maximum):
+        parts.insert(0, "misses its limit")
     return "; ".join(parts)
 
 
