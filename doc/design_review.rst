@@ -647,6 +647,54 @@ those mended in the decoder, the model, the trim script and their benches.
        and ff_hot, with both transistor tones; model_blocks: 416, 420 and
        393 s; the fault reruns model_blocks (366 s at tt).
 
+Sign-off review: documents
+--------------------------
+
+The rows below are those mended in the datasheet, the README and the model
+page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E12
+     - moderate
+     - The datasheet's min and max covered tt, ss_cold and ff_hot only,
+       while the crossings read worse; the trim bench never ran at sf or
+       fs; the curves predated the per-line decoder timing; figures
+       differed between README, datasheet, decoder page and review table.
+     - tools/datasheet_tables.py writes the datasheet's tables
+       (doc/datasheet_tables.rst) from the spec/values.csv files of the
+       sign-off runs of signoff/dac.toml, signoff/crossed.toml and
+       signoff/trim_corners.toml: min, typ and max of every row over the
+       corners, the crossings, the at-points and the mismatch samples,
+       with the limit and the corner, crossing, sample and configuration
+       of each extreme, the commit and the netlist. It fails on a missing
+       file, row, corner, sample or at-point and on a line it cannot
+       parse. ``make datasheet-tables RUNS=DIR`` makes the tables of a
+       whole sign-off run, and ``make datasheet SIGNOFF_RUN=DIR`` draws
+       the curves from the sign-off run's own tones, linearity samples and
+       step, so that only the trim sweep and the noise estimate are
+       simulated again. The README, the model page and the datasheet's
+       own sections refer to the tables and give no row figure of their
+       own, and the figures of older circuits on the model, layout and
+       trim pages are marked with their commits.
+     - tests/test_datasheet_tables.py (50 cases, with the files of real
+       ``signoff sim`` runs in tests/fixtures/datasheet_tables) and
+       tests/test_datasheet_plots.py. The committed tables come from
+       ``signoff sim`` runs of single benches at commit dacd4ae, listed in
+       doc/datasheet_tables.rst. Trim bench on signoff/trim_corners.toml
+       at commit dacd4ae: fs_trim 3.9813 to 4.0068 mA, fs_drift -0.61 to
+       +0.75 % (doc/trim_procedure.rst). make datasheet's own runs at
+       commit dacd4ae: trim_sweep 1 046 s and noise 51 s of CPU time at
+       tt. The final tables and curves are made from the clean-clone CI
+       run, which was not run here.
+
 Sign-off review: sleep mode
 ---------------------------
 
