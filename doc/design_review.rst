@@ -684,11 +684,13 @@ page.
        own sections refer to the tables and give no row figure of their
        own, and the figures of older circuits on the model, layout and
        trim pages are marked with their commits.
-     - tests/test_datasheet_tables.py (50 cases, with the files of real
+     - tests/test_datasheet_tables.py (54 cases, with the files of real
        ``signoff sim`` runs in tests/fixtures/datasheet_tables) and
        tests/test_datasheet_plots.py. The committed tables come from
        ``signoff sim`` runs of single benches at commit dacd4ae, listed in
-       doc/datasheet_tables.rst. Trim bench on signoff/trim_corners.toml
+       doc/datasheet_tables.rst; in them a crossing sets the lower extreme
+       of rout, headroom, mirror_headroom and bias_headroom and the upper
+       one of thin_oxide, rail_peak and rail_edge. Trim bench on signoff/trim_corners.toml
        at commit dacd4ae: fs_trim 3.9813 to 4.0068 mA, fs_drift -0.61 to
        +0.75 % (doc/trim_procedure.rst). make datasheet's own runs at
        commit dacd4ae: trim_sweep 1 046 s and noise 51 s of CPU time at
