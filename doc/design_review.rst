@@ -690,9 +690,9 @@ page.
        ``signoff sim`` runs of single benches at commit dacd4ae, listed in
        doc/datasheet_tables.rst; in them a crossing sets the lower extreme
        of rout, headroom, mirror_headroom and bias_headroom and the upper
-       one of thin_oxide, rail_peak and rail_edge. Trim bench on signoff/trim_corners.toml
-       at commit dacd4ae: fs_trim 3.9813 to 4.0068 mA, fs_drift -0.61 to
-       +0.75 % (doc/trim_procedure.rst). make datasheet's own runs at
+       one of thin_oxide, rail_peak and rail_edge. Trim bench on
+       signoff/trim_corners.toml at commit dacd4ae: fs_trim 3.9813 to
+       4.0068 mA, fs_drift -0.61 to +0.75 % (doc/trim_procedure.rst). make datasheet's own runs at
        commit dacd4ae: trim_sweep 1 046 s and noise 51 s of CPU time at
        tt. The final tables and curves are made from the clean-clone CI
        run, which was not run here.
