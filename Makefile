@@ -109,7 +109,7 @@ $(SHEET)/sfdr_tt/spec/sfdr/tt/sfdr.dat: bench/sfdr.sp bench/stimulus/tone11.sp $
 $(SHEET)/sfdr49_tt/spec/sfdr49/tt/sfdr49.dat: bench/sfdr49.sp bench/stimulus/tone49.sp $(SHEET_SOURCES) | build
 	signoff sim bench/datasheet.toml sfdr49 --corner tt -j 1 --out $(SHEET)/sfdr49_tt
 
-# the nominal run and two fixed-seed samples
+# two fixed-seed samples, with no nominal run
 $(SHEET)/linearity_tt/spec/linearity/tt_sample_1/linearity.dat: bench/linearity.sp $(SHEET_SOURCES)
 	signoff sim signoff/dac.toml linearity --corner tt --samples 2 -j 1 --out $(SHEET)/linearity_tt
 
