@@ -692,7 +692,9 @@ page.
        of rout, headroom, mirror_headroom and bias_headroom and the upper
        one of thin_oxide, rail_peak and rail_edge. Trim bench on
        signoff/trim_corners.toml at commit dacd4ae: fs_trim 3.9813 to
-       4.0068 mA, fs_drift -0.61 to +0.75 % (doc/trim_procedure.rst). make datasheet's own runs at
+       4.0068 mA, fs_drift -0.61 to +0.75 % (doc/trim_procedure.rst); on
+       signoff/dac.toml at the same commit: 3.9830 to 4.0176 mA, -0.59 to
+       +0.64 %. make datasheet's own runs at
        commit dacd4ae: trim_sweep 1 046 s and noise 51 s of CPU time at
        tt. The final tables and curves are made from the clean-clone CI
        run, which was not run here.
