@@ -12,13 +12,15 @@ in a common-centroid array, a low-swing nfet_01v8 switch pair, and
 nfet_g5v0d10v5 common-gate output cascodes that hold the switch drains near
 1.1 V while the outputs, terminated through 50 ohm to 3.3 V, swing 200 mV.
 The nineteen cells sit in one row in an interleaved order. The clock passes
-six delay inverters and a feed inverter to the middle of the row, where one
+two inverters and a feed inverter to the middle of the row, where one
 inverter drives a met3 spine both ways, so every latch sees the same wire.
+Every line shorter than 480 um carries a MIM load at its decoder end that
+brings it to 50 fF, so the buf_6 edges stay within the thin-oxide rule.
 
 ```
 code[7:0] -> dac_decoder (SV, clk rising, buf_6 outputs) -> t1..t15, b3..b0 -> 19 x dac_cell -> outp, outn
                                                                                | retime_latch (pass gates, open while clk is low)
-clk -> 6 delay inverters -> feed inverter -> spine inverter at mid-row ------> | limit_driver (vhi rail, clamp at vlo)
+clk -> 2 inverters -> feed inverter -> spine inverter at mid-row ------------> | limit_driver (vhi rail, clamp at vlo)
                                                                                | switch_cell (switch pair, hv cascodes, keep-alive)
 iref, trim[4:0] -> bias_mirror -vbn-> cs_array (15 x 16 LSB as 4 quarters, 8, 4, 2, 1 LSB, dummy ring, met3 vss frame)
                        `-irep1, irep2-> replica_bias -> vcasn, vcasout, vhi, vclamp_lo
@@ -34,7 +36,7 @@ iref, trim[4:0] -> bias_mirror -vbn-> cs_array (15 x 16 LSB as 4 quarters, 8, 4,
 | switch_cell | spice/switch_cell.sp | Switch pair sized per weight for one switch Vgs, output cascodes and keep-alive sinks of 1/8 of the cell current |
 | retime_latch | spice/retime_latch.sp | Static pass-gate latch with its own clock inverter, transparent while clk is low; two small inverters square the line up, and a line change while it is closed meets only an open input gate |
 | limit_driver | spice/limit_driver.sp | Cross-coupled pair on vdd, pull-up from vhi, clamped pull-down to vlo, neutralizing pfets against the wrong-way kick |
-| dac_cell, dac_core | spice/dac_cell.sp, spice/dac_core.sp | The levels above: the clock's delay, feed and spine inverters with no series resistor, the cells in their interleaved row order, dummy gate loads on vcommon (held at the switch common node's level by a copy of the 16 LSB switch), and the estimated wire of the lines, the clock spine and the output buses until the row is drawn |
+| dac_cell, dac_core | spice/dac_cell.sp, spice/dac_core.sp | The levels above: the clock's input, feed and spine inverters with no series resistor, the MIM line loads, the cells in their interleaved row order, dummy gate loads on vcommon (held at the switch common node's level by a copy of the 16 LSB switch), and the estimated wire of the lines, the clock spine and the output buses until the row is drawn |
 | dac_decoder | rtl/dac_decoder.sv | Registered thermometer decoder, reset to code 128, placed and routed by the OpenROAD flow with sky130_fd_sc_hd__buf_6 output cells for the row's line length (doc/decoder.rst) |
 
 ## Ports of dac_core
