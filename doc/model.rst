@@ -147,6 +147,8 @@ transistor_spur_dbc
 model_sfdr_dbc         both         model SFDR, 21.48 MHz
 ideal_spur_dbc         both         circuit-only spur of the model with ideal cells
 tau_cell_<w>_ps        both         fitted time constant of the cells of weight w
+delay_spread_ps        both         largest spread of the cells' clock-to-current delays, rising and
+                                    falling (project row model_delay_spread on model_blocks, <= 3 ps)
 cpu_s                  both         CPU time of the bench's simulations
 ====================== ============ =============================================================
 
@@ -218,8 +220,12 @@ time constants of the cells' settling were 42.1, 40.3, 45.0, 59.3 and
 With the planted circuit fault of tests/faults/dummy_load_on_one_gate.patch
 the model_blocks bench at tt (a copy of commit 70a3ccf with the patch
 applied, the same older circuits, 366 s of CPU time) reads a model spur of
--66.32 dBc (bin 24), against -77.43 dBc without it, so the fault
-dummy_load_on_one_gate_model fails the model_spur row.
+-66.32 dBc (bin 24), against -77.43 dBc without it. On the present cells,
+whose dummies sit on vcommon, the same patch moves the spur only from
+-92.24 to -89.67 dBc and the spread of the model's cell delays from 1.097
+to 8.145 ps (model_blocks at tt, commit dacd4ae circuits), so the fault
+dummy_load_on_one_gate_model fails the model_delay_spread row (at most
+3 ps), and the model_spur row stays as it is.
 
 The three sections below are written by their generators, and each names
 the run it was made from, and all three are of the circuits of commit
