@@ -828,6 +828,30 @@ CI budget
    took 37 minutes of wall time beside about eight other runs, and a bench
    that waits for another bench's run waits at most for that run.
 
+Device bypass in the tones
+   ngspice's bypass option, which the linearity bench uses, cut the CPU
+   time of the tone decks at tt by about a third (1 245 s for the
+   21.48 MHz tone and 1 380 s for the 95.70 MHz tone, run by hand from the
+   decks of the CI of commit 87fbd59), and left the SFDR at 58.87 and
+   56.69 dBc. It raised the circuit-only spurs from -92.12 to -70.38 dBc
+   (bin 10) and from -75.39 to -69.97 dBc (bin 48). A bypassed device
+   keeps its last currents while its voltages move by less than the
+   tolerances, which would fit, but the cause was not traced further. The
+   tones keep the full device evaluation.
+
+CI of commit 87fbd59
+   A clean clone of commit 87fbd59 ran .ci/run in 4 096 s (68 minutes)
+   with an empty HOME, while two more tone runs of the bypass check above
+   took about 7 minutes of the machine's 8 cores. The tests took 125 s,
+   signoff/dac.toml's spec check 3 069 s and its faults check 895 s, and
+   signoff/crossed.toml 2 863 s beside them. The 21.48 MHz tones started
+   10 minutes into the spec check, after the function, trim and linearity
+   runs that the locked rows place ahead of them, and took 32 to 34
+   minutes; the 95.70 MHz tones ended 48 minutes into it. The faults check
+   is the model fault's model_blocks at three corners, which signoff runs
+   two at a time because it shares the 8 cores among the five faults, and
+   each takes about 6 minutes on the loaded machine.
+
 Layout
 ------
 

@@ -824,3 +824,54 @@ the thin-oxide rule at the crossings.
      - flow bench and timing bench as E3; the sweep of
        crossings/dynamic.toml timing (17 runs, 109 to 161 s of CPU time
        each) gives the insertion at every crossing.
+
+Sign-off review: model fault, thin-oxide rows and CI
+----------------------------------------------------
+
+The rows below follow the CI of the merged cells (commit dacd4ae), which
+failed, and the clean-clone CI of commit 87fbd59, which ended with every
+configuration signed off or open on the pending rows alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E11
+     - moderate
+     - In the CI of commit dacd4ae the fault dummy_load_on_one_gate_model
+       no longer failed the model_spur row: with the dummies on vcommon the
+       slip moves the model's 21.48 MHz spur only from -92.24 to
+       -89.67 dBc at tt.
+     - The model's cell delays have a row of their own, model_delay_spread
+       (at most 3 ps, as the skew row), and the fault fails on it
+       (doc/design_notes.rst, Circuit fault through the model).
+     - model_blocks at tt (commit dacd4ae circuits): 1.097 ps, 8.145 ps
+       with the fault; 1.218 ps at ss_cold. CI of commit 87fbd59: the
+       fault read 8.206 and 10.539 ps and was caught.
+   * - E9, P1
+     - moderate, serious
+     - The thin-oxide rule had rows only where the circuits met it.
+     - oxide_peak holds every corner and every crossing of
+       signoff/crossed.toml, oxide_time holds ff_hot and the fs, 85 C,
+       1.98 V crossing, and oxide_time_slow holds tt, ss_cold and the five
+       1.62 V crossings, where the latch's pass-gate kick outlasts 100 ps;
+       crossings/dynamic.toml has both rows at every crossing. The unmet
+       ones stand in signoff/pending with their attempts.
+     - CI of commit 87fbd59: oxide_time_slow 112.42 ps at tt, 170.71 ps at
+       ss_cold and 128.19 to 153.98 ps at the 1.62 V crossings, open; every
+       other row met.
+   * - P4
+     - serious
+     - CI was to stay within 60 minutes.
+     - Shared runs, trim readings as operating points, a shorter function
+       stimulus and the side configurations beside signoff/dac.toml
+       (Benches, CI budget); device bypass in the tones was tried and
+       rejected (Device bypass in the tones).
+     - CI of commit 87fbd59 on a clean clone: 4 096 s, over the 60 minutes
+       (doc/design_notes.rst, CI of commit 87fbd59).
+
