@@ -852,6 +852,12 @@ CI of commit 87fbd59
    two at a time because it shares the 8 cores among the five faults, and
    each takes about 6 minutes on the loaded machine.
 
+   A clean clone of commit ef2afee, with the same circuits and benches,
+   ran .ci/run in 3 893 s (65 minutes): tests 113 s, the spec check
+   2 788 s and the faults check 985 s of signoff/dac.toml, and
+   signoff/crossed.toml 2 512 s beside them. That is over the 60 minutes
+   asked and inside the hard limit of 120.
+
 Layout
 ------
 

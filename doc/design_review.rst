@@ -872,6 +872,7 @@ configuration signed off or open on the pending rows alone.
        stimulus and the side configurations beside signoff/dac.toml
        (Benches, CI budget); device bypass in the tones was tried and
        rejected (Device bypass in the tones).
-     - CI of commit 87fbd59 on a clean clone: 4 096 s, over the 60 minutes
-       (doc/design_notes.rst, CI of commit 87fbd59).
+     - CI on a clean clone: 4 096 s at commit 87fbd59 and 3 893 s at
+       commit ef2afee, over the 60 minutes (doc/design_notes.rst, CI of
+       commit 87fbd59).
 

@@ -263,3 +263,26 @@ def test_script_fails_and_writes_nothing(copy):
 def test_script_needs_commit(copy):
     done = run_script("tools/datasheet_tables.py", "--runs", copy / "runs")
     assert done.returncode == 2
+
+
+# a row of the crossings held at fewer places than the dac's row of that name
+def narrow_crossed_rout(folder):
+    path = folder / "project" / "signoff" / "crossed.toml"
+    text = path.read_text()
+    old = 'min = 100\nunit = "kohm"\nabout = "DC output impedance of each output"'
+    assert old in text
+    path.write_text(text.replace(old, 'min = 100\nunit = "kohm"\ncorners = ["sf_cold"]\nreason = "test"\n'
+                                      'about = "DC output impedance of each output"'))
+
+
+def test_crossing_row_keeps_its_own_corners(copy):
+    narrow_crossed_rout(copy)
+    edit(copy, "crossed", "rout,sf_cold_vl_il_r45,17494.218421,kohm,schematic\n", "")
+    assert "min sf_cold (crossed)" in tables(copy)
+
+
+def test_crossing_row_missing_at_its_own_corner(copy):
+    narrow_crossed_rout(copy)
+    edit(copy, "crossed", "rout,sf_cold,2426.0,kohm,schematic\n", "")
+    with pytest.raises(TableError, match="crossed: row rout has no value at sf_cold"):
+        tables(copy)

@@ -373,7 +373,7 @@ def build(root, runs, commit, only=None, command=""):
             if row.name not in {expected.name for expected in config.expected()}:
                 continue
             found = [record for run in runs if run.config == name for record in run.records if record.row == row.name]
-            check_complete(config, row, found)
+            check_complete(config, config.rows[row.name], found)
             records += found
         lines.append(summarize(row, records, dac))
 
