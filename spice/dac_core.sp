@@ -14,7 +14,7 @@ csection3 far vss {1e-16*length/3}
 .subckt line_load near vss length=100
 * a square plate of 2 fF/um2 and 0.19 fF/um of edge at the typical corner
 .param side={(sqrt(0.5776 + 8*(50 - 0.1*length)) - 0.76)/4}
-xmim near vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+xmim near vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side} $ square, sized so the line and the plate make 50 fF; 1.25 um on the 459 um line
 .ends line_load
 
 * one 26 um cell pitch of the clock spine, met3 1.2 um wide with vss on both sides: 1.0 ohm and 5 fF with the tap
